@@ -1,0 +1,156 @@
+module kf_tune #(
+  parameter int THRESHOLD = 505
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       en,
+  input  logic       start,
+  input  logic       repl_clk,
+  output logic [5:0] code,
+  output logic [1:0] trim,
+  output logic       repl_en,
+  output logic       busy,
+  output logic       done,
+  output logic       err
+);
+
+  localparam int STARTUP_CLOCKS = 768;
+  localparam int STARTUP_PERIODS = 16;
+  localparam int SETTLE_PERIODS = 8;
+  localparam int COUNT_PERIODS = 16;
+  localparam logic [7:0] FIRST_TRIAL = 8'b10_100000;
+  localparam logic [11:0] FULL = 12'hfff;
+
+  typedef enum logic [2:0] {IDLE, STARTUP, SETTLE, COUNT, RELEASE} state_t;
+
+  state_t      state;
+  logic        clock_enable;
+  logic        gated_clock;
+  logic [2:0]  sync;
+  logic        rising;
+  logic [7:0]  setting;
+  logic [7:0]  saved;
+  logic [7:0]  mask;
+  logic [7:0]  decided;
+  logic [4:0]  periods;
+  logic [11:0] clocks;
+  logic [11:0] clocks_next;
+  logic [11:0] silence;
+  logic        silent;
+  logic        slow;
+  logic        railed;
+
+  // start and en must change only while clk is high
+  // a search begins on the first clk edge that sees start and en high while none runs
+  // start must then be seen low before another search can begin
+
+  // clock gate
+  assign clock_enable = state != IDLE || (start && en);
+
+  kf_clock_gate gate (
+    .clock       (clk),
+    .enable      (clock_enable),
+    .gated_clock (gated_clock)
+  );
+
+  // replica clock synchroniser
+  always_ff @(posedge gated_clock or negedge rst_n)
+    if (!rst_n)
+      sync <= '0;
+    else if (state == IDLE)
+      sync <= '0;
+    else
+      sync <= {sync[1:0], repl_clk};
+
+  assign rising = sync[1] && !sync[2];
+
+  // count and decision
+  assign clocks_next = clocks == FULL ? FULL : clocks + 12'd1;
+  assign silent = !rising && silence == FULL;
+  assign slow = clocks_next > THRESHOLD || clocks_next == FULL;
+  assign decided = (setting & ~mask) | (slow ? mask : 8'd0) | (mask >> 1);
+  assign railed = decided[5:0] == 6'd0 || decided[5:0] == 6'd63;
+
+  // search
+  always_ff @(posedge gated_clock or negedge rst_n)
+    if (!rst_n) begin
+      state <= IDLE;
+      setting <= FIRST_TRIAL;
+      saved <= FIRST_TRIAL;
+      mask <= 8'b1000_0000;
+      periods <= '0;
+      clocks <= '0;
+      silence <= '0;
+      busy <= 1'b0;
+      done <= 1'b0;
+      err <= 1'b0;
+    end else begin
+      case (state)
+        IDLE:
+          if (start && en) begin
+            saved <= setting;
+            setting <= FIRST_TRIAL;
+            mask <= 8'b1000_0000;
+            periods <= '0;
+            clocks <= '0;
+            silence <= '0;
+            busy <= 1'b1;
+            done <= 1'b0;
+            err <= 1'b0;
+            state <= STARTUP;
+          end
+
+        STARTUP, SETTLE, COUNT:
+          if (!en || silent) begin
+            setting <= saved;
+            busy <= 1'b0;
+            err <= 1'b1;
+            state <= RELEASE;
+          end else begin
+            clocks <= clocks_next;
+            silence <= rising ? 12'd0 : silence + 12'd1;
+            if (rising && periods != '1)
+              periods <= periods + 5'd1;
+
+            case (state)
+              STARTUP:
+                if (clocks >= STARTUP_CLOCKS && periods >= STARTUP_PERIODS) begin
+                  periods <= '0;
+                  state <= SETTLE;
+                end
+
+              SETTLE:
+                if (rising && periods == SETTLE_PERIODS - 1) begin
+                  periods <= '0;
+                  clocks <= '0;
+                  state <= COUNT;
+                end
+
+              default:
+                if (rising && periods == COUNT_PERIODS - 1) begin
+                  setting <= decided;
+                  mask <= mask >> 1;
+                  periods <= '0;
+                  if (mask[0]) begin
+                    busy <= 1'b0;
+                    done <= !railed;
+                    err <= railed;
+                    state <= RELEASE;
+                  end else begin
+                    state <= SETTLE;
+                  end
+                end
+            endcase
+          end
+
+        default:
+          if (!start)
+            state <= IDLE;
+      endcase
+    end
+
+  assign repl_en = busy;
+  assign code = setting[5:0];
+  assign trim = setting[7:6];
+
+endmodule

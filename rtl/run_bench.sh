@@ -1,0 +1,15 @@
+#!/bin/bash
+set -u
+
+rtl=${1:-$(cd "$(dirname "$0")" && pwd)}
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+
+# the bench goes first so that its timescale also covers the design files
+iverilog -g2012 -o "$work/tb_kf_tune.vvp" \
+  "$rtl/tb_kf_tune.sv" "$rtl/kf_clock_gate.sv" "$rtl/kf_tune.sv" || exit 2
+
+vvp -n "$work/tb_kf_tune.vvp" | tee "$work/bench.log"
+[ "${PIPESTATUS[0]}" -eq 0 ] || exit 3
+
+grep -Eq '^failures = [0-9]+$' "$work/bench.log" || exit 4

@@ -44,11 +44,14 @@ def read_wrdata(path, columns):
         try:
             values = [float(field) for field in fields]
         except ValueError:
-            raise MeasureError(f"{path}: line {number} is not numeric: {line.strip()[:60]!r}") from None
+            shown = line.strip()[:60]
+            raise MeasureError(f"{path}: line {number} is not numeric: {shown!r}") from None
         if width is None:
             width = len(values)
         elif len(values) != width:
-            raise MeasureError(f"{path}: line {number} has {len(values)} columns, line 1 has {width}")
+            raise MeasureError(
+                f"{path}: line {number} has {len(values)} columns, line 1 has {width}"
+            )
         rows.append(values)
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
@@ -366,7 +369,43 @@ def bench_wake(directory):
     }
 
 
+def rising_edges(time, signal):
+    time, signal = _axis(time, signal, "time", False)
+    signal = np.asarray(signal, float)
+    low, high = float(np.min(signal)), float(np.max(signal))
+    if high - low <= 0:
+        raise MeasureError("no edges, the signal is flat")
+    level = (low + high) / 2
+    above = signal >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def startup_time(time, clock, enable, tolerance=0.005, final_periods=4):
+    # time from enable to the first edge after which every period stays within
+    # the tolerance of the mean of the last periods
+    edges = rising_edges(time, clock)
+    edges = edges[edges > enable]
+    if len(edges) < final_periods + 3:
+        raise MeasureError(f"only {len(edges)} edges after enable")
+    periods = np.diff(edges)
+    final = np.mean(periods[-final_periods:])
+    outside = np.nonzero(np.abs(periods / final - 1) > tolerance)[0]
+    first = 0 if len(outside) == 0 else outside[-1] + 1
+    if first >= len(periods) - final_periods:
+        raise MeasureError("the period has not settled before the last periods")
+    return edges[first] - enable
+
+
+def bench_replica(directory):
+    time, clock = read_wrdata(directory / "replica.txt", 1)
+    enable = read_number(directory / "replica_enable.txt")
+    return {"startup_us": startup_time(time, clock, enable) * 1e6}
+
+
 BENCHES = {
+    "replica": bench_replica,
     "cutoff": bench_cutoff,
     "noise": bench_noise,
     "hd3": bench_hd3,

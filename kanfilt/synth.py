@@ -40,10 +40,10 @@ def canonical(numerator, denominator):
     return a, b, padded
 
 
-def orthonormal(numerator, denominator):
+def orthonormal(numerator, denominator, order=3):
     # Gram-Schmidt of the intermediate transfer functions in order F1, F2, F3 is the
     # lower Cholesky factor of the controllability Gramian
-    numerator, denominator = check_polynomial(numerator, denominator)
+    numerator, denominator = check_polynomial(numerator, denominator, order)
     a, b, c = canonical(numerator, denominator)
     gramian = scipy.linalg.solve_continuous_lyapunov(a, -np.outer(b, b))
     factor = np.linalg.cholesky(gramian)

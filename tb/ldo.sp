@@ -61,19 +61,36 @@ cloadp_both outp_both 0 0.2p
 cloadn_both outn_both 0 0.2p
 xreplica_both vdd rail_both 0 pbias_both repl_en trim0 trim1 replicap_both replican_both kf_replica
 
-* loop breaks across the sense wire between the divider tap and the input pair
-vinject_divider xdivider.xldo.sense xdivider.xldo.tap dc 0 ac 0
-iinject_divider 0 xdivider.xldo.tap dc 0 ac 0
-vinject_core xcore.xldo.sense xcore.xldo.tap dc 0 ac 0
-iinject_core 0 xcore.xldo.tap dc 0 ac 0
-vinject_both xboth.xldo.sense xboth.xldo.tap dc 0 ac 0
-iinject_both 0 xboth.xldo.tap dc 0 ac 0
+* main loop breaks across the sense wire from the divider tap to the input pair
+vmain_divider xdivider.xldo.sense xdivider.xldo.tap dc 0 ac 0
+imain_divider 0 xdivider.xldo.tap dc 0 ac 0
+vmain_core xcore.xldo.sense xcore.xldo.tap dc 0 ac 0
+imain_core 0 xcore.xldo.tap dc 0 ac 0
+vmain_both xboth.xldo.sense xboth.xldo.tap dc 0 ac 0
+imain_both 0 xboth.xldo.tap dc 0 ac 0
+
+* miller loop breaks across the wire from the pass device's drain to the rail
+* with the sense node grounded for ac, which opens the main loop
+vmiller_divider rail_divider xdivider.xldo.drain dc 0 ac 0
+imiller_divider 0 xdivider.xldo.drain dc 0 ac 0
+cground_divider xdivider.xldo.sense 0 1e-18
+vmiller_core rail_core xcore.xldo.drain dc 0 ac 0
+imiller_core 0 xcore.xldo.drain dc 0 ac 0
+cground_core xcore.xldo.sense 0 1e-18
+vmiller_both rail_both xboth.xldo.drain dc 0 ac 0
+imiller_both 0 xboth.xldo.drain dc 0 ac 0
+cground_both xboth.xldo.sense 0 1e-18
 
 .control
 set num_threads=1
 let worst = 1000
 let worst_crossover = 0
+let worst_miller = 1000
+let worst_miller_crossover = 0
 let failures = 0
+let opened = 0
+let crossover = 0
+let phase = 0
 foreach code 0 32 63
   let rest = $code
   let index = 5
@@ -85,56 +102,87 @@ foreach code 0 32 63
   end
   reset
 
-  * operating point
   op
   foreach load divider core both
     let level = v(rail_{$load})
-    echo "rail code $code load $load = $&level"
+    echo "rail at code $code, load $load: $&level V"
   end
 
-  * voltage injection, then current injection
-  foreach load divider core both
-    alter @vinject_{$load}[acmag] = 1
-    alter @iinject_{$load}[acmag] = 0
-  end
-  ac dec 40 10k 100meg
-  set voltage_plot = $curplot
-  foreach load divider core both
-    alter @vinject_{$load}[acmag] = 0
-    alter @iinject_{$load}[acmag] = 1
-  end
-  ac dec 40 10k 100meg
-
-  * loop gain by Middlebrook's double injection
-  foreach load divider core both
-    let voltage_gain = -{$voltage_plot}.v(x{$load}.xldo.tap) / {$voltage_plot}.v(x{$load}.xldo.sense)
-    let forward = -i(vinject_{$load})
-    let current_gain = (1 - forward) / forward
-    let loop = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
-    let loop_magnitude = mag(loop)
-    let loop_phase = 180 / pi * cph(loop)
-    let crossover = -1
-    meas ac crossover when loop_magnitude=1 fall=1
-    if crossover < 0
-      echo "error: no crossover at code $code load $load"
-      let failures = failures + 1
-    else
-      meas ac phase find loop_phase at=$&crossover
-      let margin = 180 + phase
-      let crossover_mhz = crossover / 1e6
-      echo "case code $code load $load: pm_deg $&margin crossover_mhz $&crossover_mhz"
-      if margin < worst
-        let worst = margin
-        let worst_crossover = crossover_mhz
+  let opened = 0
+  foreach path main miller
+    if opened > 0
+      foreach load divider core both
+        alter cground_{$load} capacitance = 1
       end
     end
+
+    * voltage injection, then current injection
+    foreach load divider core both
+      alter @v{$path}_{$load}[acmag] = 1
+    end
+    ac dec 40 10k 1g
+    set voltage_plot = $curplot
+    foreach load divider core both
+      alter @v{$path}_{$load}[acmag] = 0
+      alter @i{$path}_{$load}[acmag] = 1
+    end
+    ac dec 40 10k 1g
+    foreach load divider core both
+      alter @i{$path}_{$load}[acmag] = 0
+    end
+
+    * loop gain by Middlebrook's double injection
+    foreach load divider core both
+      if opened > 0
+        let driven = {$voltage_plot}.v(x{$load}.xldo.drain)
+        let forward = {$voltage_plot}.v(rail_{$load})
+      else
+        let driven = {$voltage_plot}.v(x{$load}.xldo.tap)
+        let forward = {$voltage_plot}.v(x{$load}.xldo.sense)
+      end
+      let voltage_gain = -driven / forward
+      let into_load = -i(v{$path}_{$load})
+      let current_gain = (1 - into_load) / into_load
+      let loop = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+      let loop_magnitude = mag(loop)
+      let loop_phase = 180 / pi * cph(loop)
+      let crossover = -1
+      meas ac crossover when loop_magnitude=1 fall=1
+      if crossover < 0
+        echo "error: no crossover in the $path loop at code $code, load $load"
+        let failures = failures + 1
+      else
+        meas ac phase find loop_phase at=$&crossover
+        let margin = 180 + phase
+        let crossover_mhz = crossover / 1e6
+        echo "$path loop at code $code, load $load: $&margin degrees at $&crossover_mhz MHz"
+        if opened > 0
+          if margin < worst_miller
+            let worst_miller = margin
+            let worst_miller_crossover = crossover_mhz
+          end
+        else
+          if margin < worst
+            let worst = margin
+            let worst_crossover = crossover_mhz
+          end
+        end
+      end
+    end
+
+    foreach load divider core both
+      alter cground_{$load} capacitance = 1e-18
+    end
+    let opened = opened + 1
   end
 end
 
 if failures > 0
-  echo "error: $&failures cases without a crossover"
+  echo "error: $&failures loop measurements failed"
   quit 1
 end
+echo "miller_pm_deg = $&worst_miller"
+echo "miller_crossover_mhz = $&worst_miller_crossover"
 echo "pm_deg = $&worst"
 echo "crossover_mhz = $&worst_crossover"
 .endc

@@ -1,0 +1,494 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import scipy.signal as filters
+
+from kanfilt import measure
+from kanfilt.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+TONE = 200e3
+PERIOD = 1 / TONE
+OMEGA = 2 * math.pi * TONE
+
+
+def write_wrdata(path, scale, *vectors):
+    lines = []
+    for index, point in enumerate(scale):
+        fields = []
+        for vector in vectors:
+            value = vector[index]
+            fields.append(point)
+            fields += [value.real, value.imag] if np.iscomplexobj(vector) else [value]
+        lines.append("".join(f"{field: .8e} " for field in fields))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def uneven_time(stop, step, seed, marks=()):
+    generator = np.random.default_rng(seed)
+    steps = step * generator.uniform(0.5, 1.5, int(2 * stop / step) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.unique(np.concatenate((time[time < stop], [stop], marks)))
+
+
+def butterworth(frequency, corner=1e6):
+    numerator, denominator = filters.butter(3, 2 * math.pi * corner, analog=True)
+    return filters.freqs(numerator, denominator, 2 * math.pi * frequency)[1]
+
+
+def sweep(points_per_decade=20, offset=0.37):
+    return 10 ** (4 + (np.arange(3 * points_per_decade) + offset) / points_per_decade)
+
+
+def run_measure(bench, directory=None, environment=None):
+    command = [sys.executable, "-m", "kanfilt.measure", bench]
+    if directory is not None:
+        command += ["--dir", str(directory)]
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    env.update(environment or {})
+    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+
+
+@pytest.fixture
+def command(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+
+    def call(bench, directory=None, environment=None):
+        for name, value in (environment or {}).items():
+            monkeypatch.setenv(name, value)
+        arguments = [bench] if directory is None else [bench, "--dir", str(directory)]
+        try:
+            code = measure.main(arguments)
+        except SystemExit as stop:
+            code = stop.code
+        output = capsys.readouterr()
+        return subprocess.CompletedProcess(arguments, code, output.out, output.err)
+
+    return call
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert all(re.fullmatch(r"\w+ = \S+", line) for line in lines), result.stdout
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+# read_wrdata
+
+def test_read_real_vectors(tmp_path):
+    time = np.array([0.0, 1e-9, 2.5e-9])
+    first, second = np.array([0.1, -0.2, 0.3]), np.array([1.0, 2.0, -3.0])
+    write_wrdata(tmp_path / "tran.txt", time, first, second)
+    scale, *vectors = measure.read_wrdata(tmp_path / "tran.txt", 2)
+    assert np.array_equal(scale, time)
+    assert np.array_equal(vectors[0], first)
+    assert np.array_equal(vectors[1], second)
+
+
+def test_read_complex_vector(tmp_path):
+    frequency = np.array([1e4, 1e5, 1e6])
+    gain = np.array([1 - 0.5j, -0.25 + 2j, 3j])
+    write_wrdata(tmp_path / "ac.txt", frequency, gain)
+    scale, vector = measure.read_wrdata(tmp_path / "ac.txt", 1)
+    assert np.array_equal(scale, frequency)
+    assert np.array_equal(vector, gain)
+
+
+GOOD = " 1.00000000e+04  5.00000000e-01 \n 2.00000000e+04  4.00000000e-01 \n"
+
+
+@pytest.mark.parametrize(
+    "text, columns",
+    [
+        ("", 1),
+        ("\n\n", 1),
+        (GOOD.replace("4.00000000e-01", "4.0000x000e-01"), 1),
+        (GOOD + " 3.00000000e+04 \n", 1),
+        (GOOD.replace("4.00000000e-01", "nan"), 1),
+        (GOOD, 2),
+        (" frequency v(out)\n" + GOOD, 1),
+        (GOOD.replace("\n", "\n\n", 1), 1),
+        (" 1 2 3 1 2 3\n 2 2 3 2 2 3\n", 3),
+        (" 1 2 3 1 2 3\n 2 2 3 2.5 2 3\n", 2),
+    ],
+    ids=["empty", "blank", "garbled", "ragged", "nan", "columns", "header", "two_sweeps",
+         "complex_as_real", "scale"],
+)
+def test_read_bad_file(tmp_path, text, columns):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, columns)
+
+
+def test_read_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.read_wrdata(tmp_path / "absent.txt", 1)
+
+
+def test_read_number(tmp_path):
+    path = tmp_path / "enable.txt"
+    path.write_text("2.5E-06\n")
+    assert measure.read_number(path) == 2.5e-6
+    for text in ("", "2e-6 3e-6", "enable = 2e-6", "inf"):
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            measure.read_number(path)
+    with pytest.raises(MeasureError):
+        measure.read_number(tmp_path / "absent.txt")
+
+
+# cutoff and attenuation
+
+@pytest.mark.parametrize("form", [lambda gain: gain, np.abs, lambda gain: -0.5 * gain])
+def test_butterworth(form):
+    frequency = sweep()
+    gain = form(butterworth(frequency))
+    assert measure.cutoff(frequency, gain) == pytest.approx(1e6, rel=1e-4)
+    rejection = measure.attenuation(frequency, gain, 3e6)
+    assert rejection == pytest.approx(10 * math.log10(730), abs=0.01)
+    assert rejection == pytest.approx(28.6, abs=0.1)
+
+
+def dip(frequency, centre, depth):
+    return -depth * np.exp(-((np.log10(frequency / centre) / 0.2) ** 2))
+
+
+def dip_edge(centre, depth):
+    return centre * 10 ** (-0.2 * math.sqrt(math.log(depth / measure.HALF_POWER_DB)))
+
+
+@pytest.mark.parametrize("first, second", [(4.0, 20.0), (20.0, 4.0)])
+def test_cutoff_takes_first_crossing(first, second):
+    frequency = sweep(points_per_decade=50)
+    level = dip(frequency, 1e5, first) + dip(frequency, 1e6, second)
+    gain = 10 ** (level / 20)
+    assert measure.cutoff(frequency, gain) == pytest.approx(dip_edge(1e5, first), rel=1e-4)
+
+
+def test_cutoff_refers_to_lowest_frequency():
+    frequency = sweep(points_per_decade=50)
+    peaking = 10 ** (-dip(frequency, 1e5, 2.0) / 20)
+    gain = butterworth(frequency) * peaking
+    assert measure.cutoff(frequency, gain) == pytest.approx(1e6, rel=1e-4)
+
+
+def test_cutoff_without_crossing():
+    frequency = sweep()
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.cutoff(frequency, butterworth(frequency, corner=1e9))
+    numerator, denominator = filters.butter(3, 2 * math.pi * 1e6, btype="high", analog=True)
+    high_pass = filters.freqs(numerator, denominator, 2 * math.pi * frequency)[1]
+    with pytest.raises(MeasureError):
+        measure.cutoff(frequency, high_pass)
+
+
+def test_gain_bad_input():
+    frequency = sweep()
+    gain = butterworth(frequency)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.attenuation(frequency, gain, 20e6)
+    with pytest.raises(MeasureError, match="monotonic"):
+        measure.cutoff(frequency[::-1], gain[::-1])
+    with pytest.raises(MeasureError):
+        measure.cutoff(frequency, gain[:-1])
+    with pytest.raises(MeasureError):
+        measure.cutoff([], [])
+    broken = gain.copy()
+    broken[5] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        measure.cutoff(frequency, broken)
+
+
+# integrated noise
+
+def test_white_noise():
+    frequency = 10 ** (3 + np.arange(81) / 20)
+    density = np.full(frequency.size, 10e-9)
+    total = measure.integrated_noise(frequency, density, 1e3, 2e6)
+    assert total == pytest.approx(14.1386e-6, rel=1e-5)
+    assert measure.integrated_noise(frequency, density, 1e4, 1e5) == pytest.approx(3e-6, rel=1e-9)
+
+
+def test_flicker_noise():
+    frequency = 10 ** (3 + np.arange(81) / 20)
+    density = np.sqrt(1e-14 / frequency)
+    assert measure.integrated_noise(frequency, density, 1e3, 2e6) == pytest.approx(
+        math.sqrt(1e-14 * math.log(2000)), rel=1e-9
+    )
+    white_and_flicker = np.sqrt(1e-16 * (1 + 1e5 / frequency))
+    assert measure.integrated_noise(frequency, white_and_flicker, 1e3, 2e6) == pytest.approx(
+        math.sqrt(1e-16 * (2e6 - 1e3 + 1e5 * math.log(2000))), rel=2e-3
+    )
+
+
+def test_noise_bad_input():
+    frequency = 10 ** (3 + np.arange(61) / 20)
+    density = np.full(frequency.size, 10e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.integrated_noise(frequency, density, 1e3, 2e6)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.integrated_noise(frequency, density, 500, 1e5)
+    with pytest.raises(MeasureError, match="reversed"):
+        measure.integrated_noise(frequency, density, 1e5, 1e4)
+    negative = density.copy()
+    negative[3] = -1e-9
+    with pytest.raises(MeasureError, match="non-negative"):
+        measure.integrated_noise(frequency, negative, 1e3, 1e5)
+    swapped = frequency.copy()
+    swapped[[4, 5]] = swapped[[5, 4]]
+    with pytest.raises(MeasureError, match="monotonic"):
+        measure.integrated_noise(swapped, density, 1e3, 1e5)
+
+
+# harmonic distortion
+
+def distorted(time, second=0.0, third=0.01):
+    phase = OMEGA * time
+    harmonics = second * np.sin(2 * phase) + third * np.sin(3 * phase - 1.1)
+    signal = 0.3 + np.sin(phase + 0.4) + harmonics
+    # a start-up glitch sits ahead of the last whole periods
+    return signal + np.where(time < 0.25 * PERIOD, 0.5, 0.0)
+
+
+def test_third_harmonic():
+    time = uneven_time(10.3 * PERIOD, PERIOD / 100, seed=1)
+    level = measure.harmonic_distortion(time, distorted(time), TONE)
+    assert level == pytest.approx(-40.0, abs=0.01)
+
+
+def test_picks_requested_harmonic():
+    time = uneven_time(10.3 * PERIOD, PERIOD / 100, seed=2)
+    signal = distorted(time, second=0.03)
+    second = measure.harmonic_distortion(time, signal, TONE, 2)
+    assert second == pytest.approx(20 * math.log10(0.03), abs=0.01)
+    assert measure.harmonic_distortion(time, signal, TONE, 3) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_distortion_bad_input():
+    time = uneven_time(3.9 * PERIOD, PERIOD / 100, seed=3)
+    with pytest.raises(MeasureError, match="whole period"):
+        measure.harmonic_distortion(time, distorted(time), TONE)
+    coarse = np.linspace(0, 10 * PERIOD, 41)
+    with pytest.raises(MeasureError, match="too few"):
+        measure.harmonic_distortion(coarse, distorted(coarse), TONE)
+    time = uneven_time(10 * PERIOD, PERIOD / 100, seed=4)
+    with pytest.raises(MeasureError, match="monotonic"):
+        measure.harmonic_distortion(time[::-1], distorted(time), TONE)
+
+
+# tone
+
+@pytest.mark.parametrize("phase", [0.5, -0.5])
+def test_tone(phase):
+    time = uneven_time(6 * PERIOD, PERIOD / 50, seed=5)
+    signal = 0.1 + 0.3 * np.sin(OMEGA * time + phase)
+    amplitude, fitted = measure.tone(time, signal, TONE, 1.3 * PERIOD, 4.1 * PERIOD)
+    assert amplitude == pytest.approx(0.3, rel=1e-9)
+    assert fitted == pytest.approx(phase, abs=1e-9)
+
+
+@pytest.mark.parametrize("early, late", [(1.0, 2.0), (2.0, 1.0)])
+def test_tone_window(early, late):
+    time = uneven_time(10 * PERIOD, PERIOD / 50, seed=6, marks=[5 * PERIOD])
+    signal = np.where(time < 5 * PERIOD, early, late) * np.sin(OMEGA * time)
+    amplitude, _ = measure.tone(time, signal, TONE, 0, 5 * PERIOD)
+    assert amplitude == pytest.approx(early, rel=1e-3)
+    amplitude, _ = measure.tone(time, signal, TONE, 5 * PERIOD, 10 * PERIOD)
+    assert amplitude == pytest.approx(late, rel=1e-3)
+
+
+def test_tone_bad_input():
+    time = uneven_time(6 * PERIOD, PERIOD / 50, seed=7)
+    signal = np.sin(OMEGA * time)
+    with pytest.raises(MeasureError, match="shorter"):
+        measure.tone(time, signal, TONE, PERIOD, 1.9 * PERIOD)
+    with pytest.raises(MeasureError, match="reversed"):
+        measure.tone(time, signal, TONE, 4 * PERIOD, PERIOD)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.tone(time, signal, TONE, 2 * PERIOD, 7 * PERIOD)
+
+
+# settling error
+
+ENABLE = 1e-6
+AFTER = 4e-6
+AMPLITUDE = 0.5
+
+
+def wake(error, length=40e-6, marks=()):
+    stop = ENABLE + length
+    time = uneven_time(stop, PERIOD / 100, seed=8, marks=[ENABLE, ENABLE + AFTER, *marks])
+    elapsed = time - ENABLE
+    settled = 0.05 + AMPLITUDE * np.sin(OMEGA * time + 0.3) + 0.02 * np.sin(3 * OMEGA * time)
+    return time, np.where(elapsed >= 0, settled + error(elapsed), 0.0)
+
+
+def decaying(elapsed):
+    return 0.05 * np.exp(-elapsed / 1e-6)
+
+
+def bump(elapsed, centre, height):
+    return height * AMPLITUDE * np.exp(-(((elapsed - centre) / 0.1e-6) ** 2))
+
+
+def settle(time, signal, enable=ENABLE):
+    return measure.settling_error(time, signal, TONE, enable, AFTER, 4)
+
+
+def test_decaying_error():
+    time, signal = wake(decaying)
+    assert settle(time, signal) == pytest.approx(100 * 0.05 * math.exp(-4) / AMPLITUDE, rel=1e-6)
+
+
+def test_growing_error_is_large():
+    time, signal = wake(lambda elapsed: 0.0005 * np.exp(elapsed / 8e-6))
+    assert settle(time, signal) > 8
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.05), (0.05, 0.03)])
+def test_settling_takes_worst(first, second):
+    def error(elapsed):
+        return bump(elapsed, 8e-6, first) + bump(elapsed, 14e-6, second)
+
+    time, signal = wake(error, marks=[ENABLE + 8e-6, ENABLE + 14e-6])
+    assert settle(time, signal) == pytest.approx(5.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("centre, counted", [(3.5e-6, False), (4.5e-6, True)])
+def test_settling_starts_after_delay(centre, counted):
+    def error(elapsed):
+        return decaying(elapsed) + bump(elapsed, centre, 0.5)
+
+    time, signal = wake(error, marks=[ENABLE + centre])
+    expected = 100 * 0.05 * math.exp(-(centre if counted else AFTER) / 1e-6) / AMPLITUDE
+    assert settle(time, signal) == pytest.approx(expected + (50 if counted else 0), rel=1e-4)
+
+
+def test_settling_bad_input():
+    time, signal = wake(decaying, length=AFTER + 4.9 * PERIOD)
+    with pytest.raises(MeasureError, match="shorter"):
+        settle(time, signal)
+    time, signal = wake(decaying, length=AFTER + 5.1 * PERIOD)
+    assert settle(time, signal) < 1
+    with pytest.raises(MeasureError, match="outside"):
+        settle(time, signal, enable=60e-6)
+    with pytest.raises(MeasureError):
+        measure.settling_error(time, signal, TONE, ENABLE, AFTER, 0)
+
+
+# command line
+
+def test_command_needs_folder(command):
+    result = command("noise")
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+    assert result.stdout == ""
+
+
+def test_command_missing_file(tmp_path, command):
+    result = command("wake", tmp_path)
+    assert result.returncode != 0
+    assert "wake.txt" in result.stderr
+    assert result.stdout == ""
+
+
+def test_command_garbled_file(tmp_path, command):
+    (tmp_path / "hd3.txt").write_text(" 0.0 0.0\n 1e-9 garbled\n")
+    result = command("hd3", tmp_path)
+    assert result.returncode != 0
+    assert "line 2" in result.stderr
+    assert result.stdout == ""
+
+
+def test_command_needs_low_start(tmp_path, command):
+    frequency = 10 ** (5 + np.arange(41) / 20)
+    for name in ("cutoff_ac.txt", "untrimmed_ac.txt"):
+        write_wrdata(tmp_path / name, frequency, butterworth(frequency))
+    result = command("cutoff", tmp_path)
+    assert result.returncode != 0
+    assert "sweep starts" in result.stderr
+
+
+def test_command_reads_environment(tmp_path, command):
+    frequency = 10 ** (3 + np.arange(81) / 20)
+    write_wrdata(tmp_path / "noise.txt", frequency, np.full(frequency.size, 10e-9))
+    result = command("noise", environment={"SIGNOFF_DIR": str(tmp_path)})
+    assert figures(result) == {"noise_uvrms": pytest.approx(14.1386, rel=1e-5)}
+
+
+# a doubly terminated ladder on each side is an exact Butterworth response,
+# and the behavioural sources give known distortion, settling and gain
+DECK = """measure readback
+vinp inp 0 dc 0 ac 0.5
+vinn inn 0 dc 0 ac 0.5 180
+rsp inp ap 1k
+c1p ap 0 159.1549p
+l1p ap bp 318.3099u
+c2p bp 0 159.1549p
+rlp bp 0 1k
+rsn inn an 1k
+c1n an 0 159.1549p
+l1n an bn 318.3099u
+c2n bn 0 159.1549p
+rln bn 0 1k
+bhd3 hd3 0 v = 0.1*sin(2*pi*200k*time) + 0.001*sin(6*pi*200k*time + 0.7)
+bout wout 0 v = u(time-2u)*(0.1*sqrt(3)*sin(2*pi*200k*time) + 0.02*exp(-(time-2u)/1u))
+bin win 0 v = 0.1*sin(2*pi*200k*time)
+.control
+set num_threads=1
+ac dec 50 10k 10meg
+wrdata cutoff_ac.txt v(bp)-v(bn)
+alter c1p = 127.3239p
+alter c2p = 127.3239p
+alter c1n = 127.3239p
+alter c2n = 127.3239p
+alter l1p = 254.6479u
+alter l1n = 254.6479u
+ac dec 50 10k 10meg
+wrdata untrimmed_ac.txt v(bp)-v(bn)
+tran 10n 50u 0 10n
+wrdata hd3.txt v(hd3)
+wrdata wake.txt v(wout) v(win)
+let enable = 2e-6
+echo $&enable > wake_enable.txt
+reset
+noise v(bp,bn) vinp dec 20 1k 10meg
+setplot previous
+wrdata noise.txt onoise_spectrum
+noise v(bp,bn) vinp lin 4000 1k 2meg
+echo $&onoise_total > total.txt
+.endc
+.end
+"""
+
+
+def test_ngspice_readback(tmp_path, command):
+    (tmp_path / "deck.sp").write_text(DECK)
+    run = subprocess.run(
+        ["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60
+    )
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "Error" not in run.stdout + run.stderr
+
+    cutoff = figures(run_measure("cutoff", tmp_path))
+    assert cutoff == {
+        "f3db_mhz": pytest.approx(1.0, rel=1e-3),
+        "atten_3mhz_db": pytest.approx(10 * math.log10(730), abs=0.05),
+        "f3db_untrimmed_mhz": pytest.approx(1.25, rel=1e-3),
+    }
+    total = measure.read_number(tmp_path / "total.txt")
+    noise = figures(command("noise", tmp_path))
+    assert noise == {"noise_uvrms": pytest.approx(total * 1e6, rel=3e-3)}
+    assert figures(command("hd3", tmp_path)) == {"hd3_dbc": pytest.approx(-40.0, abs=0.05)}
+    assert figures(command("wake", tmp_path)) == {
+        "settle_err_pct": pytest.approx(100 * 0.02 * math.exp(-4) / (0.1 * math.sqrt(3)), rel=0.02),
+        "gain_db": pytest.approx(10 * math.log10(3), abs=0.01),
+    }

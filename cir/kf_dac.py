@@ -1,4 +1,3 @@
-"""Writes kf_dac.spice, the resistor string and switch tree of the rail DAC."""
 import pathlib
 
 UNITS = 336
@@ -6,11 +5,18 @@ FIRST_TAP = 140
 TAPS = 64
 BITS = 6
 
+# 336 units of about 360 ohm draw 10 uA from 1.2 V, w=1.41 keeps the head under two thirds of a unit
 UNIT = "sky130_fd_pr__res_high_po w=1.41 l=0.35"
-SWITCH = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+
+# vtap drives only a gate, so minimum switches do; lvt keeps them on at a 0.725 V tap and a 1.7 V supply
+SWITCH = "sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+
+# l=0.18 for leakage in sleep at 1.9 V and 70 C
 INVERTER_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26"
-FOOTER = "sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2"
+
+# about 40 ohm on, 0.02 % of the 50 kohm below the first tap
+FOOTER = "sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.4"
 
 
 def string_node(index):
@@ -28,14 +34,14 @@ def lines():
         "* footer, open in sleep",
         f"xfooter s0 en vss vss {FOOTER}",
         "",
-        "* string, 1.2 V over 336 units of about 360 ohm",
+        f"* string, taps at units {FIRST_TAP} to {FIRST_TAP + TAPS - 1}",
     ]
     for index in range(UNITS):
         text.append(f"xr{index} {string_node(index)} {string_node(index + 1)} vss {UNIT}")
     text += ["", "* code complements"]
     for bit in range(BITS):
-        text.append(f"xinvn{bit} code{bit}_b code{bit} vss vss {INVERTER_N}")
-        text.append(f"xinvp{bit} code{bit}_b code{bit} vdd vdd {INVERTER_P}")
+        text.append(f"xinvertn{bit} code{bit}_b code{bit} vss vss {INVERTER_N}")
+        text.append(f"xinvertp{bit} code{bit}_b code{bit} vdd vdd {INVERTER_P}")
     text += ["", "* switch tree, lsb next to the string"]
     level = [string_node(FIRST_TAP + tap) for tap in range(TAPS)]
     for bit in range(BITS):

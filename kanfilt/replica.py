@@ -27,8 +27,10 @@ def netlist(design=None):
              f"common={core.common_fingers(DAMPING_FINGERS)}",
              "xnegative vdd local vss pbias off outp outn kf_negative",
              "",
-             "* preset pulls one side low while disabled, the loop starts from a large state",
-             "xpreset outn off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6",
+             "* preset holds x1 apart by the rail while disabled, so the loop starts from a large state",
+             "* the pull-up is long, because its drain diode into the unpowered wells leaks while held",
+             "xpresetup outp repl_en rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4",
+             "xpresetdown outn off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6",
              "",
              "* state capacitors at trim 10"]
     nodes = ["outp outn", "x2p x2n"]

@@ -55,7 +55,15 @@ def rail_for(table, gm):
     return float(np.interp(gm, table["gm"], table["rail"]))
 
 
-UNIT = {"wn": 1.0, "ln": 2.0, "wp": 1.0, "lp": 0.35, "stack": 3}
+UNIT = {"wn": 1.0, "ln": 3.6, "wp": 1.0, "lp": 0.35, "stack": 6}
+TARGET_GM = 14.96e-6
+MIM_SHIFT = {"nom": 1.0, "high": 1.115, "low": 0.89}
+TRIM_STEP = 0.12
+
+
+def trim_factor(trim):
+    # trim 00 connects all three groups, 11 none, trim 10 is the design value
+    return (1 + TRIM_STEP * (3 - trim)) / (1 + TRIM_STEP)
 
 
 def main():
@@ -65,6 +73,8 @@ def main():
         parser.add_argument(f"--{key}", type=type(value), default=value)
     args = parser.parse_args()
     unit = {key: getattr(args, key) for key in UNIT}
+    corners = kit.corners()
+    summary = []
     for corner in ("tt", "ss_cold", "ff_hot"):
         table = sweep(corner, unit, f"{args.out}/{corner}")
         print(corner)
@@ -72,6 +82,14 @@ def main():
             rail, vc, gm, go, current = row
             print(f"  {rail:.3f} V  vc {vc:.3f}  gm {gm * 1e6:6.2f} uS  gm/go {gm / go:5.1f}"
                   f"  {current * 1e6:6.3f} uA  gm/i {gm / current:5.1f}")
+        shift = MIM_SHIFT[corners[corner].get("cap", "nom")]
+        rails = [rail_for(table, TARGET_GM * shift * trim_factor(trim)) for trim in range(4)]
+        summary.append((corner, shift, rails))
+    print(f"rail for the unit gm of {TARGET_GM * 1e6:.2f} uS, by trim (- is outside 1.00 to 1.45 V)")
+    for corner, shift, rails in summary:
+        text = "  ".join(f"{trim:02b} {rail:.3f}" if rail else f"{trim:02b}   -  " for trim, rail in
+                         zip(range(4), rails))
+        print(f"  {corner:8} mim x{shift:.3f}  {text}")
 
 
 if __name__ == "__main__":

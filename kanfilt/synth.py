@@ -1,6 +1,7 @@
 import argparse
 import sys
 
+import control
 import numpy as np
 import scipy.linalg
 
@@ -82,6 +83,18 @@ def check_sensitivity(a, b, c, points=None, tolerance=1e-9):
     return error
 
 
+def check_realisation(a, b, c, d, numerator, denominator, tolerance=1e-9):
+    # the realisation's own transfer function, by python-control, against the specified one
+    system = control.ss2tf(control.ss(a, b.reshape(-1, 1), c.reshape(1, -1), d))
+    points = 1j * np.logspace(-2, 2, 21)
+    found = np.array([system(point) for point in points])
+    expected = np.polyval(numerator, points) / np.polyval(denominator, points)
+    error = np.max(np.abs(found - expected) / np.abs(expected))
+    if error > tolerance:
+        raise SynthesisError(f"the realisation misses the transfer function by {error:.1e}")
+    return error
+
+
 def capacitor_ratios(a, b, c):
     # least noise at fixed total capacitance: C_i ~ sqrt(noise weight x coefficient sum)
     observability = scipy.linalg.solve_continuous_lyapunov(a.T, -np.outer(c, c))
@@ -121,6 +134,7 @@ SCALE = 10.25
 
 def design(numerator=BUTTERWORTH[0], denominator=BUTTERWORTH[1], scale=SCALE):
     a, b, c, d = orthonormal(numerator, denominator)
+    check_realisation(a, b, c, d, numerator, denominator)
     check_sensitivity(a, b, c)
     weights, sums, ratios = capacitor_ratios(a, b, c)
     fingers, capacitance, error = multipliers(a, b, ratios, scale)

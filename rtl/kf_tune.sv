@@ -1,5 +1,7 @@
 module kf_tune #(
-  parameter int THRESHOLD = 505
+  // the replica count that puts the filter at 1.000 MHz, less half a code,
+  // calibrated once at typical on the transistor search
+  parameter int THRESHOLD = 535
 ) (
   input  logic       clk,
   input  logic       rst_n,

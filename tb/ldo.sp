@@ -181,8 +181,16 @@ if failures > 0
   echo "error: $&failures loop measurements failed"
   quit 1
 end
+echo "main_pm_deg = $&worst"
+echo "main_crossover_mhz = $&worst_crossover"
 echo "miller_pm_deg = $&worst_miller"
 echo "miller_crossover_mhz = $&worst_miller_crossover"
+
+* the regulator is stable only if both loops are
+if worst_miller < worst
+  let worst = worst_miller
+  let worst_crossover = worst_miller_crossover
+end
 echo "pm_deg = $&worst"
 echo "crossover_mhz = $&worst_crossover"
 .endc

@@ -1,8 +1,8 @@
 * tuning search with the arithmetic of kf_tune
 * threshold is the calibrated target less half a code, equal to kf_tune's THRESHOLD
 .control
-set threshold = 517
-let window = 45u
+set threshold = 535
+let window = 40u
 let trim = 0
 let code = 0
 let step = 0
@@ -34,9 +34,9 @@ repeat 8
   reset
 
   * count 32 MHz over 16 replica periods once the replica has settled
-  let stop = 13u + window
+  let stop = 8u + window
   tran 10n $&stop 0 20n
-  meas tran counted trig v(repl_clk) val=0.85 rise=1 td=13u targ v(repl_clk) val=0.85 rise=17 td=13u
+  meas tran counted trig v(repl_clk) val=0.85 rise=1 td=8u targ v(repl_clk) val=0.85 rise=17 td=8u
   let count = floor(counted * 32e6)
   if count > 4095
     let count = 4095
@@ -51,7 +51,7 @@ repeat 8
       let code = trial_code
     end
   end
-  let window = counted * 1.3
+  let window = counted * 1.2
   let step = step + 1
 end
 

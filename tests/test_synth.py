@@ -68,3 +68,12 @@ def test_command_line_reports_failure(capsys):
     assert "not Hurwitz" in capsys.readouterr().err
     assert synth.main([]) == 0
     assert "0.2887" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("row, column, factor", [(0, 1, 2.0), (2, 2, -1.0)])
+def test_realisation_check_catches_a_wrong_coefficient(row, column, factor):
+    a, b, c, d = synth.orthonormal(*synth.BUTTERWORTH)
+    assert synth.check_realisation(a, b, c, d, *synth.BUTTERWORTH) < 1e-9
+    a[row, column] *= factor
+    with pytest.raises(synth.SynthesisError):
+        synth.check_realisation(a, b, c, d, *synth.BUTTERWORTH)

@@ -1,0 +1,39 @@
+Design notes
+============
+
+Each failure met while building kanfilt is kept here with its cause and its fix. Figures come from schematic runs at the corner named.
+
+Core passband gain 1.1 dB low
+-----------------------------
+
+The first core, with self-loaded and cross-coupled common-mode inverters of equal size, gave 3.66 dB of passband gain at tt against 4.77 dB by design. The output conductance of the inverters (gm/go is 55 to 110 for the unit finger) was left uncancelled and damped the two lossless integrators. The cross-coupled fingers were made 3 % wider than the self-loaded ones, so their extra negative conductance cancels the output conductance at typical. The core then gave 4.85 dB at tt, 4.93 dB at ss_cold and 4.29 dB at ff_hot (scratch AC runs of the core on an ideal rail at the rail and trim that each corner needs).
+
+Header device without a model
+-----------------------------
+
+The replica's header was first drawn as a pfet_01v8_lvt of L = 0.15 um, which has no model ("could not find a valid modelname"). The lvt PMOS starts at L = 0.35 um, which the header now uses.
+
+Asleep in the operating point
+-----------------------------
+
+The first AC run of the cutoff bench gave an output near 1e-10 V. The bench's en source was a PWL that rose at 1 us, so the operating point, and with it the AC analysis, saw the circuit asleep. The fixture now has a parameter asleep that sets the level of en before its edge, so AC and noise runs are awake from the start and only the wake bench starts asleep.
+
+Replica preset without effect
+-----------------------------
+
+The replica bench first gave a start-up of 21.7 us at tt against 20 us. The preset pulled one output low while the replica was disabled, but with the header open every node of the replica is at ground anyway, so both sides rose together at enable and the oscillation grew from numerical noise. The preset now holds x1 apart by the whole rail (a long PMOS pulls outp to the rail, an NMOS pulls outn to ground) while repl_en is low, and the loop starts from a large state. Start-up fell to 1.8 us at tt, 4.9 us at ss_cold and 0.5 us at ff_hot.
+
+Replica dead at the fast corner
+-------------------------------
+
+With a 1.5 uA tail in the negative-gm cell the replica stopped after a few periods at ff_hot at code 32. There the unit gm is 20 uS, since code 32 is far above what the fast corner needs, and the damping it sets outgrew the cell's fixed negative gm. The tail was raised to about 3.7 uA, which keeps the loop running up to code 63 at ff_hot (unit gm 27 uS). Near the final code every corner has a unit gm of 13 to 17 uS, so the amplitude there, and the frequency pull that comes with it, are alike at every corner and are calibrated once at typical.
+
+Noise sweep ending short of the band
+------------------------------------
+
+A noise sweep of ``dec 20 1k 2meg`` ends at 1.995 MHz, because ngspice does not add the stop point, and the integral to 2 MHz then falls outside the data. The noise bench sweeps to 10 MHz, and the measurement refuses a band that ends outside its data instead of extrapolating.
+
+Logic bench
+-----------
+
+Icarus 13's ``$isunknown`` returned 1 for any concatenation, even of known bits, so the reset test first failed at every edge. The bench now gathers the outputs into one declared vector and tests that. The bench's replica model first kept oscillating after repl_en fell, so a search started within the leftover half-period saw an old edge count, and the timeout case passed for the wrong reason. The model now stops at once when repl_en falls, and the timeout case checks which step the search had reached. A timeout check whose condition was passed to a task as an argument was read before the search ran. It is now evaluated after the search ends.

@@ -1,0 +1,69 @@
+# kanfilt
+
+kanfilt is a third-order 1 MHz Butterworth low-pass Gm-C channel filter for the baseband of a duty-cycled 2.4 GHz receiver, on SKY130 at 1.8 V (1.7 to 1.9 V, 0 to 70 C). Its transconductors are balanced CMOS inverter cells whose gm is set by their own supply, a regulated tuning rail. A replica oscillator and a binary search find the rail code and a coarse capacitor trim once, and the code is then held in logic. Each wake therefore needs only the regulator to settle, and no tuning loop runs while the receiver is awake.
+
+```
+ vref 1.2 V --> kf_dac --vtap--> kf_ldo --rail 1.00-1.45 V--+--> kf_core --> outp, outn (+4.8 dB)
+               6-bit string     gain 2,                      |    inp, inn --^      ^ trim[1:0]
+                 ^ code[5:0]    power gate                   +--> kf_vcm --> vcm
+                 |                                           +--> kf_replica --> kf_slicer --> repl_clk
+            kf_tune (SystemVerilog) <-- clk 32 MHz                (search only)                    |
+                 +--> repl_en, trim[1:0]                                                           |
+                 <-----------------------------------------------------------------------------------+
+ en --> kf_bias, kf_ldo, kf_dac (sleep when low)
+```
+
+The filter is an orthonormal state-space realisation of T(s) = 0.5/(s^3+2s^2+2s+1), synthesised by the intermediate transfer function method (Snelgrove and Sedra), in the form that Doicaru and Andrei use for their 1 MHz Gm-C filter ("A CMOS Gm-C State-Space 1MHz Low-Pass Active Filter"). The output is the first state, so the passband gain is 1/c1 = 4.77 dB.
+
+## Results
+
+Figures of the schematic at the typical corner (tt, 1.8 V, 27 C) from `make` (each bench run by `signoff sim` at tt, no mismatch). The core is not drawn yet, so no figure is of an extracted layout. The sign-off run in CI (`make check`) holds every row at all three corners and the mismatch rows over 8 samples, and prints its own table.
+
+RESULTS
+
+## Blocks
+
+| Cell | File | Function |
+|---|---|---|
+| kf_gm | cir/kf_gm.spice | balanced inverter transconductor, six inverters, fingers set by the instance |
+| kf_core | cir/kf_core.spice | six cells and three floating MIM state capacitors with a 2-bit trim, typed out by `python3 -m kanfilt.core` |
+| kf_trim | cir/kf_trim.spice | thermometer decode of trim[1:0] for the switched capacitor groups |
+| kf_vcm | cir/kf_vcm.spice | self-biased unit inverter, the core's common mode |
+| kf_dac | cir/kf_dac.spice | 6-bit res_high_po string and NMOS tree, typed out by `cir/kf_dac.py` |
+| kf_bias | cir/kf_bias.spice | bias current from vref through a res_high_po resistor |
+| kf_ldo | cir/kf_ldo.spice | two-stage Miller regulator with a PMOS pass device and a power gate |
+| kf_replica | cir/kf_replica.spice | two unit integrators in a loop with the filter's trim, typed out by `python3 -m kanfilt.replica` |
+| kf_negative | cir/kf_negative.spice | cross-coupled pair that starts the replica and sets its amplitude |
+| kf_slicer | cir/kf_slicer.spice | comparator from the replica's sine to repl_clk |
+| kf_top | cir/kf_top.spice | the whole analog circuit |
+| kf_tune | rtl/kf_tune.sv | the search and the held code, with its clock gate in rtl/kf_clock_gate.sv |
+
+## Ports of kf_top
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V | supply and ground |
+| vref | input | 1.2 V | reference for the DAC and the bias |
+| en | input | vdd logic | 1 wakes, 0 sleeps |
+| repl_en | input | vdd logic | replica and slicer on, during the search only |
+| code[5:0] | input | vdd logic | rail code, rail = 1.000 V + code x 7.14 mV |
+| trim[1:0] | input | vdd logic | capacitor trim, 00 connects all three groups (slowest), 11 none (fastest) |
+| inp, inn | input | vcm +/- 50 mV | differential input, common mode from vcm |
+| outp, outn | output | vcm +/- 0.3 V | differential output |
+| vcm | output | 0.50 to 0.72 V | core common mode |
+| repl_clk | output | vdd logic | replica clock to kf_tune |
+
+kf_tune has the inputs clk, rst_n, en, start and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less half a code. It was calibrated once at typical to 535 from the transistor search (code 32 counts 558 at an untrimmed cutoff of 0.967 MHz, one code moves the count by about 9). The 32 MHz clock must be synchronous with en and start, and reaches the registers only while a search runs or a start is pending.
+
+## Use
+
+Two commands set up and run the project.
+
+| Command | What it does |
+|---|---|
+| `make` | the main job: the synthesis, then every bench of the whole circuit at tt, and the results table |
+| `make check` | the tests (`make test`: synthesis, measurement, logic bench), then `signoff run` on each configuration in signoff/ |
+
+`.ci/run` installs the Python packages that the project imports (numpy, scipy, control, matplotlib, pytest), runs `make check`, prints signoff/pending and the CI wall time.
+
+The project needs ngspice 45, Icarus Verilog, Yosys, the SKY130 kit under `$PDK_ROOT`, and the sign-off tool `signoff`, which judges every figure against the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds each row, cell and planted fault of the specification not met or not built yet, with its reason.

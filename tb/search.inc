@@ -51,7 +51,8 @@ repeat 8
       let code = trial_code
     end
   end
-  let window = counted * 1.2
+  * the next trial can be a good deal slower than this one after a fast decision
+  let window = counted * 1.8
   let step = step + 1
 end
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, and faults D1 onwards were found while building the first cut.
+The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, and fault D1 was found while building the first cut.
 
 First measurement of the rail span
 ----------------------------------
@@ -34,17 +34,17 @@ Review table
      - The threshold spread of the lvt pair moves the rail that a fixed gm needs by 0.45 to 0.6 V against 0.45 V of rail span, so the cutoff lands near 0.77 MHz at ss_cold and 1.27 MHz at ff_hot.
      - blocks cutoff
      - A 2-bit capacitor trim in 12 % steps, searched before the code. Long NMOS. err when the search ends at code 0 or 63.
-     - The unit sweep above. The cutoff bench prints code and trim at every corner. Run at tt only so far.
+     - The unit sweep above. The cutoff bench prints code and trim at every corner. In the sign-off run (schematic) the search ended at code 34 and trim 10 at tt, 55 and 11 at ss_cold, 15 and 00 at ff_hot, with the cutoff at 1.000, 0.992 and 0.972 MHz. Met.
    * - R2
      - Flicker noise of short devices is twice its budget.
      - blocks noise
      - Every PMOS a stack of six L = 0.35 um devices, every NMOS 3.6 um long.
-     - The noise bench at every corner. The flicker and thermal parts are not yet printed apart (pending).
+     - The noise bench at every corner gave 108, 102 and 111 uVrms (schematic). Met. The flicker and thermal parts are not yet printed apart.
    * - R3
      - Small devices and a quarter-size replica give 6 to 8 % cutoff spread.
      - blocks cutoff_mismatch
      - Device areas of 3.6 um2 (NMOS) and 2.1 um2 (PMOS) a finger. The replica is built from the filter's own unit fingers at half the mean state capacitance with the same trim.
-     - The cutoff_mismatch row (8 samples) runs in the sign-off run. The model's coefficient Monte Carlo is not built (pending).
+     - The cutoff_mismatch row gave 0.986 to 1.015 MHz over 8 samples at tt (schematic). Met. The model's coefficient Monte Carlo is not built and is listed in signoff/pending.
    * - R4
      - A search that keeps a bit while slow truncates, starts counting too early and reads a saturated count as an error.
      - risks cutoff
@@ -54,27 +54,27 @@ Review table
      - At ss_cold and code 0 the core is off, the regulator's load falls to its divider and its phase margin to under 20 degrees.
      - blocks ldo_phase_margin
      - Compensation that holds from the divider alone to core and replica.
-     - The ldo bench at codes 0, 32 and 63 with three loads.
+     - The ldo bench at codes 0, 32 and 63 with three loads gave a worst margin of 73.5, 76.0 and 71.6 degrees at tt, ss_cold and ff_hot (schematic). Met.
    * - R6
      - Start-up measured at code 0 cannot hold, while the search always starts the replica at code 32.
      - blocks replica_startup
      - Start-up row at code 32 and trim 10, 20 us, inside the first wait of 24 us.
-     - The replica bench.
+     - The replica bench gave 1.8, 4.9 and 0.5 us at tt, ss_cold and ff_hot (schematic). Met.
    * - R7
      - Integrator compression sets the replica's amplitude and pulls its frequency by corner.
      - risks cutoff
      - A separate negative-gm cell (kf_negative) with its own tail sets the amplitude near 60 mV a side, and the integrators stay linear.
-     - The cutoff bench prints the replica counts of each search step beside the cutoff.
+     - The cutoff bench prints the replica count of each search step beside the cutoff. The replica-to-filter ratio moves the result by 2.8 % at ff_hot against typical, inside the 5 % row.
    * - R8
      - Separate runs for each search step overrun the 30-minute CI.
      - risks CI
      - Each bench is one ngspice process with its search in .control, one mismatch draw.
-     - CI prints its wall time at the end.
+     - CI prints its wall time at the end. The sign-off run took 21 minutes on 8 cores.
    * - S1
      - The 32 MHz clock reaching the held registers in sleep costs tens of uA, and the sleep deck does not contain the logic.
      - blocks sleep_current
      - kf_tune gates its clock at its input with a latch-based gate, enabled only while a search runs or a start is pending.
-     - The logic bench checks that the gated clock does not toggle when idle. The routed kf_tune netlist in the sleep deck is not built (pending).
+     - The logic bench checks that the gated clock does not toggle when idle. The routed kf_tune netlist in the sleep deck is not built and is listed in signoff/pending.
    * - S2
      - A sleep during a search returns late replica edges, a trial reads slow, and a wrong code is held with no error.
      - risks cutoff
@@ -84,9 +84,14 @@ Review table
      - The natural reading of the trim connects more capacitance for a larger value, while the search keeps a bit when slow.
      - risks cutoff
      - Trim 00 connects all three groups and 11 none, so a larger trim is faster, as a larger code is. The logic bench's replica table covers all four trim values, and slow and fast parts end at trim 11 and 00.
-     - The logic bench cases slow and fast pass. The model's replica table is not built (pending).
+     - The logic bench cases slow and fast pass. The model's replica table is not built and is listed in signoff/pending.
    * - S4
      - A trim group of two capacitors in series whose inner plates are held at V_C when open still loads both outputs with its full capacitance, so the trim does nothing.
      - blocks cutoff at the corners
      - Each group is one capacitor (two halves of opposite orientation) with a series switch to each output. When open, a third switch shorts the capacitor, and the outputs see only the junctions of the open switches.
-     - The cutoff bench at every corner prints the trim found. At tt the untrimmed response (trim 10) was compared with trim 11 and 00 in a scratch run.
+     - A scratch AC run of the core at tt on an ideal 1.2285 V rail gave 0.826, 0.904, 1.000 and 1.118 MHz for trim 00, 01, 10 and 11. The cutoff bench prints the trim found at every corner. Fixed.
+   * - D1
+     - With self-loaded and cross-coupled common-mode inverters of equal size the inverters' output conductance is left in the two lossless integrators, and the passband gain falls to 3.66 dB at tt, below the 3.77 dB of the function rows.
+     - blocks function
+     - Cross-coupled fingers 3 % wider than the self-loaded ones.
+     - The wake bench gave 4.94, 5.04 and 4.26 dB at tt, ss_cold and ff_hot (schematic). Met.

@@ -17,9 +17,31 @@ The filter is an orthonormal state-space realisation of T(s) = 0.5/(s^3+2s^2+2s+
 
 ## Results
 
-Figures of the schematic at the typical corner (tt, 1.8 V, 27 C) from `make` (each bench run by `signoff sim` at tt, no mismatch). The core is not drawn yet, so no figure is of an extracted layout. The sign-off run in CI (`make check`) holds every row at all three corners and the mismatch rows over 8 samples, and prints its own table.
+Every figure below comes from the schematic, from one sign-off run (`signoff run signoff/kanfilt.toml`, the run that CI makes) at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low). Mismatch rows are 8 fixed-seed samples at tt. The core is not drawn yet, so no figure is of an extracted layout, and the rows that the specification sets on the extracted core stand open in signoff/pending until it is. Each bench that needs a tuned code first runs the whole transistor search on the replica in its own ngspice process.
 
-RESULTS
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| code and trim found | | 34, 10 | 55, 11 | 15, 00 | schematic |
+| -3 dB cutoff after the search | 0.95 to 1.05 MHz | 1.000 MHz | 0.992 MHz | 0.972 MHz | schematic |
+| same, 8 mismatch samples | 0.95 to 1.05 MHz | 0.986 to 1.015 MHz | | | schematic |
+| cutoff at code 32, trim 10 (untrimmed) | printed | 0.967 MHz | 0.527 MHz | 1.445 MHz | schematic |
+| attenuation at 3 MHz | 24 dB or more | 28.4 dB | 28.6 dB | 28.4 dB | schematic |
+| HD3, 200 mVpp at 200 kHz | -35 dBc or less | -43.0 dBc | -42.5 dBc | -50.1 dBc | schematic |
+| same, 8 mismatch samples | -35 dBc or less | -43.9 to -42.9 dBc | | | schematic |
+| output noise, 1 kHz to 2 MHz | 200 uVrms or less | 108 uVrms | 102 uVrms | 111 uVrms | schematic |
+| error against the settled waveform from 4 us after enable | 6 % or less | 0.0008 % | 0.0007 % | 0.0003 % | schematic |
+| passband gain at 200 kHz after wake | 3.77 to 5.77 dB | 4.94 dB | 5.04 dB | 4.26 dB | schematic |
+| active current, replica off | 1.0 mA or less | 0.527 mA | | | schematic |
+| sleep current | 2 uA or less | | | 0.072 uA | schematic, analog circuit only |
+| regulator phase margin, worst of 9 cases | 45 degrees or more | 73.5 deg | 76.0 deg | 71.6 deg | schematic |
+| replica start-up at code 32 and trim 10 | 20 us or less | 1.8 us | 4.9 us | 0.5 us | schematic |
+| logic bench failures | 0 | 0 | | | RTL in Icarus |
+
+The stretch rows are printed and gate nothing. The cutoff is within 2 % at tt and ss_cold but 2.8 % low at ff_hot, and HD3 reaches -45 dBc only at ff_hot. The sleep figure does not yet contain kf_tune, whose routed netlist is not built. The Verilog-A model and its agreement row, the OpenROAD flow of kf_tune, the drawn core and the faults that need them are not built yet, and signoff/pending lists each of them.
+
+![Response after the search at the three corners](doc/response.png)
+
+The plot is written by `python3 -m kanfilt.plots` from the cutoff runs of the sign-off run (schematic).
 
 ## Blocks
 
@@ -29,7 +51,7 @@ RESULTS
 | kf_core | cir/kf_core.spice | six cells and three floating MIM state capacitors with a 2-bit trim, typed out by `python3 -m kanfilt.core` |
 | kf_trim | cir/kf_trim.spice | thermometer decode of trim[1:0] for the switched capacitor groups |
 | kf_vcm | cir/kf_vcm.spice | self-biased unit inverter, the core's common mode |
-| kf_dac | cir/kf_dac.spice | 6-bit res_high_po string and NMOS tree, typed out by `cir/kf_dac.py` |
+| kf_dac | cir/kf_dac.spice | 6-bit res_high_po string and NMOS tree, typed out by `python3 -m kanfilt.dac` |
 | kf_bias | cir/kf_bias.spice | bias current from vref through a res_high_po resistor |
 | kf_ldo | cir/kf_ldo.spice | two-stage Miller regulator with a PMOS pass device and a power gate |
 | kf_replica | cir/kf_replica.spice | two unit integrators in a loop with the filter's trim, typed out by `python3 -m kanfilt.replica` |

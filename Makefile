@@ -1,5 +1,7 @@
+MAKEFLAGS += --jobs=8
+
 CONFIG := signoff/kanfilt.toml
-BENCHES := cutoff noise hd3 wake power sleep ldo replica
+BENCHES := cutoff noise hd3 wake power sleep ldo replica logic
 CORNER ?= tt
 PYTHON ?= python3
 

@@ -1,9 +1,8 @@
-* balanced inverter transconductor, output current into outp is +G (inp - inn)
 .subckt kf_gm rail vss inp inn outp outn signal=1 common=1 cross=1.03
-* unit finger: nfet 1/3.6 and a stack of six pfet 1/0.35 give 15 uS at the typical tuned rail
-* nfet l=3.6 for flicker noise and a 2.9 mV offset sigma a finger
-* pfet stacks keep l=0.35 a device with 2.1 um2 of gate a finger
-* junction areas: 0.29 um contacted diffusion, 0.25 um shared between stacked gates
+* a unit finger of nfet 1/3.6 and six stacked pfet 1/0.35 gives 15 uS at the typical rail
+* the long nfet keeps flicker noise down and its offset sigma near 2.9 mV a finger
+* the stack keeps each pfet at l=0.35 with 2.1 um2 of gate a finger
+* junction areas take 0.29 um of contacted and 0.25 um of shared diffusion
 
 * signal inverters, crossed for a positive coefficient
 xsn_n outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w={signal} l=3.6 nf={signal} ad={0.29*signal} as={0.29*signal} pd={2*signal+0.58} ps={2*signal+0.58}

@@ -79,11 +79,12 @@ kf_tune has the inputs clk, rst_n, en, start and repl_clk, and the outputs code[
 
 ## Use
 
-Two commands set up and run the project.
+Two commands set up and run the project, `make` for the main job and `make check` for the tests and the sign-off.
 
 | Command | What it does |
 |---|---|
 | `make` | the main job: the synthesis, then every bench of the whole circuit at tt, and the results table |
+| `make search-record` | the full transistor search at tt, recorded in runs/search_tt.txt |
 | `make check` | the tests (`make test`: synthesis, measurement, logic bench), then `signoff run` on each configuration in signoff/ |
 
 `.ci/run` installs the Python packages that the project imports (numpy, scipy, control, matplotlib, pytest), runs `make check`, prints signoff/pending and the CI wall time.

@@ -39,12 +39,12 @@ Review table
      - Flicker noise of short devices is twice its budget.
      - blocks noise
      - Every PMOS a stack of six L = 0.35 um devices, every NMOS 3.6 um long.
-     - The noise bench at every corner gave 108, 102 and 111 uVrms (schematic). Met. The flicker and thermal parts are not yet printed apart.
+     - In the sign-off run the noise bench gave 108, 102 and 111 uVrms at tt, ss_cold and ff_hot (schematic). Met. The flicker and thermal parts are not yet printed apart.
    * - R3
      - Small devices and a quarter-size replica give 6 to 8 % cutoff spread.
      - blocks cutoff_mismatch
      - Device areas of 3.6 um2 (NMOS) and 2.1 um2 (PMOS) a finger. The replica is built from the filter's own unit fingers at half the mean state capacitance with the same trim.
-     - The cutoff_mismatch row gave 0.986 to 1.015 MHz over 8 samples at tt (schematic). Met. The model's coefficient Monte Carlo is not built and is listed in signoff/pending.
+     - In the sign-off run the cutoff_mismatch row gave 0.986 to 1.015 MHz over 8 samples at tt (schematic). Met. The model's coefficient Monte Carlo is not built and is listed in signoff/pending.
    * - R4
      - A search that keeps a bit while slow truncates, starts counting too early and reads a saturated count as an error.
      - risks cutoff
@@ -54,12 +54,12 @@ Review table
      - At ss_cold and code 0 the core is off, the regulator's load falls to its divider and its phase margin to under 20 degrees.
      - blocks ldo_phase_margin
      - Compensation that holds from the divider alone to core and replica.
-     - The ldo bench at codes 0, 32 and 63 with three loads gave a worst margin of 73.5, 76.0 and 71.6 degrees at tt, ss_cold and ff_hot (schematic). Met.
+     - The ldo bench at codes 0, 32 and 63 with three loads gave, in the sign-off run, a worst margin of 73.5, 76.0 and 71.6 degrees at tt, ss_cold and ff_hot (schematic). Met.
    * - R6
      - Start-up measured at code 0 cannot hold, while the search always starts the replica at code 32.
      - blocks replica_startup
      - Start-up row at code 32 and trim 10, 20 us, inside the first wait of 24 us.
-     - The replica bench gave 1.8, 4.9 and 0.5 us at tt, ss_cold and ff_hot (schematic). Met.
+     - In the sign-off run the replica bench gave 1.8, 4.9 and 0.5 us at tt, ss_cold and ff_hot (schematic). Met.
    * - R7
      - Integrator compression sets the replica's amplitude and pulls its frequency by corner.
      - risks cutoff
@@ -89,9 +89,9 @@ Review table
      - A trim group of two capacitors in series whose inner plates are held at V_C when open still loads both outputs with its full capacitance, so the trim does nothing.
      - blocks cutoff at the corners
      - Each group is one capacitor (two halves of opposite orientation) with a series switch to each output. When open, a third switch shorts the capacitor, and the outputs see only the junctions of the open switches.
-     - A scratch AC run of the core at tt on an ideal 1.2285 V rail gave 0.826, 0.904, 1.000 and 1.118 MHz for trim 00, 01, 10 and 11. The cutoff bench prints the trim found at every corner. Fixed.
+     - A scratch AC run of the core schematic at tt on an ideal 1.2285 V rail gave 0.826, 0.904, 1.000 and 1.118 MHz for trim 00, 01, 10 and 11. The cutoff bench prints the trim found at every corner. Fixed.
    * - D1
      - With self-loaded and cross-coupled common-mode inverters of equal size the inverters' output conductance is left in the two lossless integrators, and the passband gain falls to 3.66 dB at tt, below the 3.77 dB of the function rows.
      - blocks function
      - Cross-coupled fingers 3 % wider than the self-loaded ones.
-     - The wake bench gave 4.94, 5.04 and 4.26 dB at tt, ss_cold and ff_hot (schematic). Met.
+     - In the sign-off run the wake bench gave 4.94, 5.04 and 4.26 dB at tt, ss_cold and ff_hot (schematic). Met.

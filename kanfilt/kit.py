@@ -59,6 +59,7 @@ def run(deck, folder, timeout=600):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=timeout)
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stdout.lower().replace("reltol", ""):
+    failed = any(line.lower().startswith("error") for line in result.stdout.splitlines())
+    if result.returncode != 0 or failed:
         raise RuntimeError(f"ngspice failed in {folder}, see run.log")
     return result.stdout

@@ -3,7 +3,7 @@ import pathlib
 
 import numpy as np
 
-from kanfilt import kit
+from kanfilt import core, kit
 
 RAILS = np.round(np.arange(1.00, 1.4501, 0.025), 3)
 
@@ -56,14 +56,12 @@ def rail_for(table, gm):
 
 
 UNIT = {"wn": 1.0, "ln": 3.6, "wp": 1.0, "lp": 0.35, "stack": 6}
-TARGET_GM = 14.96e-6
 MIM_SHIFT = {"nom": 1.0, "high": 1.115, "low": 0.89}
-TRIM_STEP = 0.12
 
 
 def trim_factor(trim):
     # trim 00 connects all three groups, 11 none, trim 10 is the design value
-    return (1 + TRIM_STEP * (3 - trim)) / (1 + TRIM_STEP)
+    return (1 + core.TRIM_STEP * (3 - trim)) / (1 + core.TRIM_STEP)
 
 
 def main():
@@ -83,9 +81,9 @@ def main():
             print(f"  {rail:.3f} V  vc {vc:.3f}  gm {gm * 1e6:6.2f} uS  gm/go {gm / go:5.1f}"
                   f"  {current * 1e6:6.3f} uA  gm/i {gm / current:5.1f}")
         shift = MIM_SHIFT[corners[corner].get("cap", "nom")]
-        rails = [rail_for(table, TARGET_GM * shift * trim_factor(trim)) for trim in range(4)]
+        rails = [rail_for(table, core.UNIT_GM * shift * trim_factor(trim)) for trim in range(4)]
         summary.append((corner, shift, rails))
-    print(f"rail for the unit gm of {TARGET_GM * 1e6:.2f} uS, by trim (- is outside 1.00 to 1.45 V)")
+    print(f"rail for the unit gm of {core.UNIT_GM * 1e6:.2f} uS, by trim (- is outside 1.00 to 1.45 V)")
     for corner, shift, rails in summary:
         text = "  ".join(f"{trim:02b} {rail:.3f}" if rail else f"{trim:02b}   -  " for trim, rail in
                          zip(range(4), rails))

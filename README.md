@@ -75,7 +75,7 @@ The plot is written by `python3 -m kanfilt.plots` from the cutoff runs of the si
 | vcm | output | 0.50 to 0.72 V | core common mode |
 | repl_clk | output | vdd logic | replica clock to kf_tune |
 
-kf_tune has the inputs clk, rst_n, en, start and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less half a code. It was calibrated once at typical to 535 from the transistor search (code 32 counts 558 at an untrimmed cutoff of 0.967 MHz, one code moves the count by about 9). The 32 MHz clock must be synchronous with en and start, and reaches the registers only while a search runs or a start is pending.
+kf_tune has the inputs clk, rst_n, en, start and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less half a code. It was calibrated once at typical to 535 from the transistor search of the cutoff bench at tt (schematic, `signoff sim`), where code 32 counts 558 at an untrimmed cutoff of 0.967 MHz and one code moves the count by about 9. runs/search_tt.txt records the search with that threshold. The 32 MHz clock must be synchronous with en and start, and reaches the registers only while a search runs or a start is pending.
 
 ## Use
 

@@ -15,10 +15,17 @@ LOAD_FF = 200.0
 MIM_FF_PER_UM2 = 2.0
 MIM_EDGE_UM = 0.15
 
+# every capacitor of core and replica is a whole number of this cell, so the edge term cancels in their ratio
+UNIT_MIM_UM = 7.0
+
 
 def common_fingers(signal):
     # common-mode inverters 10 % larger than the signal pair keep the common-mode gain near 0.45
     return math.ceil(1.1 * signal)
+
+
+def unit_mim_ff():
+    return MIM_FF_PER_UM2 * (UNIT_MIM_UM + MIM_EDGE_UM) ** 2
 
 
 def mim_side(capacitance_ff):

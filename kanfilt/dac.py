@@ -1,13 +1,20 @@
 import argparse
 import pathlib
 
-UNITS = 336
-FIRST_TAP = 140
 TAPS = 64
 BITS = 6
+UNITS_BELOW = 140
+UNITS_ABOVE = 133
 
-# 336 units of about 360 ohm draw 10 uA from 1.2 V, w=1.41 keeps the head under two thirds of a unit
-UNIT = "sky130_fd_pr__res_high_po w=1.41 l=0.35"
+# 336 units' worth of string draw 10 uA from 1.2 V, w=1.41 keeps the head under two thirds of a unit
+WIDTH = 1.41
+UNIT_LENGTH = 0.35
+
+# head and body of the kit's res_high_po at nominal, for the length of the two outer resistors
+HEAD_OHM_UM = 345.8312
+BODY_OHM_SQUARE = 325.0
+LENGTH_OFFSET = 0.247
+WIDTH_OFFSET = -0.001
 
 # vtap drives only a gate, so minimum switches do; lvt keeps them on at a 0.725 V tap and a 1.7 V supply
 SWITCH = "sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
@@ -16,14 +23,24 @@ SWITCH = "sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1
 INVERTER_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26"
 
-# about 40 ohm on, 0.02 % of the 50 kohm below the first tap
+# about 40 ohm on, 0.08 % of the 50 kohm below the first tap
 FOOTER = "sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.4"
 
 
-def string_node(index):
-    if index == UNITS:
-        return "vref"
-    return f"s{index}"
+def resistance(length):
+    width = WIDTH + WIDTH_OFFSET
+    return HEAD_OHM_UM / (width + 0.1558) + BODY_OHM_SQUARE * (length + LENGTH_OFFSET) / width
+
+
+def outer_length(units):
+    # one resistor with a single head in place of that many units, equal at nominal
+    width = WIDTH + WIDTH_OFFSET
+    head = HEAD_OHM_UM / (width + 0.1558)
+    return (units * resistance(UNIT_LENGTH) - head) * width / BODY_OHM_SQUARE - LENGTH_OFFSET
+
+
+def resistor(name, low, high, length):
+    return f"x{name} {low} {high} vss sky130_fd_pr__res_high_po w={WIDTH} l={length:.2f}"
 
 
 def lines():
@@ -33,18 +50,21 @@ def lines():
         f".subckt kf_dac vdd vss vref en {codes} vtap",
         "",
         "* footer, open in sleep",
-        f"xfooter s0 en vss vss {FOOTER}",
+        f"xfooter bottom en vss vss {FOOTER}",
         "",
-        f"* string, taps at units {FIRST_TAP} to {FIRST_TAP + TAPS - 1}",
+        f"* string, {UNITS_BELOW} units' worth below the first tap and {UNITS_ABOVE} above the last",
+        "* only the units between taps must match, so the outer parts are one resistor each",
+        resistor("below", "bottom", "tap0", outer_length(UNITS_BELOW)),
     ]
-    for index in range(UNITS):
-        text.append(f"xr{index} {string_node(index)} {string_node(index + 1)} vss {UNIT}")
+    for index in range(TAPS - 1):
+        text.append(resistor(f"unit{index}", f"tap{index}", f"tap{index + 1}", UNIT_LENGTH))
+    text.append(resistor("above", f"tap{TAPS - 1}", "vref", outer_length(UNITS_ABOVE)))
     text += ["", "* code complements"]
     for bit in range(BITS):
         text.append(f"xinvertn{bit} code{bit}_b code{bit} vss vss {INVERTER_N}")
         text.append(f"xinvertp{bit} code{bit}_b code{bit} vdd vdd {INVERTER_P}")
     text += ["", "* switch tree, lsb next to the string"]
-    level = [string_node(FIRST_TAP + tap) for tap in range(TAPS)]
+    level = [f"tap{tap}" for tap in range(TAPS)]
     for bit in range(BITS):
         upper = []
         for pair in range(len(level) // 2):

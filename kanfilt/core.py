@@ -9,14 +9,23 @@ UNIT_CAPACITANCE = UNIT_GM / (2 * synth.OMEGA)
 TRIM_STEP = 0.12
 TRIM_GROUPS = 3
 GATE_FF_PER_FINGER = 32.0
-WIRE_FF = 20.0
-BOTTOM_PLATE_SHARE = 0.0085
 LOAD_FF = 200.0
 MIM_FF_PER_UM2 = 2.0
 MIM_EDGE_UM = 0.15
 
+# differential wiring load of each state pair in the drawn core, from make extract
+WIRING_FF = (450.0, 564.0, 553.0)
+
 # every capacitor of core and replica is a whole number of this cell, so the edge term cancels in their ratio
 UNIT_MIM_UM = 7.0
+
+NODES = ["outp outn", "x2p x2n", "x3p x3n"]
+
+# cross-coupled finger width of each cell in um, against 1 um self-loaded fingers
+# the stacked pfet's go/gm grows 2.5 times from ss cold to ff hot while the cancellation is a fixed share of gm,
+# so the residual loss is centred between those corners instead of nulled at typical
+# g12 and g32 centre the passband gain, g23 offsets their pull on the cutoff
+CROSS_UM = {"g12": 1.035, "g21": 1.030, "g23": 1.035, "g32": 1.040, "g33": 1.030, "gb3": 1.030}
 
 
 def common_fingers(signal):
@@ -28,34 +37,6 @@ def unit_mim_ff():
     return MIM_FF_PER_UM2 * (UNIT_MIM_UM + MIM_EDGE_UM) ** 2
 
 
-def mim_side(capacitance_ff):
-    return math.sqrt(capacitance_ff / MIM_FF_PER_UM2) - MIM_EDGE_UM
-
-
-def state_capacitor(name, plus, minus, capacitance_ff):
-    # two halves of opposite orientation share the bottom-plate parasitic between sides
-    side = mim_side(capacitance_ff / 2)
-    return [f"x{name}a {plus} {minus} sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}",
-            f"x{name}b {minus} {plus} sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}"]
-
-
-def trim_group(name, plus, minus, capacitance_ff, connect, short):
-    lines = [f"xs{name}p {plus} {connect} {name}a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6",
-             f"xs{name}n {minus} {connect} {name}b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6",
-             f"xs{name}s {name}a {short} {name}b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4"]
-    return lines + state_capacitor(f"c{name}", f"{name}a", f"{name}b", capacitance_ff)
-
-
-def trimmed_state(state, plus, minus, capacitance_ff, parasitic_side_ff):
-    # the state capacitance at trim 10 less the node's own parasitics, split into a base and three groups
-    base = (capacitance_ff - parasitic_side_ff / 2) / (1 + TRIM_STEP)
-    lines = state_capacitor(f"state{state + 1}", plus, minus, base)
-    for group in range(1, TRIM_GROUPS + 1):
-        lines += trim_group(f"trim{state + 1}{group}", plus, minus, TRIM_STEP * base,
-                            f"connect{group}", f"open{group}")
-    return lines
-
-
 def write(module, generate):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=f"cir/kf_{module}.spice")
@@ -64,41 +45,84 @@ def write(module, generate):
     pathlib.Path(args.out).write_text(text)
 
 
+def unit_capacitor(name, plus, minus, units):
+    # half the units each way, so both sides see the same bottom plate, the odd one with its top plate on plus
+    lines = []
+    for index in range(units):
+        top, bottom = (plus, minus) if index < (units + 1) // 2 else (minus, plus)
+        lines.append(f"x{name}_{index + 1} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 "
+                     f"w={UNIT_MIM_UM:g} l={UNIT_MIM_UM:g}")
+    return lines
+
+
+def trim_group(name, plus, minus, units, connect, short):
+    # junctions as drawn, 0.6 um of diffusion each side of the gate
+    lines = [f"xs{name}p {plus} {connect} {name}a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=2.4 as=2.4 pd=9.2 ps=9.2",
+             f"xs{name}n {minus} {connect} {name}b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=2.4 as=2.4 pd=9.2 ps=9.2",
+             f"xs{name}s {name}a {short} {name}b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.252 as=0.252 pd=2.04 ps=2.04"]
+    return lines + unit_capacitor(f"c{name}", f"{name}a", f"{name}b", units)
+
+
+def state_loads(design):
+    # gate fingers on each state node, the side that it drives and the side that it feeds
+    fingers = design["fingers"]
+    loads = [0, 0, 0]
+    for name, row, column, _ in design["cells"]:
+        if column is not None:
+            loads[column] += fingers[name]
+        loads[row] += 2 * common_fingers(fingers[name])
+    return loads
+
+
+def capacitors(design=None):
+    # whole units of the state capacitors and trim groups at trim 10, parasitics of each node taken out
+    design = design or synth.design()
+    loads = state_loads(design)
+    unit = unit_mim_ff()
+    result = []
+    for state in range(3):
+        plus, minus = NODES[state].split()
+        target = design["capacitance"][state] * UNIT_CAPACITANCE * 1e15
+        parasitic_side = loads[state] * GATE_FF_PER_FINGER + (LOAD_FF if state == 0 else 0.0)
+        base = (target - parasitic_side / 2 - WIRING_FF[state]) / (1 + TRIM_STEP)
+        # the base takes the rounding, so the state at trim 10 is within half a unit
+        group_units = round(TRIM_STEP * base / unit)
+        base_units = round((1 + TRIM_STEP) * base / unit) - group_units
+        result.append({"name": f"state{state + 1}", "plus": plus, "minus": minus, "state": state,
+                       "target_ff": base, "units": base_units})
+        for group in range(1, TRIM_GROUPS + 1):
+            name = f"trim{state + 1}{group}"
+            result.append({"name": name, "plus": f"{name}a", "minus": f"{name}b", "state": state,
+                           "group": group, "target_ff": TRIM_STEP * base, "units": group_units})
+    return result
+
+
 def netlist(design=None):
     design = design or synth.design()
     fingers = design["fingers"]
-    nodes = ["outp outn", "x2p x2n", "x3p x3n"]
     lines = [".subckt kf_core vdd rail vss trim0 trim1 inp inn outp outn",
              "xtrim vdd vss trim0 trim1 connect1 connect2 connect3 open1 open2 open3 kf_trim", ""]
 
     lines.append("* transconductors, a negative coefficient swaps the input pair")
-    gate_fingers = [0.0, 0.0, 0.0]
     for name, row, column, value in design["cells"]:
         signal = fingers[name]
         common = common_fingers(signal)
-        source = "inp inn" if column is None else nodes[column]
+        source = "inp inn" if column is None else NODES[column]
         if value < 0:
             source = " ".join(reversed(source.split()))
-        lines.append(f"x{name} rail vss {source} {nodes[row]} kf_gm signal={signal} common={common}")
-        if column is not None:
-            gate_fingers[column] += signal
-        gate_fingers[row] += 2 * common
+        lines.append(f"x{name} rail vss {source} {NODES[row]} kf_gm signal={signal} common={common} "
+                     f"cross={CROSS_UM[name]:g}")
 
-    lines += ["", "* state capacitors at trim 10, parasitics taken out"]
-    loads = []
-    for state in range(3):
-        plus, minus = nodes[state].split()
-        target = design["capacitance"][state] * UNIT_CAPACITANCE * 1e15
-        parasitic_side = gate_fingers[state] * GATE_FF_PER_FINGER + WIRE_FF + BOTTOM_PLATE_SHARE * target
-        if state == 0:
-            parasitic_side += LOAD_FF
-        lines += trimmed_state(state, plus, minus, target, parasitic_side)
-        loads.append((plus, minus, BOTTOM_PLATE_SHARE * target))
-
-    lines += ["", "* estimated wire and bottom-plate loads"]
-    for plus, minus, bottom in loads:
-        for node in (plus, minus):
-            lines.append(f"cwire_{node} {node} vss {WIRE_FF + bottom:.1f}f")
+    lines += ["", f"* state capacitors at trim 10 in unit cells of {UNIT_MIM_UM:g} um, parasitics taken out"]
+    lines.append("* the drawn wiring carries the node loads, which the extraction adds")
+    for capacitor in capacitors(design):
+        if "group" in capacitor:
+            plus, minus = NODES[capacitor["state"]].split()
+            lines += trim_group(capacitor["name"], plus, minus, capacitor["units"],
+                                f"connect{capacitor['group']}", f"open{capacitor['group']}")
+        else:
+            lines.append(f"* {capacitor['name']}")
+            lines += unit_capacitor(capacitor["name"], capacitor["plus"], capacitor["minus"], capacitor["units"])
     lines.append(".ends kf_core")
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,190 @@
+import argparse
+import pathlib
+import re
+
+from kanfilt.kit import ROOT
+
+TERMINALS = {"fet": 4, "cap_mim": 2}
+
+
+class ExtractionError(ValueError):
+    pass
+
+
+def kind(model):
+    if "fet" in model:
+        return "fet"
+    if "cap_mim" in model:
+        return "cap_mim"
+    raise ExtractionError(f"unknown device model {model}")
+
+
+def parameters(words, line):
+    values = {}
+    for word in words:
+        match = re.fullmatch(r"(\w+)=([-+0-9.eE]+)([a-z]?)", word)
+        if not match:
+            raise ExtractionError(f"bad parameter {word!r} in: {line}")
+        # lengths and areas are in um, capacitors in farad
+        scale = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1.0, "n": 1e-9, "p": 1e-12, "f": 1e-15}.get(match.group(3))
+        if scale is None:
+            raise ExtractionError(f"bad unit in {word!r} in: {line}")
+        values[match.group(1)] = float(match.group(2)) * scale
+    return values
+
+
+def joined(text):
+    # continuation lines belong to the line above
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if line.startswith("+"):
+            if not lines:
+                raise ExtractionError("continuation before any line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read(text):
+    ports, devices, capacitors = None, [], []
+    ended = False
+    for line in joined(text):
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if ports is not None:
+                raise ExtractionError("more than one subcircuit")
+            ports = words[2:]
+        elif head == ".ends":
+            ended = True
+        elif head.startswith("x"):
+            model = next((word for word in words[1:] if "sky130_fd_pr__" in word), None)
+            if model is None:
+                raise ExtractionError(f"no model in: {line}")
+            position = words.index(model)
+            if position - 1 != TERMINALS[kind(model)]:
+                raise ExtractionError(f"wrong terminal count in: {line}")
+            devices.append({"name": words[0], "nodes": words[1:position], "model": model,
+                            "parameters": parameters(words[position + 1:], line)})
+        elif head.startswith("c") and len(words) == 4:
+            value = parameters([f"c={words[3]}"], line)["c"]
+            capacitors.append((words[0], words[1], words[2], value))
+        else:
+            raise ExtractionError(f"unread line: {line}")
+    if ports is None or not ended:
+        raise ExtractionError("no complete subcircuit")
+    return ports, devices, capacitors
+
+
+def merge(devices):
+    # parallel fingers of one device: same model, length, finger width, gate, bulk and diffusion nets
+    groups = {}
+    order = []
+    for device in devices:
+        # a dummy with every terminal on one net carries no current and loads nothing
+        if len(set(device["nodes"])) == 1:
+            continue
+        if kind(device["model"]) != "fet":
+            key = ("keep", device["name"])
+        else:
+            drain, gate, source, bulk = device["nodes"]
+            values = device["parameters"]
+            fingers = values.get("nf", 1.0)
+            key = (device["model"], round(values["l"], 4), round(values["w"] / fingers, 4), gate, bulk,
+                   frozenset((drain, source)))
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append(device)
+    merged = []
+    for key in order:
+        members = groups[key]
+        first = members[0]
+        if key[0] == "keep":
+            merged.append(first)
+            continue
+        drain, gate, source, bulk = first["nodes"]
+        total = {"w": 0.0, "nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+        for member in members:
+            values = member["parameters"]
+            swapped = member["nodes"][0] != drain
+            total["w"] += values["w"]
+            total["nf"] += int(values.get("nf", 1))
+            near, far = ("as", "ad") if swapped else ("ad", "as")
+            total["ad"] += values.get(near, 0.0)
+            total["as"] += values.get(far, 0.0)
+            near, far = ("ps", "pd") if swapped else ("pd", "ps")
+            total["pd"] += values.get(near, 0.0)
+            total["ps"] += values.get(far, 0.0)
+        total["l"] = first["parameters"]["l"]
+        merged.append({"name": first["name"], "nodes": [drain, gate, source, bulk], "model": first["model"],
+                       "parameters": total})
+    return merged
+
+
+def device_line(device, index):
+    values = device["parameters"]
+    if kind(device["model"]) == "fet":
+        text = (f"w={values['w']:.6g} l={values['l']:.6g} nf={values['nf']} ad={values['ad']:.6g} "
+                f"as={values['as']:.6g} pd={values['pd']:.6g} ps={values['ps']:.6g}")
+    else:
+        text = " ".join(f"{name}={value:.6g}" for name, value in values.items())
+    return f"X{index} {' '.join(device['nodes'])} {device['model']} {text}"
+
+
+def wiring(capacitors, plus, minus):
+    # differential load of a node pair, every other net taken as ground
+    between = sides = 0.0
+    for _, first, second, value in capacitors:
+        nodes = {first, second}
+        if nodes == {plus, minus}:
+            between += value
+        elif nodes & {plus, minus} and len(nodes) == 2:
+            sides += value
+    return between + sides / 4
+
+
+def schematic_ports(path):
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            return words[1], words[2:]
+    raise ExtractionError(f"no subcircuit in {path}")
+
+
+def write(source, schematic, out):
+    ports, devices, capacitors = read(pathlib.Path(source).read_text())
+    name, order = schematic_ports(schematic)
+    if sorted(ports) != sorted(order):
+        raise ExtractionError(f"ports {ports} differ from the schematic's {order}")
+    merged = merge(devices)
+    lines = [f"* {name} extracted by Magic with capacitance, parallel fingers merged by python3 -m kanfilt.extracted",
+             f"* {len(devices)} drawn devices, {len(merged)} after the merge, {len(capacitors)} capacitors",
+             f".subckt {name} {' '.join(order)}"]
+    lines += [device_line(device, index) for index, device in enumerate(merged)]
+    lines += [f"C{index} {first} {second} {value * 1e15:.6g}f"
+              for index, (_, first, second, value) in enumerate(capacitors)]
+    lines.append(f".ends {name}")
+    pathlib.Path(out).write_text("\n".join(lines) + "\n")
+    return len(devices), len(merged), len(capacitors)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("source", nargs="?", default="build/layout/extract/kf_core.magic.spice")
+    parser.add_argument("--schematic", default=str(ROOT / "cir" / "kf_core.spice"))
+    parser.add_argument("--out", default="build/layout/kf_core.extracted.spice")
+    args = parser.parse_args()
+    drawn, merged, capacitors = write(args.source, args.schematic, args.out)
+    print(f"drawn devices {drawn}, merged devices {merged}, capacitors {capacitors}")
+    _, _, parasitics = read(pathlib.Path(args.out).read_text())
+    for plus, minus in (("outp", "outn"), ("x2p", "x2n"), ("x3p", "x3n")):
+        print(f"differential wiring load {plus} {minus}: {wiring(parasitics, plus, minus) * 1e15:.0f} fF")
+
+
+if __name__ == "__main__":
+    main()

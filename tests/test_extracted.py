@@ -1,0 +1,109 @@
+import pytest
+
+from kanfilt import extracted
+
+NETLIST = """* NGSPICE file created from cell.ext - technology: sky130A
+
+.subckt cell out vss in
+X0 out in vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=3.6
+X1 out in vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=3.6
+X2 vss in out vss sky130_fd_pr__nfet_01v8_lvt ad=0.4 pd=3
++ as=0.2 ps=1 w=1 l=3.6
+X3 out in mid vss sky130_fd_pr__pfet_01v8_lvt ad=0.29 pd=2.58 as=0.145 ps=1.29 w=1 l=0.35
+X4 mid in vss vss sky130_fd_pr__pfet_01v8_lvt ad=0.145 pd=1.29 as=0.29 ps=2.58 w=1 l=0.35
+X5 out in vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1.03 l=3.6
+X6 out vss sky130_fd_pr__cap_mim_m3_1 l=7 w=7
+X7 vss vss sky130_fd_pr__cap_mim_m3_1 l=7 w=7
+X8 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=3.6
+C0 out vss 1.5f
+C1 mid in 0.25f $ **FLOATING
+.ends
+"""
+
+
+def fets(devices):
+    return [device for device in devices if "fet" in device["model"]]
+
+
+def test_three_fingers_merge_into_one_device():
+    _, devices, _ = extracted.read(NETLIST)
+    merged = extracted.merge(devices)
+    fingers = [device for device in fets(merged) if device["parameters"]["nf"] == 3]
+    assert len(fingers) == 1
+    assert fingers[0]["parameters"]["w"] == pytest.approx(3.0)
+    assert fingers[0]["nodes"] == ["out", "in", "vss", "vss"]
+
+
+def test_swapped_finger_keeps_its_junctions_on_their_nets():
+    _, devices, _ = extracted.read(NETLIST)
+    finger = next(device for device in extracted.merge(devices) if device["parameters"]["nf"] == 3)
+    # the drain is out, where the swapped finger has its source side
+    assert finger["parameters"]["ad"] == pytest.approx(0.29 + 0.29 + 0.2)
+    assert finger["parameters"]["as"] == pytest.approx(0.29 + 0.29 + 0.4)
+    assert finger["parameters"]["pd"] == pytest.approx(2.58 + 2.58 + 1)
+    assert finger["parameters"]["ps"] == pytest.approx(2.58 + 2.58 + 3)
+
+
+def test_series_pair_and_other_finger_width_stay_apart():
+    _, devices, capacitors = extracted.read(NETLIST)
+    merged = extracted.merge(devices)
+    assert len(fets(merged)) == 4
+    series = [device for device in merged if "pfet" in device["model"]]
+    assert sorted(tuple(device["nodes"][::2]) for device in series) == [("mid", "vss"), ("out", "mid")]
+    wide = [device for device in fets(merged) if device["parameters"]["w"] == pytest.approx(1.03)]
+    assert len(wide) == 1 and wide[0]["parameters"]["nf"] == 1
+    assert len([device for device in merged if "cap_mim" in device["model"]]) == 1
+    assert [capacitor[3] for capacitor in capacitors] == pytest.approx([1.5e-15, 0.25e-15])
+
+
+def test_shorted_dummies_are_dropped():
+    _, devices, _ = extracted.read(NETLIST)
+    merged = extracted.merge(devices)
+    assert not [device for device in merged if set(device["nodes"]) == {"vss"}]
+    assert len(merged) == 5
+
+
+def test_written_subcircuit_takes_the_schematic_port_order(tmp_path):
+    source = tmp_path / "cell.magic.spice"
+    source.write_text(NETLIST)
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(".subckt cell in out vss\n.ends cell\n")
+    out = tmp_path / "cell.extracted.spice"
+    assert extracted.write(source, schematic, out) == (9, 5, 2)
+    text = out.read_text()
+    assert ".subckt cell in out vss" in text
+    assert "nf=3" in text and "C1 mid in 0.25f" in text
+
+
+def test_wrong_ports_fail(tmp_path):
+    source = tmp_path / "cell.magic.spice"
+    source.write_text(NETLIST)
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(".subckt cell in out vdd\n.ends cell\n")
+    with pytest.raises(extracted.ExtractionError):
+        extracted.write(source, schematic, tmp_path / "out.spice")
+
+
+@pytest.mark.parametrize("line", [
+    "X7 out in vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.6",
+    "X7 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=three",
+    "R0 out vss 100",
+    "X7 out in vss vss nfet w=1 l=3.6",
+])
+def test_garbled_line_fails(line):
+    with pytest.raises(extracted.ExtractionError):
+        extracted.read(NETLIST.replace(".ends", line + "\n.ends"))
+
+
+def test_missing_input_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        extracted.write(tmp_path / "none.spice", tmp_path / "none.spice", tmp_path / "out.spice")
+    with pytest.raises(extracted.ExtractionError):
+        extracted.read(NETLIST.replace(".ends", ""))
+
+
+def test_differential_wiring_load():
+    capacitors = [("C0", "p", "n", 100e-15), ("C1", "p", "vss", 40e-15), ("C2", "vss", "n", 60e-15),
+                  ("C3", "q", "vss", 500e-15)]
+    assert extracted.wiring(capacitors, "p", "n") == pytest.approx(125e-15)
+    assert extracted.wiring(capacitors, "n", "p") == pytest.approx(125e-15)

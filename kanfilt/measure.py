@@ -222,16 +222,22 @@ def _check_density(time, start, stop, periods, frequency, least):
         )
 
 
-def harmonic_distortion(time, signal, frequency, harmonic=3):
+def harmonic_distortion(time, signal, frequency, after, harmonic=3):
+    """Level of a harmonic against the fundamental in dBc, from the whole
+    periods that end at the record's end and begin no earlier than after,
+    so that a start transient before after stays out of the spectrum."""
     time, signal = _axis(time, signal, "time", strict=False)
     signal = np.real_if_close(signal).astype(float)
     _check_frequency(frequency)
     if not (isinstance(harmonic, (int, np.integer)) and 2 <= harmonic < SAMPLES_PER_PERIOD // 2):
         raise MeasureError(f"harmonic must be an integer from 2 to {SAMPLES_PER_PERIOD // 2 - 1}")
+    after = _inside(after, time, "settling time")
     period = 1 / frequency
-    periods = int(math.floor((time[-1] - time[0]) / period + EDGE_TOLERANCE))
+    periods = int(math.floor((time[-1] - after) / period + EDGE_TOLERANCE))
     if periods < 4:
-        raise MeasureError(f"record holds {periods} whole period(s), at least 4 are needed")
+        raise MeasureError(
+            f"record holds {periods} whole period(s) after {after:g} s, at least 4 are needed"
+        )
     start = time[-1] - periods * period
     _check_density(time, start, time[-1], periods, frequency, 2 * harmonic + 1)
 
@@ -243,6 +249,23 @@ def harmonic_distortion(time, signal, frequency, harmonic=3):
     if level == 0:
         return -math.inf
     return float(20 * math.log10(level / fundamental))
+
+
+def whole_periods_mean(time, signal, frequency, after):
+    """Time average of a signal over the whole periods that end at the
+    record's end and begin no earlier than after."""
+    time, signal = _axis(time, signal, "time", strict=False)
+    signal = np.real_if_close(signal).astype(float)
+    _check_frequency(frequency)
+    after = _inside(after, time, "settling time")
+    periods = int(math.floor((time[-1] - after) * frequency + EDGE_TOLERANCE))
+    if periods < 1:
+        raise MeasureError(f"record holds no whole period after {after:g} s")
+    start = time[-1] - periods / frequency
+    _check_density(time, start, time[-1], periods, frequency, 4)
+    grid = np.concatenate(([start], time[time > start]))
+    values = np.interp(grid, time, signal)
+    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2) / (grid[-1] - grid[0]))
 
 
 def _fit(time, signal, frequency, harmonics, start, stop):
@@ -287,7 +310,9 @@ def tone(time, signal, frequency, start, stop):
     return float(math.hypot(sine, cosine)), float(math.atan2(cosine, sine))
 
 
-def settling_error(time, signal, frequency, enable, after, settled_periods):
+def _deviation(time, signal, frequency, enable, after, settled_periods):
+    # deviation from the waveform fitted to the last periods, as a share of its
+    # fundamental, from enable + after on
     time, signal = _axis(time, signal, "time", strict=False)
     signal = np.real_if_close(signal).astype(float)
     _check_frequency(frequency)
@@ -313,7 +338,32 @@ def settling_error(time, signal, frequency, enable, after, settled_periods):
         raise MeasureError("settled waveform has no fundamental")
     checked = time >= begin
     settled = _basis(time[checked], frequency, SETTLED_HARMONICS) @ coefficients
-    return float(100 * np.max(np.abs(signal[checked] - settled)) / amplitude)
+    return time[checked], 100 * np.abs(signal[checked] - settled) / amplitude, start
+
+
+def settling_error(time, signal, frequency, enable, after, settled_periods):
+    _, deviation, _ = _deviation(time, signal, frequency, enable, after, settled_periods)
+    return float(np.max(deviation))
+
+
+def settling_time(time, signal, frequency, enable, settled_periods, tolerance):
+    """Time from enable until the signal stays within tolerance (in percent
+    of the fundamental) of the waveform fitted to its last periods."""
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance must be positive, got {tolerance}")
+    checked, deviation, start = _deviation(time, signal, frequency, enable, 0.0, settled_periods)
+    outside = np.nonzero(deviation > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if checked[last] >= start:
+        raise MeasureError(
+            f"deviation exceeds {tolerance:g} % at {checked[last]:g} s, inside the settled periods"
+        )
+    # the crossing back into the band, on a straight line between the samples
+    fraction = (deviation[last] - tolerance) / (deviation[last] - deviation[last + 1])
+    crossing = checked[last] + fraction * (checked[last + 1] - checked[last])
+    return float(crossing - enable)
 
 
 # bench figures
@@ -324,6 +374,11 @@ NOISE_BAND = (1e3, 2e6)
 TONE = 200e3
 WAKE_AFTER = 4e-6
 WAKE_PERIODS = 4
+WAKE_TOLERANCE = 6.0
+# the filter's slowest pole is 318 ns, so 10 us after enable its start transient is gone
+TONE_SETTLED = 10e-6
+UNTRIMMED = (32, 2)
+ANALYSES = ("search", "ac", "noise", "wake", "untrimmed")
 
 
 def _ac(directory, name):
@@ -333,39 +388,73 @@ def _ac(directory, name):
     return frequency, gain
 
 
-def bench_cutoff(directory):
-    frequency, gain = _ac(directory, "cutoff_ac.txt")
+def read_settings(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        return parse_settings(text)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def parse_settings(text):
+    """Code and trim of each analysis, one line each as name, code, trim."""
+    settings = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 3 or fields[0] in settings:
+            raise MeasureError(f"line {number} is not a new name, code and trim: {line!r}")
+        try:
+            code, trim = (float(field) for field in fields[1:])
+        except ValueError:
+            raise MeasureError(f"line {number} is not numeric: {line!r}") from None
+        if not (code.is_integer() and 0 <= code <= 63 and trim.is_integer() and 0 <= trim <= 3):
+            raise MeasureError(f"line {number} holds no code and trim: {line!r}")
+        settings[fields[0]] = (int(code), int(trim))
+    if tuple(settings) != ANALYSES:
+        raise MeasureError(f"analyses {list(settings)}, expected {list(ANALYSES)}")
+    return settings
+
+
+def check_settings(settings):
+    held = settings["search"]
+    for name in ("ac", "noise", "wake"):
+        if settings[name] != held:
+            raise MeasureError(
+                f"{name} ran at code and trim {settings[name]}, the search found {held}"
+            )
+    if settings["untrimmed"] != UNTRIMMED:
+        raise MeasureError(f"untrimmed response ran at {settings['untrimmed']}, not {UNTRIMMED}")
+
+
+def bench_filter(directory):
+    check_settings(read_settings(directory / "settings.txt"))
+    frequency, gain = _ac(directory, "filter_ac.txt")
     untrimmed_frequency, untrimmed_gain = _ac(directory, "untrimmed_ac.txt")
-    return {
-        "f3db_mhz": cutoff(frequency, gain) / 1e6,
-        "atten_3mhz_db": attenuation(frequency, gain, ATTENUATION_FREQUENCY),
-        "f3db_untrimmed_mhz": cutoff(untrimmed_frequency, untrimmed_gain) / 1e6,
-    }
-
-
-def bench_noise(directory):
-    frequency, density = read_wrdata(directory / "noise.txt", 1)
-    return {"noise_uvrms": integrated_noise(frequency, density, *NOISE_BAND) * 1e6}
-
-
-def bench_hd3(directory):
-    time, output = read_wrdata(directory / "hd3.txt", 1)
-    return {"hd3_dbc": harmonic_distortion(time, output, TONE, 3)}
-
-
-def bench_wake(directory):
-    time, output, source = read_wrdata(directory / "wake.txt", 2)
+    noise_frequency, density = read_wrdata(directory / "noise.txt", 1)
+    time, output, source, current = read_wrdata(directory / "wake.txt", 3)
     enable = read_number(directory / "wake_enable.txt")
-    error = settling_error(time, output, TONE, enable, WAKE_AFTER, WAKE_PERIODS)
+
     stop = float(time[-1])
     start = stop - WAKE_PERIODS / TONE
     out_amplitude, _ = tone(time, output, TONE, start, stop)
     in_amplitude, _ = tone(time, source, TONE, start, stop)
     if in_amplitude == 0:
         raise MeasureError("wake.txt: input tone is zero")
+    settled = enable + TONE_SETTLED
     return {
-        "settle_err_pct": error,
+        "f3db_mhz": cutoff(frequency, gain) / 1e6,
+        "atten_3mhz_db": attenuation(frequency, gain, ATTENUATION_FREQUENCY),
+        "f3db_untrimmed_mhz": cutoff(untrimmed_frequency, untrimmed_gain) / 1e6,
+        "noise_uvrms": integrated_noise(noise_frequency, density, *NOISE_BAND) * 1e6,
+        "settle_err_pct": settling_error(time, output, TONE, enable, WAKE_AFTER, WAKE_PERIODS),
+        "settle_us": settling_time(time, output, TONE, enable, WAKE_PERIODS, WAKE_TOLERANCE) * 1e6,
         "gain_db": 20 * math.log10(out_amplitude / in_amplitude),
+        "hd3_dbc": harmonic_distortion(time, output, TONE, settled, 3),
+        "active_ma": whole_periods_mean(time, current, TONE, settled) * 1e3,
     }
 
 
@@ -398,18 +487,47 @@ def startup_time(time, clock, enable, tolerance=0.005, final_periods=4):
     return edges[first] - enable
 
 
+def peak_swing(time, signal, start):
+    """Half the peak-to-peak value of a signal from start on."""
+    time, signal = _axis(time, signal, "time", strict=False)
+    signal = np.real_if_close(signal).astype(float)
+    start = _inside(start, time, "start")
+    window = signal[time >= start]
+    if window.size < 2:
+        raise MeasureError(f"fewer than 2 samples after {start:g} s")
+    return float((np.max(window) - np.min(window)) / 2)
+
+
+REPLICA_SETTLED_PERIODS = 16
+
+
 def bench_replica(directory):
     time, clock = read_wrdata(directory / "replica.txt", 1)
+    swing_time, swing = read_wrdata(directory / "replica_swing.txt", 1)
     enable = read_number(directory / "replica_enable.txt")
-    return {"startup_us": startup_time(time, clock, enable) * 1e6}
+    startup = startup_time(time, clock, enable)
+
+    # amplitude, frequency and HD3 over the last periods, which must follow the start-up
+    edges = rising_edges(time, clock)
+    edges = edges[edges > enable]
+    if len(edges) < REPLICA_SETTLED_PERIODS + 1:
+        raise MeasureError(f"only {len(edges)} edges after enable, "
+                           f"{REPLICA_SETTLED_PERIODS + 1} are needed for the settled periods")
+    settled = edges[-REPLICA_SETTLED_PERIODS - 1]
+    if enable + startup > settled:
+        raise MeasureError("the replica settles inside the periods that are measured")
+    frequency = REPLICA_SETTLED_PERIODS / (edges[-1] - settled)
+    return {
+        "startup_us": startup * 1e6,
+        "frequency_mhz": frequency / 1e6,
+        "amplitude_mv": peak_swing(swing_time, swing, settled) * 1e3,
+        "hd3_dbc": harmonic_distortion(swing_time, swing, frequency, settled, 3),
+    }
 
 
 BENCHES = {
     "replica": bench_replica,
-    "cutoff": bench_cutoff,
-    "noise": bench_noise,
-    "hd3": bench_hd3,
-    "wake": bench_wake,
+    "filter": bench_filter,
 }
 
 

@@ -15,7 +15,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 def response(folder, out):
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
-        frequency, gain = measure.read_wrdata(pathlib.Path(folder) / corner / "cutoff_ac.txt", 1)
+        frequency, gain = measure.read_wrdata(pathlib.Path(folder) / corner / "filter_ac.txt", 1)
         axis.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=f"{corner}, after the search")
     axis.axvline(1e6, color="grey", linewidth=0.5)
     axis.axvline(3e6, color="grey", linewidth=0.5)
@@ -31,7 +31,7 @@ def response(folder, out):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--runs", default="build/signoff/kanfilt/spec/cutoff")
+    parser.add_argument("--runs", default="build/signoff/kanfilt/spec/filter")
     parser.add_argument("--out", default="doc/response.png")
     args = parser.parse_args()
     response(args.runs, args.out)

@@ -6,10 +6,13 @@ kanfilt replica start-up at code 32 and trim 10
 
 .control
 * replica enabled at 1 us, periods from the slicer's edges
+* steps of 2 ns at most keep the edges' rounding well inside the 0.5 % band
 alterparam replica = 1
 reset
-tran 5n 45u 0 10n
+tran 2n 45u 0 2n
 wrdata replica.txt v(repl_clk)
+let swing = v(xtop.replicap) - v(xtop.replican)
+wrdata replica_swing.txt swing
 echo 1e-6 > replica_enable.txt
 .endc
 .end

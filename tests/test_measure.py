@@ -260,28 +260,79 @@ def distorted(time, second=0.0, third=0.01):
 
 def test_third_harmonic():
     time = uneven_time(10.3 * PERIOD, PERIOD / 100, seed=1)
-    level = measure.harmonic_distortion(time, distorted(time), TONE)
+    level = measure.harmonic_distortion(time, distorted(time), TONE, 0.0)
     assert level == pytest.approx(-40.0, abs=0.01)
 
 
 def test_picks_requested_harmonic():
     time = uneven_time(10.3 * PERIOD, PERIOD / 100, seed=2)
     signal = distorted(time, second=0.03)
-    second = measure.harmonic_distortion(time, signal, TONE, 2)
+    second = measure.harmonic_distortion(time, signal, TONE, 0.0, 2)
     assert second == pytest.approx(20 * math.log10(0.03), abs=0.01)
-    assert measure.harmonic_distortion(time, signal, TONE, 3) == pytest.approx(-40.0, abs=0.01)
+    assert measure.harmonic_distortion(time, signal, TONE, 0.0, 3) == pytest.approx(-40.0, abs=0.01)
+
+
+def ringing(time):
+    # the filter's start transient, a decaying 1 MHz ring, ahead of a -40 dBc third harmonic
+    phase = OMEGA * time
+    start = np.exp(-time / 1e-6) * np.sin(2 * math.pi * 1e6 * time)
+    return np.sin(phase + 0.4) + 0.01 * np.sin(3 * phase - 1.1) - start
+
+
+def test_start_transient_is_left_out():
+    time = uneven_time(10 * PERIOD, PERIOD / 100, seed=9)
+    signal = ringing(time)
+    assert measure.harmonic_distortion(time, signal, TONE, 10e-6) == pytest.approx(-40.0, abs=0.01)
+    # the whole record holds the transient, which reads about 5 dB worse
+    assert measure.harmonic_distortion(time, signal, TONE, 0.0) > -36
+
+
+@pytest.mark.parametrize("early, late", [(0.03, 0.001), (0.001, 0.03)])
+def test_distortion_takes_periods_after_settling(early, late):
+    time = uneven_time(12 * PERIOD, PERIOD / 100, seed=10, marks=[4 * PERIOD])
+    third = np.where(time < 4 * PERIOD, early, late)
+    signal = np.sin(OMEGA * time) + third * np.sin(3 * OMEGA * time)
+    level = measure.harmonic_distortion(time, signal, TONE, 3.5 * PERIOD)
+    assert level == pytest.approx(20 * math.log10(late), abs=0.01)
 
 
 def test_distortion_bad_input():
     time = uneven_time(3.9 * PERIOD, PERIOD / 100, seed=3)
     with pytest.raises(MeasureError, match="whole period"):
-        measure.harmonic_distortion(time, distorted(time), TONE)
+        measure.harmonic_distortion(time, distorted(time), TONE, 0.0)
+    time = uneven_time(10 * PERIOD, PERIOD / 100, seed=4)
+    with pytest.raises(MeasureError, match="whole period"):
+        measure.harmonic_distortion(time, distorted(time), TONE, 6.5 * PERIOD)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.harmonic_distortion(time, distorted(time), TONE, 11 * PERIOD)
     coarse = np.linspace(0, 10 * PERIOD, 41)
     with pytest.raises(MeasureError, match="too few"):
-        measure.harmonic_distortion(coarse, distorted(coarse), TONE)
-    time = uneven_time(10 * PERIOD, PERIOD / 100, seed=4)
+        measure.harmonic_distortion(coarse, distorted(coarse), TONE, 0.0)
     with pytest.raises(MeasureError, match="monotonic"):
-        measure.harmonic_distortion(time[::-1], distorted(time), TONE)
+        measure.harmonic_distortion(time[::-1], distorted(time), TONE, 0.0)
+
+
+# mean over whole periods
+
+@pytest.mark.parametrize("early, late", [(2e-3, 0.5e-3), (0.5e-3, 2e-3)])
+def test_whole_periods_mean(early, late):
+    time = uneven_time(10.4 * PERIOD, PERIOD / 50, seed=11, marks=[3 * PERIOD])
+    signal = np.where(time < 3 * PERIOD, early, late) + 0.2e-3 * np.sin(OMEGA * time + 0.3)
+    mean = measure.whole_periods_mean(time, signal, TONE, 3 * PERIOD)
+    assert mean == pytest.approx(late, rel=1e-4)
+
+
+def test_whole_periods_mean_bad_input():
+    time = uneven_time(4 * PERIOD, PERIOD / 50, seed=12)
+    signal = np.ones_like(time)
+    with pytest.raises(MeasureError, match="no whole period"):
+        measure.whole_periods_mean(time, signal, TONE, 3.5 * PERIOD)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.whole_periods_mean(time, signal, TONE, -PERIOD)
+    broken = signal.copy()
+    broken[7] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        measure.whole_periods_mean(time, broken, TONE, 0.0)
 
 
 # tone
@@ -384,48 +435,185 @@ def test_settling_bad_input():
         measure.settling_error(time, signal, TONE, ENABLE, AFTER, 0)
 
 
+def settle_time(time, signal):
+    return measure.settling_time(time, signal, TONE, ENABLE, 4, 6.0)
+
+
+def wide_bump(elapsed, centre, height):
+    return height * AMPLITUDE * np.exp(-(((elapsed - centre) / 1e-6) ** 2))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_time(sign):
+    time, signal = wake(lambda elapsed: sign * decaying(elapsed))
+    assert settle_time(time, signal) == pytest.approx(1e-6 * math.log(10 / 6), rel=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.08, 0.12), (0.12, 0.08)])
+def test_settling_time_takes_last_excursion(first, second):
+    def error(elapsed):
+        return decaying(elapsed) + wide_bump(elapsed, 6e-6, first) - wide_bump(elapsed, 10e-6, second)
+
+    time, signal = wake(error)
+    expected = 10e-6 + 1e-6 * math.sqrt(math.log(second / 0.06))
+    assert settle_time(time, signal) == pytest.approx(expected, abs=5e-9)
+
+
+def test_settling_time_ignores_small_excursion():
+    time, signal = wake(lambda elapsed: decaying(elapsed) + wide_bump(elapsed, 10e-6, 0.05))
+    assert settle_time(time, signal) == pytest.approx(1e-6 * math.log(10 / 6), rel=2e-3)
+
+
+def test_settling_time_bad_input():
+    time, signal = wake(lambda elapsed: decaying(elapsed) + bump(elapsed, 30e-6, 0.3))
+    with pytest.raises(MeasureError, match="settled periods"):
+        settle_time(time, signal)
+    time, signal = wake(lambda elapsed: 0.0005 * np.exp(elapsed / 8e-6))
+    with pytest.raises(MeasureError, match="settled periods"):
+        settle_time(time, signal)
+    time, signal = wake(decaying)
+    broken = signal.copy()
+    broken[400] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        settle_time(time, broken)
+    with pytest.raises(MeasureError, match="tolerance"):
+        measure.settling_time(time, signal, TONE, ENABLE, 4, 0.0)
+    time, signal = wake(decaying, length=4.9 * PERIOD)
+    with pytest.raises(MeasureError, match="shorter"):
+        settle_time(time, signal)
+
+
+# settings of each analysis
+
+SETTINGS = "search 34 2\nac 34 2\nnoise 34 2\nwake 34 2\nuntrimmed 32 2\n"
+
+
+def test_settings():
+    settings = {"search": (34, 2), "ac": (34, 2), "noise": (34, 2), "wake": (34, 2),
+                "untrimmed": (32, 2)}
+    assert measure.parse_settings(SETTINGS) == settings
+    measure.check_settings(settings)
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (SETTINGS.replace("noise 34 2", "noise 32 2"), "noise ran at"),
+        (SETTINGS.replace("wake 34 2", "wake 34 1"), "wake ran at"),
+        (SETTINGS.replace("untrimmed 32 2", "untrimmed 34 2"), "untrimmed"),
+    ],
+    ids=["noise_untrimmed", "wake_trim", "untrimmed_held"],
+)
+def test_settings_mixed(text, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.check_settings(measure.parse_settings(text))
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        SETTINGS.replace("noise 34 2\n", ""),
+        SETTINGS.replace("ac 34 2", "ac 34"),
+        SETTINGS.replace("ac 34 2", "ac 3x 2"),
+        SETTINGS.replace("ac 34 2", "ac 64 2"),
+        SETTINGS.replace("ac 34 2", "ac 34.5 2"),
+        SETTINGS.replace("ac 34 2", "noise 34 2"),
+        SETTINGS.replace("search 34 2\nac 34 2", "ac 34 2\nsearch 34 2"),
+    ],
+    ids=["empty", "missing", "short", "garbled", "range", "fraction", "twice", "order"],
+)
+def test_settings_bad(text):
+    with pytest.raises(MeasureError):
+        measure.parse_settings(text)
+
+
 # command line
 
+def filter_run(folder):
+    frequency = sweep(points_per_decade=40, offset=0)
+    write_wrdata(folder / "filter_ac.txt", frequency, butterworth(frequency))
+    write_wrdata(folder / "untrimmed_ac.txt", frequency, butterworth(frequency, corner=1.25e6))
+    spot = 10 ** (3 + np.arange(81) / 20)
+    write_wrdata(folder / "noise.txt", spot, np.full(spot.size, 10e-9))
+    time, output = wake(decaying)
+    source = 0.25 * np.sin(OMEGA * time)
+    current = np.where(time < ENABLE + 3e-6, 2e-3, 0.5e-3) + 0.1e-3 * np.sin(OMEGA * time)
+    write_wrdata(folder / "wake.txt", time, output, source, current)
+    (folder / "wake_enable.txt").write_text(f"{ENABLE:e}\n")
+    (folder / "settings.txt").write_text(SETTINGS)
+
+
+FIGURES = {
+    "f3db_mhz": pytest.approx(1.0, rel=1e-4),
+    "atten_3mhz_db": pytest.approx(10 * math.log10(730), abs=0.01),
+    "f3db_untrimmed_mhz": pytest.approx(1.25, rel=1e-4),
+    "noise_uvrms": pytest.approx(14.1386, rel=1e-5),
+    "settle_err_pct": pytest.approx(100 * 0.05 * math.exp(-4) / AMPLITUDE, rel=1e-4),
+    "settle_us": pytest.approx(math.log(10 / 6), rel=2e-3),
+    "gain_db": pytest.approx(20 * math.log10(AMPLITUDE / 0.25), abs=2e-3),
+    "hd3_dbc": pytest.approx(20 * math.log10(0.02 / AMPLITUDE), abs=0.01),
+    "active_ma": pytest.approx(0.5, rel=1e-3),
+}
+
+
+def test_command_reads_environment(tmp_path, command):
+    filter_run(tmp_path)
+    result = command("filter", environment={"SIGNOFF_DIR": str(tmp_path)})
+    assert figures(result) == FIGURES
+
+
 def test_command_needs_folder(command):
-    result = command("noise")
+    result = command("filter")
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
     assert result.stdout == ""
 
 
-def test_command_missing_file(tmp_path, command):
-    result = command("wake", tmp_path)
+@pytest.mark.parametrize(
+    "name", ["settings.txt", "filter_ac.txt", "untrimmed_ac.txt", "noise.txt", "wake.txt",
+             "wake_enable.txt"]
+)
+def test_command_missing_file(tmp_path, command, name):
+    filter_run(tmp_path)
+    (tmp_path / name).unlink()
+    result = command("filter", tmp_path)
     assert result.returncode != 0
-    assert "wake.txt" in result.stderr
+    assert name in result.stderr
     assert result.stdout == ""
 
 
 def test_command_garbled_file(tmp_path, command):
-    (tmp_path / "hd3.txt").write_text(" 0.0 0.0\n 1e-9 garbled\n")
-    result = command("hd3", tmp_path)
+    filter_run(tmp_path)
+    lines = (tmp_path / "wake.txt").read_text().splitlines()
+    lines[1] = lines[1].replace("e", "x", 1)
+    (tmp_path / "wake.txt").write_text("\n".join(lines) + "\n")
+    result = command("filter", tmp_path)
     assert result.returncode != 0
     assert "line 2" in result.stderr
     assert result.stdout == ""
 
 
+def test_command_held_code_lost(tmp_path, command):
+    filter_run(tmp_path)
+    (tmp_path / "settings.txt").write_text(SETTINGS.replace("wake 34 2", "wake 32 2"))
+    result = command("filter", tmp_path)
+    assert result.returncode != 0
+    assert "wake ran at" in result.stderr
+    assert result.stdout == ""
+
+
 def test_command_needs_low_start(tmp_path, command):
+    filter_run(tmp_path)
     frequency = 10 ** (5 + np.arange(41) / 20)
-    for name in ("cutoff_ac.txt", "untrimmed_ac.txt"):
-        write_wrdata(tmp_path / name, frequency, butterworth(frequency))
-    result = command("cutoff", tmp_path)
+    write_wrdata(tmp_path / "untrimmed_ac.txt", frequency, butterworth(frequency))
+    result = command("filter", tmp_path)
     assert result.returncode != 0
     assert "sweep starts" in result.stderr
 
 
-def test_command_reads_environment(tmp_path, command):
-    frequency = 10 ** (3 + np.arange(81) / 20)
-    write_wrdata(tmp_path / "noise.txt", frequency, np.full(frequency.size, 10e-9))
-    result = command("noise", environment={"SIGNOFF_DIR": str(tmp_path)})
-    assert figures(result) == {"noise_uvrms": pytest.approx(14.1386, rel=1e-5)}
-
-
 # a doubly terminated ladder on each side is an exact Butterworth response,
-# and the behavioural sources give known distortion, settling and gain
+# and the behavioural sources give known distortion, settling, gain and current
 DECK = """measure readback
 vinp inp 0 dc 0 ac 0.5
 vinn inn 0 dc 0 ac 0.5 180
@@ -439,13 +627,28 @@ c1n an 0 159.1549p
 l1n an bn 318.3099u
 c2n bn 0 159.1549p
 rln bn 0 1k
-bhd3 hd3 0 v = 0.1*sin(2*pi*200k*time) + 0.001*sin(6*pi*200k*time + 0.7)
-bout wout 0 v = u(time-2u)*(0.1*sqrt(3)*sin(2*pi*200k*time) + 0.02*exp(-(time-2u)/1u))
+bout wout 0 v = u(time-2u)*(0.1*sqrt(3)*(sin(2*pi*200k*time) + 0.01*sin(6*pi*200k*time + 0.7))
++ + 0.02*exp(-(time-2u)/1u))
 bin win 0 v = 0.1*sin(2*pi*200k*time)
+bcurrent current 0 v = 0.5m + 2m*exp(-(time-2u)/1u)*u(time-2u)
 .control
 set num_threads=1
+echo "search 34 2" > settings.txt
+echo "ac 34 2" >> settings.txt
 ac dec 50 10k 10meg
-wrdata cutoff_ac.txt v(bp)-v(bn)
+wrdata filter_ac.txt v(bp)-v(bn)
+echo "noise 34 2" >> settings.txt
+noise v(bp,bn) vinp dec 20 1k 10meg
+setplot previous
+wrdata noise.txt onoise_spectrum
+noise v(bp,bn) vinp lin 4000 1k 2meg
+echo $&onoise_total > total.txt
+echo "wake 34 2" >> settings.txt
+tran 10n 50u 0 10n
+wrdata wake.txt v(wout) v(win) v(current)
+let enable = 2e-6
+echo $&enable > wake_enable.txt
+echo "untrimmed 32 2" >> settings.txt
 alter c1p = 127.3239p
 alter c2p = 127.3239p
 alter c1n = 127.3239p
@@ -454,17 +657,6 @@ alter l1p = 254.6479u
 alter l1n = 254.6479u
 ac dec 50 10k 10meg
 wrdata untrimmed_ac.txt v(bp)-v(bn)
-tran 10n 50u 0 10n
-wrdata hd3.txt v(hd3)
-wrdata wake.txt v(wout) v(win)
-let enable = 2e-6
-echo $&enable > wake_enable.txt
-reset
-noise v(bp,bn) vinp dec 20 1k 10meg
-setplot previous
-wrdata noise.txt onoise_spectrum
-noise v(bp,bn) vinp lin 4000 1k 2meg
-echo $&onoise_total > total.txt
 .endc
 .end
 """
@@ -478,17 +670,16 @@ def test_ngspice_readback(tmp_path, command):
     assert run.returncode == 0, run.stdout + run.stderr
     assert "Error" not in run.stdout + run.stderr
 
-    cutoff = figures(run_measure("cutoff", tmp_path))
-    assert cutoff == {
+    total = measure.read_number(tmp_path / "total.txt")
+    crossing = math.log(100 * 0.02 / (0.1 * math.sqrt(3)) / 6)
+    assert figures(run_measure("filter", tmp_path)) == {
         "f3db_mhz": pytest.approx(1.0, rel=1e-3),
         "atten_3mhz_db": pytest.approx(10 * math.log10(730), abs=0.05),
         "f3db_untrimmed_mhz": pytest.approx(1.25, rel=1e-3),
-    }
-    total = measure.read_number(tmp_path / "total.txt")
-    noise = figures(command("noise", tmp_path))
-    assert noise == {"noise_uvrms": pytest.approx(total * 1e6, rel=3e-3)}
-    assert figures(command("hd3", tmp_path)) == {"hd3_dbc": pytest.approx(-40.0, abs=0.05)}
-    assert figures(command("wake", tmp_path)) == {
+        "noise_uvrms": pytest.approx(total * 1e6, rel=3e-3),
         "settle_err_pct": pytest.approx(100 * 0.02 * math.exp(-4) / (0.1 * math.sqrt(3)), rel=0.02),
+        "settle_us": pytest.approx(crossing, rel=0.02),
         "gain_db": pytest.approx(10 * math.log10(3), abs=0.01),
+        "hd3_dbc": pytest.approx(-40.0, abs=0.05),
+        "active_ma": pytest.approx(0.5, rel=1e-3),
     }

@@ -1,14 +1,19 @@
-.subckt kf_negative vdd rail vss pbias off outp outn
-* tail mirror, one 4/1 lvt unit on pbias gives about 2.5 uA
-xsource feed pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xgate mirror off feed vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xclamp mirror off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-* tail at 1.5 times the mirror, about 3.7 uA, so the loop still starts at code 63 at ff_hot
-xtail tail mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.6 ps=6.6
+.subckt kf_negative rail vss outp outn
+* one unit finger a side, cross-coupled, so the negative conductance is one unit gm at every rail and corner
+* it also loads each node with one finger's gate, as a signal input does
+xleft_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xleft_p1 outn outp left_p1 rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.25 pd=2.58 ps=2
+xleft_p2 left_p1 outp left_p2 rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.25 as=0.25 pd=2 ps=2
+xleft_p3 left_p2 outp left_p3 rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.25 as=0.25 pd=2 ps=2
+xleft_p4 left_p3 outp left_p4 rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.25 as=0.25 pd=2 ps=2
+xleft_p5 left_p4 outp left_p5 rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.25 as=0.25 pd=2 ps=2
+xleft_p6 left_p5 outp rail rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.25 as=0.29 pd=2 ps=2.58
 
-* cross-coupled pair in weak inversion, about 1.5 unit fingers of negative gm
-* it saturates and so sets the amplitude
-xleft outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xright outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xright_n outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xright_p1 outp outn right_p1 rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.25 pd=2.58 ps=2
+xright_p2 right_p1 outn right_p2 rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.25 as=0.25 pd=2 ps=2
+xright_p3 right_p2 outn right_p3 rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.25 as=0.25 pd=2 ps=2
+xright_p4 right_p3 outn right_p4 rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.25 as=0.25 pd=2 ps=2
+xright_p5 right_p4 outn right_p5 rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.25 as=0.25 pd=2 ps=2
+xright_p6 right_p5 outn rail rail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.25 as=0.29 pd=2 ps=2.58
 .ends kf_negative

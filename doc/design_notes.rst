@@ -8,6 +8,11 @@ Core passband gain 1.1 dB low
 
 The first core, with self-loaded and cross-coupled common-mode inverters of equal size, gave 3.66 dB of passband gain at tt against 4.77 dB by design. The output conductance of the inverters (gm/go is 55 to 110 for the unit finger) was left uncancelled and damped the two lossless integrators. The cross-coupled fingers were made 3 % wider than the self-loaded ones, so their extra negative conductance cancels the output conductance at typical. The core then gave 4.85 dB at tt, 4.93 dB at ss_cold and 4.29 dB at ff_hot (scratch AC runs of the core on an ideal rail at the rail and trim that each corner needs).
 
+Core passband gain moving with the corner
+-----------------------------------------
+
+With cross-coupled fingers 3 % wider in every cell, the extracted core gave 4.84 dB at tt, 5.11 dB at ss_cold and 4.17 dB at ff_hot (the core bench, ``signoff run signoff/kf_core.toml``). One factor at a time from tt showed that the rail alone moves the gain by under 0.05 dB. The inverters sit at their trip point, where each device's margin above saturation is about its own threshold, whatever the rail. The stacked low-threshold PMOS loses that margin at the fast corner and at 70 C, and its go/gm rises from 0.0053 at ss_cold to 0.0133 at ff_hot, while the long NMOS stays at 0.0046 to 0.0049. A cancellation that is a fixed share of gm cannot follow that, so it was centred between the corners instead. The cross-coupled fingers are 1.035 um in g12 and g23, 1.040 um in g32 and 1.030 um in the other cells, all inside the model bin of 1 to 3 um that holds the 1 um fingers. The extracted core then gives 4.97, 5.24 and 4.29 dB and its cutoff moves by under 0.3 %. runs/gain_attempts.txt holds both attempts.
+
 Header device without a model
 -----------------------------
 
@@ -67,3 +72,83 @@ Logic bench
 -----------
 
 Icarus 13's ``$isunknown`` returned 1 for any concatenation, even of known bits, so the reset test first failed at every edge. The bench now gathers the outputs into one declared vector and tests that. The bench's replica model first kept oscillating after repl_en fell, so a search started within the leftover half-period saw an old edge count, and the timeout case passed for the wrong reason. The model now stops at once when repl_en falls, and the timeout case checks which step the search had reached. A timeout check whose condition was passed to a task as an argument was read before the search ran. It is now evaluated after the search ends.
+
+Wiring load eight times its estimate
+------------------------------------
+
+The first extraction of the drawn core (``make extract``) carried 450, 563 and 553 fF of differential wiring load on the three states, against the 53 to 67 fF that the schematic had estimated. Most of it is coupling between the positive and negative tracks of each pair. The state capacitors are now sized from the extracted load, so every capacitor is a whole number of unit cells that makes up the rest (``WIRING_FF`` in kanfilt/core.py).
+
+Metal-2 notches on the bus
+--------------------------
+
+The first DRC of the drawn core found metal-2 spacing errors where a via's own pad met a pad on the same track and left a notch. A via that lands on a 0.3 um track now draws no pad of its own, because the track already encloses it.
+
+Tap contacts at the ends of a strip
+-----------------------------------
+
+Magic flagged licon.7 where the first contact of a tap row sat 0.115 um from the end of the row. The contact rows now start 0.3 um in.
+
+MIM top plate counted twice
+---------------------------
+
+A 5.3 um metal-4 pad over each unit's top plate made Magic add 4.8 fF a unit between the plates, about 5 % on every state, because it counts metal 4 over the bottom plate although the top plate shields it. The top plate is now reached by a short column of three via3, which leaves about 0.2 fF a unit.
+
+Floating dummy capacitors
+-------------------------
+
+With the dummy MIM units shorted but floating, ngspice found a singular matrix and both gmin and source stepping failed. The dummies are tied to vss through a fifth track in each channel.
+
+Core bench judged on the schematic
+----------------------------------
+
+The first core bench took its input common mode from kf_vcm, which has no layout, so signoff judged the row on the schematic. The common mode now comes from the core's own outputs through the driving stage's controlled source in the bench. ``vdb(outp,outn)`` in a meas line gave "no such vector", and the bench now measures ``db(v(outp)-v(outn))``.
+
+Icarus starts once in an ngspice process
+----------------------------------------
+
+ngspice starts every d_cosim instance anew at each analysis, and an Icarus simulation can run only once in a process ("This VVP simulation has already run and can not be reused"). The instance of every later analysis then has no ports, and signoff voids the run on the message. A ``reset`` after such an instance hung ngspice in a scratch run. The filter bench therefore copies itself to a second circuit that holds kf_tune, runs the search there, and removes that circuit before AC, noise and the wake transient. The main circuit is never reset, so the held code and trim are written with ``alter`` and read back from the sources before each analysis.
+
+No .if in a deck
+----------------
+
+A ``.if`` block in the filter bench made ngspice read the ``.param`` lines in order, and the kit's capacitor and resistor models, which signoff loads before the files that define their parameters, then stopped the run with "Undefined parameter". The bench has no ``.if``.
+
+Time reversal at each logic edge
+--------------------------------
+
+With d_cosim's default output delay of 1 ns, each change of a kf_tune output cut the time step, and Icarus, already past that time, stopped with "time reversal". The model's delay is 30 ns, above the largest time step of 20 ns.
+
+Control-language traps
+----------------------
+
+ngspice drops quotes, backslashes and commas from ``shell`` lines and takes ``>`` as its own redirection, also inside ``let``, so the bench compares with ``gt`` and builds the second circuit with ``cp`` and ``sed`` lines that need none of them. Vectors made by ``let`` vanish with their plot, so the held code and trim live in control variables. A ``save`` list left from the AC emptied the noise plot, and ``delete all`` now runs before ``.noise``.
+
+HD3 read through the start transient
+------------------------------------
+
+The first HD3 measurement took every whole period of its record from t = 0, so the FFT held the filter's start transient and every harmonic sat near -50 dBc, H2 included in a circuit that is exactly symmetric. In the first cut's sign-off run HD3 read -43.0, -42.5 and -50.1 dBc at tt, ss_cold and ff_hot, where the last 8 periods of the same records gave -47.2, -46.5 and -51.8 dBc. HD3 is now taken over whole periods from 10 us after enable. A test tone with a decaying 1 MHz ring and an HD3 of -40.0 dBc reads -34.9 dBc with the old code and -40.0 dBc with the new.
+
+Replica amplitude set by the integrators' compression
+-----------------------------------------------------
+
+In the first cut's sign-off run the replica ran at 276, 265 and 209 mV peak differential at the codes that the search found (tt, ss_cold, ff_hot), with its own HD3 near -36 dBc. kf_negative's fixed tail of 3.7 uA, sized to start code 63 at ff_hot, drove every lower code into the integrators' compression, and the frequency pull then moved with the corner. kf_negative is now one cross-coupled unit finger a side on the replica's rail, so its conductance is half the unit gm at every code and corner, and kf_limiter holds the amplitude. The replica bench (``signoff sim``, code 32, trim 10, schematic) then gave 137.5, 126.4 and 124.5 mV peak differential and a replica HD3 of -46.4, -46.5 and -49.8 dBc at tt, ss_cold and ff_hot.
+
+Limiter too soft in weak inversion
+----------------------------------
+
+A clamp in weak inversion straight across the state nodes doubled its conductance only every 40 mV a side or so, and the spread of the unit inverter's gm per current over the codes moved the amplitude out of its band (150 to 305 mV peak differential with a clamp 16 times narrower than its diode). kf_limiter now amplifies the swing by a ratio of unit fingers and clamps the amplified swing. A gain of 4 gave 27 to 32 mV a side and a gain of 2 left the integrators' compression in charge at 108 to 135 mV a side. The gain of 3 gives 58 to 71 mV a side at every code, trim and corner that was run (scratch runs of the replica alone on a bench rail, codes 0, 32 and 63).
+
+Limiter pulled low by mismatch
+------------------------------
+
+At ss_cold one of 8 mismatch samples of the replica alone fell to 69 mV peak differential. The DC offset at x2, amplified by the limiter's gain stage, made the clamp asymmetric. The clamp's gate diode was doubled to 32 fingers, which centres the amplitude in its band, and the lowest of the 8 samples is now 95 mV.
+
+Start-up misread with a coarse time step
+----------------------------------------
+
+With a largest time step of 10 ns, scratch runs read the replica's start-up as 35 to 72 us or not at all, because the slicer's edges moved by up to 1 % of a period against a band of 0.5 %. The replica bench limits the step to 2 ns.
+
+Header drop understated
+-----------------------
+
+The header's comment gave a drop of 1 mV. It measures 4 to 7 mV at the replica's 74 to 98 uA near the tuned codes, which slows the replica by about 1.2 %. The search threshold absorbs it, and the comment now gives the measured drop.

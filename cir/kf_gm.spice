@@ -40,7 +40,8 @@ xan_p5 an4 outn an5 rail sky130_fd_pr__pfet_01v8_lvt w={common} l=0.35 nf={commo
 xan_p6 an5 outn rail rail sky130_fd_pr__pfet_01v8_lvt w={common} l=0.35 nf={common} ad={0.25*common} as={0.29*common} pd={2*common} ps={2*common+0.58}
 
 * cross-coupled common-mode inverters
-* fingers 3 % wider than the self-loaded ones also cancel the output conductance at typical
+* fingers a few percent wider than the self-loaded ones also cancel the output conductance
+* the core sets the width of each cell, centred between the corners, the replica keeps 1.03 um
 xcp_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w={common*cross} l=3.6 nf={common} ad={0.29*common} as={0.29*common} pd={2*common+0.58} ps={2*common+0.58}
 xcp_p1 outn outp cp1 rail sky130_fd_pr__pfet_01v8_lvt w={common*cross} l=0.35 nf={common} ad={0.29*common} as={0.25*common} pd={2*common+0.58} ps={2*common}
 xcp_p2 cp1 outp cp2 rail sky130_fd_pr__pfet_01v8_lvt w={common*cross} l=0.35 nf={common} ad={0.25*common} as={0.25*common} pd={2*common} ps={2*common}

@@ -47,7 +47,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     corner, benches = argv[0], argv[1:]
     rows, measured = table(corner, benches)
-    print(f"schematic, corner {corner}")
+    print(f"extracted core, the other blocks schematic, corner {corner}")
     print(f"{'row':18} {'figure':28} {'limit':14} {'value':>10} unit")
     for name, figure, bound, value, unit in rows:
         print(f"{name:18} {figure:28} {bound:14} {value:>10} {unit}")

@@ -152,3 +152,13 @@ Header drop understated
 -----------------------
 
 The header's comment gave a drop of 1 mV. It measures 4 to 7 mV at the replica's 74 to 98 uA near the tuned codes, which slows the replica by about 1.2 %. The search threshold absorbs it, and the comment now gives the measured drop.
+
+Replica trim steps short of the drawn core's
+--------------------------------------------
+
+With the drawn core and the new replica, the filter bench (``signoff sim``) found the cutoff at 0.991 MHz at tt and 1.012 MHz at ss_cold but only 0.955 MHz at ff_hot, and 1 of 6 mismatch samples at ff_hot fell to 0.945 MHz. The filter-to-replica ratio at code 32 and trim 10 moved by only 1.7 % between the corners, but it fell a further 2.7 % at ff_hot's trim 00 and rose 1.1 % at ss_cold's trim 11. Scratch runs at every trim value (AC of the extracted core and transients of the replica alone, both on an ideal rail at tt and ff_hot) showed each of the filter's trim steps 0.8 % larger than the replica's. Each trim group of the drawn core carries about 80 fF between its two nodes and 90 fF from each node to the rest, 12 fF a unit cell against 5.5 fF a unit on the state nodes, while the replica's schematic had none on its groups. The replica now carries the core's extracted wiring for each unit cell on its state and trim nodes, between the two nodes of a pair and from each side to ground, and 46 base units in place of 50 with the same groups of 6. The filter-to-replica ratio then stays within 1.0 % over tt at trim 10, ss_cold at trim 11 and ff_hot at trim 00 (scratch runs on an ideal rail at the rail of each corner's search).
+
+Cost of the extracted core
+--------------------------
+
+Magic extracts one device for every drawn gate of kf_core, 4,489 in all: 3,822 transconductor gates, 84 dummy gates, 43 switch and decoder devices and 540 MIM units. Simulated as they are, they would make every whole-circuit transient several times slower. ``make extract`` merges the parallel fingers of each device back into one multi-finger device and drops the shorted dummies, which leaves 285 MOSFETs, 362 MIM units and 1,988 parasitic capacitors, against 295 MOSFETs and 362 MIM units in the schematic. The filter bench at tt took 360 s of CPU on the schematic core (``signoff sim --schematic``) and 528 s on the extracted core, both with seven other simulations running on the eight cores.

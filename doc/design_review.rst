@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, and fault D1 was found while building the first cut.
+The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, faults T1 to T5 those of the review of the revision after the first cut, and faults D1 to D6 were found while building and measuring. Unless a row names another run, its figures come from the sign-off run of CI (``signoff run`` on signoff/kanfilt.toml and signoff/kf_core.toml), with the core extracted and the other blocks as schematics.
 
 First measurement of the rail span
 ----------------------------------
@@ -34,42 +34,42 @@ Review table
      - The threshold spread of the lvt pair moves the rail that a fixed gm needs by 0.45 to 0.6 V against 0.45 V of rail span, so the cutoff lands near 0.77 MHz at ss_cold and 1.27 MHz at ff_hot.
      - blocks cutoff
      - A 2-bit capacitor trim in 12 % steps, searched before the code. Long NMOS. err when the search ends at code 0 or 63.
-     - The unit sweep above. The cutoff bench prints code and trim at every corner. In the sign-off run (schematic) the search ended at code 34 and trim 10 at tt, 55 and 11 at ss_cold, 15 and 00 at ff_hot, with the cutoff at 1.000, 0.992 and 0.972 MHz. Met.
+     - The unit sweep above. The filter bench prints the code and trim that kf_tune found at every corner. The search ended at code 34 and trim 10 at tt, 56 and 11 at ss_cold, 18 and 00 at ff_hot, with the cutoff at 0.991, 0.994 and 0.994 MHz. Met.
    * - R2
      - Flicker noise of short devices is twice its budget.
      - blocks noise
      - Every PMOS a stack of six L = 0.35 um devices, every NMOS 3.6 um long.
-     - In the sign-off run the noise bench gave 108, 102 and 111 uVrms at tt, ss_cold and ff_hot (schematic). Met. The flicker and thermal parts are not yet printed apart.
+     - The filter bench's .noise gave 109, 104 and 110 uVrms at tt, ss_cold and ff_hot. Met. The flicker and thermal parts are not yet printed apart.
    * - R3
      - Small devices and a quarter-size replica give 6 to 8 % cutoff spread.
      - blocks cutoff_mismatch
      - Device areas of 3.6 um2 (NMOS) and 2.1 um2 (PMOS) a finger. The replica is built from the filter's own unit fingers at half the mean state capacitance with the same trim.
-     - In the sign-off run the cutoff_mismatch row gave 0.986 to 1.015 MHz over 8 samples at tt (schematic). Met. The model's coefficient Monte Carlo is not built and is listed in signoff/pending.
+     - The cutoff_mismatch row gave MISMATCH_CUTOFF over 8 samples at tt. Met. ``make mismatch-corners`` gave a cutoff of 0.963 to 1.029 MHz at ss_cold and 0.970 to 1.007 MHz at ff_hot, and HD3 of -46.6 to -45.9 dBc and -52.5 to -51.8 dBc, every sample inside the binding rows (runs/mismatch_corners.txt). The model's coefficient Monte Carlo is not built and is listed in signoff/pending.
    * - R4
      - A search that keeps a bit while slow truncates, starts counting too early and reads a saturated count as an error.
      - risks cutoff
      - Threshold at the target less half a code, first wait of 24 us and 16 periods, 8 periods after each change, 12-bit saturating count read as slow, reset to code 32 and trim 10.
-     - The logic bench (right, slow, fast, dead and saturating replica) passes in ``make test``. The transistor search in every search bench uses the same arithmetic.
+     - The logic bench (right, slow, fast, dead and saturating replica) passes in ``make test``. The filter bench runs kf_tune itself, so the transistor search and the logic are one code.
    * - R5
      - At ss_cold and code 0 the core is off, the regulator's load falls to its divider and its phase margin to under 20 degrees.
      - blocks ldo_phase_margin
      - Compensation that holds from the divider alone to core and replica.
-     - The ldo bench at codes 0, 32 and 63 with three loads gave, in the sign-off run, a worst margin of 73.5, 76.0 and 71.6 degrees at tt, ss_cold and ff_hot (schematic). Met.
+     - The ldo bench at codes 0, 32 and 63 with three loads gave a worst margin of 73.5, 76.0 and 71.6 degrees at tt, ss_cold and ff_hot (schematic). Met.
    * - R6
      - Start-up measured at code 0 cannot hold, while the search always starts the replica at code 32.
      - blocks replica_startup
      - Start-up row at code 32 and trim 10, 20 us, inside the first wait of 24 us.
-     - In the sign-off run the replica bench gave 1.8, 4.9 and 0.5 us at tt, ss_cold and ff_hot (schematic). Met.
+     - The replica bench gave 2.9, 5.2 and 0.5 us at tt, ss_cold and ff_hot (schematic). Met.
    * - R7
      - Integrator compression sets the replica's amplitude and pulls its frequency by corner.
      - risks cutoff
-     - A separate negative-gm cell (kf_negative) with its own tail sets the amplitude near 60 mV a side, and the integrators stay linear.
-     - The cutoff bench prints the replica count of each search step beside the cutoff. The replica-to-filter ratio moves the result by 2.8 % at ff_hot against typical, inside the 5 % row.
+     - kf_negative, one cross-coupled unit finger a side, starts the loop, and kf_limiter holds the amplitude at 40 to 80 mV a side, so the integrators stay linear (see T2).
+     - The replica bench prints start-up, frequency, amplitude and the replica's own HD3: 137, 126 and 124 mV peak differential and -46.4, -46.2 and -49.8 dBc at tt, ss_cold and ff_hot (schematic). The filter bench's log holds each search step's count. Met.
    * - R8
      - Separate runs for each search step overrun the 30-minute CI.
      - risks CI
-     - Each bench is one ngspice process with its search in .control, one mismatch draw.
-     - CI prints its wall time at the end. The sign-off run took 21 minutes on 8 cores.
+     - Replaced by T1 and T5.
+     - See T5.
    * - S1
      - The 32 MHz clock reaching the held registers in sleep costs tens of uA, and the sleep deck does not contain the logic.
      - blocks sleep_current
@@ -84,14 +84,65 @@ Review table
      - The natural reading of the trim connects more capacitance for a larger value, while the search keeps a bit when slow.
      - risks cutoff
      - Trim 00 connects all three groups and 11 none, so a larger trim is faster, as a larger code is. The logic bench's replica table covers all four trim values, and slow and fast parts end at trim 11 and 00.
-     - The logic bench cases slow and fast pass. The model's replica table is not built and is listed in signoff/pending.
+     - The logic bench cases slow and fast pass. The filter bench found trim 11 at ss_cold and 00 at ff_hot. The model's replica table is not built and is listed in signoff/pending.
    * - S4
      - A trim group of two capacitors in series whose inner plates are held at V_C when open still loads both outputs with its full capacitance, so the trim does nothing.
      - blocks cutoff at the corners
      - Each group is one capacitor (two halves of opposite orientation) with a series switch to each output. When open, a third switch shorts the capacitor, and the outputs see only the junctions of the open switches.
-     - A scratch AC run of the core schematic at tt on an ideal 1.2285 V rail gave 0.826, 0.904, 1.000 and 1.118 MHz for trim 00, 01, 10 and 11. The cutoff bench prints the trim found at every corner. Fixed.
+     - Scratch AC runs of the extracted core at tt on an ideal 1.243 V rail gave 0.832, 0.919, 1.026 and 1.158 MHz for trim 00, 01, 10 and 11. Fixed.
    * - D1
      - With self-loaded and cross-coupled common-mode inverters of equal size the inverters' output conductance is left in the two lossless integrators, and the passband gain falls to 3.66 dB at tt, below the 3.77 dB of the function rows.
      - blocks function
-     - Cross-coupled fingers 3 % wider than the self-loaded ones.
-     - In the sign-off run the wake bench gave 4.94, 5.04 and 4.26 dB at tt, ss_cold and ff_hot (schematic). Met.
+     - Cross-coupled fingers 3 to 4 % wider than the self-loaded ones, centred between the corners (D4).
+     - The filter bench gave 5.06, 5.34 and 4.27 dB at tt, ss_cold and ff_hot. Met.
+   * - T1
+     - One deck measures at the wrong code: the untrimmed AC sets code 32 and trim 10 with alterparam, which survives every later reset, so noise, HD3, current and wake run at code 32 while the deck prints the searched code.
+     - risks hd3, noise, wake, active_current, function
+     - One tuned bench, filter, runs the search once in a second circuit with kf_tune itself through d_cosim, then AC, .noise, one wake transient with the tone running (wake error, then HD3 and current from the settled part) and the untrimmed AC last. The main circuit is never reset, and the code and trim are read back from the sources before each analysis.
+     - The filter bench writes the code and trim read back before each analysis to settings.txt, and its measurement step fails unless AC, noise and wake ran at the searched code and the untrimmed AC at code 32 and trim 10. Fixed.
+   * - T2
+     - A tail current proportional to the unit current does not track the unit gm, so a replica that starts at ss_cold runs at 115 to 175 mV at ff_hot, and the first cut ran at 209 to 276 mV peak differential with its own HD3 near -36 dBc.
+     - blocks replica_startup, risks cutoff
+     - Negative conductance from one cross-coupled unit finger a side (half the unit gm differentially at every code and corner) and a separate limiter (kf_limiter) that amplifies the swing by a ratio of unit fingers and clamps it.
+     - Start-up margin (negative conductance over the loss, scratch AC of the replica alone) of 3.4, 4.6 and 1.9 at code 32 and trim 10 at tt, ss_cold and ff_hot, and 1.7 to 6.7 at codes 0 and 63 at every trim value. The replica bench row above. Met.
+   * - T3
+     - Segments of different widths land in different model bins, so g23 loses 7 to 10 % of gm against g21 and the filter-to-replica gm ratio moves 0.82 to 0.88 over the corners.
+     - risks function, cutoff
+     - Every transconductor device keeps the 1 um finger in core, replica, kf_negative and kf_limiter. The cross-coupled fingers of the core are 1.030 to 1.040 um, inside the same bin of 1 to 3 um. Layout and schematic are the same multi-finger devices with the stacks' inner nodes strapped.
+     - LVS of the drawn core (signoff/kf_core.toml) matches. The filter bench runs on the extracted core at every corner. Met.
+   * - T4
+     - The kit's MIM edge term moves 9.2 um units and the replica's 35 um plates apart by corner, about 1.2 % on the cutoff.
+     - risks cutoff
+     - Every capacitor of core and replica is a whole number of one 7 by 7 um unit cell. The replica also carries the core's extracted wiring for each unit cell, and 46 base units with groups of 6, so its trim steps match the drawn core's (D3).
+     - The filter bench at ss_cold and ff_hot on the extracted core: 0.994 and 0.994 MHz. Met.
+   * - T5
+     - CI exceeds 200 CPU-minutes with one tuned bench, and the DAC's 336 units take 40 % of every whole-circuit transient.
+     - costs CI
+     - One transient for wake, HD3 and current. The search as one continuous transient in kf_tune's timing. The DAC's outer strings as one resistor each (the tap bench shows every step between 3.54 and 3.55 mV at the three corners). Merged fingers in the extracted core.
+     - .ci/run prints its wall time and the CPU time of make check and its simulations: CI_TIMES.
+   * - D2
+     - The HD3 measurement took its FFT from t = 0 through the filter's start transient and read 4 dB worse than the settled periods (-43.0 against -47.2 dBc at tt).
+     - risks hd3
+     - HD3 over whole periods from 10 us after enable.
+     - A test tone with a decaying ring and an HD3 of -40.0 dBc reads -34.9 dBc with the old code and -40.0 dBc with the new. Fixed.
+   * - D3
+     - Each trim group of the drawn core carries 12 fF of wiring a unit cell against 5.5 fF on the state nodes, so the filter's trim steps are 0.8 % larger than the replica's, and the cutoff after the search fell to 0.955 MHz at ff_hot (trim 00), with one of six mismatch samples at 0.945 MHz.
+     - blocks cutoff at ff_hot
+     - The replica carries the core's extracted wiring for each unit cell on its state and trim nodes, and 46 base units with groups of 6.
+     - Scratch runs on an ideal rail put the filter-to-replica ratio within 1.0 % over the three corners at their trim values. The cutoff row above. Fixed.
+   * - D4
+     - The output-conductance cancellation is a fixed share of gm, while the stacked PMOS's go/gm rises from 0.0053 at ss_cold to 0.0133 at ff_hot, so the core's passband gain moved 4.17 to 5.11 dB over the corners.
+     - risks function
+     - The cancellation is centred between the corners by the cross-coupled finger width of each cell (1.035 um in g12 and g23, 1.040 um in g32, 1.030 um elsewhere).
+     - The core's own row (signoff/kf_core.toml) gave 4.97, 5.24 and 4.30 dB at tt, ss_cold and ff_hot. runs/gain_attempts.txt records both attempts. The aim of 4.27 to 5.27 dB holds on the core alone but the whole circuit's 5.34 dB at ss_cold is 0.07 dB above it.
+   * - D5
+     - CI's mismatch rows run at tt alone, while the extreme corners carry the largest systematic error.
+     - risks cutoff, hd3
+     - Eight fixed-seed samples of the filter bench at ss_cold and at ff_hot, once, outside CI.
+     - ``make mismatch-corners``: a cutoff of 0.963 to 1.029 MHz at ss_cold and 0.970 to 1.007 MHz at ff_hot, and HD3 of -46.6 to -45.9 dBc and -52.5 to -51.8 dBc, every sample inside the binding rows (runs/mismatch_corners.txt).
+   * - D6
+     - The corners of the specification do not cover ss at 1.9 V, ff at 1.7 V, the other temperature, or passives against transistors.
+     - risks every row
+     - The shortest bench of each block at the six crossings, once, outside CI.
+     - ``make crossings``: every binding row held at the six crossings, the cutoff between 0.978 and 1.011 MHz, the replica's start-up at most 5.2 us and the regulator's margin at least 71.0 degrees. The active current, set at typical alone, read 1.036 mA at ff, 1.9 V and 70 C with passives high (code 38), and signoff/pending lists it (runs/crossings.txt).
+

@@ -17,48 +17,59 @@ The filter is an orthonormal state-space realisation of T(s) = 0.5/(s^3+2s^2+2s+
 
 ## Results
 
-Every figure below comes from the schematic, from one sign-off run (`signoff run signoff/kanfilt.toml`, the run that CI makes) at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low). Mismatch rows are 8 fixed-seed samples at tt. The core is not drawn yet, so no figure is of an extracted layout, and the rows that the specification sets on the extracted core stand open in signoff/pending until it is. Each bench that needs a tuned code first runs the whole transistor search on the replica in its own ngspice process.
+Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.toml` and `signoff run signoff/kf_core.toml`, the runs that CI makes) at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low). The core kf_core is drawn, and every bench simulates its extracted netlist (Magic's capacitance extraction with the parallel fingers merged back into one device). Every other block is simulated as its schematic with estimated wire loads. Mismatch rows are 8 fixed-seed samples at tt. The filter bench first runs the whole search with kf_tune itself in the loop (Icarus through ngspice's d_cosim), then measures with the code that kf_tune found.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| code and trim found | | 34, 10 | 55, 11 | 15, 00 | schematic |
-| -3 dB cutoff after the search | 0.95 to 1.05 MHz | 1.000 MHz | 0.992 MHz | 0.972 MHz | schematic |
-| same, 8 mismatch samples | 0.95 to 1.05 MHz | 0.986 to 1.015 MHz | | | schematic |
-| cutoff at code 32, trim 10 (untrimmed) | printed | 0.967 MHz | 0.527 MHz | 1.445 MHz | schematic |
-| attenuation at 3 MHz | 24 dB or more | 28.4 dB | 28.6 dB | 28.4 dB | schematic |
-| HD3, 200 mVpp at 200 kHz | -35 dBc or less | -43.0 dBc | -42.5 dBc | -50.1 dBc | schematic |
-| same, 8 mismatch samples | -35 dBc or less | -43.9 to -42.9 dBc | | | schematic |
-| output noise, 1 kHz to 2 MHz | 200 uVrms or less | 108 uVrms | 102 uVrms | 111 uVrms | schematic |
-| error against the settled waveform from 4 us after enable | 6 % or less | 0.0008 % | 0.0007 % | 0.0003 % | schematic |
-| passband gain at 200 kHz after wake | 3.77 to 5.77 dB | 4.94 dB | 5.04 dB | 4.26 dB | schematic |
-| active current, replica off | 1.0 mA or less | 0.527 mA | | | schematic |
-| sleep current | 2 uA or less | | | 0.072 uA | schematic, analog circuit only |
+| code and trim found | | 34, 10 | 56, 11 | 18, 00 | extracted core |
+| -3 dB cutoff after the search | 0.95 to 1.05 MHz | 0.991 MHz | 0.994 MHz | 0.994 MHz | extracted core |
+| same, 8 mismatch samples | 0.95 to 1.05 MHz | MISMATCH_CUTOFF | | | extracted core |
+| cutoff at code 32, trim 10 (untrimmed) | printed | 0.958 MHz | 0.514 MHz | 1.453 MHz | extracted core |
+| attenuation at 3 MHz | 24 dB or more | 28.6 dB | 28.9 dB | 27.5 dB | extracted core |
+| HD3, 200 mVpp at 200 kHz | -35 dBc or less | -47.0 dBc | -46.3 dBc | -52.3 dBc | extracted core |
+| same, 8 mismatch samples | -35 dBc or less | MISMATCH_HD3 | | | extracted core |
+| output noise, 1 kHz to 2 MHz | 200 uVrms or less | 109 uVrms | 104 uVrms | 110 uVrms | extracted core |
+| error against the settled waveform from 4 us after enable | 6 % or less | 0.0006 % | 0.0014 % | 0.0003 % | extracted core |
+| time from enable to within 6 % | printed | 0.75 us | 0.80 us | 0.69 us | extracted core |
+| passband gain at 200 kHz after wake | 3.77 to 5.77 dB | 5.06 dB | 5.34 dB | 4.27 dB | extracted core |
+| active current, replica off | 1.0 mA or less | 0.528 mA | | | extracted core |
+| sleep current | 2 uA or less | | | 0.070 uA | schematic, analog circuit only |
 | regulator phase margin, worst of 9 cases | 45 degrees or more | 73.5 deg | 76.0 deg | 71.6 deg | schematic |
-| replica start-up at code 32 and trim 10 | 20 us or less | 1.8 us | 4.9 us | 0.5 us | schematic |
+| replica start-up at code 32 and trim 10 | 20 us or less | 2.9 us | 5.2 us | 0.5 us | schematic |
+| replica amplitude, peak differential, at code 32 and trim 10 | printed | 137 mV | 126 mV | 124 mV | schematic |
+| smallest step of the DAC's taps over all codes | printed | 3.54 mV | 3.55 mV | 3.54 mV | schematic |
+| passband gain of the core alone at 10 kHz | 3.77 to 5.77 dB | 4.97 dB | 5.24 dB | 4.30 dB | extracted core |
 | logic bench failures | 0 | 0 | | | RTL in Icarus |
 
-The stretch rows are printed and gate nothing. The cutoff is within 2 % at tt and ss_cold but 2.8 % low at ff_hot, and HD3 reaches -45 dBc only at ff_hot. The sleep figure does not yet contain kf_tune, whose routed netlist is not built. The Verilog-A model and its agreement row, the OpenROAD flow of kf_tune, the drawn core and the faults that need them are not built yet, and signoff/pending lists each of them.
+Every binding row that has a bench is met. The stretch rows are printed and gate nothing: the cutoff is within 2 % at every corner, and HD3 reaches -45 dBc at every corner. The figures of the extracted core cover cutoff, attenuation, HD3 and noise at every corner. The sleep figure does not yet contain kf_tune, whose routed netlist is not built. The Verilog-A model and its agreement row, the OpenROAD flow of kf_tune and the fault that needs the model are not built yet, and signoff/pending lists each of them.
+
+The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt. They gave a cutoff of 0.963 to 1.029 MHz at ss_cold and 0.970 to 1.007 MHz at ff_hot, and HD3 of -45.9 dBc or less. At the six crossings every binding row held, and the cutoff after the search lay between 0.978 and 1.011 MHz. The one row that the run judged out of its corner, the active current, read 1.036 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 38. The specification sets that row at typical alone, and signoff/pending lists the case.
 
 ![Response after the search at the three corners](doc/response.png)
 
-The plot is written by `python3 -m kanfilt.plots` from the cutoff runs of the sign-off run (schematic).
+The plot is written by `python3 -m kanfilt.plots` from the filter runs of the sign-off run (extracted core).
+
+![Layout of kf_core](doc/layout.png)
+
+The drawn core, 770 by 124 um, written by `make layout-png` from the GDS that `make layout` draws. The transconductor band runs along the top, with the trim switches and kf_trim at its left end, and the array of 540 unit MIM cells (362 in use, 178 dummies) fills the lower part.
 
 ## Blocks
 
 | Cell | File | Function |
 |---|---|---|
 | kf_gm | cir/kf_gm.spice | balanced inverter transconductor, six inverters, fingers set by the instance |
-| kf_core | cir/kf_core.spice | six cells and three floating MIM state capacitors with a 2-bit trim, typed out by `python3 -m kanfilt.core` |
+| kf_core | cir/kf_core.spice | six cells and three floating state capacitors of whole unit MIM cells with a 2-bit trim, typed out by `python3 -m kanfilt.core`, drawn by layout/kf_core.py |
 | kf_trim | cir/kf_trim.spice | thermometer decode of trim[1:0] for the switched capacitor groups |
 | kf_vcm | cir/kf_vcm.spice | self-biased unit inverter, the core's common mode |
-| kf_dac | cir/kf_dac.spice | 6-bit res_high_po string and NMOS tree, typed out by `python3 -m kanfilt.dac` |
+| kf_dac | cir/kf_dac.spice | 6-bit res_high_po string of 63 equal units between the taps and one resistor below and above, NMOS tree, typed out by `python3 -m kanfilt.dac` |
 | kf_bias | cir/kf_bias.spice | bias current from vref through a res_high_po resistor |
 | kf_ldo | cir/kf_ldo.spice | two-stage Miller regulator with a PMOS pass device and a power gate |
-| kf_replica | cir/kf_replica.spice | two unit integrators in a loop with the filter's trim, typed out by `python3 -m kanfilt.replica` |
-| kf_negative | cir/kf_negative.spice | cross-coupled pair that starts the replica and sets its amplitude |
+| kf_replica | cir/kf_replica.spice | two unit integrators in a loop with the filter's unit MIM cell and trim, typed out by `python3 -m kanfilt.replica` |
+| kf_negative | cir/kf_negative.spice | one cross-coupled unit finger a side, the replica's start |
+| kf_limiter | cir/kf_limiter.spice | gain of three and a clamp, the replica's amplitude |
 | kf_slicer | cir/kf_slicer.spice | comparator from the replica's sine to repl_clk |
 | kf_top | cir/kf_top.spice | the whole analog circuit |
-| kf_tune | rtl/kf_tune.sv | the search and the held code, with its clock gate in rtl/kf_clock_gate.sv |
+| kf_tune | rtl/kf_tune.sv | the search and the held code, with its clock gate in rtl/kf_clock_gate.sv, and rtl/kf_tune_cosim.sv, its 32 MHz clock for the filter bench |
 
 ## Ports of kf_top
 
@@ -75,7 +86,7 @@ The plot is written by `python3 -m kanfilt.plots` from the cutoff runs of the si
 | vcm | output | 0.50 to 0.72 V | core common mode |
 | repl_clk | output | vdd logic | replica clock to kf_tune |
 
-kf_tune has the inputs clk, rst_n, en, start and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less half a code. It was calibrated once at typical to 535 from the transistor search of the cutoff bench at tt (schematic, `signoff sim`), where code 32 counts 558 at an untrimmed cutoff of 0.967 MHz and one code moves the count by about 9. runs/search_tt.txt records the search with that threshold. The 32 MHz clock must be synchronous with en and start, and reaches the registers only while a search runs or a start is pending.
+kf_tune has the inputs clk, rst_n, en, start and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less half a code. It was calibrated once at typical to 518 from the filter bench at tt (extracted core, `signoff sim`), where code 32 and trim 10 count 545 at an untrimmed cutoff of 0.958 MHz and one code moves the count by about 9. runs/search_tt.txt records the search with that threshold. The 32 MHz clock must be synchronous with en and start, and reaches the registers only while a search runs or a start is pending.
 
 ## Use
 
@@ -83,10 +94,14 @@ Two commands set up and run the project, `make` for the main job and `make check
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: the synthesis, then every bench of the whole circuit at tt, and the results table |
+| `make` | the main job: the synthesis, the drawn and extracted core, then every bench of the whole circuit at tt, and the results table |
+| `make check` | the tests (`make test`: synthesis, measurement, extraction, logic bench), the drawn and extracted core, then `signoff run` on each configuration in signoff/ |
+| `make layout`, `make extract`, `make layout-png` | the GDS of kf_core, its merged-finger extraction, and doc/layout.png, all under build/ but the picture |
 | `make search-record` | the full transistor search at tt, recorded in runs/search_tt.txt |
-| `make check` | the tests (`make test`: synthesis, measurement, logic bench), then `signoff run` on each configuration in signoff/ |
+| `make crossings` | the replica, ldo, sleep and filter benches at the six crossings of the specification's ranges, recorded in runs/crossings.txt |
+| `make mismatch-corners` | 8 mismatch samples of the filter bench at ss_cold and ff_hot, recorded in runs/mismatch_corners.txt |
 
-`.ci/run` installs the Python packages that the project imports (numpy, scipy, control, matplotlib, pytest), runs `make check`, prints signoff/pending and the CI wall time.
+`.ci/run` installs the Python packages that the project imports (numpy, scipy, control, matplotlib, pytest, gdstk) and any of make, patch and rsync that is missing, runs `make check`, prints signoff/pending, the CPU time of make check and its simulations, and the CI wall time.
 
-The project needs ngspice 45, Icarus Verilog, Yosys, the SKY130 kit under `$PDK_ROOT`, and the sign-off tool `signoff`, which judges every figure against the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds each row, cell and planted fault of the specification not met or not built yet, with its reason.
+The project needs ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, and the sign-off tool `signoff`, which judges every figure against the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds each row, cell and planted fault of the specification not met or not built yet, with its reason.
+

@@ -44,7 +44,7 @@ Review table
      - Small devices and a quarter-size replica give 6 to 8 % cutoff spread.
      - blocks cutoff_mismatch
      - Device areas of 3.6 um2 (NMOS) and 2.1 um2 (PMOS) a finger. The replica is built from the filter's own unit fingers at half the mean state capacitance with the same trim.
-     - The cutoff_mismatch row gave MISMATCH_CUTOFF over 8 samples at tt. Met. ``make mismatch-corners`` gave a cutoff of 0.963 to 1.029 MHz at ss_cold and 0.970 to 1.007 MHz at ff_hot, and HD3 of -46.6 to -45.9 dBc and -52.5 to -51.8 dBc, every sample inside the binding rows (runs/mismatch_corners.txt). The model's coefficient Monte Carlo is not built and is listed in signoff/pending.
+     - The cutoff_mismatch row gave 0.977 to 1.027 MHz over 8 samples at tt. Met. ``make mismatch-corners`` gave a cutoff of 0.963 to 1.029 MHz at ss_cold and 0.970 to 1.007 MHz at ff_hot, and HD3 of -46.6 to -45.9 dBc and -52.5 to -51.8 dBc, every sample inside the binding rows (runs/mismatch_corners.txt). The model's coefficient Monte Carlo is not built and is listed in signoff/pending.
    * - R4
      - A search that keeps a bit while slow truncates, starts counting too early and reads a saturated count as an error.
      - risks cutoff
@@ -119,7 +119,7 @@ Review table
      - CI exceeds 200 CPU-minutes with one tuned bench, and the DAC's 336 units take 40 % of every whole-circuit transient.
      - costs CI
      - One transient for wake, HD3 and current. The search as one continuous transient in kf_tune's timing. The DAC's outer strings as one resistor each (the tap bench shows every step between 3.54 and 3.55 mV at the three corners). Merged fingers in the extracted core.
-     - .ci/run prints its wall time and the CPU time of make check and its simulations: CI_TIMES.
+     - .ci/run prints its wall time and the CPU time of make check and its simulations: 1,194 s of wall time and 113.9 CPU-minutes in a fresh clone on 8 cores, of which the signoff run of signoff/kanfilt.toml took 1,052 s for its rows and 108 s for its planted faults.
    * - D2
      - The HD3 measurement took its FFT from t = 0 through the filter's start transient and read 4 dB worse than the settled periods (-43.0 against -47.2 dBc at tt).
      - risks hd3

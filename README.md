@@ -23,11 +23,11 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 |---|---|---|---|---|---|
 | code and trim found | | 34, 10 | 56, 11 | 18, 00 | extracted core |
 | -3 dB cutoff after the search | 0.95 to 1.05 MHz | 0.991 MHz | 0.994 MHz | 0.994 MHz | extracted core |
-| same, 8 mismatch samples | 0.95 to 1.05 MHz | MISMATCH_CUTOFF | | | extracted core |
+| same, 8 mismatch samples | 0.95 to 1.05 MHz | 0.977 to 1.027 MHz | | | extracted core |
 | cutoff at code 32, trim 10 (untrimmed) | printed | 0.958 MHz | 0.514 MHz | 1.453 MHz | extracted core |
 | attenuation at 3 MHz | 24 dB or more | 28.6 dB | 28.9 dB | 27.5 dB | extracted core |
 | HD3, 200 mVpp at 200 kHz | -35 dBc or less | -47.0 dBc | -46.3 dBc | -52.3 dBc | extracted core |
-| same, 8 mismatch samples | -35 dBc or less | MISMATCH_HD3 | | | extracted core |
+| same, 8 mismatch samples | -35 dBc or less | -47.5 to -46.9 dBc | | | extracted core |
 | output noise, 1 kHz to 2 MHz | 200 uVrms or less | 109 uVrms | 104 uVrms | 110 uVrms | extracted core |
 | error against the settled waveform from 4 us after enable | 6 % or less | 0.0006 % | 0.0014 % | 0.0003 % | extracted core |
 | time from enable to within 6 % | printed | 0.75 us | 0.80 us | 0.69 us | extracted core |
@@ -37,11 +37,11 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 | regulator phase margin, worst of 9 cases | 45 degrees or more | 73.5 deg | 76.0 deg | 71.6 deg | schematic |
 | replica start-up at code 32 and trim 10 | 20 us or less | 2.9 us | 5.2 us | 0.5 us | schematic |
 | replica amplitude, peak differential, at code 32 and trim 10 | printed | 137 mV | 126 mV | 124 mV | schematic |
-| smallest step of the DAC's taps over all codes | printed | 3.54 mV | 3.55 mV | 3.54 mV | schematic |
+| smallest step of the DAC's taps over all codes | printed | 3.54 mV | 3.55 mV | 3.54 mV | schematic, `signoff sim` of the dac bench |
 | passband gain of the core alone at 10 kHz | 3.77 to 5.77 dB | 4.97 dB | 5.24 dB | 4.30 dB | extracted core |
 | logic bench failures | 0 | 0 | | | RTL in Icarus |
 
-Every binding row that has a bench is met. The stretch rows are printed and gate nothing: the cutoff is within 2 % at every corner, and HD3 reaches -45 dBc at every corner. The figures of the extracted core cover cutoff, attenuation, HD3 and noise at every corner. The sleep figure does not yet contain kf_tune, whose routed netlist is not built. The Verilog-A model and its agreement row, the OpenROAD flow of kf_tune and the fault that needs the model are not built yet, and signoff/pending lists each of them.
+Every binding row that has a bench is met. signoff prints these rows as met on the schematic, because every block but the core stays a schematic, and its note names those blocks. The DAC's bench has no row, so the sign-off run leaves it out, and its figures come from `signoff sim signoff/kanfilt.toml dac` at the three corners. The stretch rows are printed and gate nothing: the cutoff is within 2 % at every corner, and HD3 reaches -45 dBc at every corner. The figures of the extracted core cover cutoff, attenuation, HD3 and noise at every corner. The sleep figure does not yet contain kf_tune, whose routed netlist is not built. The Verilog-A model and its agreement row, the OpenROAD flow of kf_tune and the fault that needs the model are not built yet, and signoff/pending lists each of them.
 
 The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt. They gave a cutoff of 0.963 to 1.029 MHz at ss_cold and 0.970 to 1.007 MHz at ff_hot, and HD3 of -45.9 dBc or less. At the six crossings every binding row held, and the cutoff after the search lay between 0.978 and 1.011 MHz. The one row that the run judged out of its corner, the active current, read 1.036 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 38. The specification sets that row at typical alone, and signoff/pending lists the case.
 

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while building kanfilt is kept here with its cause and its fix. Every figure here comes from the schematic, at the corner named, from the run that each note names.
+Each failure met while building kanfilt is kept here with its cause and its fix. Every figure here comes from the run that each note names, at the corner named, on the schematic unless the note says that the core was extracted.
 
 Core passband gain 1.1 dB low
 -----------------------------
@@ -21,7 +21,7 @@ The replica's header was first drawn as a pfet_01v8_lvt of L = 0.15 um, which ha
 Asleep in the operating point
 -----------------------------
 
-The first AC run of the cutoff bench gave an output near 1e-10 V. The bench's en source was a PWL that rose at 1 us, so the operating point, and with it the AC analysis, saw the circuit asleep. The fixture now has a parameter asleep that sets the level of en before its edge, so AC and noise runs are awake from the start and only the wake bench starts asleep.
+The first AC run of the cutoff bench gave an output near 1e-10 V. The bench's en source was a PWL that rose at 1 us, so the operating point, and with it the AC analysis, saw the circuit asleep. The fixture now has a parameter asleep that sets the level of en before its edge, so AC and noise runs are awake from the start and only the wake transient starts asleep. The filter bench now sets en's waveform with alter before its wake transient.
 
 Replica preset without effect
 -----------------------------
@@ -56,7 +56,9 @@ In a scratch operating-point run, a second-stage load of L = 2 um, tried for mor
 Search threshold calibrated on an ideal rail
 --------------------------------------------
 
-The search threshold was first calibrated in a scratch run with an ideal rail source in place of the regulator, which gave 517. With the real regulator, whose rail sits about 14 mV below its nominal value, and the final negative-gm tail, the replica ran slower, and the cutoff bench at tt (`signoff sim`) ended at code 36 with a cutoff of 1.033 MHz. The threshold was calibrated again on the whole transistor circuit from the same bench. Code 32 counted 558 at an untrimmed cutoff of 0.967 MHz and one code moves the count by about 9, so the target for 1.000 MHz is 539.5 counts and the threshold, half a code below, is 535. The bench then ended at code 34 with 1.000 MHz. A test holds the search decks and kf_tune to the same value.
+The search threshold was first calibrated in a scratch run with an ideal rail source in place of the regulator, which gave 517. With the real regulator, whose rail sits about 14 mV below its nominal value, and the final negative-gm tail, the replica ran slower, and the cutoff bench at tt (`signoff sim`) ended at code 36 with a cutoff of 1.033 MHz. The threshold was calibrated again on the whole transistor circuit from the same bench. Code 32 counted 558 at an untrimmed cutoff of 0.967 MHz and one code moves the count by about 9, so the target for 1.000 MHz is 539.5 counts and the threshold, half a code below, is 535. The bench then ended at code 34 with 1.000 MHz. The threshold now lives only in kf_tune, which the filter bench runs itself, and a test checks that no other file sets it.
+
+With the drawn core and the new replica the same calibration gave 527 (code 32 and trim 10 counted 555 at an untrimmed cutoff of 0.958 MHz, filter bench at tt, extracted core). Once the replica carried the core's wiring for each unit cell and 46 base units, code 32 counted 545 at the same untrimmed cutoff, and the threshold is 518. runs/search_tt.txt records the search with it.
 
 Search window too short after a fast decision
 ---------------------------------------------
@@ -141,7 +143,7 @@ A clamp in weak inversion straight across the state nodes doubled its conductanc
 Limiter pulled low by mismatch
 ------------------------------
 
-At ss_cold one of 8 mismatch samples of the replica alone fell to 69 mV peak differential. The DC offset at x2, amplified by the limiter's gain stage, made the clamp asymmetric. The clamp's gate diode was doubled to 32 fingers, which centres the amplitude in its band, and the lowest of the 8 samples is now 95 mV.
+At ss_cold one of 8 mismatch samples of the replica alone (scratch transients, schematic) fell to 69 mV peak differential. The DC offset at x2, amplified by the limiter's gain stage, made the clamp asymmetric. The clamp's gate diode was doubled to 32 fingers, which centres the amplitude in its band, and the lowest of the 8 samples is now 95 mV.
 
 Start-up misread with a coarse time step
 ----------------------------------------
@@ -151,7 +153,7 @@ With a largest time step of 10 ns, scratch runs read the replica's start-up as 3
 Header drop understated
 -----------------------
 
-The header's comment gave a drop of 1 mV. It measures 4 to 7 mV at the replica's 74 to 98 uA near the tuned codes, which slows the replica by about 1.2 %. The search threshold absorbs it, and the comment now gives the measured drop.
+The header's comment gave a drop of 1 mV. Scratch transients of the replica alone on a bench rail (schematic) measured 4 to 7 mV at the replica's 74 to 98 uA near the tuned codes, which slows the replica by about 1.2 %. The search threshold absorbs it, and the comment now gives the measured drop.
 
 Replica trim steps short of the drawn core's
 --------------------------------------------
@@ -162,3 +164,9 @@ Cost of the extracted core
 --------------------------
 
 Magic extracts one device for every drawn gate of kf_core, 4,489 in all: 3,822 transconductor gates, 84 dummy gates, 43 switch and decoder devices and 540 MIM units. Simulated as they are, they would make every whole-circuit transient several times slower. ``make extract`` merges the parallel fingers of each device back into one multi-finger device and drops the shorted dummies, which leaves 285 MOSFETs, 362 MIM units and 1,988 parasitic capacitors, against 295 MOSFETs and 362 MIM units in the schematic. The filter bench at tt took 360 s of CPU on the schematic core (``signoff sim --schematic``) and 528 s on the extracted core, both with seven other simulations running on the eight cores.
+
+Filter runs timed out at the crossings
+--------------------------------------
+
+The first ``make crossings`` ran beside ``make mismatch-corners`` and a third filter run, each with 8 simulations side by side, so about 18 ran on 8 cores. Every filter run at the crossings passed signoff's limit of 30 minutes for one run and gave no figure. The two targets now run 4 simulations each (``JOBS`` in the Makefile), so together they fill the 8 cores, and the second run gave every figure.
+

@@ -104,7 +104,7 @@ Review table
      - A tail current proportional to the unit current does not track the unit gm, so a replica that starts at ss_cold runs at 115 to 175 mV at ff_hot, and the first cut ran at 209 to 276 mV peak differential with its own HD3 near -36 dBc.
      - blocks replica_startup, risks cutoff
      - Negative conductance from one cross-coupled unit finger a side (half the unit gm differentially at every code and corner) and a separate limiter (kf_limiter) that amplifies the swing by a ratio of unit fingers and clamps it.
-     - Start-up margin (negative conductance over the loss, scratch AC of the replica alone) of 3.4, 4.6 and 1.9 at code 32 and trim 10 at tt, ss_cold and ff_hot, and 1.7 to 6.7 at codes 0 and 63 at every trim value. The replica bench row above. Met.
+     - Start-up margin (negative conductance over the loss, scratch AC of the replica alone, schematic) of 3.4, 4.6 and 1.9 at code 32 and trim 10 at tt, ss_cold and ff_hot, and 1.7 to 6.7 at codes 0 and 63 at every trim value. The replica bench row above. Met.
    * - T3
      - Segments of different widths land in different model bins, so g23 loses 7 to 10 % of gm against g21 and the filter-to-replica gm ratio moves 0.82 to 0.88 over the corners.
      - risks function, cutoff
@@ -129,7 +129,7 @@ Review table
      - Each trim group of the drawn core carries 12 fF of wiring a unit cell against 5.5 fF on the state nodes, so the filter's trim steps are 0.8 % larger than the replica's, and the cutoff after the search fell to 0.955 MHz at ff_hot (trim 00), with one of six mismatch samples at 0.945 MHz.
      - blocks cutoff at ff_hot
      - The replica carries the core's extracted wiring for each unit cell on its state and trim nodes, and 46 base units with groups of 6.
-     - Scratch runs on an ideal rail put the filter-to-replica ratio within 1.0 % over the three corners at their trim values. The cutoff row above. Fixed.
+     - Scratch runs on an ideal rail (AC of the extracted core, transients of the replica's schematic) put the filter-to-replica ratio within 1.0 % over the three corners at their trim values. The cutoff row above. Fixed.
    * - D4
      - The output-conductance cancellation is a fixed share of gm, while the stacked PMOS's go/gm rises from 0.0053 at ss_cold to 0.0133 at ff_hot, so the core's passband gain moved 4.17 to 5.11 dB over the corners.
      - risks function

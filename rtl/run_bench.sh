@@ -1,7 +1,9 @@
 #!/bin/bash
 set -u
 
-rtl=${1:-$(cd "$(dirname "$0")" && pwd)}
+here=$(cd "$(dirname "$0")" && pwd)
+rtl=${1:-$here}
+table=${2:-$here/../tests/cases/replica_frequency.txt}
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
@@ -9,7 +11,7 @@ trap 'rm -rf "$work"' EXIT
 iverilog -g2012 -o "$work/tb_kf_tune.vvp" \
   "$rtl/tb_kf_tune.sv" "$rtl/kf_clock_gate.sv" "$rtl/kf_tune.sv" || exit 2
 
-vvp -n "$work/tb_kf_tune.vvp" | tee "$work/bench.log"
+vvp -n "$work/tb_kf_tune.vvp" "+table=$table" | tee "$work/bench.log"
 [ "${PIPESTATUS[0]}" -eq 0 ] || exit 3
 
 grep -Eq '^failures = [0-9]+$' "$work/bench.log" || exit 4

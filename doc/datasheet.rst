@@ -1,0 +1,347 @@
+kanfilt datasheet
+=================
+
+Description
+-----------
+
+kanfilt is a third-order 1 MHz Butterworth low-pass Gm-C channel filter for the baseband of a duty-cycled 2.4 GHz receiver, on SKY130 at 1.8 V. Its transconductors are balanced CMOS inverter cells whose gm is set by their own supply, a regulated tuning rail. Once after power-up, a replica oscillator built from the same unit cells and a binary search in logic find a 6-bit rail code and a 2-bit capacitor trim that put the cutoff at 1.00 MHz. The code is then held in flip-flops on vdd. On each wake only the regulator and the filter settle, which takes under 1 us, and no tuning loop runs while the receiver is awake.
+
+The filter is the orthonormal state-space realisation of T(s) = 0.5/(s^3+2s^2+2s+1). The output is the first state, so the passband gain is 1/c1, 4.77 dB by design.
+
+Block diagram
+-------------
+
+::
+
+   vref 1.2 V --> kf_dac --vtap--> kf_ldo --rail 1.00-1.45 V--+--> kf_core --> outp, outn
+                  6-bit string     gain 2,                      |    inp, inn --^      ^ trim[1:0]
+                    ^ code[5:0]    power gate                   +--> kf_vcm --> vcm
+                    |                                           +--> kf_replica --> kf_slicer --> repl_clk
+               kf_tune <-- clk 32 MHz                                (search only)                    |
+                    +--> repl_en, trim[1:0]                                                           |
+                    <-----------------------------------------------------------------------------------+
+   en --> kf_bias, kf_ldo, kf_dac (sleep when low)
+
+Pins
+----
+
+The analog part is the subcircuit kf_top (cir/kf_top.spice). The search logic kf_tune (rtl/kf_tune.sv) sits beside it on vdd.
+
+.. list-table:: kf_top
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+     - supply and ground
+   * - vref
+     - input
+     - 1.2 V
+     - reference for the DAC and the bias
+   * - en
+     - input
+     - vdd logic
+     - 1 wakes, 0 sleeps
+   * - repl_en
+     - input
+     - vdd logic
+     - replica and slicer on, during the search only
+   * - code[5:0]
+     - input
+     - vdd logic
+     - rail code, rail = 1.000 V + code x 7.14 mV
+   * - trim[1:0]
+     - input
+     - vdd logic
+     - capacitor trim, 00 connects all three groups (slowest), 11 none (fastest)
+   * - inp, inn
+     - input
+     - vcm +/- 50 mV
+     - differential input
+   * - outp, outn
+     - output
+     - vcm +/- 0.3 V
+     - differential output
+   * - vcm
+     - output
+     - 0.50 to 0.72 V
+     - the core's common mode, for the driving stage's common-mode loop
+   * - repl_clk
+     - output
+     - vdd logic
+     - replica clock to kf_tune
+
+.. list-table:: kf_tune
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 32 MHz clock, gated inside the block so that it reaches the registers only while a search runs or a start is pending
+   * - rst_n
+     - input
+     - asynchronous reset, low active, sets code 32 and trim 10
+   * - en
+     - input
+     - a low level aborts a running search, which then restores the previous code and trim and raises err
+   * - start
+     - input
+     - a search begins on the first clock edge that sees start and en high while none runs
+   * - repl_clk
+     - input
+     - the replica clock, synchronised in two stages
+   * - code[5:0], trim[1:0]
+     - output
+     - the held setting, to kf_top
+   * - repl_en
+     - output
+     - high while a search runs, to kf_top
+   * - busy, done, err
+     - output
+     - search running, ended with a code inside the range, ended at a railed code, without a replica clock or by abort
+
+Search sequence
+---------------
+
+The receiver's controller wakes the filter (en high), then raises start and en of kf_tune while clk is high. kf_tune enables the replica and waits 768 clock periods (24 us) and 16 replica periods. It then takes eight steps over the 8-bit setting {trim, code}, from 10_100000, most significant bit first. Each step sets a trial setting, waits 8 replica periods, and counts the 32 MHz clock over the next 16 periods in a 12-bit saturating counter. A trial bit is kept while the count exceeds THRESHOLD (518), which is the count that puts the filter at 1.000 MHz less half a code, so the result rounds. The first two steps choose the trim at code 32, the other six the code. A search with no replica edge for 4096 clocks, or one that ends at code 0 or 63, ends with err and keeps the previous setting. The search then drops repl_en and raises done. start must be seen low before another search begins.
+
+.. list-table:: the search at tt, from runs/search_tt.txt (make search-record, the filter bench's transistor search with kf_tune in Icarus, extracted core)
+   :header-rows: 1
+
+   * - Step
+     - Trim, code tried
+     - Count
+     - Decided at
+   * - 0
+     - 10, 32
+     - 545
+     - 48.95 us
+   * - 1
+     - 11, 32
+     - 483
+     - 71.61 us
+   * - 2
+     - 10, 32
+     - 545
+     - 97.14 us
+   * - 3
+     - 10, 48
+     - 426
+     - 117.14 us
+   * - 4
+     - 10, 40
+     - 479
+     - 139.55 us
+   * - 5
+     - 10, 36
+     - 510
+     - 163.42 us
+   * - 6
+     - 10, 34
+     - 527
+     - 188.11 us
+   * - 7
+     - 10, 35
+     - 518
+     - 212.39 us
+
+The search began at 2 us and ended with code 34 and trim 10 at 212.4 us, where the cutoff was 0.991 MHz.
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from the sign-off run that CI makes (`signoff run signoff/kanfilt.toml`) at the three corners of the specification. tt is typical, 1.8 V and 27 C. ss_cold is slow, 1.7 V and 0 C with resistors and capacitors high. ff_hot is fast, 1.9 V and 70 C with resistors and capacitors low. Minimum and maximum are over those corners. The core is simulated as its extracted layout, every other block as its schematic, and each tuned figure is taken after the search with kf_tune in the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 8 8 8 8 22
+
+   * - Parameter
+     - Condition
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+     - Source
+   * - cutoff, -3 dB, after the search
+     - limit 0.95 to 1.05 MHz
+     - 0.991
+     - 0.991
+     - 0.994
+     - MHz
+     - extracted core, filter bench
+   * - cutoff, 8 mismatch samples
+     - tt, limit 0.95 to 1.05 MHz
+     - 0.977
+     -
+     - 1.027
+     - MHz
+     - extracted core, filter bench
+   * - cutoff before the search
+     - code 32, trim 10
+     - 0.514
+     - 0.958
+     - 1.453
+     - MHz
+     - extracted core, filter bench
+   * - code, trim found
+     -
+     -
+     - 34, 10
+     -
+     -
+     - extracted core, filter bench (56, 11 at ss_cold and 18, 00 at ff_hot)
+   * - attenuation at 3 MHz
+     - limit 24 dB or more
+     - 27.5
+     - 28.6
+     - 28.9
+     - dB
+     - extracted core, filter bench
+   * - passband gain at 200 kHz
+     - after wake
+     - 4.27
+     - 5.06
+     - 5.34
+     - dB
+     - extracted core, filter bench
+   * - HD3
+     - 200 mVpp at 200 kHz, limit -35 dBc
+     - -52.3
+     - -47.0
+     - -46.3
+     - dBc
+     - extracted core, filter bench
+   * - output noise
+     - 1 kHz to 2 MHz, limit 200 uVrms
+     - 104
+     - 109
+     - 110
+     - uVrms
+     - extracted core, filter bench (.noise)
+   * - dynamic range
+     - HD3 at -35 dBc over the output noise
+     -
+     - 66.2
+     -
+     - dB
+     - model at tt, make dynamic-range
+   * - input at HD3 of -35 dBc
+     - 200 kHz
+     -
+     - 335
+     -
+     - mVpp
+     - model at tt, make dynamic-range
+   * - error against the settled waveform
+     - from 4 us after enable, limit 6 %
+     -
+     -
+     - 0.0014
+     - %
+     - extracted core, filter bench
+   * - time from enable to within 6 %
+     -
+     - 0.69
+     - 0.75
+     - 0.80
+     - us
+     - extracted core, filter bench
+   * - active current
+     - tt, replica off, limit 1.0 mA
+     -
+     - 0.528
+     -
+     - mA
+     - extracted core, filter bench
+   * - sleep current
+     - ff_hot, with kf_tune, limit 2 uA
+     -
+     -
+     - 0.094
+     - uA
+     - schematic and routed kf_tune, sleep bench
+   * - regulator phase margin
+     - worst of 3 codes and 3 loads, limit 45 degrees
+     - 71.6
+     - 73.5
+     - 76.0
+     - degrees
+     - schematic, ldo bench
+   * - replica start-up
+     - code 32, trim 10, limit 20 us
+     - 0.5
+     - 2.9
+     - 5.2
+     - us
+     - schematic, replica bench
+   * - search time
+     - from start to done
+     - 199
+     - 213
+     - 291
+     - us
+     - typical from make search-record, minimum and maximum from the logic bench on the model's replica table
+   * - model against transistors
+     - cutoff at the model's code and trim, limit 3 %
+     - 0.03
+     - 0.47
+     - 0.47
+     - %
+     - model against the extracted core, model bench
+   * - setup slack of kf_tune
+     - ss, 100 C, 1.60 V, 5 % derate
+     -
+     - 11.36
+     -
+     - ns
+     - routed kf_tune, flow bench
+   * - hold slack of kf_tune
+     - ff, -40 C, 1.95 V, 5 % derate
+     -
+     - 0.186
+     -
+     - ns
+     - routed kf_tune, flow bench
+
+Curves
+------
+
+.. figure:: response.png
+
+   Response after the search at the three corners, from the filter bench of the sign-off run (extracted core).
+
+.. figure:: noise.png
+
+   Output noise density after the search at the three corners, from the filter bench's .noise run (extracted core).
+
+.. figure:: wake.png
+
+   Output with a 200 mVpp 200 kHz tone at the input, from enable at 0 with the code held, from the filter bench of the sign-off run (extracted core). The grey line is the 4 us mark of the specification.
+
+.. figure:: dynamic_range.png
+
+   HD3 and output noise against the input amplitude, from the Verilog-A model at tt (make dynamic-range).
+
+.. figure:: layout.png
+
+   The drawn core kf_core, 770 by 124 um. The transconductor band runs along the top, the trim switches and kf_trim sit at its left end, and the array of unit MIM cells fills the lower part.
+
+Integration
+-----------
+
+Common mode. The inputs are DC coupled. The driving stage must hold the input common mode at vcm, which moves with the rail from 0.50 to 0.72 V, for example by its own common-mode loop referenced to vcm. The benches drive the input from a follower of vcm through 1 kohm a side.
+
+Input drive. The input cell gb3 loads each input with its gate capacitance only. The benches drive through 1 kohm a side, and the figures hold for that source. A differential input of 200 mVpp gives the HD3 of the table.
+
+Load. The output is the first state node, whose capacitor absorbs 0.2 pF a side, the next stage's input. A larger load lowers the cutoff after the search, since the replica does not see it.
+
+Clock. kf_tune needs a 32 MHz clock synchronous with en and start, which must change only while clk is high. The clock may run all the time, since the block gates it. The count scales with the clock, so a clock off by 1 % moves the cutoff by 1 %.
+
+Sleep. With en low the regulator's power gate opens, the rail falls to ground, and the DAC, bias and replica draw no current. kf_tune stays powered and holds the setting with its clock stopped. On each wake the filter settles with the held code.

@@ -1,0 +1,335 @@
+import argparse
+import concurrent.futures
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kanfilt import core, measure, model_decks, replica, search
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+PARALLEL = 2
+TIMEOUT_S = 600
+
+# differential wiring of a trim group for each unit cell, as the drawn core's extraction gives it
+GROUP_WIRING_FF_PER_UNIT = replica.TRIM_COUPLING_FF_PER_UNIT + replica.TRIM_SIDE_FF_PER_UNIT / 2
+
+# least peak differential swing of a running replica in its window
+LIVE_SWING_V = 0.02
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def run(deck, folder, name, timeout=TIMEOUT_S):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors or not (folder / f"{name}_done.txt").exists():
+        shown = errors[0] if errors else f"exit {result.returncode}"
+        raise ModelError(f"ngspice failed in {folder / name}.sp: {shown}")
+
+
+def run_all(jobs, folder):
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        futures = [pool.submit(run, deck, folder, name) for name, deck in jobs]
+        for future in futures:
+            future.result()
+
+
+# cells against the rail
+
+def read_cells(folder):
+    cells = model_decks.cell_settings()
+    rails = []
+    table = {cell["name"]: [] for cell in cells}
+    unit = []
+    mim = []
+    for index, rail in enumerate(model_decks.RAILS):
+        data = measure.read_wrdata(Path(folder) / f"cells_ac_{index}.txt", 4 * len(cells) + 1)
+        frequency, vectors = data[0], data[1:]
+        at = int(np.argmin(abs(frequency - 1e6)))
+        omega = 2 * math.pi * frequency[at]
+        for number, cell in enumerate(cells):
+            short, plus, minus, open_output = (vector[at] for vector in vectors[4 * number:4 * number + 4])
+            output = 1 / open_output
+            table[cell["name"]].append({
+                "gm": short.real / cell["signal"],
+                "conductance": output.real,
+                "output_capacitance": output.imag / omega,
+                "input_capacitance": ((minus - plus) / 2).imag / omega})
+        mim.append(-vectors[-1][at].imag / omega)
+        sweep, *vectors = measure.read_wrdata(Path(folder) / f"cells_dc_{index}.txt", len(model_decks.DC_VECTORS))
+        # the input's cubic term, then each state's as its reader sees it, and its writers' swing loss
+        readers = [cubic_fit(sweep, vector / 1e3) for vector in vectors[:4]]
+        writers = [odd_fit(sweep, -vector)[1] for vector in vectors[4:]]
+        unit.append([reader[1] for reader in readers] + writers)
+        rails.append(rail)
+    return {"rails": np.array(rails), "cells": table, "cubic": np.array(unit), "mim": np.array(mim)}
+
+
+def odd_fit(drive, current):
+    """Fit i = a1 v + a3 v^3 + a5 v^5 to a differential transfer, return (a1, a3)."""
+    drive = np.asarray(drive, float)
+    current = np.asarray(current, float)
+    if drive.size < 7 or drive.shape != current.shape:
+        raise ModelError("a cubic fit needs seven or more points of drive and current")
+    basis = np.stack([drive, drive ** 3, drive ** 5], axis=1)
+    (linear, third, _), *_ = np.linalg.lstsq(basis, current, rcond=None)
+    return float(linear), float(third)
+
+
+def cubic_fit(drive, current):
+    """Fit i = g (v - k v^3 + ...) to a differential transfer, return (g, k)."""
+    linear, third = odd_fit(drive, current)
+    if not linear > 0:
+        raise ModelError(f"the transfer has no positive slope ({linear:g})")
+    return linear, -third / linear
+
+
+def rail_fit(codes, rails):
+    """Rail = zero + step x code by least squares, with the largest residual."""
+    codes = np.asarray(codes, float)
+    rails = np.asarray(rails, float)
+    if codes.size < 2 or codes.shape != rails.shape:
+        raise ModelError("a rail fit needs two or more codes")
+    step, zero = np.polyfit(codes, rails, 1)
+    residual = float(np.max(abs(zero + step * codes - rails)))
+    return float(zero), float(step), residual
+
+
+def local_line(rails, values, rail):
+    """Value and slope at rail from the two sweep points around it."""
+    rails = np.asarray(rails, float)
+    values = np.asarray(values, float)
+    if not rails[0] <= rail <= rails[-1]:
+        raise ModelError(f"rail {rail:.4f} V lies outside the sweep {rails[0]:g} to {rails[-1]:g} V")
+    upper = min(max(int(np.searchsorted(rails, rail)), 1), len(rails) - 1)
+    slope = (values[upper] - values[upper - 1]) / (rails[upper] - rails[upper - 1])
+    return float(values[upper - 1] + slope * (rail - rails[upper - 1])), float(slope)
+
+
+def read_rail(folder):
+    codes, rails = [], []
+    for index, code in enumerate(model_decks.CODES):
+        fields = (Path(folder) / f"rail_{index}.txt").read_text().split()
+        if len(fields) != 3 or int(fields[0]) != code:
+            raise ModelError(f"rail_{index}.txt does not hold code {code} and its rail")
+        codes.append(code)
+        rails.append(float(fields[1]))
+    return codes, rails
+
+
+# replica
+
+def crossings(time, signal):
+    """Zero crossings of a signal, with their direction (1 rising, -1 falling)."""
+    sign = np.signbit(signal)
+    index = np.nonzero(sign[:-1] != sign[1:])[0]
+    share = -signal[index] / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index]), np.where(sign[index], 1, -1)
+
+
+def replica_frequency(time, swing, start, stop):
+    """Frequency from the whole periods between start and stop, or from its half periods when a slow
+    replica gives fewer than two, and 0 for a replica that has stopped."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise ModelError(f"no data between {start:g} and {stop:g} s")
+    edges, direction = crossings(time[inside], swing[inside])
+    if edges.size < 2 or np.ptp(swing[inside]) / 2 < LIVE_SWING_V:
+        return 0.0
+    rising = edges[direction > 0]
+    if rising.size >= 3:
+        return float((rising.size - 1) / (rising[-1] - rising[0]))
+    return float((edges.size - 1) / (2 * (edges[-1] - edges[0])))
+
+
+def read_replica(folder, trim):
+    time, swing, _ = measure.read_wrdata(Path(folder) / f"replica_{trim}.txt", 2)
+    return [(trim, code, replica_frequency(time, swing, start, stop))
+            for code, _, start, stop in model_decks.segment_windows()]
+
+
+# parameters
+
+def state_capacitance(cells, rail, mim):
+    """Capacitance of each state with every trim group open, and each group's, in farad."""
+    settings = model_decks.cell_settings()
+    device = [0.0, 0.0, 0.0]
+    for cell in settings:
+        values = cells[cell["name"]]
+        output, _ = local_line(model_decks.RAILS, [value["output_capacitance"] for value in values], rail)
+        device[cell["row"]] += output
+        if cell["column"] is not None:
+            gate, _ = local_line(model_decks.RAILS, [value["input_capacitance"] for value in values], rail)
+            device[cell["column"]] += gate
+    # the extracted wiring of the state nets holds none of a group's, whose plates carry their own
+    base, group = [0.0] * 3, [0.0] * 3
+    for capacitor in core.capacitors():
+        state = capacitor["state"]
+        if capacitor.get("group") == 1:
+            group[state] = capacitor["units"] * (mim + GROUP_WIRING_FF_PER_UNIT * 1e-15)
+        elif "group" not in capacitor:
+            base[state] += capacitor["units"] * mim + core.WIRING_FF[state] * 1e-15 + device[state]
+    return base, group, device
+
+
+def fit(blocks, codes, rails, code):
+    zero, step, residual = rail_fit(codes, rails)
+    rail = zero + step * code
+    cells = blocks["cells"]
+    settings = model_decks.cell_settings()
+    gm_per_cell = {cell["name"]: local_line(blocks["rails"], [value["gm"] for value in cells[cell["name"]]], rail)
+                   for cell in settings}
+    gm = float(np.mean([value[0] for value in gm_per_cell.values()]))
+    slope = float(np.mean([value[1] for value in gm_per_cell.values()]))
+    loss = [0.0, 0.0, 0.0]
+    for cell in settings:
+        conductance, _ = local_line(blocks["rails"], [value["conductance"] for value in cells[cell["name"]]], rail)
+        loss[cell["row"]] += conductance / gm
+    mim, _ = local_line(blocks["rails"], blocks["mim"], rail)
+    base, group, device = state_capacitance(cells, rail, mim)
+    cubic = [local_line(blocks["rails"], blocks["cubic"][:, column], rail)[0] for column in range(7)]
+    input_capacitance, _ = local_line(blocks["rails"], [value["input_capacitance"] for value in cells["gb3"]], rail)
+    fingers = {cell["name"]: cell["sign"] * cell["signal"] for cell in settings}
+    parameters = {
+        "rail_zero": zero, "rail_step": step, "gm_reference": gm, "rail_reference": rail, "gm_slope": slope,
+        "cubic_input": cubic[0], "cubic1": cubic[1], "cubic2": cubic[2], "cubic3": cubic[3],
+        "loss1": loss[0], "loss2": loss[1], "loss3": loss[2],
+        "swing_loss1": cubic[4] / gm, "swing_loss2": cubic[5] / gm, "swing_loss3": cubic[6] / gm,
+        "capacitance1": base[0], "capacitance2": base[1], "capacitance3": base[2],
+        "group1": group[0], "group2": group[1], "group3": group[2],
+        "input_capacitance": input_capacitance,
+        "fingers12": fingers["g12"], "fingers21": fingers["g21"], "fingers23": fingers["g23"],
+        "fingers32": fingers["g32"], "fingers33": fingers["g33"], "fingersb3": fingers["gb3"]}
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise ModelError(f"parameter {name} is not finite")
+    return parameters, {"rail_residual": residual, "mim": mim, "device": device}
+
+
+def model_card(parameters):
+    lines = [".model kanfilt_model kanfilt_model"]
+    lines += [f"+ {name}={value:.9g}" for name, value in parameters.items()]
+    return "\n".join(lines) + "\n"
+
+
+def write_table(path, rows, corner):
+    lines = [f"{corner} {trim} {code} {frequency / 1e6:.4f}" for trim, code, frequency in sorted(rows)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def compile_model(folder):
+    target = Path(folder) / "kanfilt.osdi"
+    result = subprocess.run(["openvaf", str(ROOT / "model" / "kanfilt.va"), "-o", str(target)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise ModelError(f"openvaf failed: {result.stdout}{result.stderr}")
+    return target.resolve()
+
+
+def model_deck(osdi, parameters_file, code, trim, analyses, name):
+    lines = [f"kanfilt model at code {code} and trim {trim}",
+             ".include " + str(parameters_file),
+             "vcommon common 0 0.6",
+             "vinp sourcep common dc 0 ac 0.5",
+             "vinn sourcen common dc 0 ac -0.5",
+             "rinp sourcep inp 1k",
+             "rinn sourcen inn 1k",
+             f"nfilter inp inn outp outn kanfilt_model code={code} trim={trim}",
+             "cloadp outp 0 0.2p",
+             "cloadn outn 0 0.2p",
+             "", ".control", f"pre_osdi {osdi}"]
+    lines += analyses
+    lines += [f"echo done > {name}_done.txt", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+AC_LINES = ["ac dec 40 10k 10meg", "let response = v(outp) - v(outn)"]
+
+
+def cutoff_mhz(path):
+    frequency, response = measure.read_wrdata(path, 1)
+    return measure.cutoff(frequency, response) / 1e6
+
+
+def bench(folder, header, netlist, corner, level):
+    folder = Path(folder)
+    decks = [("cells", model_decks.cells_deck(header, netlist)),
+             ("rail", model_decks.rail_deck(header, netlist, ROOT, level))]
+    decks += [(f"replica_{trim}", model_decks.replica_deck(header, netlist, ROOT, trim, level)) for trim in range(4)]
+    run_all(decks, folder)
+
+    blocks = read_cells(folder)
+    codes, rails = read_rail(folder)
+    rows = [row for trim in range(4) for row in read_replica(folder, trim)]
+    write_table(folder / "replica_table.txt", rows, corner)
+    result = search.search(search.Table(rows))
+    for trim, code, frequency, clocks, slow in result["steps"]:
+        verdict = "silent" if clocks is None else ("slow" if slow else "fast")
+        print(f"model search: trim {trim} code {code} at {frequency / 1e6:.4f} MHz, count {clocks}, {verdict}")
+    if result["err"]:
+        raise ModelError(f"the model's search ended with err at code {result['code']}, trim {result['trim']}")
+    code, trim = result["code"], result["trim"]
+
+    parameters, details = fit(blocks, codes, rails, code)
+    parameters_file = folder / "model_parameters.inc"
+    table = [f"* replica trim {trim} code {code} {frequency / 1e6:.4f} MHz" for trim, code, frequency in sorted(rows)]
+    parameters_file.write_text("\n".join(table) + "\n" + model_card(parameters))
+    for name, value in parameters.items():
+        print(f"model parameter {name} {value:.6g}")
+    print(f"model rail fit: largest residual {details['rail_residual'] * 1e3:.2f} mV")
+    print(f"model unit capacitor {details['mim'] * 1e15:.2f} fF")
+    print("model device capacitance of the states: "
+          + ", ".join(f"{value * 1e15:.0f} fF" for value in details["device"]))
+
+    osdi = compile_model(folder)
+    run_all([("model", model_deck(osdi, parameters_file, code, trim,
+                                  AC_LINES + ["wrdata model_ac.txt response"], "model")),
+             ("transistor", model_decks.transistor_deck(header, netlist, ROOT, code, trim, level))], folder)
+    model = cutoff_mhz(folder / "model_ac.txt")
+    transistor = cutoff_mhz(folder / "transistor_ac.txt")
+    error = abs(model - transistor) / transistor * 100
+    print(f"model_code = {code}")
+    print(f"model_trim = {trim}")
+    print(f"model_f3db_mhz = {model:.4f}")
+    print(f"transistor_f3db_mhz = {transistor:.4f}")
+    print(f"cutoff_err_pct = {error:.3f}")
+    return error
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="the kanfilt model from block simulations")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("bench", help="the model bench at signoff's corner")
+    arguments = parser.parse_args(arguments)
+    try:
+        if arguments.command == "bench":
+            environment = {name: os.environ.get(f"SIGNOFF_{name.upper()}")
+                           for name in ("dir", "header", "netlist", "corner", "vdd")}
+            missing = [name for name, value in environment.items() if not value]
+            if missing:
+                raise ModelError("signoff's environment lacks " + ", ".join(missing))
+            bench(environment["dir"], environment["header"], environment["netlist"], environment["corner"],
+                  float(environment["vdd"]))
+    except (ModelError, measure.MeasureError, search.SearchError, OSError,
+            subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,6 +15,8 @@ kanfilt is a third-order 1 MHz Butterworth low-pass Gm-C channel filter for the 
 
 The filter is an orthonormal state-space realisation of T(s) = 0.5/(s^3+2s^2+2s+1), synthesised by the intermediate transfer function method (Snelgrove and Sedra), in the form that Doicaru and Andrei use for their 1 MHz Gm-C filter ("A CMOS Gm-C State-Space 1MHz Low-Pass Active Filter"). The output is the first state, so the passband gain is 1/c1 = 4.77 dB.
 
+The block's reference, with its pins, search sequence, electrical table, curves and integration notes, is the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
+
 ## Results
 
 Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.toml` and `signoff run signoff/kf_core.toml`, the runs that CI makes) at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low). The core kf_core is drawn, and every bench simulates its extracted netlist (Magic's capacitance extraction with the parallel fingers merged back into one device). Every other block is simulated as its schematic with estimated wire loads. Mismatch rows are 8 fixed-seed samples at tt. The filter bench first runs the whole search with kf_tune itself in the loop (Icarus through ngspice's d_cosim), then measures with the code that kf_tune found.
@@ -47,7 +49,7 @@ The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V an
 
 ![Response after the search at the three corners](doc/response.png)
 
-The plot is written by `python3 -m kanfilt.plots` from the filter runs of the sign-off run (extracted core).
+The plot is written by `python3 -m kanfilt.plots` from the filter runs of the sign-off run (extracted core), with the datasheet's other curves.
 
 ![Layout of kf_core](doc/layout.png)
 
@@ -70,6 +72,8 @@ The drawn core, 770 by 124 um, written by `make layout-png` from the GDS that `m
 | kf_slicer | cir/kf_slicer.spice | comparator from the replica's sine to repl_clk |
 | kf_top | cir/kf_top.spice | the whole analog circuit |
 | kf_tune | rtl/kf_tune.sv | the search and the held code, with its clock gate in rtl/kf_clock_gate.sv, and rtl/kf_tune_cosim.sv, its 32 MHz clock for the filter bench |
+| kanfilt_model | model/kanfilt.va | the Verilog-A model of the filter for OpenVAF, its parameters fitted from block simulations by kanfilt/model.py |
+| kf_tune, routed | flow/ | kf_tune through the kit's OpenROAD flow (sky130hd) with the library's clock-gating cell, and its routed netlist on the kit's cell netlists for the sleep bench |
 
 ## Ports of kf_top
 
@@ -100,8 +104,13 @@ Two commands set up and run the project, `make` for the main job and `make check
 | `make search-record` | the full transistor search at tt, recorded in runs/search_tt.txt |
 | `make crossings` | the replica, ldo, sleep and filter benches at the six crossings of the specification's ranges, recorded in runs/crossings.txt |
 | `make mismatch-corners` | 8 mismatch samples of the filter bench at ss_cold and ff_hot, recorded in runs/mismatch_corners.txt |
+| `make flow` | kf_tune through the kit's OpenROAD flow, routed under build/flow, and its transistor netlist for the sleep bench |
+| `make model` | the Verilog-A model compiled by OpenVAF into build/model (the model bench compiles its own copy in its run folder) |
+| `make replica-table` | the model bench at the three corners, and its replica table in tests/cases/replica_frequency.txt, which the logic bench reads |
+| `make dynamic-range` | HD3 and output noise against the input amplitude on the model at tt, recorded in runs/dynamic_range.txt |
+| `make monte-carlo` | the coefficient Monte Carlo on the model at tt, recorded in runs/monte_carlo.txt |
 
-`.ci/run` installs the Python packages that the project imports (numpy, scipy, control, matplotlib, pytest, gdstk) and any of make, patch and rsync that is missing, runs `make check`, prints signoff/pending, the CPU time of make check and its simulations, and the CI wall time.
+`.ci/run` installs the Python packages that the project imports (numpy, scipy, control, matplotlib, pytest, gdstk) and any of make, patch and rsync that is missing, checks that the tools below are present, runs `make check`, prints signoff/pending, the CPU time of make check and its simulations, and the CI wall time.
 
-The project needs ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, and the sign-off tool `signoff`, which judges every figure against the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds each row, cell and planted fault of the specification not met or not built yet, with its reason.
+The project needs ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenVAF, OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and the sign-off tool `signoff`, which judges every figure against the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds each row, cell and planted fault of the specification not met or not built yet, with its reason.
 

@@ -170,3 +170,53 @@ Filter runs timed out at the crossings
 
 The first ``make crossings`` ran beside ``make mismatch-corners`` and a third filter run, each with 8 simulations side by side, so about 18 ran on 8 cores. Every filter run at the crossings passed signoff's limit of 30 minutes for one run and gave no figure. The two targets now run 4 simulations each (``JOBS`` in the Makefile), so together they fill the 8 cores, and the second run gave every figure.
 
+
+Model cutoff high by the trim groups' wiring
+--------------------------------------------
+
+The first model bench (``signoff sim signoff/kanfilt.toml model``) put the model's cutoff 0.7 to 1.1 % above the extracted core's. The model took the core's wiring estimate as holding the wiring of the trim groups that a trim value connects. The extraction shows that the estimate covers only the state nets, and that each connected group's plates carry 104 to 129 fF of their own. The model now adds the group wiring, 12 fF a unit cell, for every connected group, and agrees within 0.47 % at every corner.
+
+Replica read as stopped at ss_cold
+----------------------------------
+
+The model bench's replica runs first read the low codes at ss_cold as a stopped replica, since a window of 4 us held a single rising edge of a replica near 0.3 MHz. Codes below 32 now take windows of 12 us, and the frequency comes from half periods where fewer than three rising edges fall in a window.
+
+Replica table too slow for the budget
+-------------------------------------
+
+At reltol=1e-4 each of the model bench's four replica runs took 40 s of CPU. The replica decks alone now run at reltol=1e-3, which takes 15 s and moves the frequencies by under 0.05 % (scratch runs at tt).
+
+Coefficient Monte Carlo too wide
+--------------------------------
+
+The first ``make monte-carlo`` took a gm sigma of 1.2 to 2.2 % for each cell from its mismatched copies. Each copy's outputs were held only by an AC short, so its offset drove them apart at DC, where the cell's net output conductance is negative. A 1 kohm resistor across the outputs now holds them at DC, and the sigmas are 0.19 to 0.37 %.
+
+Model HD3 11 dB optimistic
+--------------------------
+
+The first model, with cubic terms from a cell's DC transfer at a held input common mode, read -58.0 dBc at 200 mVpp against -47.0 dBc from the filter bench. The states' common mode moves with the square of their swing, about 10 mV peak to peak on x1, and each cell that reads a state turns that into a cubic term of 0.9 per V squared against 0.025 with the common mode held. Each state's cubic term and swing-dependent loss now come from a block of its own writers with the common mode free, and ``make dynamic-range`` reads -45.0 dBc against -47.3 dBc from the extracted core alone on the same rail.
+
+Model fault refused as a layout fault
+-------------------------------------
+
+The model's planted fault was first a patch to the layout script alone. signoff then found that the extracted netlist was not an extraction of the core's schematic, which is a crash and no catch. The patch now changes the netlist and the layout together, as a designer's slip in the cell's finger count would.
+
+Stock flow broken by the parent make's jobs
+-------------------------------------------
+
+``make flow`` first stopped with "No rule to make target 2_1_floorplan.sdc". The project's Makefile runs with eight jobs, which passed into the stock flow's make, and its steps raced. flow/run.sh now clears MAKEFLAGS, MFLAGS and MAKELEVEL and runs the flow one step at a time.
+
+Routed netlist not supplied as a cell
+-------------------------------------
+
+A ``[[cell]]`` entry with a ``netlist`` key for kf_tune, which is not a cell of ``[library]``, was not supplied to the sleep deck, and ngspice stopped with "unknown subckt". The sleep deck includes the routed netlist from the project's build folder instead, and signoff supplies the kit's standard cells that it uses.
+
+Fanout count that could not fail
+--------------------------------
+
+The flow bench first counted fanout violations with no fanout limit set, so the count could not fail, while the buffered reset net fanned out to 28 pins. The constraints now set a fanout limit of 16, which the flow repaired to.
+
+Slow part without room
+----------------------
+
+The logic bench's slow part was first the ss_cold table scaled by 0.9, which on a table from a plain law reached code 63 and raised err. ss_cold already ends near code 56, where one code moves the replica by about 2 to 3 %. The slow part is the ss_cold table scaled by 0.95.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, faults T1 to T5 those of the review of the revision after the first cut, and faults D1 to D6 were found while building and measuring. Unless a row names another run, its figures come from the sign-off run of CI (``signoff run`` on signoff/kanfilt.toml and signoff/kf_core.toml), with the core extracted and the other blocks as schematics.
+The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, faults T1 to T5 those of the review of the revision after the first cut, and faults D1 to D8 were found while building and measuring. Unless a row names another run, its figures come from the sign-off run of CI (``signoff run`` on signoff/kanfilt.toml and signoff/kf_core.toml), with the core extracted and the other blocks as schematics.
 
 First measurement of the rail span
 ----------------------------------
@@ -44,12 +44,12 @@ Review table
      - Small devices and a quarter-size replica give 6 to 8 % cutoff spread.
      - blocks cutoff_mismatch
      - Device areas of 3.6 um2 (NMOS) and 2.1 um2 (PMOS) a finger. The replica is built from the filter's own unit fingers at half the mean state capacitance with the same trim.
-     - The cutoff_mismatch row gave 0.977 to 1.027 MHz over 8 samples at tt. Met. ``make mismatch-corners`` gave a cutoff of 0.963 to 1.029 MHz at ss_cold and 0.970 to 1.007 MHz at ff_hot, and HD3 of -46.6 to -45.9 dBc and -52.5 to -51.8 dBc, every sample inside the binding rows (runs/mismatch_corners.txt). The model's coefficient Monte Carlo is not built and is listed in signoff/pending.
+     - The cutoff_mismatch row gave 0.977 to 1.027 MHz over 8 samples at tt. Met. ``make mismatch-corners`` gave a cutoff of 0.963 to 1.029 MHz at ss_cold and 0.970 to 1.007 MHz at ff_hot, and HD3 of -46.6 to -45.9 dBc and -52.5 to -51.8 dBc, every sample inside the binding rows (runs/mismatch_corners.txt). ``make monte-carlo`` (400 samples on the model at tt, each cell's gm sigma of 0.19 to 0.37 % from 16 mismatched copies of the cell and the MIM unit's sigma from the kit) gave a cutoff sigma of 0.49 % and a passband gain sigma of 0.043 dB (runs/monte_carlo.txt).
    * - R4
      - A search that keeps a bit while slow truncates, starts counting too early and reads a saturated count as an error.
      - risks cutoff
      - Threshold at the target less half a code, first wait of 24 us and 16 periods, 8 periods after each change, 12-bit saturating count read as slow, reset to code 32 and trim 10.
-     - The logic bench (right, slow, fast, dead and saturating replica) passes in ``make test``. The filter bench runs kf_tune itself, so the transistor search and the logic are one code.
+     - The logic bench runs kf_tune on the model's replica table at tt, ss_cold and ff_hot (tests/cases/replica_frequency.txt, from ``make replica-table``) and on a slow and a fast part made from it, and checks each against the trim and code that it works out from the table, beside the dead, saturating, abort and timeout cases. It passes in ``make test`` and in the sign-off run. The filter bench runs kf_tune itself, so the transistor search and the logic are one code.
    * - R5
      - At ss_cold and code 0 the core is off, the regulator's load falls to its divider and its phase margin to under 20 degrees.
      - blocks ldo_phase_margin
@@ -74,7 +74,7 @@ Review table
      - The 32 MHz clock reaching the held registers in sleep costs tens of uA, and the sleep deck does not contain the logic.
      - blocks sleep_current
      - kf_tune gates its clock at its input with a latch-based gate, enabled only while a search runs or a start is pending.
-     - The logic bench checks that the gated clock does not toggle when idle. The routed kf_tune netlist in the sleep deck is not built and is listed in signoff/pending.
+     - The logic bench checks that the gated clock does not toggle when idle. kf_tune goes through the kit's OpenROAD flow (``make flow``) with the library's clock-gating cell, and its routed netlist on the kit's cell netlists sits in the sleep bench with its clock stopped. The sleep bench gave 0.094 uA at ff_hot with the logic and 0.070 uA without it (``signoff sim``). Met.
    * - S2
      - A sleep during a search returns late replica edges, a trial reads slow, and a wrong code is held with no error.
      - risks cutoff
@@ -84,7 +84,7 @@ Review table
      - The natural reading of the trim connects more capacitance for a larger value, while the search keeps a bit when slow.
      - risks cutoff
      - Trim 00 connects all three groups and 11 none, so a larger trim is faster, as a larger code is. The logic bench's replica table covers all four trim values, and slow and fast parts end at trim 11 and 00.
-     - The logic bench cases slow and fast pass. The filter bench found trim 11 at ss_cold and 00 at ff_hot. The model's replica table is not built and is listed in signoff/pending.
+     - The logic bench cases slow and fast pass. The filter bench found trim 11 at ss_cold and 00 at ff_hot. The model bench takes the replica's frequency at nine codes for each of the four trim values at each corner, and its search lands on the same trim as the transistor search at every corner.
    * - S4
      - A trim group of two capacitors in series whose inner plates are held at V_C when open still loads both outputs with its full capacitance, so the trim does nothing.
      - blocks cutoff at the corners
@@ -119,7 +119,7 @@ Review table
      - CI exceeds 200 CPU-minutes with one tuned bench, and the DAC's 336 units take 40 % of every whole-circuit transient.
      - costs CI
      - One transient for wake, HD3 and current. The search as one continuous transient in kf_tune's timing. The DAC's outer strings as one resistor each (the tap bench shows every step between 3.54 and 3.55 mV at the three corners). Merged fingers in the extracted core.
-     - .ci/run prints its wall time and the CPU time of make check and its simulations: 1,194 s of wall time and 113.9 CPU-minutes in a fresh clone on 8 cores, of which the signoff run of signoff/kanfilt.toml took 1,052 s for its rows and 108 s for its planted faults.
+     - .ci/run prints its wall time and the CPU time of make check and its simulations: 1,159 s of wall time and 109.6 CPU-minutes in a fresh clone on 8 cores, of which the signoff run of signoff/kanfilt.toml took 862 s for its rows, the model bench among them, and 149 s for its three planted faults. The OpenROAD flow of kf_tune runs once before it, beside the core's extraction.
    * - D2
      - The HD3 measurement took its FFT from t = 0 through the filter's start transient and read 4 dB worse than the settled periods (-43.0 against -47.2 dBc at tt).
      - risks hd3
@@ -144,5 +144,14 @@ Review table
      - The corners of the specification do not cover ss at 1.9 V, ff at 1.7 V, the other temperature, or passives against transistors.
      - risks every row
      - The shortest bench of each block at the six crossings, once, outside CI.
-     - ``make crossings``: every binding row held at the six crossings, the cutoff between 0.978 and 1.011 MHz, the replica's start-up at most 5.2 us and the regulator's margin at least 71.0 degrees. The active current, set at typical alone, read 1.036 mA at ff, 1.9 V and 70 C with passives high (code 38), and signoff/pending lists it (runs/crossings.txt).
-
+     - ``make crossings``: every binding row held at the six crossings, the cutoff between 0.978 and 1.011 MHz, the replica's start-up at most 5.2 us and the regulator's margin at least 71.0 degrees. The active current, set at typical alone, read 1.036 mA at ff, 1.9 V and 70 C with passives high (code 38), over the 1.0 mA that the specification sets at typical (runs/crossings.txt). The sleep figures of that record come from the sleep bench before it held the routed kf_tune.
+   * - D7
+     - The model's cubic terms, taken from a cell's DC transfer with its input common mode held, read HD3 of -58.0 dBc at 200 mVpp against -47.0 dBc on transistors, because the states' common mode moves with the square of their swing.
+     - risks the model's dynamic range
+     - Each state's cubic term and swing-dependent loss come from a block of its own writers with the common mode free.
+     - ``make dynamic-range`` reads -45.0 dBc from the model against -47.3 dBc from the extracted core alone on the same rail at tt (runs/dynamic_range.txt).
+   * - D8
+     - A coefficient cell drawn with another cell's finger count (g23 with g32's 13 fingers) raises the cutoff at a fixed code by 3.5 %, which the search then re-centres, so the tuned rows of the filter bench pass.
+     - risks the filter's shape
+     - The model bench compares the model, built from the synthesis's coefficients and block simulations, with the extracted core at the model's code and trim.
+     - The model_cutoff row gave 0.47, 0.09 and 0.03 % at tt, ss_cold and ff_hot (``signoff sim``). The planted fault g23_fingers, that slip in netlist and layout, gave 3.88, 3.47 and 3.48 % in a patched copy, and the sign-off run's fault check holds it caught.

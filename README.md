@@ -50,7 +50,7 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 
 Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The three planted faults (the regulator's Miller node, an inverted search decision, and the cell g23 drawn with g32's finger count) are each caught by the row they aim at, and the layout fault of the core by LVS. signoff prints these rows as met on the schematic, because every block but the core stays a schematic, and its note names those blocks. The DAC's bench has no row, so the sign-off run leaves it out, and its figures come from `signoff sim signoff/kanfilt.toml dac` at the three corners. The stretch rows are printed and gate nothing: the cutoff is within 2 % at every corner, and HD3 reaches -45 dBc at every corner. The figures of the extracted core cover cutoff, attenuation, HD3 and noise at every corner. The model bench fits the Verilog-A model from block simulations at each corner, runs kf_tune's search on it in Python, and compares its cutoff with the transistors' at the code and trim that it found, which are those of the transistor search at every corner. The flow figures come from OpenSTA on the routed kf_tune with one library corner loaded at a time. signoff/pending is empty.
 
-The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt. They gave a cutoff of 0.963 to 1.029 MHz at ss_cold and 0.970 to 1.007 MHz at ff_hot, and HD3 of -45.9 dBc or less. At the six crossings every binding row held, and the cutoff after the search lay between 0.978 and 1.011 MHz. The one row that the run judged out of its corner, the active current, read 1.036 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 38. The specification sets that row at typical alone, so no row fails, and the case is stated here and in the design review. The sleep figures of that record come from the sleep bench before it held the routed kf_tune.
+The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt. They gave a cutoff of 0.963 to 1.029 MHz at ss_cold and 0.970 to 1.007 MHz at ff_hot, and HD3 of -45.9 dBc or less. At the six crossings every binding row held, and the cutoff after the search lay between 0.978 and 1.011 MHz. The one row that the run judged out of its corner, the active current, read 1.036 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 38. The specification sets that row at typical alone, so no row fails, and the case is stated here and in the design review. Its sleep figures hold the routed kf_tune, 0.094 uA at most.
 
 The model's records come from `make dynamic-range` and `make monte-carlo` at tt. The model reads HD3 of -45.0 dBc at 200 mVpp against -47.3 dBc from the extracted core alone on the same rail, reaches -35 dBc at 335 mVpp, and gives a dynamic range of 66.2 dB over its output noise of 107.8 uVrms (runs/dynamic_range.txt). Over 400 samples of the coefficients' mismatch the cutoff's sigma is 0.49 % and the passband gain's 0.043 dB (runs/monte_carlo.txt).
 
@@ -105,8 +105,8 @@ Two commands set up and run the project, `make` for the main job and `make check
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: the synthesis, the drawn and extracted core, then every bench of the whole circuit at tt, and the results table |
-| `make check` | the tests (`make test`: synthesis, measurement, extraction, logic bench), the drawn and extracted core, then `signoff run` on each configuration in signoff/ |
+| `make` | the main job: the synthesis, the drawn and extracted core, kf_tune through the OpenROAD flow, then every bench at tt (the model bench and the flow bench among them), and the results table |
+| `make check` | the tests (`make test`: synthesis, measurement, extraction, logic bench, model fit and search, routed netlist), the drawn and extracted core, kf_tune through the OpenROAD flow, then `signoff run` on each configuration in signoff/ |
 | `make layout`, `make extract`, `make layout-png` | the GDS of kf_core, its merged-finger extraction, and doc/layout.png, all under build/ but the picture |
 | `make search-record` | the full transistor search at tt, recorded in runs/search_tt.txt |
 | `make crossings` | the replica, ldo, sleep and filter benches at the six crossings of the specification's ranges, recorded in runs/crossings.txt |

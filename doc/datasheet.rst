@@ -298,14 +298,14 @@ Every figure comes from the sign-off run that CI makes (`signoff run signoff/kan
    * - setup slack of kf_tune
      - ss, 100 C, 1.60 V, 5 % derate
      -
-     - 11.36
+     - 11.78
      -
      - ns
      - routed kf_tune, flow bench
    * - hold slack of kf_tune
      - ff, -40 C, 1.95 V, 5 % derate
      -
-     - 0.186
+     - 0.174
      -
      - ns
      - routed kf_tune, flow bench

@@ -44,8 +44,8 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 | model cutoff against the transistors' at the model's code and trim | 3 % or less | 0.47 % | 0.09 % | 0.03 % | model against the extracted core |
 | model's code and trim | | 34, 10 | 56, 11 | 18, 00 | model |
 | logic bench failures, on the model's replica table | 0 | 0 | | | RTL in Icarus |
-| setup slack of the routed kf_tune, ss, 100 C, 1.60 V, 5 % derate | 0 ns or more | 11.36 ns | | | routed kf_tune |
-| hold slack of the routed kf_tune, ff, -40 C, 1.95 V, 5 % derate | 0 ns or more | 0.186 ns | | | routed kf_tune |
+| setup slack of the routed kf_tune, ss, 100 C, 1.60 V, 5 % derate | 0 ns or more | 11.78 ns | | | routed kf_tune |
+| hold slack of the routed kf_tune, ff, -40 C, 1.95 V, 5 % derate | 0 ns or more | 0.174 ns | | | routed kf_tune |
 | routing, antenna and electrical violations of the routed kf_tune | 0 | 0 | | | routed kf_tune |
 
 Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The three planted faults (the regulator's Miller node, an inverted search decision, and the cell g23 drawn with g32's finger count) are each caught by the row they aim at, and the layout fault of the core by LVS. signoff prints these rows as met on the schematic, because every block but the core stays a schematic, and its note names those blocks. The DAC's bench has no row, so the sign-off run leaves it out, and its figures come from `signoff sim signoff/kanfilt.toml dac` at the three corners. The stretch rows are printed and gate nothing: the cutoff is within 2 % at every corner, and HD3 reaches -45 dBc at every corner. The figures of the extracted core cover cutoff, attenuation, HD3 and noise at every corner. The model bench fits the Verilog-A model from block simulations at each corner, runs kf_tune's search on it in Python, and compares its cutoff with the transistors' at the code and trim that it found, which are those of the transistor search at every corner. The flow figures come from OpenSTA on the routed kf_tune with one library corner loaded at a time. signoff/pending is empty.

@@ -156,7 +156,7 @@ The search began at 2 us and ended with code 34 and trim 10 at 212.4 us, where t
 Electrical characteristics
 --------------------------
 
-Every figure comes from the sign-off run that CI makes (`signoff run signoff/kanfilt.toml`) at the three corners of the specification. tt is typical, 1.8 V and 27 C. ss_cold is slow, 1.7 V and 0 C with resistors and capacitors high. ff_hot is fast, 1.9 V and 70 C with resistors and capacitors low. Minimum and maximum are over those corners. The core is simulated as its extracted layout, every other block as its schematic, and each tuned figure is taken after the search with kf_tune in the loop.
+Unless its source column names another run, every figure comes from the sign-off run that CI makes (`signoff run signoff/kanfilt.toml`) at the three corners of the specification. tt is typical, 1.8 V and 27 C. ss_cold is slow, 1.7 V and 0 C with resistors and capacitors high. ff_hot is fast, 1.9 V and 70 C with resistors and capacitors low. Minimum and maximum are over those corners. The core is simulated as its extracted layout, every other block as its schematic, and each tuned figure is taken after the search with kf_tune in the loop.
 
 .. list-table::
    :header-rows: 1

@@ -225,3 +225,8 @@ Hold delay cells leaking at the slow corner
 -------------------------------------------
 
 With the routed kf_tune in the sleep bench, ``make crossings`` read 3.26 uA of sleep current at ss, 1.9 V and 0 C and 2.94 uA at ss, 1.7 V and 70 C, against 0.094 uA at ff_hot. A supply source of its own showed that kf_tune drew all of it, and a scratch bench of single cells at ss, 1.9 V and 0 C gave 542 nA for sky130_fd_sc_hd__dlygate4sd3_1 against under 0.05 nA for every other cell tried and 0.04 nA for the same cell at ff and 70 C. One pfet_01v8_hvt bin inside that cell fails the kit model's parameter check at the slow corner (negative Dsub and Pclm), which ngspice passes over. The flow's hold repair had placed six of them. The flow now keeps that cell out (DONT_USE_CELLS), hold repair uses the clock delay buffers instead, and the sleep bench reads 0.0097 uA at ss, 1.9 V and 0 C and 0.094 uA at ff_hot (``signoff sim`` of the sleep bench at the crossings and at ff_hot).
+
+Table reader in Icarus
+----------------------
+
+The logic bench's first table reader did not compile or printed badly in Icarus 13. An assignment pattern with a default on an unpacked array is refused ("Malformed statement"), so the arrays are cleared in loops. An element of a string array is refused as the first argument of $sscanf, so each field is read into a string of its own. A conditional between string literals of unequal length pads the shorter with spaces, so each case's line is built with an if.

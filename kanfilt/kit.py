@@ -50,16 +50,17 @@ def header(name, mismatch=False, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, timeout=600):
+def run(deck, folder, timeout=600, name="run", done=None):
+    # done names a file that the deck writes last, so a run cut short fails too
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    path = folder / "run.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=timeout)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    failed = any(line.lower().startswith("error") for line in result.stdout.splitlines())
-    if result.returncode != 0 or failed:
-        raise RuntimeError(f"ngspice failed in {folder}, see run.log")
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors or (done and not (folder / done).exists()):
+        shown = errors[0] if errors else f"exit {result.returncode}"
+        raise RuntimeError(f"ngspice failed in {folder / name}.sp: {shown}")
     return result.stdout

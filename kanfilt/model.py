@@ -8,10 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from kanfilt import core, measure, model_decks, replica, search
+from kanfilt import core, kit, measure, model_decks, replica, search
 
 ROOT = Path(__file__).resolve().parent.parent
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 PARALLEL = 2
 TIMEOUT_S = 600
 
@@ -27,18 +26,10 @@ class ModelError(RuntimeError):
 
 
 def run(deck, folder, name, timeout=TIMEOUT_S):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(deck)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=timeout)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors or not (folder / f"{name}_done.txt").exists():
-        shown = errors[0] if errors else f"exit {result.returncode}"
-        raise ModelError(f"ngspice failed in {folder / name}.sp: {shown}")
+    try:
+        kit.run(deck, folder, timeout, name, done=f"{name}_done.txt")
+    except RuntimeError as error:
+        raise ModelError(str(error)) from None
 
 
 def run_all(jobs, folder):

@@ -24,11 +24,17 @@ def finish(figure, axis, out):
     plt.close(figure)
 
 
+def spectra(folder, name, value, axis):
+    # one curve a corner of a frequency sweep that the filter bench wrote
+    for corner in CORNERS:
+        frequency, data = measure.read_wrdata(pathlib.Path(folder) / corner / name, 1)
+        axis.plot(frequency, value(data), label=f"{corner}, after the search")
+
+
 def response(folder, out):
     figure, axis = axes()
-    for corner in CORNERS:
-        frequency, gain = measure.read_wrdata(pathlib.Path(folder) / corner / "filter_ac.txt", 1)
-        axis.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=f"{corner}, after the search")
+    spectra(folder, "filter_ac.txt", lambda gain: 20 * np.log10(np.abs(gain)), axis)
+    axis.set_xscale("log")
     axis.axvline(1e6, color="grey", linewidth=0.5)
     axis.axvline(3e6, color="grey", linewidth=0.5)
     axis.set_xlim(1e4, 1e7)
@@ -40,9 +46,9 @@ def response(folder, out):
 
 def noise(folder, out):
     figure, axis = axes()
-    for corner in CORNERS:
-        frequency, density = measure.read_wrdata(pathlib.Path(folder) / corner / "noise.txt", 1)
-        axis.loglog(frequency, np.abs(density) * 1e9, label=f"{corner}, after the search")
+    spectra(folder, "noise.txt", lambda density: np.abs(density) * 1e9, axis)
+    axis.set_xscale("log")
+    axis.set_yscale("log")
     axis.axvline(2e6, color="grey", linewidth=0.5)
     axis.set_xlim(1e3, 1e7)
     axis.set_xlabel("frequency (Hz)")

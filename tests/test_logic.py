@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from kanfilt import search
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 SCRIPT = RTL / "run_bench.sh"
@@ -78,7 +80,7 @@ def results(stdout):
 
 
 def threshold():
-    return int(re.search(r"parameter int THRESHOLD = (\d+)", (RTL / "kf_tune.sv").read_text()).group(1))
+    return search.threshold(RTL / "kf_tune.sv")
 
 
 def law_table(offset=0.5):

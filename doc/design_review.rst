@@ -119,7 +119,7 @@ Review table
      - CI exceeds 200 CPU-minutes with one tuned bench, and the DAC's 336 units take 40 % of every whole-circuit transient.
      - costs CI
      - One transient for wake, HD3 and current. The search as one continuous transient in kf_tune's timing. The DAC's outer strings as one resistor each (the tap bench shows every step between 3.54 and 3.55 mV at the three corners). Merged fingers in the extracted core.
-     - .ci/run prints its wall time and the CPU time of make check and its simulations: 1,555 s of wall time and 149.8 CPU-minutes in a fresh clone on 8 cores, of which the signoff run of signoff/kanfilt.toml took 1,224 s for its rows, the model bench among them, and 166 s for its three planted faults. The run before it, on the same circuits but for six cells of the routed logic, took 1,159 s and 109.6 CPU-minutes, and the tests alone took 24 s against 17 s, so the machine ran slower in the second run. The OpenROAD flow of kf_tune runs once before it, beside the core's extraction.
+     - .ci/run prints its wall time and the CPU time of make check and its simulations: 1,642 s of wall time and 159.0 CPU-minutes in a fresh clone on 8 cores, of which the signoff run of signoff/kanfilt.toml took 1,290 s for its rows, the model bench among them, and 165 s for its three planted faults. An earlier run on the same circuits but for six cells of the routed logic took 1,159 s and 109.6 CPU-minutes, with the tests alone at 17 s against 21 s, so part of the rise is the machine. The wall time is 91 % of the 30 minutes, and the filter bench's eleven runs are most of it. The OpenROAD flow of kf_tune runs once before it, beside the core's extraction.
    * - D2
      - The HD3 measurement took its FFT from t = 0 through the filter's start transient and read 4 dB worse than the settled periods (-43.0 against -47.2 dBc at tt).
      - risks hd3

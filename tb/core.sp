@@ -1,5 +1,5 @@
-kf_core passband gain on the searched rail
-* rail 1.000 V + code x 7.14 mV at the code that the search finds, trim as found
+kf_core passband gain and cutoff on the searched rail
+* rail as the regulator delivers it at the code that the search finds, trim as found
 vvdd vdd 0 {vdd}
 vrail rail 0 {rail}
 vtrim0 trim0source 0 {vdd*trim0}
@@ -22,8 +22,12 @@ cloadp outp 0 0.2p
 cloadn outn 0 0.2p
 
 .control
-ac dec 10 1k 100k
+ac dec 40 1k 10meg
 let response = db(v(outp) - v(outn))
 meas ac gain_db find response at=10k
+let corner = gain_db - 3.0103
+meas ac f3db_hz when response = $&corner fall=1
+let f3db_mhz = f3db_hz / 1e6
+print f3db_mhz
 .endc
 .end

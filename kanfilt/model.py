@@ -2,20 +2,18 @@ import argparse
 import concurrent.futures
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from kanfilt import core, kit, measure, model_decks, replica, search
+from kanfilt import core, extracted, kit, measure, model_decks, tune
 
 ROOT = Path(__file__).resolve().parent.parent
 PARALLEL = 2
 TIMEOUT_S = 600
-
-# differential wiring of a trim group for each unit cell, as the drawn core's extraction gives it
-GROUP_WIRING_FF_PER_UNIT = replica.TRIM_COUPLING_FF_PER_UNIT + replica.TRIM_SIDE_FF_PER_UNIT / 2
 
 # least peak differential swing of a running replica in its window
 LIVE_SWING_V = 0.02
@@ -153,9 +151,61 @@ def read_replica(folder, trim):
             for code, _, start, stop in model_decks.segment_windows()]
 
 
+# wiring of the drawn core
+
+def core_block(netlist):
+    """The kf_core subcircuit in the netlist that signoff gives the bench."""
+    text = Path(netlist).read_text()
+    found = re.findall(r"^\.subckt\s+kf_core\s.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
+    if len(found) != 1:
+        raise ModelError(f"{netlist} holds {len(found)} subcircuits kf_core, not one")
+    return found[0]
+
+
+def wiring_loads(text):
+    """Differential wiring load of each state pair and of each state's trim group, in farad, from the
+    extracted core, every other net taken as ground."""
+    try:
+        _, devices, capacitors = extracted.read(text)
+    except extracted.ExtractionError as error:
+        raise ModelError(f"kf_core is no capacitance extraction: {error}") from None
+    states = {node: state for state, pair in enumerate(core.NODES) for node in pair.split()}
+
+    # a group's plates are the nets of its unit capacitors, and its switches tie them to their state
+    plates = {}
+    owners = {}
+    for device in devices:
+        nodes = device["nodes"]
+        if extracted.kind(device["model"]) == "cap_mim" and not set(nodes) & states.keys():
+            pair = tuple(sorted(nodes))
+            plates[pair] = plates.get(pair, 0) + 1
+        elif extracted.kind(device["model"]) == "fet":
+            for near, far in ((nodes[0], nodes[2]), (nodes[2], nodes[0])):
+                if near in states:
+                    owners.setdefault(far, set()).add(states[near])
+    groups = [[], [], []]
+    for pair, units in plates.items():
+        owner = owners.get(pair[0], set()) | owners.get(pair[1], set())
+        if len(owner) != 1:
+            raise ModelError(f"the capacitors between {pair[0]} and {pair[1]} switch onto {len(owner)} states")
+        groups[owner.pop()].append((units, extracted.wiring(capacitors, *pair)))
+    units = {capacitor["state"]: capacitor["units"] for capacitor in core.capacitors() if "group" in capacitor}
+    for state, found in enumerate(groups):
+        if sorted(count for count, _ in found) != [units[state]] * core.TRIM_GROUPS:
+            raise ModelError(f"state {state + 1} has trim groups of {sorted(count for count, _ in found)} units, "
+                             f"the core {core.TRIM_GROUPS} of {units[state]}")
+    pairs = [pair.split() for pair in core.NODES]
+    if any(node not in {net for _, first, second, _ in capacitors for net in (first, second)}
+           for pair in pairs for node in pair):
+        raise ModelError("a state net carries no extracted capacitance")
+    state_wiring = [extracted.wiring(capacitors, *pair) for pair in pairs]
+    group_wiring = [float(np.mean([load for _, load in found])) for found in groups]
+    return state_wiring, group_wiring
+
+
 # parameters
 
-def state_capacitance(cells, rail, mim):
+def state_capacitance(cells, rail, mim, wiring):
     """Capacitance of each state with every trim group open, and each group's, in farad."""
     settings = model_decks.cell_settings()
     device = [0.0, 0.0, 0.0]
@@ -167,17 +217,18 @@ def state_capacitance(cells, rail, mim):
             gate, _ = local_line(model_decks.RAILS, [value["input_capacitance"] for value in values], rail)
             device[cell["column"]] += gate
     # the extracted wiring of the state nets holds none of a group's, whose plates carry their own
+    state_wiring, group_wiring = wiring
     base, group = [0.0] * 3, [0.0] * 3
     for capacitor in core.capacitors():
         state = capacitor["state"]
         if capacitor.get("group") == 1:
-            group[state] = capacitor["units"] * (mim + GROUP_WIRING_FF_PER_UNIT * 1e-15)
+            group[state] = capacitor["units"] * mim + group_wiring[state]
         elif "group" not in capacitor:
-            base[state] += capacitor["units"] * mim + core.WIRING_FF[state] * 1e-15 + device[state]
+            base[state] += capacitor["units"] * mim + state_wiring[state] + device[state]
     return base, group, device
 
 
-def fit(blocks, codes, rails, code):
+def fit(blocks, codes, rails, code, wiring):
     zero, step, residual = rail_fit(codes, rails)
     rail = zero + step * code
     cells = blocks["cells"]
@@ -191,7 +242,7 @@ def fit(blocks, codes, rails, code):
         conductance, _ = local_line(blocks["rails"], [value["conductance"] for value in cells[cell["name"]]], rail)
         loss[cell["row"]] += conductance / gm
     mim, _ = local_line(blocks["rails"], blocks["mim"], rail)
-    base, group, device = state_capacitance(cells, rail, mim)
+    base, group, device = state_capacitance(cells, rail, mim, wiring)
     cubic = [local_line(blocks["rails"], blocks["cubic"][:, column], rail)[0] for column in range(7)]
     input_capacitance, _ = local_line(blocks["rails"], [value["input_capacitance"] for value in cells["gb3"]], rail)
     fingers = {cell["name"]: cell["sign"] * cell["signal"] for cell in settings}
@@ -220,6 +271,23 @@ def model_card(parameters):
 def write_table(path, rows, corner):
     lines = [f"{corner} {trim} {code} {frequency / 1e6:.4f}" for trim, code, frequency in sorted(rows)]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def rtl_search(folder, rows, corner):
+    """kf_tune's RTL in Icarus with a replica that follows the fitted table."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    table = Path(folder) / "search_table.txt"
+    tune.write_table(table, rows, corner, "python3 -m kanfilt.model bench, replica frequency from short replica runs")
+    result = tune.search(table.resolve(), corner, Path(folder) / "search")
+    for step in result["steps"]:
+        print(f"model search: step {step['step']} trim {step['trim']} code {step['code']}, count {step['count']}")
+        if step["step"] == 1 and result["kept"] is not None:
+            print(f"model search: bit 5 kept from the count of trim {result['kept']} at code 32")
+    print(f"model search: ended at {result['time_us']:.1f} us with code {result['code']} and trim {result['trim']}, "
+          f"{len(result['steps'])} windows")
+    if result["err"] or not result["done"]:
+        raise ModelError(f"the RTL search ended with err at code {result['code']}, trim {result['trim']}")
+    return result["code"], result["trim"]
 
 
 def compile_model(folder):
@@ -258,6 +326,11 @@ def cutoff_mhz(path):
 
 def bench(folder, header, netlist, corner, level):
     folder = Path(folder)
+    wiring = wiring_loads(core_block(netlist))
+    print("model wiring of the states from the extraction: "
+          + ", ".join(f"{value * 1e15:.0f} fF" for value in wiring[0])
+          + ", of a trim group: " + ", ".join(f"{value * 1e15:.0f} fF" for value in wiring[1]))
+
     decks = [("cells", model_decks.cells_deck(header, netlist)),
              ("rail", model_decks.rail_deck(header, netlist, ROOT, level))]
     decks += [(f"replica_{trim}", model_decks.replica_deck(header, netlist, ROOT, trim, level)) for trim in range(4)]
@@ -267,15 +340,9 @@ def bench(folder, header, netlist, corner, level):
     codes, rails = read_rail(folder)
     rows = [row for trim in range(4) for row in read_replica(folder, trim)]
     write_table(folder / "replica_table.txt", rows, corner)
-    result = search.search(search.Table(rows))
-    for trim, code, frequency, clocks, slow in result["steps"]:
-        verdict = "silent" if clocks is None else ("slow" if slow else "fast")
-        print(f"model search: trim {trim} code {code} at {frequency / 1e6:.4f} MHz, count {clocks}, {verdict}")
-    if result["err"]:
-        raise ModelError(f"the model's search ended with err at code {result['code']}, trim {result['trim']}")
-    code, trim = result["code"], result["trim"]
+    code, trim = rtl_search(folder, rows, corner)
 
-    parameters, details = fit(blocks, codes, rails, code)
+    parameters, details = fit(blocks, codes, rails, code, wiring)
     parameters_file = folder / "model_parameters.inc"
     table = [f"* replica trim {trim} code {code} {frequency / 1e6:.4f} MHz" for trim, code, frequency in sorted(rows)]
     parameters_file.write_text("\n".join(table) + "\n" + model_card(parameters))
@@ -315,7 +382,7 @@ def main(arguments=None):
                 raise ModelError("signoff's environment lacks " + ", ".join(missing))
             bench(environment["dir"], environment["header"], environment["netlist"], environment["corner"],
                   float(environment["vdd"]))
-    except (ModelError, measure.MeasureError, search.SearchError, OSError,
+    except (ModelError, measure.MeasureError, tune.TuneError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

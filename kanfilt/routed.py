@@ -5,8 +5,10 @@ import re
 
 from kanfilt.kit import ROOT
 
-LIBRARY = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-           / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+LIBRARY = CELLS / "spice/sky130_fd_sc_hd.spice"
+# the direction of each cell's pins, from the kit's Verilog models of the cells
+DIRECTIONS = CELLS / "verilog/sky130_fd_sc_hd__blackbox.v"
 # the order of kf_tune's ports in the rtl, which the sleep deck follows
 PORTS = ["clk", "rst_n", "en", "start", "repl_clk", "code", "trim", "repl_en", "busy", "done", "err"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
@@ -37,6 +39,18 @@ def cells(text):
         elif name is not None and not words[0].startswith("+"):
             devices[name] += 1
     return ports, devices
+
+
+def directions(text):
+    """Direction of each pin of each cell in the kit's Verilog models."""
+    found = {}
+    for cell, body in re.findall(r"^\s*module\s+(\w+)\s*\(.*?\);(.*?)^\s*endmodule", text, re.M | re.S):
+        pins = {}
+        for direction, names in re.findall(r"^\s*(input|output|inout)\s+([^;]+);", body, re.M):
+            for name in names.split(","):
+                pins[name.strip()] = direction
+        found[cell] = pins
+    return found
 
 
 def statements(text):
@@ -119,8 +133,9 @@ def spice_name(net):
     return re.sub(r"[^A-Za-z0-9_]", "_", net)
 
 
-def convert(verilog, library, order=None):
+def convert(verilog, library, models, order=None):
     module, ports, instances, aliases = read(verilog)
+    pins_of = directions(models)
     if order is not None:
         if sorted(order) != sorted(port[0] for port in ports):
             raise RoutedError(f"ports {[port[0] for port in ports]} differ from {order}")
@@ -146,6 +161,9 @@ def convert(verilog, library, order=None):
         return names[net]
 
     lines, dropped = [], {}
+    # every net that an input pin reads must be driven by a cell or by an input port
+    driven = {name for _, name in port_bits([port for port in ports if port[1] == "input"])}
+    read_by = {}
     for instance in instances:
         cell = instance["cell"]
         if cell not in cell_ports:
@@ -156,18 +174,35 @@ def convert(verilog, library, order=None):
         unknown = set(instance["pins"]) - set(cell_ports[cell])
         if unknown:
             raise RoutedError(f"pins {sorted(unknown)} of {instance['name']} are not on {cell}")
+        if cell not in pins_of:
+            raise RoutedError(f"cell {cell} of {instance['name']} has no pin directions")
         nodes = []
         for pin in cell_ports[cell]:
             if pin in SUPPLIES:
                 nodes.append(SUPPLIES[pin])
-            elif pin in instance["pins"]:
+                continue
+            direction = pins_of[cell].get(pin)
+            if direction is None:
+                raise RoutedError(f"pin {pin} of {cell} has no direction")
+            if pin in instance["pins"]:
                 nodes.append(node(instance["pins"][pin]))
+                if direction == "input":
+                    read_by.setdefault(nodes[-1], instance["name"])
+                else:
+                    driven.add(nodes[-1])
+            elif direction == "input":
+                # a floating gate leaks and may switch, so the sleep bench would read a wrong current
+                raise RoutedError(f"input {pin} of {instance['name']} ({cell}) is not connected")
             else:
                 # an unused output, such as a flip-flop's Q_N, floats on its own node
                 nodes.append(f"open_{spice_name(instance['name'])}_{pin.lower()}")
         lines.append(f"x{spice_name(instance['name'])} {' '.join(nodes)} {cell}")
     if not lines:
         raise RoutedError("no cell with devices")
+    undriven = sorted(net for net in read_by if net not in driven)
+    if undriven:
+        raise RoutedError(f"net {undriven[0]} into {read_by[undriven[0]]} has no driver"
+                          + (f", nor have {len(undriven) - 1} more" if len(undriven) > 1 else ""))
 
     header = [f"* {module} routed by the kit's flow, {len(lines)} cells on the kit's standard-cell models"]
     for cell, count in sorted(dropped.items()):
@@ -176,12 +211,12 @@ def convert(verilog, library, order=None):
     return "\n".join(header + lines + [f".ends {module}"]) + "\n", len(lines), dropped
 
 
-def write(source, out, library=LIBRARY, order=None):
-    source, library = pathlib.Path(source), pathlib.Path(library)
-    for path in (source, library):
+def write(source, out, library=LIBRARY, order=None, models=DIRECTIONS):
+    source, library, models = pathlib.Path(source), pathlib.Path(library), pathlib.Path(models)
+    for path in (source, library, models):
         if not path.is_file():
             raise RoutedError(f"missing {path}")
-    text, count, dropped = convert(source.read_text(), library.read_text(), order)
+    text, count, dropped = convert(source.read_text(), library.read_text(), models.read_text(), order)
     # the library is included so that plain ngspice runs read the deck as it is
     pathlib.Path(out).write_text(f".include {library}\n" + text)
     return count, dropped
@@ -192,9 +227,10 @@ def main():
     parser.add_argument("source", nargs="?", default=str(ROOT / "build/flow/kf_tune.routed.v"))
     parser.add_argument("--library", default=str(LIBRARY))
     parser.add_argument("--out", default=str(ROOT / "build/flow/kf_tune.spice"))
+    parser.add_argument("--models", default=str(DIRECTIONS))
     parser.add_argument("--ports", nargs="+", default=PORTS)
     args = parser.parse_args()
-    count, dropped = write(args.source, args.out, args.library, args.ports)
+    count, dropped = write(args.source, args.out, args.library, args.ports, args.models)
     print(f"cells {count}, dropped {sum(dropped.values())} without devices")
 
 

@@ -41,6 +41,7 @@ module kf_tune #(
   logic        silent;
   logic        slow;
   logic        railed;
+  logic        reused;
 
   // start and en must change only while clk is high
   // a search begins on the first clk edge that sees start and en high while none runs
@@ -72,6 +73,13 @@ module kf_tune #(
   assign slow = clocks_next > THRESHOLD || clocks_next == FULL;
   assign decided = (setting & ~mask) | (slow ? mask : 8'd0) | (mask >> 1);
   assign railed = decided[5:0] == 6'd0 || decided[5:0] == 6'd63;
+
+  // bit 5 from the trim's own count
+  // a trim of 10, 11 or 01 was kept on a slow count at code 32 with that trim, which keeps bit 5 as well,
+  // so that setting is not counted again
+  // trim 00 was never counted at code 32 and takes a window of its own, because the last trim window
+  // then holds the fast count of trim 01
+  assign reused = mask[6] && decided[7:6] != 2'b00;
 
   // search
   always_ff @(posedge gated_clock or negedge rst_n)
@@ -130,8 +138,8 @@ module kf_tune #(
 
               default:
                 if (rising && periods == COUNT_PERIODS - 1) begin
-                  setting <= decided;
-                  mask <= mask >> 1;
+                  setting <= reused ? decided | (mask >> 2) : decided;
+                  mask <= reused ? mask >> 2 : mask >> 1;
                   periods <= '0;
                   if (mask[0]) begin
                     busy <= 1'b0;

@@ -52,6 +52,8 @@ module kf_tune_cosim (
       $display("search step %0d trim %0d code %0d count %0d at %.3f us",
                step, tune.setting[7:6], tune.setting[5:0], tune.clocks_next, $realtime / 1e3);
       step <= step + 1;
+      if (tune.reused)
+        $display("search bit 5 kept from the count of trim %0d at code 32", tune.decided[7:6]);
     end
 
   always @(posedge done or posedge err)

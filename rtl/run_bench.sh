@@ -9,7 +9,7 @@ trap 'rm -rf "$work"' EXIT
 
 # the bench goes first so that its timescale also covers the design files
 iverilog -g2012 -o "$work/tb_kf_tune.vvp" \
-  "$rtl/tb_kf_tune.sv" "$rtl/kf_clock_gate.sv" "$rtl/kf_tune.sv" || exit 2
+  "$rtl/tb_kf_tune.sv" "$rtl/kf_replica_model.sv" "$rtl/kf_clock_gate.sv" "$rtl/kf_tune.sv" || exit 2
 
 vvp -n "$work/tb_kf_tune.vvp" "+table=$table" | tee "$work/bench.log"
 [ "${PIPESTATUS[0]}" -eq 0 ] || exit 3

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kanfilt import search
+from kanfilt import tune
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -20,6 +20,8 @@ CASES = [
     "ss_cold",
     "ff_hot",
     "slow",
+    "trim01",
+    "ff_passives_high",
     "dead",
     "fast",
     "sleep",
@@ -27,7 +29,7 @@ CASES = [
     "timeout",
     "known",
 ]
-SEARCHES = ["tt", "ss_cold", "ff_hot", "slow", "fast"]
+SEARCHES = ["tt", "ss_cold", "ff_hot", "slow", "trim01", "ff_passives_high", "fast"]
 
 # last slow code of each trim value and the slope of the law, a corner each
 LAST_SLOW = {
@@ -37,13 +39,18 @@ LAST_SLOW = {
 }
 
 # trim and code that the law gives, the slow part at 0.95 and the fast part at 1.1
+# trim01 and ff_passives_high take the part that puts their trim's crossing half a code above codes 36 and 38
 ANSWERS = {
     "tt": ("10", 35),
     "ss_cold": ("11", 50),
     "ff_hot": ("00", 25),
     "slow": ("11", 55),
+    "trim01": ("01", 36),
+    "ff_passives_high": ("00", 38),
     "fast": ("00", 16),
 }
+# the searches whose crossing follows the law's offset
+ON_THE_LAW = ["tt", "ss_cold", "ff_hot", "slow", "fast"]
 
 
 def run_bench(rtl, table=None):
@@ -79,8 +86,17 @@ def results(stdout):
     return found
 
 
+def windows(stdout):
+    found = {}
+    for name, counted, expected, repeated in re.findall(
+        r"^(?:PASS|FAIL) (\w+) .*, (\d+) windows of (\d+), (\d+) repeated", stdout, re.MULTILINE
+    ):
+        found[name] = (int(counted), int(expected), int(repeated))
+    return found
+
+
 def threshold():
-    return search.threshold(RTL / "kf_tune.sv")
+    return tune.threshold(RTL / "kf_tune.sv")
 
 
 def law_table(offset=0.5):
@@ -145,6 +161,18 @@ def test_bench_prints_a_count(bench):
     assert set(SEARCHES) <= set(results(bench.stdout))
 
 
+def test_every_trim_and_its_windows_on_the_replica_table(bench):
+    # seven windows where the final trim's count at code 32 decides bit 5, eight for trim 00
+    assert failure_count(bench.stdout) == 0, bench.stdout
+    found = results(bench.stdout)
+    assert {found[name][1][0] for name in SEARCHES} == {"00", "01", "10", "11"}
+    assert found["ff_passives_high"][1] == ("00", 38)
+    assert found["tt"][1] == ("10", 34)
+    counted = windows(bench.stdout)
+    for name in SEARCHES:
+        assert counted[name] == ((8 if found[name][1][0] == "00" else 7),) * 2 + (0,), name
+
+
 def test_search_ends_where_the_law_puts_it(law_bench):
     assert law_bench.returncode == 0, law_bench.stdout + law_bench.stderr
     assert failure_count(law_bench.stdout) == 0, law_bench.stdout
@@ -160,7 +188,8 @@ def test_undecided_boundary_accepts_either_code(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     assert failure_count(result.stdout) == 0, result.stdout
     lines = {line.split()[1]: line for line in result.stdout.splitlines() if line.startswith("PASS ")}
-    for name, (trim, code) in ANSWERS.items():
+    for name in ON_THE_LAW:
+        trim, code = ANSWERS[name]
         assert f"expected trim {trim} code " in lines[name]
         assert f"({code - 1} to {code})" in lines[name], lines[name]
 
@@ -246,6 +275,14 @@ def test_bad_table_fails(tmp_path, change, problem):
     assert failed(result.stdout) == {"table"}
 
 
+def test_table_without_a_corner_fails(tmp_path):
+    lines = [line for line in law_table() if not line.startswith("ss_cold ")]
+    result = run_bench(RTL, write_table(tmp_path / "replica_frequency.txt", lines))
+    assert result.returncode != 0
+    assert failed(result.stdout) == {"table"}
+    assert "lacks one of the corners" in result.stdout
+
+
 def test_missing_table_fails(tmp_path):
     result = run_bench(RTL, tmp_path / "replica_frequency.txt")
     assert result.returncode != 0
@@ -260,6 +297,32 @@ def test_inverted_keep_is_caught(tmp_path, table):
     assert result.returncode == 0, result.stdout + result.stderr
     assert set(SEARCHES) <= failed(result.stdout)
     assert failure_count(result.stdout) == len(failed(result.stdout))
+
+
+def test_bit_5_from_the_last_trim_window_is_caught(tmp_path, table):
+    # the count of the last trim window decides bit 5 for every trim, which ends trim 10 and trim 00 below code 32
+    copy_sources(tmp_path)
+    source = tmp_path / "kf_tune.sv"
+    plant(source, "assign reused = mask[6] && decided[7:6] != 2'b00;", "assign reused = mask[6];",
+          "bit 5 from the last trim window")
+    plant(source, "setting <= reused ? decided | (mask >> 2) : decided;",
+          "setting <= reused ? (decided & ~(mask >> 1)) | (slow ? mask >> 1 : 8'd0) | (mask >> 2) : decided;",
+          "bit 5 from the last trim window")
+    result = run_bench(tmp_path, table)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert {"tt", "ff_passives_high"} <= failed(result.stdout)
+    assert results(result.stdout)["ff_passives_high"][1][1] < 32
+
+
+def test_every_window_counted_again_is_caught(tmp_path, table):
+    # the search of the first cut, which counts the final trim at code 32 a second time
+    copy_sources(tmp_path)
+    plant(tmp_path / "kf_tune.sv", "assign reused = mask[6] && decided[7:6] != 2'b00;", "assign reused = 1'b0;",
+          "bit 5 always counted again")
+    result = run_bench(tmp_path, table)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert failed(result.stdout) == {"tt", "ss_cold", "slow", "trim01"}
+    assert windows(result.stdout)["tt"] == (8, 7, 1)
 
 
 def test_unknown_output_after_reset_is_caught(tmp_path, table):
@@ -282,6 +345,7 @@ def test_garbled_source_fails(tmp_path, table):
 
 def test_missing_source_fails(tmp_path, table):
     shutil.copy(RTL / "tb_kf_tune.sv", tmp_path)
+    shutil.copy(RTL / "kf_replica_model.sv", tmp_path)
     shutil.copy(RTL / "kf_clock_gate.sv", tmp_path)
     result = run_bench(tmp_path, table)
     assert result.returncode != 0

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from kanfilt import measure, model, model_decks, model_studies, synth
+from kanfilt import core, measure, model, model_decks, model_studies, synth
 
 
 def write_response(path, frequency, response):
@@ -171,3 +171,61 @@ def test_missing_bench_run_fails(tmp_path):
     (tmp_path / "command.log").write_text("model_code = 34\nmodel_trim = 2\n")
     parameters, code, trim = model_studies.bench_run(tmp_path)
     assert (parameters["cubic1"], code, trim) == (0.1, 34, 2)
+
+
+def extracted_core(between, side, group_between, group_side, move=None):
+    # the state pairs and the trim groups of the drawn core, each group's plates switched onto its state
+    units = {capacitor["state"]: capacitor["units"] for capacitor in core.capacitors() if "group" in capacitor}
+    lines = [".subckt kf_core vdd rail vss trim0 trim1 inp inn outp outn"]
+    capacitors = []
+    for state, pair in enumerate(core.NODES):
+        plus, minus = pair.split()
+        capacitors += [(plus, minus, between[state]), (plus, "vss", side[state]), (minus, "rail", side[state])]
+        for group in range(core.TRIM_GROUPS):
+            first, second = f"a_{state}{group}0#", f"a_{state}{group}1#"
+            owner = core.NODES[(state + 1) % 3].split() if (state, group) == move else (plus, minus)
+            lines += [f"X{state}{group}p {owner[0]} connect {first} vss sky130_fd_pr__nfet_01v8 w=4 l=0.15",
+                      f"X{state}{group}n {owner[1]} connect {second} vss sky130_fd_pr__nfet_01v8 w=4 l=0.15"]
+            lines += [f"X{state}{group}u{unit} {first} {second} sky130_fd_pr__cap_mim_m3_1 w=7 l=7"
+                      for unit in range(units[state])]
+            capacitors += [(first, second, group_between[state]), (first, "vss", group_side[state]),
+                           (second, "vss", group_side[state])]
+    lines += [f"C{index} {first} {second} {value:g}f" for index, (first, second, value) in enumerate(capacitors)]
+    lines.append(".ends kf_core")
+    return "\n".join(lines) + "\n"
+
+
+def test_wiring_loads_from_the_extraction():
+    # between the pair plus a quarter of each side to ground, unequal at each state
+    text = extracted_core([400, 500, 300], [100, 60, 200], [100, 90, 80], [20, 60, 100])
+    states, groups = model.wiring_loads(text)
+    assert [value * 1e15 for value in states] == pytest.approx([450, 530, 400])
+    assert [value * 1e15 for value in groups] == pytest.approx([110, 120, 130])
+
+
+def test_wiring_of_a_group_on_the_wrong_state_fails():
+    text = extracted_core([400] * 3, [100] * 3, [100] * 3, [20] * 3, move=(1, 2))
+    with pytest.raises(model.ModelError):
+        model.wiring_loads(text)
+
+
+def test_wiring_of_a_schematic_or_missing_group_fails():
+    text = extracted_core([400] * 3, [100] * 3, [100] * 3, [20] * 3)
+    short = "\n".join(line for line in text.splitlines() if not line.startswith("X21u"))
+    with pytest.raises(model.ModelError):
+        model.wiring_loads(short)
+    with pytest.raises(model.ModelError):
+        model.wiring_loads((model.ROOT / "cir/kf_core.spice").read_text())
+
+
+def test_core_block_is_taken_from_the_netlist(tmp_path):
+    text = extracted_core([400] * 3, [100] * 3, [100] * 3, [20] * 3)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt kf_gm a b\nR1 a b 1k\n.ends kf_gm\n" + text
+                       + ".subckt kf_vcm rail vss vcm\n.ends kf_vcm\n")
+    assert model.core_block(netlist).strip() == text.strip()
+    netlist.write_text("* cells\n.subckt kf_gm a b\nR1 a b 1k\n.ends kf_gm\n")
+    with pytest.raises(model.ModelError):
+        model.core_block(netlist)
+    with pytest.raises(OSError):
+        model.core_block(tmp_path / "missing.spice")

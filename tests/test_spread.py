@@ -1,0 +1,347 @@
+import math
+
+import numpy as np
+import pytest
+
+from kanfilt import spread
+from kanfilt.measure import MeasureError
+
+VDD = 1.7
+ENABLE = 1e-6
+STEP = 35e-6
+STOP = 64e-6
+THRESHOLD = 518
+
+
+def count_hz(count):
+    return 16 * 32e6 / count
+
+
+def sample(code=56, trim=3, replica=count_hz(530), replica_step=1.02, core=0.97e6, core_step=1.02,
+           rail=1.3, rail_step=0.007, drift=0.0):
+    return spread.Sample(code, trim, replica, replica * replica_step, core, core * core_step,
+                         rail, rail + rail_step, drift)
+
+
+def clock_edges(frequency, above, duty=lambda index: 0.5):
+    # rising edges at whole periods of the phase, falling edges after the duty's share of each
+    edges = []
+    time, index = 0.3e-6, 0
+    while time < STOP - 0.5e-6:
+        rate = frequency if time < STEP else above
+        edges.append((time, "rise"))
+        edges.append((time + duty(index) / rate, "fall"))
+        time += 1 / rate
+        index += 1
+    return edges
+
+
+def clock_wave(edges):
+    points = [(0.0, 0.0)]
+    for time, kind in edges:
+        low, high = (0.0, VDD) if kind == "rise" else (VDD, 0.0)
+        points += [(time - 0.5e-9, low), (time + 0.5e-9, high)]
+    points.append((STOP, points[-1][1]))
+    return np.array(points)
+
+
+def levels(code, trim):
+    bits = [(code >> index) & 1 for index in range(6)] + [trim & 1, trim >> 1]
+    return [VDD * bit for bit in bits]
+
+
+def write_wrdata(path, scale, vectors):
+    columns = []
+    for vector in vectors:
+        columns += [scale, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def butterworth(frequency, corner):
+    s = 1j * frequency / corner
+    return 1.7 / ((s + 1) * (s * s + s + 1))
+
+
+def write_run(folder, code=56, trim=3, replica=0.98e6, replica_above=1.0e6, core=0.99e6, core_above=1.01e6,
+              rail=1.30, rail_above=1.307, duty=lambda index: 0.5):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "spread_setting.txt").write_text(f"{code + 64 * trim}\n")
+    wave = clock_wave(clock_edges(replica, replica_above, duty))
+    time = np.unique(np.concatenate((wave[:, 0], [ENABLE - 0.5e-9, ENABLE + 0.5e-9, STEP - 0.5e-9, STEP + 0.5e-9])))
+    clock = np.interp(time, wave[:, 0], wave[:, 1])
+    enable = np.where(time < ENABLE, 0.0, VDD)
+    before, after = levels(code, trim), levels(code + 1, trim)
+    lines = [np.where(time < STEP, low, high) for low, high in zip(before, after)]
+    write_wrdata(folder / "spread_replica.txt", time, [clock, enable, *lines])
+    frequency = np.logspace(4, math.log10(3e6), 251)
+    for name, setting, corner, level in (("spread_core", (code, trim), core, rail),
+                                         ("spread_core_above", (code + 1, trim), core_above, rail_above)):
+        (folder / f"{name}_lines.txt").write_text(" ".join(f"{value:g}" for value in levels(*setting)) + "\n")
+        (folder / f"{name}_rail.txt").write_text(f"{level}\n")
+        response = butterworth(frequency, corner)
+        np.savetxt(folder / f"{name}.txt",
+                   np.column_stack((frequency, response.real, response.imag)))
+    return folder
+
+
+# logic levels
+
+def test_logic_value_reads_code_and_trim():
+    assert spread.logic_value(levels(56, 3)) == (56, 3)
+    assert spread.logic_value(levels(18, 0)) == (18, 0)
+    assert spread.logic_value(levels(1, 2)) == (1, 2)
+
+
+def test_logic_value_refuses_a_middle_level_and_a_short_list():
+    garbled = levels(56, 3)
+    garbled[2] = 0.9
+    with pytest.raises(MeasureError, match="neither"):
+        spread.logic_value(garbled)
+    with pytest.raises(MeasureError):
+        spread.logic_value(levels(56, 3)[:7])
+
+
+# replica windows
+
+def test_replica_frequencies_before_and_after_the_step():
+    wave = clock_wave(clock_edges(0.98e6, 1.0e6))
+    frequency, above, drift = spread.replica_frequencies(wave[:, 0], wave[:, 1], ENABLE, STEP)
+    assert frequency == pytest.approx(0.98e6, rel=1e-6)
+    assert above == pytest.approx(1.0e6, rel=1e-6)
+    assert drift == pytest.approx(0.0, abs=1e-4)
+
+
+def test_replica_frequencies_use_rising_edges():
+    # the high time grows by 1 % of a period each period, so falling edges read about 1 % slow
+    wave = clock_wave(clock_edges(0.98e6, 1.0e6, duty=lambda index: 0.2 + 0.01 * (index % 50)))
+    frequency, above, _ = spread.replica_frequencies(wave[:, 0], wave[:, 1], ENABLE, STEP)
+    assert frequency == pytest.approx(0.98e6, rel=1e-6)
+    assert above == pytest.approx(1.0e6, rel=1e-6)
+
+
+def test_replica_drift_sees_a_slow_start():
+    # the second half of the first window runs 0.2 % faster than the first
+    edges = []
+    time = 15.05e-6
+    for index in range(48):
+        edges.append((time, "rise"))
+        edges.append((time + 0.4e-6, "fall"))
+        time += 1e-6 if index < 8 else 1e-6 / 1.002
+    wave = clock_wave(edges)
+    _, _, drift = spread.replica_frequencies(wave[:, 0], wave[:, 1], ENABLE, STEP)
+    assert drift == pytest.approx(0.2, rel=1e-3)
+
+
+def test_replica_frequencies_need_the_whole_windows():
+    wave = clock_wave(clock_edges(0.98e6, 1.0e6))
+    with pytest.raises(MeasureError, match="edges"):
+        spread.replica_frequencies(wave[:, 0], wave[:, 1], ENABLE, 20e-6)
+    late = wave[wave[:, 0] < 50e-6]
+    with pytest.raises(MeasureError, match="edges"):
+        spread.replica_frequencies(late[:, 0], late[:, 1], ENABLE, STEP)
+
+
+# the search's code and cutoff
+
+def test_predict_slow_replica_keeps_a_code_above():
+    # 530 counts falling 2 % a code exceed 518 one code up (519.4) and not two (509.0)
+    parts = spread.predict(sample(replica=count_hz(530), replica_step=1 / 0.98), THRESHOLD)
+    assert parts["count"] == pytest.approx(530)
+    assert parts["count_above"] == pytest.approx(530 * 0.98)
+    assert parts["code"] == 57
+    assert parts["cutoff_hz"] == pytest.approx(0.97e6 * 1.02)
+
+
+def test_predict_fast_replica_gives_a_low_cutoff():
+    # 505 counts reach 515.3 one code down and 525.8 two codes down
+    parts = spread.predict(sample(replica=count_hz(505), replica_step=1 / 0.98), THRESHOLD)
+    assert parts["code"] == 54
+    assert parts["cutoff_hz"] == pytest.approx(0.97e6 / 1.02 ** 2)
+
+
+def test_predict_a_count_equal_to_the_threshold_is_fast():
+    parts = spread.predict(sample(replica=count_hz(518), replica_step=1 / 0.98), THRESHOLD)
+    assert parts["code"] == 55
+
+
+def test_predict_clamps_to_the_code_range():
+    assert spread.predict(sample(replica=count_hz(4000)), THRESHOLD)["code"] == 63
+    assert spread.predict(sample(code=3, replica=count_hz(100)), THRESHOLD)["code"] == 0
+
+
+def test_predict_refuses_a_replica_that_slows_one_code_up():
+    with pytest.raises(MeasureError, match="not faster"):
+        spread.predict(sample(replica_step=0.99), THRESHOLD)
+
+
+# the split
+
+def test_split_of_the_nominal_is_its_systematic_error():
+    nominal = sample(replica=count_hz(525), replica_step=1 / 0.98, core_step=1 / 0.98)
+    parts = spread.split(nominal, nominal, THRESHOLD)
+    assert parts["code"] == 56
+    assert parts["systematic"] == pytest.approx(-3.0)
+    assert parts["error"] == pytest.approx(-3.0)
+    for term in ("replica", "core", "rounding"):
+        assert parts[term] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_split_fast_replica_is_a_negative_term():
+    nominal = sample(replica=count_hz(525), replica_step=1 / 0.98, core_step=1 / 0.98)
+    fast = sample(replica=count_hz(525) * 1.01, replica_step=1 / 0.98, core_step=1 / 0.98)
+    parts = spread.split(fast, nominal, THRESHOLD)
+    assert parts["replica"] == pytest.approx(97 * (1 / 1.01 - 1))
+    assert parts["core"] == pytest.approx(0.0, abs=1e-9)
+    assert parts["error"] == pytest.approx(parts["systematic"] + parts["replica"] + parts["core"]
+                                           + parts["rounding"])
+
+
+def test_split_fast_core_is_a_positive_term():
+    nominal = sample(replica=count_hz(525), replica_step=1 / 0.98, core_step=1 / 0.98)
+    fast = sample(replica=count_hz(525), replica_step=1 / 0.98, core=0.97e6 * 1.005, core_step=1 / 0.98)
+    parts = spread.split(fast, nominal, THRESHOLD)
+    assert parts["core"] == pytest.approx(97 * 0.005)
+    assert parts["replica"] == pytest.approx(0.0, abs=1e-9)
+    assert parts["rounding"] == pytest.approx(0.0, abs=1e-9)
+    assert parts["error"] == pytest.approx(-3.0 + 0.485)
+
+
+def test_split_rail_moves_replica_and_core_alike():
+    # the rail one code high moves both one code, and the search lands one code lower on the same cutoff
+    nominal = sample(replica=count_hz(525), replica_step=1 / 0.98, core_step=1 / 0.98)
+    raised = sample(replica=count_hz(525) / 0.98, replica_step=1 / 0.98, core=0.97e6 / 0.98,
+                    core_step=1 / 0.98, rail=1.307)
+    parts = spread.split(raised, nominal, THRESHOLD)
+    assert parts["rail_codes"] == pytest.approx(1.0)
+    assert parts["code"] == 55
+    for term in ("replica", "core", "rounding"):
+        assert parts[term] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_split_refuses_another_setting():
+    with pytest.raises(MeasureError):
+        spread.split(sample(code=55), sample(), THRESHOLD)
+
+
+# statistics
+
+def test_worst_picks_the_farthest_from_zero_in_either_order():
+    assert spread.worst([1.0, -2.0]) == -2.0
+    assert spread.worst([-2.0, 1.0]) == -2.0
+    assert spread.worst([2.0, -1.0]) == 2.0
+    assert spread.worst([-1.0, 2.0]) == 2.0
+
+
+def test_worst_and_statistics_refuse_empty_or_garbled_values():
+    with pytest.raises(MeasureError):
+        spread.worst([])
+    with pytest.raises(MeasureError):
+        spread.worst([1.0, math.nan])
+    with pytest.raises(MeasureError):
+        spread.statistics([1.0])
+
+
+def test_statistics_mean_sigma_worst():
+    mean, sigma, worst = spread.statistics([1.0, 3.0, -2.0])
+    assert mean == pytest.approx(2 / 3)
+    assert sigma == pytest.approx(math.sqrt(((1 / 3) ** 2 + (7 / 3) ** 2 + (8 / 3) ** 2) / 2))
+    assert worst == 3.0
+
+
+# run folders
+
+def test_read_run_of_a_written_run(tmp_path):
+    run = spread.read_run(write_run(tmp_path / "run"))
+    assert (run.code, run.trim) == (56, 3)
+    assert run.replica_hz == pytest.approx(0.98e6, rel=1e-6)
+    assert run.replica_above_hz == pytest.approx(1.0e6, rel=1e-6)
+    assert run.core_hz == pytest.approx(0.99e6, rel=1e-4)
+    assert run.core_above_hz == pytest.approx(1.01e6, rel=1e-4)
+    assert (run.rail_v, run.rail_above_v) == (1.30, 1.307)
+
+
+def test_read_run_refuses_a_missing_file(tmp_path):
+    folder = write_run(tmp_path / "run")
+    (folder / "spread_core_above.txt").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        spread.read_run(folder)
+
+
+def test_read_run_refuses_garbled_files(tmp_path):
+    folder = write_run(tmp_path / "run")
+    (folder / "spread_core_rail.txt").write_text("rail\n")
+    with pytest.raises(MeasureError):
+        spread.read_run(folder)
+    folder = write_run(tmp_path / "other")
+    (folder / "spread_setting.txt").write_text("56.5\n")
+    with pytest.raises(MeasureError):
+        spread.read_run(folder)
+
+
+def test_read_run_refuses_a_core_at_another_code(tmp_path):
+    folder = write_run(tmp_path / "run")
+    (folder / "spread_core_lines.txt").write_text(" ".join(f"{value:g}" for value in levels(57, 3)) + "\n")
+    with pytest.raises(MeasureError, match="expected"):
+        spread.read_run(folder)
+
+
+def test_read_settings(tmp_path):
+    table = tmp_path / "settings.txt"
+    table.write_text("# searched\ncorner code trim\nss_cold 56 3\nff_hot 18 0\n")
+    assert spread.read_settings(table) == {"ss_cold": (56, 3), "ff_hot": (18, 0)}
+    for text in ("ss_cold 56 3\n", "corner code trim\nss_cold 63 3\n", "corner code trim\nss_cold 56\n",
+                 "corner code trim\nss_cold 56 3\nss_cold 50 3\n", "corner code trim\n"):
+        table.write_text(text)
+        with pytest.raises(MeasureError):
+            spread.read_settings(table)
+    with pytest.raises(MeasureError):
+        spread.read_settings(tmp_path / "none.txt")
+
+
+def write_corner(base, corner, samples, missing=()):
+    folder = f"{corner}_searched_code_56.0_searched_trim_3.0"
+    write_run(base / corner / "nominal" / "spec" / "spread" / folder)
+    for number in range(1, samples + 1):
+        if number not in missing:
+            replica = 0.98e6 * (1 + 0.01 * number)
+            write_run(base / corner / "samples" / "spec" / "spread" / f"{folder}_sample_{number}",
+                      replica=replica, replica_above=replica * 1.0 / 0.98)
+
+
+def test_report_records_every_sample(tmp_path):
+    write_corner(tmp_path, "ss_cold", 2)
+    settings = tmp_path / "settings.txt"
+    settings.write_text("corner code trim\nss_cold 56 3\n")
+    out = tmp_path / "yield.txt"
+    status = spread.main(["report", str(tmp_path), "--settings", str(settings), "--samples", "2", "--out", str(out)])
+    text = out.read_text()
+    assert status == 0
+    assert text.startswith("generated by make yield")
+    assert "ss_cold: 2 of 2 samples measured, 0 failed" in text
+    assert "sigma" in text and "worst" in text
+
+
+def test_report_fails_on_a_missing_sample(tmp_path):
+    write_corner(tmp_path, "ss_cold", 3, missing=(2,))
+    settings = tmp_path / "settings.txt"
+    settings.write_text("corner code trim\nss_cold 56 3\n")
+    out = tmp_path / "yield.txt"
+    status = spread.main(["report", str(tmp_path), "--settings", str(settings), "--samples", "3", "--out", str(out)])
+    assert status == 1
+    assert "sample 2 failed: no run folder" in out.read_text()
+
+
+def test_report_fails_without_the_nominal_or_on_a_listed_run_failure(tmp_path):
+    settings = tmp_path / "settings.txt"
+    settings.write_text("corner code trim\nff_hot 18 0\n")
+    out = tmp_path / "yield.txt"
+    status = spread.main(["report", str(tmp_path), "--settings", str(settings), "--samples", "2", "--out", str(out)])
+    assert status == 1
+    assert "nominal failed" in out.read_text()
+    write_corner(tmp_path, "ss_cold", 2)
+    settings.write_text("corner code trim\nss_cold 56 3\n")
+    (tmp_path / "failures.txt").write_text("signoff sim of the samples at ss_cold exited with 1\n")
+    status = spread.main(["report", str(tmp_path), "--settings", str(settings), "--samples", "2", "--out", str(out)])
+    assert status == 1
+    assert "run failed: signoff sim of the samples at ss_cold exited with 1" in out.read_text()
+

@@ -7,7 +7,7 @@ PYTHON ?= python3
 # simulations side by side in each of crossings and mismatch-corners, which make runs together
 JOBS ?= 4
 
-.PHONY: all synthesis netlists benches search-record crossings mismatch-corners test logic check clean layout extract layout-png flow model replica-table dynamic-range monte-carlo core-resistance
+.PHONY: all synthesis netlists benches search-record crossings mismatch-corners test logic check clean layout extract layout-png flow model replica-table dynamic-range monte-carlo core-resistance yield
 
 all: synthesis benches
 
@@ -56,6 +56,7 @@ mismatch-corners: extract
 	  grep -h "^filter \|^row \|rror\|FAIL" build/mismatch_corners.log; } > runs/mismatch_corners.txt
 	cat runs/mismatch_corners.txt
 
+<<<<<<< HEAD
 # the core alone at the searched rails, on the merged capacitance-only netlist and on signoff's extraction with resistance
 core-resistance: extract
 	-signoff sim tb/core_capacitance.toml core --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
@@ -68,6 +69,26 @@ core-resistance: extract
 	  echo "with wire resistance (signoff's own extraction, signoff/kf_core.toml):"; \
 	  grep -h "^core \|^row \|rror\|FAIL" build/core_resistance.log; } > runs/core_resistance.txt
 	cat runs/core_resistance.txt
+=======
+# the replica and the core of each mismatch sample at the corner's searched setting, the search's cutoff split by cause
+YIELD_SETTINGS := tests/cases/yield_settings.txt
+YIELD_SAMPLES ?= 30
+
+yield: extract
+	rm -rf build/yield
+	mkdir -p build/yield
+	grep -v "^#" $(YIELD_SETTINGS) | tail -n +2 | while read corner code trim; do \
+	  for kind in nominal samples; do \
+	    if [ $$kind = nominal ]; then count=0; cores=1; else count=$(YIELD_SAMPLES); cores=$(JOBS); fi; \
+	    signoff sim tb/yield.toml spread --corner $$corner --samples $$count -j $$cores \
+	      --at searched_code=$$code --at searched_trim=$$trim --out build/yield/$$corner/$$kind \
+	      > build/yield/$$corner.$$kind.log 2>&1 \
+	      || echo "signoff sim of the $$kind at $$corner exited with $$?" >> build/yield/failures.txt; \
+	  done; \
+	done
+	$(PYTHON) -m kanfilt.spread report build/yield --settings $(YIELD_SETTINGS) --samples $(YIELD_SAMPLES) \
+	  --out runs/yield.txt
+>>>>>>> spread
 
 logic:
 	bash rtl/run_bench.sh

@@ -56,7 +56,6 @@ mismatch-corners: extract
 	  grep -h "^filter \|^row \|rror\|FAIL" build/mismatch_corners.log; } > runs/mismatch_corners.txt
 	cat runs/mismatch_corners.txt
 
-<<<<<<< HEAD
 # the core alone at the searched rails, on the merged capacitance-only netlist and on signoff's extraction with resistance
 core-resistance: extract
 	-signoff sim tb/core_capacitance.toml core --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
@@ -69,7 +68,7 @@ core-resistance: extract
 	  echo "with wire resistance (signoff's own extraction, signoff/kf_core.toml):"; \
 	  grep -h "^core \|^row \|rror\|FAIL" build/core_resistance.log; } > runs/core_resistance.txt
 	cat runs/core_resistance.txt
-=======
+
 # the replica and the core of each mismatch sample at the corner's searched setting, the search's cutoff split by cause
 YIELD_SETTINGS := tests/cases/yield_settings.txt
 YIELD_SAMPLES ?= 30
@@ -88,7 +87,6 @@ yield: extract
 	done
 	$(PYTHON) -m kanfilt.spread report build/yield --settings $(YIELD_SETTINGS) --samples $(YIELD_SAMPLES) \
 	  --out runs/yield.txt
->>>>>>> spread
 
 logic:
 	bash rtl/run_bench.sh

@@ -14,7 +14,9 @@ MIM_FF_PER_UM2 = 2.0
 MIM_EDGE_UM = 0.15
 
 # differential wiring load of each state pair in the drawn core, from make extract
-WIRING_FF = (450.0, 564.0, 553.0)
+WIRING_FF = (602.0, 792.0, 984.0)
+# differential wiring of a trim group for each unit cell, its coupling and half its side load, from make extract
+TRIM_WIRING_FF_PER_UNIT = 10.7
 
 # every capacitor of core and replica is a whole number of this cell, so the edge term cancels in their ratio
 UNIT_MIM_UM = 7.0
@@ -74,6 +76,11 @@ def state_loads(design):
     return loads
 
 
+def group_units(target):
+    # each group steps the whole state at trim 10 by the trim step, its own wiring included
+    return round(TRIM_STEP * target / (unit_mim_ff() + TRIM_WIRING_FF_PER_UNIT))
+
+
 def capacitors(design=None):
     # whole units of the state capacitors and trim groups at trim 10, parasitics of each node taken out
     design = design or synth.design()
@@ -84,17 +91,59 @@ def capacitors(design=None):
         plus, minus = NODES[state].split()
         target = design["capacitance"][state] * UNIT_CAPACITANCE * 1e15
         parasitic_side = loads[state] * GATE_FF_PER_FINGER + (LOAD_FF if state == 0 else 0.0)
-        base = (target - parasitic_side / 2 - WIRING_FF[state]) / (1 + TRIM_STEP)
+        units = group_units(target)
+        group = units * (unit + TRIM_WIRING_FF_PER_UNIT)
         # the base takes the rounding, so the state at trim 10 is within half a unit
-        group_units = round(TRIM_STEP * base / unit)
-        base_units = round((1 + TRIM_STEP) * base / unit) - group_units
+        base = target - parasitic_side / 2 - WIRING_FF[state] - group
         result.append({"name": f"state{state + 1}", "plus": plus, "minus": minus, "state": state,
-                       "target_ff": base, "units": base_units})
-        for group in range(1, TRIM_GROUPS + 1):
-            name = f"trim{state + 1}{group}"
+                       "target_ff": target, "units": round(base / unit)})
+        for index in range(1, TRIM_GROUPS + 1):
+            name = f"trim{state + 1}{index}"
             result.append({"name": name, "plus": f"{name}a", "minus": f"{name}b", "state": state,
-                           "group": group, "target_ff": TRIM_STEP * base, "units": group_units})
+                           "group": index, "target_ff": TRIM_STEP * target, "units": units})
     return result
+
+
+def connected(trim):
+    # group k connects while trim < k, so trim 10 connects one group
+    return TRIM_GROUPS - trim
+
+
+def ratio_errors(states, groups):
+    # C2 and C3 against C1 at each trim, from the whole state at trim 10 and one group's differential load
+    design = synth.design()["capacitance"]
+    rows = []
+    for trim in range(4):
+        values = [state + (connected(trim) - 1) * group for state, group in zip(states, groups)]
+        rows.append((f"{trim:02b}", [100 * (values[index] / values[0] / (design[index] / design[0]) - 1)
+                                     for index in (1, 2)],
+                     [100 * (group / value) for group, value in zip(groups, values)]))
+    return rows
+
+
+def designed_states(design=None):
+    # each state at trim 10 and one group, as sized from the typed-in wiring
+    design = design or synth.design()
+    loads = state_loads(design)
+    unit = unit_mim_ff()
+    states, groups = [], []
+    for capacitor in capacitors(design):
+        state = capacitor["state"]
+        if "group" in capacitor:
+            if capacitor["group"] == 1:
+                groups.append(capacitor["units"] * (unit + TRIM_WIRING_FF_PER_UNIT))
+            continue
+        parasitic_side = loads[state] * GATE_FF_PER_FINGER + (LOAD_FF if state == 0 else 0.0)
+        states.append(capacitor["units"] * unit + parasitic_side / 2 + WIRING_FF[state])
+    states = [state + group for state, group in zip(states, groups)]
+    return states, groups
+
+
+def print_ratios(states, groups, source):
+    print(f"ratio error of C2 and C3 against C1 ({source})")
+    for trim, errors, steps in ratio_errors(states, groups):
+        print(f"trim {trim}: C2 {errors[0]:+.2f} %, C3 {errors[1]:+.2f} %, "
+              f"group {steps[0]:.1f} {steps[1]:.1f} {steps[2]:.1f} % of each state")
 
 
 def netlist(design=None):
@@ -127,5 +176,10 @@ def netlist(design=None):
     return "\n".join(lines) + "\n"
 
 
-if __name__ == "__main__":
+def main():
     write("core", netlist)
+    print_ratios(*designed_states(), "typed-in wiring")
+
+
+if __name__ == "__main__":
+    main()

@@ -148,6 +148,51 @@ def wiring(capacitors, plus, minus):
     return between + sides / 4
 
 
+STATES = (("outp", "outn"), ("x2p", "x2n"), ("x3p", "x3n"))
+SIDE_LIMIT_FF = 10.0
+
+
+def side_loads(capacitors, plus, minus):
+    # each side's load to vss and to every other net, the pair's own coupling apart
+    loads = {plus: {"vss": 0.0, "other": 0.0}, minus: {"vss": 0.0, "other": 0.0}}
+    for _, first, second, value in capacitors:
+        for node, far in ((first, second), (second, first)):
+            if node in loads and far not in (plus, minus):
+                loads[node]["vss" if far == "vss" else "other"] += value
+    return loads
+
+
+def couplings(capacitors, pairs):
+    # every coupling between nodes of two different pairs
+    owner = {node: index for index, pair in enumerate(pairs) for node in pair}
+    result = {}
+    for _, first, second, value in capacitors:
+        if first in owner and second in owner and owner[first] != owner[second]:
+            key = tuple(sorted((first, second)))
+            result[key] = result.get(key, 0.0) + value
+    return result
+
+
+def unbalanced(capacitors, pairs=STATES, limit=SIDE_LIMIT_FF * 1e-15):
+    # pairs whose two sides differ by more than the limit in their load to vss
+    failures = []
+    for plus, minus in pairs:
+        loads = side_loads(capacitors, plus, minus)
+        for kind in ("vss",):
+            values = [loads[node]["vss"] + (loads[node]["other"] if kind == "all" else 0.0) for node in (plus, minus)]
+            if abs(values[0] - values[1]) > limit:
+                failures.append((plus, minus, kind, values[0], values[1]))
+    return failures
+
+
+def per_unit(capacitors, plus, minus, units):
+    # coupling between the pair and each side to the rest, for each unit MIM cell
+    between = sum(value for _, first, second, value in capacitors if {first, second} == {plus, minus})
+    loads = side_loads(capacitors, plus, minus)
+    side = sum(loads[node]["vss"] + loads[node]["other"] for node in (plus, minus)) / 2
+    return between / units, side / units
+
+
 def schematic_ports(path):
     for line in pathlib.Path(path).read_text().splitlines():
         words = line.split()
@@ -173,7 +218,47 @@ def write(source, schematic, out):
     return len(devices), len(merged), len(capacitors)
 
 
+def report(capacitors, design_capacitors):
+    femto = 1e15
+    for plus, minus in STATES:
+        loads = side_loads(capacitors, plus, minus)
+        print(f"{plus} {minus}: {plus} to vss {loads[plus]['vss'] * femto:.1f} fF, to others "
+              f"{loads[plus]['other'] * femto:.1f} fF; {minus} to vss {loads[minus]['vss'] * femto:.1f} fF, "
+              f"to others {loads[minus]['other'] * femto:.1f} fF")
+    for (first, second), value in sorted(couplings(capacitors, STATES).items()):
+        print(f"coupling {first} {second}: {value * femto:.2f} fF")
+    units = {capacitor["name"]: capacitor["units"] for capacitor in design_capacitors}
+    for index, (plus, minus) in enumerate(STATES):
+        coupling, side = per_unit(capacitors, plus, minus, units[f"state{index + 1}"])
+        print(f"state {plus} {minus} per unit cell: coupling {coupling * femto:.2f} fF, each side {side * femto:.2f} fF")
+    trims = [capacitor for capacitor in design_capacitors if "group" in capacitor]
+    figures = [per_unit(capacitors, capacitor["plus"], capacitor["minus"], capacitor["units"]) for capacitor in trims]
+    coupling = sum(figure[0] for figure in figures) / len(figures)
+    side = sum(figure[1] for figure in figures) / len(figures)
+    print(f"trim groups per unit cell, mean of {len(figures)}: coupling {coupling * femto:.2f} fF, "
+          f"each side {side * femto:.2f} fF")
+    return trims
+
+
+def ratios(capacitors, design_capacitors):
+    # whole states at trim 10 and one group's differential load, from the extraction
+    from kanfilt import core, synth
+    design = synth.design()
+    loads = core.state_loads(design)
+    unit = core.unit_mim_ff() * 1e-15
+    states, groups = [], []
+    for index, (plus, minus) in enumerate(STATES):
+        base = next(c for c in design_capacitors if c["name"] == f"state{index + 1}")
+        group = next(c for c in design_capacitors if c["name"] == f"trim{index + 1}1")
+        gates = loads[index] * core.GATE_FF_PER_FINGER * 1e-15 + (core.LOAD_FF * 1e-15 if index == 0 else 0.0)
+        step = group["units"] * unit + wiring(capacitors, group["plus"], group["minus"])
+        states.append(base["units"] * unit + gates / 2 + wiring(capacitors, plus, minus) + step)
+        groups.append(step)
+    core.print_ratios(states, groups, "extracted wiring")
+
+
 def main():
+    from kanfilt import core
     parser = argparse.ArgumentParser()
     parser.add_argument("source", nargs="?", default="build/layout/extract/kf_core.magic.spice")
     parser.add_argument("--schematic", default=str(ROOT / "cir" / "kf_core.spice"))
@@ -182,8 +267,16 @@ def main():
     drawn, merged, capacitors = write(args.source, args.schematic, args.out)
     print(f"drawn devices {drawn}, merged devices {merged}, capacitors {capacitors}")
     _, _, parasitics = read(pathlib.Path(args.out).read_text())
-    for plus, minus in (("outp", "outn"), ("x2p", "x2n"), ("x3p", "x3n")):
+    for plus, minus in STATES:
         print(f"differential wiring load {plus} {minus}: {wiring(parasitics, plus, minus) * 1e15:.0f} fF")
+    report(parasitics, core.capacitors())
+    ratios(parasitics, core.capacitors())
+    failures = unbalanced(parasitics)
+    for plus, minus, kind, first, second in failures:
+        print(f"unbalanced {plus} {minus} ({kind}): {first * 1e15:.1f} against {second * 1e15:.1f} fF")
+    # printed, not raised: the planted lvs fault unbalances the sides too, and its build must finish for lvs
+    if failures:
+        print(f"the two sides of a state differ by more than {SIDE_LIMIT_FF:g} fF")
 
 
 if __name__ == "__main__":

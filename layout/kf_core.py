@@ -14,7 +14,7 @@ LAYERS = {
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
-LABELS = {"met1": (68, 5, 16), "met2": (69, 5, 16)}
+LABELS = {"met1": (68, 5, 16), "met2": (69, 5, 16), "met4": (71, 5, 16)}
 
 # band rows, from the bottom of the p-tap ring
 VSS_TAP = (0.20, 0.60)
@@ -26,8 +26,6 @@ NMOS_GATE = (1.155, 4.755)
 NMOS_DRAIN = 4.81
 RING_TAP = (5.31, 5.71)
 NMOS_SELECT = (0.735, 5.165)
-TRACK_Y = 6.20
-TRACK_PITCH = 0.60
 NWELL_BOTTOM = 6.00
 SPINE_CONTACT = 10.935
 PMOS_DIFF = (11.30, 15.42)
@@ -39,11 +37,31 @@ RAIL_TAP = (15.70, 16.10)
 RAIL_MET1 = (15.55, 16.35)
 NWELL_TOP = 16.40
 STACK = 6
-BAND_TRACKS = ["outp", "outn", "x2p", "x2n", "x3p", "x3n", "inp", "inn"]
+
+# channel tracks over the ring and the n-well edge, each pair between vss shields
+TRACK_Y = 5.60
+TRACK_PITCH = 0.50
+BAND_TRACKS = ["inp", "inn", "vss", "outp", "outn", "vss", "x2p", "x2n", "vss", "x3p", "x3n", "vss"]
+
+# inner stack nodes of one inverter joined across its blocks, in local interconnect under the tracks
+# or in metal 2 over the pmos rows
+LI_LINES = [5.975 + 0.34 * index for index in range(14)]
+METAL2_LINES = [12.03 + 0.40 * index for index in range(9)]
+STUB_PITCH = 0.40
+# a stub down to the local interconnect passes the gate and drain columns
+COLUMN_CLEARANCE = 0.415
+
+# straps on metal 4, the gap between them over a vss shield
+VSS_STRAP = (-0.05, 7.85)
+RAIL_STRAP = (8.35, 16.45)
+STACK_PITCH = 4.0
 
 # fingers and groups
 STRIP_GAP = 0.27
 GROUP_GAP = 1.05
+# room at each end of a group for the stubs of its single end fingers
+END_GAP = 1.2
+
 
 # unit capacitor cell and its routing channel
 UNIT = core.UNIT_MIM_UM
@@ -51,7 +69,7 @@ PLATE = 0.14
 CHANNEL_MARGIN = 1.25
 TRACK_WIDTH = 0.37
 TRACK_SPACE = 0.30
-CHANNEL_TRACKS = 5
+CHANNEL_TRACKS = 7
 PITCH_X = UNIT + 2 * PLATE + 2 * CHANNEL_MARGIN + CHANNEL_TRACKS * TRACK_WIDTH + (CHANNEL_TRACKS - 1) * TRACK_SPACE
 PITCH_Y = 8.50
 ARRAY_ROWS = 7
@@ -94,10 +112,12 @@ class Drawing:
         self.square("met1", x, y, 0.29)
 
     def via1(self, x, y, track=False):
-        # a via onto a track needs no pad of its own
+        # a via onto a track needs no pad of its own, and its metal 1 pad stays inside a 0.29 um column
         self.square("via1", x, y, 0.15)
-        self.square("met1", x, y, 0.32)
-        if not track:
+        if track:
+            self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        else:
+            self.square("met1", x, y, 0.32)
             self.square("met2", x, y, 0.32)
 
     def via2(self, x, y, track=False):
@@ -144,17 +164,32 @@ def pmos_rows():
     return rows
 
 
-def group(drawing, left, count, width, gate=None, out=None, dummy=False):
+def inner_rows():
+    return [bottom + 0.085 for bottom in pmos_rows()[1:-1]]
+
+
+def track_y(index):
+    return TRACK_Y + index * TRACK_PITCH
+
+
+def signal_track(net):
+    return track_y(BAND_TRACKS.index(net))
+
+
+def shield_tracks():
+    return [track_y(index) for index, net in enumerate(BAND_TRACKS) if net == "vss"]
+
+
+def fingers(drawing, left, count, width):
     pitch = width + STRIP_GAP
     lefts = [left + index * pitch for index in range(count)]
     right = lefts[-1] + width
-    column = left - 0.45
     for x in lefts:
         drawing.box("diff", x, NMOS_DIFF[0], x + width, NMOS_DIFF[1])
         drawing.box("diff", x, PMOS_DIFF[0], x + width, PMOS_DIFF[1])
-        for center in contact_columns(x, width):
+        for middle in contact_columns(x, width):
             for bottom in [NMOS_SOURCE, NMOS_DRAIN] + pmos_rows():
-                drawing.box("licon", center - 0.085, bottom, center + 0.085, bottom + 0.17)
+                drawing.box("licon", middle - 0.085, bottom, middle + 0.085, bottom + 0.17)
 
     # gates, the pmos rungs joined by a spine in the gap
     drawing.box("poly", left - 0.635, NMOS_GATE[0], right + 0.13, NMOS_GATE[1])
@@ -162,48 +197,167 @@ def group(drawing, left, count, width, gate=None, out=None, dummy=False):
         bottom, top = rung(k)
         drawing.box("poly", left - 0.635, bottom, right + 0.13, top)
     drawing.box("poly", left - 0.635, SPINE_CONTACT - 0.185, left - 0.265, rung(STACK - 1)[1])
-    nmos_contact = sum(NMOS_GATE) / 2
-    drawing.poly_contact(column, nmos_contact)
+    column = left - 0.45
+    drawing.poly_contact(column, sum(NMOS_GATE) / 2)
     drawing.poly_contact(column, SPINE_CONTACT)
+    return lefts, right
 
-    strap = (centre(lefts[0], width) - 0.255 - 0.08, centre(lefts[-1], width) + 0.255 + 0.08)
-    if dummy:
-        for x in lefts:
-            low, high = x + width / 2 - 0.255, x + width / 2 + 0.255
-            drawing.box("li", low, VSS_LI[0], high, NMOS_DRAIN + 0.25)
-            drawing.box("li", column - 0.1, nmos_contact - 0.185, high, nmos_contact + 0.185)
-            drawing.box("li", low, SPINE_CONTACT - 0.185, high, RAIL_LI[0] + 0.1)
-            drawing.box("li", column - 0.1, SPINE_CONTACT - 0.185, high, SPINE_CONTACT + 0.185)
-        return lefts
 
+def dummy(drawing, left):
+    # gates and diffusions on the supplies, and a vss column that ties the track shields
+    lefts, right = fingers(drawing, left, 1, 1.0)
+    column = left - 0.45
+    nmos_contact = sum(NMOS_GATE) / 2
+    low, high = left + 0.5 - 0.255, left + 0.5 + 0.255
+    drawing.box("li", low, VSS_LI[0], high, NMOS_DRAIN + 0.25)
+    drawing.box("li", column - 0.1, nmos_contact - 0.185, high, nmos_contact + 0.185)
+    drawing.box("li", low, SPINE_CONTACT - 0.185, high, RAIL_LI[0] + 0.1)
+    drawing.box("li", column - 0.1, SPINE_CONTACT - 0.185, high, SPINE_CONTACT + 0.185)
+    tie = left + 0.5
+    drawing.box("met1", tie - 0.145, VSS_MET1[0], tie + 0.145, shield_tracks()[-1] + 0.16)
+    for y in shield_tracks():
+        drawing.via1(tie, y, track=True)
+    return right
+
+
+def block_layout(left, count, width):
+    pitch = width + STRIP_GAP
+    lefts = [left + index * pitch for index in range(count)]
+    return {"left": left, "right": lefts[-1] + width, "count": count, "width": width,
+            "gate_x": left - 0.45, "drain_x": centre(lefts[count // 2], width)}
+
+
+def stub_places(territory, columns, low_needed):
+    # low stubs first where they clear every column, then the rest anywhere, all a stub pitch apart
+    start, end = territory[0] + 0.13, territory[1] - 0.27
+    steps = int(round((end - start) / 0.005))
+    grid = [snap(start + step * 0.005) for step in range(steps + 1)]
+    placed = []
+
+    def free(x):
+        return all(abs(x - other) >= STUB_PITCH - 1e-6 for other, _ in placed)
+
+    for x in grid:
+        if len(placed) == low_needed:
+            break
+        if free(x) and all(abs(x - column) >= COLUMN_CLEARANCE - 1e-6 for column in columns):
+            placed.append((x, "low"))
+    if len(placed) < low_needed:
+        return None
+    for x in grid:
+        if len(placed) == len(inner_rows()):
+            break
+        if free(x):
+            placed.append((x, "high"))
+    if len(placed) < len(inner_rows()):
+        return None
+    return sorted(placed)
+
+
+def interleaved(drawing, left, blocks, nets):
+    # blocks of (inverter, finger count) side by side, each inverter's stack nodes joined across its blocks
+    x = left + GROUP_GAP + END_GAP
+    laid = []
+    for name, count in blocks:
+        block = block_layout(x, count, nets[name][2])
+        block["name"] = name
+        laid.append(block)
+        x = block["right"] + GROUP_GAP
+    right = laid[-1]["right"]
+    columns = [block["gate_x"] for block in laid] + [block["drain_x"] for block in laid]
+    for index, block in enumerate(laid):
+        begin = block["left"] - 1.0 - (END_GAP if index == 0 else 0.0)
+        finish = laid[index + 1]["left"] - 1.0 if index + 1 < len(laid) else block["right"] + END_GAP + 0.05
+        block["territory"] = (begin, finish)
+
+    # stack nodes to local interconnect where every block of the inverter has room, the rest to metal 2
+    names = list(dict.fromkeys(name for name, _ in blocks))
+    low = {}
+    for name in names:
+        room = []
+        for block in laid:
+            if block["name"] != name:
+                continue
+            most = 0
+            for needed in range(len(inner_rows()), -1, -1):
+                if stub_places(block["territory"], columns, needed):
+                    most = needed
+                    break
+            room.append(most)
+        low[name] = min(room)
+    while sum(low.values()) > len(LI_LINES):
+        low[max(names, key=lambda item: low[item])] -= 1
+    if sum(len(inner_rows()) - low[name] for name in names) > len(METAL2_LINES):
+        raise ValueError(f"stack nodes need more metal 2 lines than the band holds: {low}")
+    lines = {}
+    li_index = metal2_index = 0
+    for name in names:
+        for k in range(len(inner_rows())):
+            if k < low[name]:
+                lines[(name, k)] = ("li", LI_LINES[li_index])
+                li_index += 1
+            else:
+                lines[(name, k)] = ("met2", METAL2_LINES[metal2_index])
+                metal2_index += 1
+    assert li_index <= len(LI_LINES) and metal2_index <= len(METAL2_LINES)
+
+    reach = {}
+    for block in laid:
+        name = block["name"]
+        gate, out, width = nets[name]
+        draw_block(drawing, block, gate, out)
+        places = stub_places(block["territory"], columns, low[name])
+        assert places, (name, block)
+        lows = [x for x, kind in places if kind == "low"]
+        highs = [x for x, kind in places if kind == "high"]
+        for k, row in enumerate(inner_rows()):
+            layer, line = lines[(name, k)]
+            x = lows.pop(0) if layer == "li" else highs.pop(0)
+            strap = strap_span(block)
+            drawing.box("li", min(strap[0], x - 0.085), row - 0.085, max(strap[1], x + 0.085), row + 0.085)
+            # the stub itself encloses its contacts, a pad would crowd the next stub
+            drawing.square("mcon", x, row, 0.17)
+            drawing.box("met1", x - 0.13, min(row, line) - 0.16, x + 0.13, max(row, line) + 0.16)
+            if layer == "li":
+                drawing.square("mcon", x, line, 0.17)
+            else:
+                drawing.via1(x, line, track=True)
+            reach.setdefault((name, k), []).append(x)
+        assert not lows and not highs, (name, lows, highs)
+    for (name, k), xs in reach.items():
+        layer, line = lines[(name, k)]
+        if len(xs) < 2:
+            continue
+        if layer == "li":
+            drawing.box("li", min(xs) - 0.085, line - 0.085, max(xs) + 0.085, line + 0.085)
+        else:
+            drawing.box("met2", min(xs) - 0.16, line - 0.13, max(xs) + 0.16, line + 0.13)
+    return right + GROUP_GAP + END_GAP
+
+
+def strap_span(block):
+    pitch = block["width"] + STRIP_GAP
+    first = centre(block["left"], block["width"])
+    last = centre(block["left"] + (block["count"] - 1) * pitch, block["width"])
+    return first - 0.255 - 0.08, last + 0.255 + 0.08
+
+
+def draw_block(drawing, block, gate, out):
+    lefts, right = fingers(drawing, block["left"], block["count"], block["width"])
+    strap = strap_span(block)
     # drain and inner-node straps
     for bottom in [NMOS_DRAIN] + pmos_rows()[:-1]:
         drawing.box("li", strap[0], bottom, strap[1], bottom + 0.17)
-
     # gate and output to the channel
+    column = block["gate_x"]
+    nmos_contact = sum(NMOS_GATE) / 2
     drawing.box("met1", column - 0.145, nmos_contact - 0.145, column + 0.145, SPINE_CONTACT + 0.145)
-    drawing.via1(column, track_y(gate), track=True)
-    middle = centre(lefts[count // 2], width)
+    drawing.via1(column, signal_track(gate), track=True)
+    middle = block["drain_x"]
     drawing.mcon(middle, NMOS_DRAIN + 0.085)
     drawing.mcon(middle, PMOS_DRAIN + 0.085)
     drawing.box("met1", middle - 0.145, NMOS_DRAIN - 0.06, middle + 0.145, PMOS_DRAIN + 0.23)
-    drawing.via1(middle, track_y(out), track=True)
-    return lefts
-
-
-def track_y(net):
-    return TRACK_Y + BAND_TRACKS.index(net) * TRACK_PITCH
-
-
-def bridge(drawing, left_x, right_x):
-    # inner nodes of a split inverter joined over its partner
-    for bottom in pmos_rows()[1:-1]:
-        y = bottom + 0.085
-        drawing.mcon(left_x, y)
-        drawing.mcon(right_x, y)
-        drawing.via1(left_x, y)
-        drawing.via1(right_x, y)
-        drawing.box("met2", left_x - 0.16, y - 0.16, right_x + 0.16, y + 0.16)
+    drawing.via1(middle, signal_track(out), track=True)
 
 
 def inverters(inp, inn, outp, outn, cross):
@@ -212,42 +366,71 @@ def inverters(inp, inn, outp, outn, cross):
             "ap": (outp, outp, 1.0), "cn": (outn, outp, cross), "cp": (outp, outn, cross)}
 
 
+def runs(sequence):
+    # a finger sequence as blocks of one inverter
+    blocks = []
+    for name in sequence:
+        if blocks and blocks[-1][0] == name:
+            blocks[-1][1] += 1
+        else:
+            blocks.append([name, 1])
+    return [tuple(block) for block in blocks]
+
+
+def pair_sequence(count):
+    # ABBA, an odd count puts one AB at the centre
+    half = count // 2
+    before = half - half // 2
+    return ["sn", "sp", "sp", "sn"] * before + ["sn", "sp"] * (count % 2) + ["sn", "sp", "sp", "sn"] * (half // 2)
+
+
+def common_sequence(count):
+    # ABCDDCBA, an odd count ends on ABCD, which leaves each centroid within half a finger pitch
+    period = ["an", "cn", "cp", "ap", "ap", "cp", "cn", "an"]
+    return period * (count // 2) + period[:4] * (count % 2)
+
+
 def transconductor(drawing, left, ports, signal, common, cross):
     nets = inverters(*ports, cross)
-    x = left
-    lefts = group(drawing, x, 1, 1.0, dummy=True)
-    x = lefts[-1] + 1.0 + GROUP_GAP
-    # each pair ABBA, the A inverter split around B
-    for first, second, count in (("sn", "sp", signal), ("an", "ap", common), ("cn", "cp", common)):
-        gate_a, out_a, width = nets[first]
-        gate_b, out_b, _ = nets[second]
-        split = (count // 2, count - count // 2)
-        a_left = group(drawing, x, split[0], width, gate_a, out_a)
-        x = a_left[-1] + width + GROUP_GAP
-        b = group(drawing, x, count, width, gate_b, out_b)
-        x = b[-1] + width + GROUP_GAP
-        a_right = group(drawing, x, split[1], width, gate_a, out_a)
-        x = a_right[-1] + width + GROUP_GAP
-        bridge(drawing, centre(a_left[-1], width), centre(a_right[0], width))
-    lefts = group(drawing, x, 1, 1.0, dummy=True)
-    return lefts[-1] + 1.0 + GROUP_GAP
+    right = dummy(drawing, left)
+    x = interleaved(drawing, right, runs(pair_sequence(signal)), nets)
+    right = dummy(drawing, x)
+    return interleaved(drawing, right, runs(common_sequence(common)), nets)
+
+
+# largest cells at the two fed ends of the straps, the small ones in the middle
+BAND_ORDER = ["gb3", "g23", "g12", "g21", "g32", "g33"]
 
 
 def band(drawing, design, left):
     start = left
     x = left + 1.5
     nodes = [node.split() for node in core.NODES]
-    for name, row, column, value in design["cells"]:
+    cells = {cell[0]: cell for cell in design["cells"]}
+    for name in BAND_ORDER:
+        _, row, column, value = cells[name]
         inputs = ["inp", "inn"] if column is None else list(nodes[column])
         if value < 0:
             inputs.reverse()
         x = transconductor(drawing, x, inputs + nodes[row], design["fingers"][name],
                            core.common_fingers(design["fingers"][name]), core.CROSS_UM[name])
+    x = dummy(drawing, x) + GROUP_GAP
     end = x + 0.5
     return start, end
 
 
-def band_frame(drawing, start, end):
+def supply_stack(drawing, x, y):
+    # rail or vss line up to its metal 4 strap
+    drawing.box("met2", x, y - 0.30, x + 1.2, y + 0.30)
+    drawing.box("met3", x, y - 0.325, x + 1.2, y + 0.325)
+    for offset in (0.2, 0.6, 1.0):
+        drawing.square("via1", x + offset, y, 0.15)
+    for offset in (0.3, 0.9):
+        drawing.square("via2", x + offset, y, 0.20)
+        drawing.square("via3", x + offset, y, 0.20)
+
+
+def band_frame(drawing, start, end, keep_out):
     # p-tap ring at vss around the nmos row
     ring_left, ring_right = start, end
     drawing.box("tap", ring_left, VSS_TAP[0], ring_right, VSS_TAP[1])
@@ -298,9 +481,20 @@ def band_frame(drawing, start, end):
         x += 1.0
 
     # channel tracks along the band
-    for net in BAND_TRACKS:
-        y = track_y(net)
+    for index in range(len(BAND_TRACKS)):
+        y = track_y(index)
         drawing.box("met2", ring_left, y - 0.15, ring_right, y + 0.15)
+
+    # straps over the band, fed at both ends, with stacks down to the lines at a short pitch
+    drawing.box("met4", ring_left, VSS_STRAP[0], ring_right, VSS_STRAP[1])
+    drawing.box("met4", ring_left, RAIL_STRAP[0], ring_right, RAIL_STRAP[1])
+    x = ring_left + 0.5
+    while x + 1.2 < ring_right - 0.5:
+        drawing.box("met1", x, RAIL_MET1[0], x + 1.2, RAIL_MET1[1])
+        supply_stack(drawing, x, sum(RAIL_MET1) / 2)
+        if not any(low - 1.0 < x + 1.2 and x < high + 1.0 for low, high in keep_out):
+            supply_stack(drawing, x, sum(VSS_MET1) / 2)
+        x += STACK_PITCH
 
 
 # capacitor array
@@ -395,25 +589,28 @@ def unit_cell(drawing, x, y, top, bottom, channel, dummy=False):
     drawing.square("via3", bottom_x, tab[1], 0.20)
 
 
-# whole units against the sizing, each state at trim 10 with its parasitics (make extract):
-# C1 +0.02 %, C2 -0.07 %, C3 -0.08 %, so C1:C2:C3 is off by -0.10 % in C2 and in C3
-# trim groups of 10, 12 and 10 units step 12.5, 11.5 and 12.2 % of the base, against 12 %
+# whole units against the sizing, each state at trim 10 with its extracted parasitics (make extract):
+# C2 -0.28 % and C3 +0.41 % against C1, the groups of 11, 14 and 13 units step 12.5, 11.7 and 11.6 % of
+# each whole state, so the ratio error is -1.7 to +1.5 % over the four trims (printed by make extract)
 def array(drawing, capacitors, origin):
     grid, columns = place(capacitors, ARRAY_ROWS)
     x0, y0 = origin
-    ends = {}
+    ends = {"vss": []}
     for column in range(-1, columns + 1):
         x = x0 + (column + 1) * PITCH_X
         first = x + UNIT + PLATE + CHANNEL_MARGIN + TRACK_WIDTH / 2
-        present = ["vss"]
+        # each capacitor's pair of tracks between vss shields
+        present = []
         for row in range(ARRAY_ROWS):
-            if (row, column) in grid:
-                capacitor = grid[(row, column)][0]
-                for net in (capacitor["plus"], capacitor["minus"]):
-                    if net not in present:
-                        present.append(net)
-        assert len(present) <= CHANNEL_TRACKS, present
-        channel = {net: first + index * (TRACK_WIDTH + TRACK_SPACE) for index, net in enumerate(present)}
+            if (row, column) in grid and grid[(row, column)][0] not in present:
+                present.append(grid[(row, column)][0])
+        order = ["vss"]
+        for capacitor in present:
+            order += [capacitor["plus"], capacitor["minus"], "vss"]
+        assert len(order) <= CHANNEL_TRACKS, order
+        spots = [first + index * (TRACK_WIDTH + TRACK_SPACE) for index in range(len(order))]
+        channel = {net: spot for net, spot in zip(order, spots) if net != "vss"}
+        channel["vss"] = spots[0]
         lowest = {}
         for row in range(-1, ARRAY_ROWS + 1):
             y = y0 + (row + 1) * PITCH_Y
@@ -428,7 +625,12 @@ def array(drawing, capacitors, origin):
             for net, stub in ((top, y + TOP_STUB), (bottom, y + BOTTOM_STUB)):
                 lowest[net] = min(lowest.get(net, stub), stub - 0.1)
         for net, track_x in channel.items():
-            ends.setdefault(net, []).append((track_x, lowest[net]))
+            if net != "vss":
+                ends.setdefault(net, []).append((track_x, lowest[net]))
+        # shields run the whole column
+        for net, spot in zip(order, spots):
+            if net == "vss":
+                ends["vss"].append((spot, y0 + BOTTOM_STUB - 0.1))
     return ends, (ARRAY_ROWS + 2) * PITCH_Y
 
 
@@ -516,14 +718,14 @@ def switch_row(drawing, x0, y):
 
 
 def bus_nets():
-    nets = ["vdd", "trim0", "trim1", "connect1", "connect2", "connect3", "open1", "open2", "open3",
-            "n1", "p3", "vss"]
-    for node in core.NODES:
-        nets += node.split()
-    for capacitor in core.capacitors():
-        if "group" in capacitor:
-            nets += [capacitor["plus"], capacitor["minus"]]
-    return nets
+    # control nets, then every pair of the states and trim groups between vss shields
+    nets = ["vdd", "trim0", "trim1", "connect1", "connect2", "connect3", "open1", "open2", "open3", "n1", "p3"]
+    pairs = [node.split() for node in core.NODES]
+    pairs += [[capacitor["plus"], capacitor["minus"]] for capacitor in core.capacitors() if "group" in capacitor]
+    nets.append("vss")
+    for plus, minus in pairs:
+        nets += [plus, minus, "vss"]
+    return nets, pairs
 
 
 def draw(out):
@@ -533,15 +735,25 @@ def draw(out):
 
     # array at the bottom, the bus above it, then the switches and the band
     ends, array_height = array(drawing, capacitors, (0.0, 0.0))
-    nets = bus_nets()
+    nets, pairs = bus_nets()
     bus_bottom = array_height + 2.0
-    bus = {net: bus_bottom + index * BUS_PITCH for index, net in enumerate(nets)}
+    rows = [bus_bottom + index * BUS_PITCH for index in range(len(nets))]
+    bus = {}
+    for net, y in zip(nets, rows):
+        bus.setdefault(net, y)
+    shields = [y for net, y in zip(nets, rows) if net == "vss"]
     row_y = bus_bottom + len(nets) * BUS_PITCH + 1.5
     terminals, n_span, _ = switch_row(drawing, 2.0, row_y)
     band_y = row_y + 6.2
+
+    # state nodes from the band down to the bus between vss shields, above a column of units where no track rises
+    drops = ["vss"]
+    for node in core.NODES:
+        drops += node.split() + ["vss"]
+    drop_x = [10 * PITCH_X + 0.5 + index * 0.75 for index in range(len(drops))]
     band_drawing = Drawing("band")
     start, end = band(band_drawing, design, 0.0)
-    band_frame(band_drawing, start, end)
+    band_frame(band_drawing, start, end, [(drop_x[0] - 0.2, drop_x[-1] + 0.2)])
     drawing.cell.add(*[polygon.copy().translate(0, band_y) for polygon in band_drawing.cell.polygons])
 
     connections = {net: [] for net in nets}
@@ -550,36 +762,56 @@ def draw(out):
         drawing.box("met1", x - 0.145, bus[net] - 0.16, x + 0.145, y + 0.145)
         drawing.via1(x, bus[net], track=True)
         connections[net].append(x)
-    # array tracks up to the bus
+    # array tracks up to the bus, shields through every vss row
     for net, tracks in ends.items():
         for x, y in tracks:
-            drawing.box("met3", x - TRACK_WIDTH / 2, y, x + TRACK_WIDTH / 2, bus[net] + 0.185)
-            drawing.via2(x, bus[net], track=True)
+            top = shields[-1] if net == "vss" else bus[net]
+            drawing.box("met3", x - TRACK_WIDTH / 2, y, x + TRACK_WIDTH / 2, top + 0.185)
+            for level in (shields if net == "vss" else [bus[net]]):
+                drawing.via2(x, level, track=True)
             connections[net].append(x)
-    # state nodes from the band down to the bus, above a column of units where no track rises
-    drop = 10 * PITCH_X + 0.75
-    for net in BAND_TRACKS[:6]:
-        top = band_y + track_y(net)
-        drawing.via2(drop, top, track=True)
-        drawing.box("met3", drop - 0.185, bus[net] - 0.185, drop + 0.185, top + 0.185)
-        drawing.via2(drop, bus[net], track=True)
-        connections[net].append(drop)
-        drop += 1.0
-    for net, xs in connections.items():
-        if xs:
-            drawing.box("met2", min(xs) - 0.2, bus[net] - 0.15, max(xs) + 0.2, bus[net] + 0.15)
+    band_shields = [band_y + y for y in shield_tracks()]
+    for net, x in zip(drops, drop_x):
+        if net == "vss":
+            top = band_shields[-1]
+            drawing.box("met3", x - 0.185, shields[0] - 0.185, x + 0.185, top + 0.185)
+            for level in shields + band_shields:
+                drawing.via2(x, level, track=True)
+            drawing.via2(x, band_y + sum(VSS_MET1) / 2)
+            drawing.via1(x, band_y + sum(VSS_MET1) / 2)
+        else:
+            top = band_y + signal_track(net)
+            drawing.via2(x, top, track=True)
+            drawing.box("met3", x - 0.185, bus[net] - 0.185, x + 0.185, top + 0.185)
+            drawing.via2(x, bus[net], track=True)
+        connections[net].append(x)
+
+    # both tracks of a pair run the same length, the shields the whole bus
+    spans = {net: (min(xs), max(xs)) for net, xs in connections.items() if xs}
+    for plus, minus in pairs:
+        union = (min(spans[plus][0], spans[minus][0]), max(spans[plus][1], spans[minus][1]))
+        spans[plus] = spans[minus] = union
+    whole = (min(low for low, _ in spans.values()), max(high for _, high in spans.values()))
+    for net, y in zip(nets, rows):
+        low, high = whole if net == "vss" else spans[net]
+        drawing.box("met2", low - 0.2, y - 0.15, high + 0.2, y + 0.15)
 
     # vss of the switches joined to the band's ring
     drawing.box("met1", n_span[0], row_y + 4.5, n_span[0] + 2.0, band_y + VSS_MET1[1])
 
     # ports
     for net in ("inp", "inn", "outp", "outn"):
-        drawing.label("met2", net, start + 0.5, band_y + track_y(net))
-    # inner state nodes named for probes
+        drawing.label("met2", net, start + 0.5, band_y + signal_track(net))
+    # inner state nodes and trim groups named for probes and the extraction's figures
     for net in ("x2p", "x2n", "x3p", "x3n"):
-        drawing.label("met2", net, start + 0.5, band_y + track_y(net), port=False)
-    drawing.label("met1", "vss", start + 0.5, band_y + sum(VSS_MET1) / 2)
-    drawing.label("met1", "rail", start + 0.5, band_y + sum(RAIL_MET1) / 2)
+        drawing.label("met2", net, start + 0.5, band_y + signal_track(net), port=False)
+    for plus, minus in pairs[3:]:
+        for net in (plus, minus):
+            drawing.label("met2", net, spans[net][0], bus[net], port=False)
+    # supplies at both ends of their straps
+    for x in (start + 1.0, end - 1.0):
+        drawing.label("met4", "vss", x, band_y + sum(VSS_STRAP) / 2)
+        drawing.label("met4", "rail", x, band_y + sum(RAIL_STRAP) / 2)
     for net in ("vdd", "trim0", "trim1"):
         drawing.label("met2", net, min(connections[net]), bus[net])
 

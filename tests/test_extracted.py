@@ -107,3 +107,39 @@ def test_differential_wiring_load():
                   ("C3", "q", "vss", 500e-15)]
     assert extracted.wiring(capacitors, "p", "n") == pytest.approx(125e-15)
     assert extracted.wiring(capacitors, "n", "p") == pytest.approx(125e-15)
+
+
+STATES = [("C0", "outp", "outn", 300e-15), ("C1", "outp", "vss", 400e-15), ("C2", "outn", "vss", 392e-15),
+          ("C3", "outp", "x2n", 6e-15), ("C4", "outn", "x2p", 7e-15), ("C5", "x2p", "vss", 500e-15),
+          ("C6", "x2n", "vss", 500e-15), ("C7", "x2p", "x2n", 80e-15), ("C8", "x3p", "vss", 50e-15),
+          ("C9", "x3n", "vss", 50e-15)]
+
+
+def test_side_loads_keep_each_side_apart():
+    loads = extracted.side_loads(STATES, "outp", "outn")
+    assert loads["outp"]["vss"] == pytest.approx(400e-15)
+    assert loads["outn"]["vss"] == pytest.approx(392e-15)
+    assert loads["outp"]["other"] == pytest.approx(6e-15)
+    assert loads["outn"]["other"] == pytest.approx(7e-15)
+
+
+def test_couplings_between_states_are_listed_one_by_one():
+    result = extracted.couplings(STATES, extracted.STATES)
+    assert result == {("outp", "x2n"): pytest.approx(6e-15), ("outn", "x2p"): pytest.approx(7e-15)}
+
+
+@pytest.mark.parametrize("first, second", [(400e-15, 389e-15), (389e-15, 400e-15)])
+def test_unbalanced_side_fails_in_either_order(first, second):
+    capacitors = [("C1", "outp", "vss", first), ("C2", "outn", "vss", second)]
+    failures = extracted.unbalanced(capacitors, [("outp", "outn")])
+    assert [(plus, minus, kind) for plus, minus, kind, _, _ in failures] == [("outp", "outn", "vss")]
+
+
+def test_balanced_sides_pass():
+    assert extracted.unbalanced(STATES) == []
+
+
+def test_per_unit_figures():
+    coupling, side = extracted.per_unit(STATES, "x2p", "x2n", 10)
+    assert coupling == pytest.approx(8e-15)
+    assert side == pytest.approx((507e-15 + 506e-15) / 2 / 10)

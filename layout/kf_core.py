@@ -77,6 +77,9 @@ TOP_STUB = 5.0
 CONTACT_X = 6.3
 BOTTOM_STUB = 0.435
 
+DROP_FIRST_COLUMN = 10
+DROP_COLUMN_STEP = 10
+
 BUS_PITCH = 0.60
 
 
@@ -398,8 +401,8 @@ def transconductor(drawing, left, ports, signal, common, cross):
     return interleaved(drawing, right, runs(common_sequence(common)), nets)
 
 
-# largest cells at the two fed ends of the straps, the small ones in the middle
-BAND_ORDER = ["gb3", "g23", "g12", "g21", "g32", "g33"]
+# cells that drive one state side by side, so that no state current runs along the band
+BAND_ORDER = ["g12", "g21", "g23", "g32", "g33", "gb3"]
 
 
 def band(drawing, design, left):
@@ -750,10 +753,15 @@ def draw(out):
     drops = ["vss"]
     for node in core.NODES:
         drops += node.split() + ["vss"]
-    drop_x = [10 * PITCH_X + 0.5 + index * 0.75 for index in range(len(drops))]
+    # a group of drops every ten columns, so that no state current runs far along the band or the bus
     band_drawing = Drawing("band")
     start, end = band(band_drawing, design, 0.0)
-    band_frame(band_drawing, start, end, [(drop_x[0] - 0.2, drop_x[-1] + 0.2)])
+    groups = []
+    column = DROP_FIRST_COLUMN
+    while column * PITCH_X + len(drops) * 0.75 < end - 2.0:
+        groups.append([column * PITCH_X + 0.5 + index * 0.75 for index in range(len(drops))])
+        column += DROP_COLUMN_STEP
+    band_frame(band_drawing, start, end, [(group[0] - 0.2, group[-1] + 0.2) for group in groups])
     drawing.cell.add(*[polygon.copy().translate(0, band_y) for polygon in band_drawing.cell.polygons])
 
     connections = {net: [] for net in nets}
@@ -771,7 +779,7 @@ def draw(out):
                 drawing.via2(x, level, track=True)
             connections[net].append(x)
     band_shields = [band_y + y for y in shield_tracks()]
-    for net, x in zip(drops, drop_x):
+    for net, x in [(net, x) for group in groups for net, x in zip(drops, group)]:
         if net == "vss":
             top = band_shields[-1]
             drawing.box("met3", x - 0.185, shields[0] - 0.185, x + 0.185, top + 0.185)

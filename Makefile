@@ -7,7 +7,7 @@ PYTHON ?= python3
 # simulations side by side in each of crossings and mismatch-corners, which make runs together
 JOBS ?= 4
 
-.PHONY: all synthesis netlists benches search-record crossings mismatch-corners test logic check clean layout extract layout-png flow model replica-table dynamic-range monte-carlo core-resistance yield
+.PHONY: all synthesis netlists benches search-record crossings mismatch-corners test logic check clean layout extract layout-png flow model replica-table dynamic-range monte-carlo core-resistance yield balance
 
 all: synthesis benches
 
@@ -104,6 +104,10 @@ extract: layout
 	cd build/layout/extract && $(MAGIC) $(CURDIR)/layout/extract.tcl > magic.log 2>&1
 	$(PYTHON) -m kanfilt.extracted build/layout/extract/kf_core.magic.spice --out build/layout/kf_core.extracted.spice
 
+# each state's two sides held to 10 fF of each other to vss
+balance: extract
+	$(PYTHON) -m kanfilt.extracted --balance build/layout/kf_core.extracted.spice
+
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/kf_core.gds --out doc/layout.png
 
@@ -125,10 +129,10 @@ build/model/kanfilt.osdi: model/kanfilt.va
 	mkdir -p build/model
 	openvaf model/kanfilt.va -o $@
 
-# the model bench at the three corners, one at a time, for the replica table
+# the model bench at the three corners, side by side, for the replica table
 build/model/corners/done: extract model
 	rm -rf build/model/corners
-	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/model/corners \
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model/corners \
 	  > build/model/corners.log 2>&1
 	touch $@
 
@@ -158,7 +162,7 @@ monte-carlo: build/model/studies/done
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test extract flow
+check: test extract balance flow
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

@@ -263,7 +263,17 @@ def main():
     parser.add_argument("source", nargs="?", default="build/layout/extract/kf_core.magic.spice")
     parser.add_argument("--schematic", default=str(ROOT / "cir" / "kf_core.spice"))
     parser.add_argument("--out", default="build/layout/kf_core.extracted.spice")
+    parser.add_argument("--balance", metavar="NETLIST", help="only hold the merged netlist's sides to the limit")
     args = parser.parse_args()
+    if args.balance:
+        _, _, parasitics = read(pathlib.Path(args.balance).read_text())
+        failures = unbalanced(parasitics)
+        for plus, minus, kind, first, second in failures:
+            print(f"unbalanced {plus} {minus} ({kind}): {first * 1e15:.1f} against {second * 1e15:.1f} fF")
+        if failures:
+            raise SystemExit(f"the two sides of a state differ by more than {SIDE_LIMIT_FF:g} fF")
+        print(f"every state's two sides within {SIDE_LIMIT_FF:g} fF of each other to vss")
+        return
     drawn, merged, capacitors = write(args.source, args.schematic, args.out)
     print(f"drawn devices {drawn}, merged devices {merged}, capacitors {capacitors}")
     _, _, parasitics = read(pathlib.Path(args.out).read_text())
@@ -274,7 +284,8 @@ def main():
     failures = unbalanced(parasitics)
     for plus, minus, kind, first, second in failures:
         print(f"unbalanced {plus} {minus} ({kind}): {first * 1e15:.1f} against {second * 1e15:.1f} fF")
-    # printed, not raised: the planted lvs fault unbalances the sides too, and its build must finish for lvs
+    # printed here and raised by make balance, because the planted lvs fault unbalances the sides too
+    # and its build must finish for lvs
     if failures:
         print(f"the two sides of a state differ by more than {SIDE_LIMIT_FF:g} fF")
 

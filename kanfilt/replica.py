@@ -9,19 +9,18 @@ TRIM_GROUPS = 3
 
 # wiring and bottom plates for each unit cell on a pair of nodes, between the two and from each side to the rest,
 # as the drawn core's extraction gives them
-# the trim groups carry twice the state nodes' share there, so the replica must carry it too or its trim
-# steps come out smaller than the filter's
-STATE_COUPLING_FF_PER_UNIT = 3.5
-STATE_SIDE_FF_PER_UNIT = 4.5
-TRIM_COUPLING_FF_PER_UNIT = 7.5
-TRIM_SIDE_FF_PER_UNIT = 9.0
+# the replica must carry the same share, or its trim steps differ from the filter's
+STATE_COUPLING_FF_PER_UNIT = 4.2
+STATE_SIDE_FF_PER_UNIT = 7.7
+TRIM_COUPLING_FF_PER_UNIT = 6.4
+TRIM_SIDE_FF_PER_UNIT = 8.6
 
 
 def units():
     # about half the filter's mean state capacitance at trim 10, in unit cells
-    # 46 base units and groups of 6 give the drawn core's trim steps, which its extracted wiring and its gate
-    # loads make 13 % of the replica's base, where 50 and 6 left each step 0.8 % short of the filter's
-    return 46, 6
+    # 47 base units and groups of 7 give the drawn core's trim step from 10 to 11 (14.4 % at tt), where
+    # 46 and 6 left it 1.7 % short
+    return 47, 7
 
 
 def capacitor(name, plus, minus, count):

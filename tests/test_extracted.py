@@ -143,3 +143,23 @@ def test_per_unit_figures():
     coupling, side = extracted.per_unit(STATES, "x2p", "x2n", 10)
     assert coupling == pytest.approx(8e-15)
     assert side == pytest.approx((507e-15 + 506e-15) / 2 / 10)
+
+
+def balance(tmp_path, outp_ff, monkeypatch):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(f".subckt kf_core outp outn x2p x2n x3p x3n vss\nC0 outp vss {outp_ff}f\nC1 outn vss 400f\n"
+                       "C2 x2p vss 500f\nC3 x2n vss 500f\nC4 x3p vss 550f\nC5 x3n vss 550f\n.ends kf_core\n")
+    monkeypatch.setattr("sys.argv", ["extracted", "--balance", str(netlist)])
+    extracted.main()
+
+
+def test_balance_command_fails_on_one_heavy_side(tmp_path, monkeypatch):
+    with pytest.raises(SystemExit, match="differ by more than 10 fF"):
+        balance(tmp_path, 411, monkeypatch)
+    balance(tmp_path, 409, monkeypatch)
+
+
+def test_balance_command_fails_on_a_missing_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr("sys.argv", ["extracted", "--balance", str(tmp_path / "missing.spice")])
+    with pytest.raises(OSError):
+        extracted.main()

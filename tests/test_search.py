@@ -5,9 +5,13 @@ from kanfilt import model, tune
 CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 
 
+# the tables are written for a threshold of 518 and scaled to the logic's, so each decision stays the same
+SCALE = 518 / tune.threshold()
+
+
 def linear_rows(base_mhz, slope_mhz):
     # frequency = base of the trim value + slope x code, in Hz
-    return [(trim, code, (base_mhz[trim] + slope_mhz * code) * 1e6) for trim in range(4) for code in CODES]
+    return [(trim, code, (base_mhz[trim] + slope_mhz * code) * 1e6 * SCALE) for trim in range(4) for code in CODES]
 
 
 def run(tmp_path, rows, corner="tt"):
@@ -21,7 +25,7 @@ def trials(result):
 
 
 def test_threshold_is_the_logic_parameter():
-    assert tune.threshold() == 518
+    assert tune.threshold() == 549
 
 
 def test_threshold_missing_or_doubled_fails(tmp_path):
@@ -44,9 +48,9 @@ def test_trim_00_counts_bit_5_in_its_own_window(tmp_path):
     assert (result["trim"], result["code"], result["done"], result["err"]) == (0, 38, True, False)
     assert trials(result) == [(2, 32), (1, 32), (0, 32), (0, 48), (0, 40), (0, 36), (0, 38), (0, 39)]
     assert result["kept"] is None
-    assert [step["count"] for step in result["steps"]][:3] == [pytest.approx(455, abs=1),
-                                                               pytest.approx(500, abs=1),
-                                                               pytest.approx(554, abs=1)]
+    assert [step["count"] for step in result["steps"]][:3] == [pytest.approx(455 / SCALE, abs=1),
+                                                               pytest.approx(500 / SCALE, abs=1),
+                                                               pytest.approx(554 / SCALE, abs=1)]
 
 
 def test_trim_10_keeps_bit_5_from_its_first_count(tmp_path):

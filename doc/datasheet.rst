@@ -331,7 +331,7 @@ Curves
 
 .. figure:: layout.png
 
-   The drawn core kf_core, 770 by 124 um. The transconductor band runs along the top, the trim switches and kf_trim sit at its left end, and the array of unit MIM cells fills the lower part.
+   The drawn core kf_core, 1,057 by 132 um. The transconductor band runs along the top under its metal 4 rail and vss straps, the trim switches and kf_trim sit at its left end, and the array of unit MIM cells fills the lower part.
 
 Integration
 -----------
@@ -341,6 +341,8 @@ Common mode. The inputs are DC coupled. The driving stage must hold the input co
 Input drive. The input cell gb3 loads each input with its gate capacitance only. The benches drive through 1 kohm a side, and the figures hold for that source. A differential input of 200 mVpp gives the HD3 of the table.
 
 Load. The output is the first state node, whose capacitor absorbs 0.2 pF a side, the next stage's input. A larger load lowers the cutoff after the search, since the replica does not see it.
+
+Wiring. The rail and vss straps of kf_core are labelled at both ends of the band and must be fed at both. On signoff's extraction with wire resistance the core alone reads its cutoff 1.4 % lower at tt, 4.2 % lower at ss_cold and 0.1 % lower at ff_hot than on the capacitance-only netlist that the filter bench and the search's threshold use (``make core-resistance``, runs/core_resistance.txt). The replica does not see the state tracks' resistance, so at ss_cold the cutoff after the search is expected about 4 % below the table's figure.
 
 Clock. kf_tune needs a 32 MHz clock synchronous with en and start, which must change only while clk is high. The clock may run all the time, since the block gates it. The count scales with the clock, so a clock off by 1 % moves the cutoff by 1 %.
 

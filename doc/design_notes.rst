@@ -230,3 +230,28 @@ Table reader in Icarus
 ----------------------
 
 The logic bench's first table reader did not compile or printed badly in Icarus 13. An assignment pattern with a default on an unpacked array is refused ("Malformed statement"), so the arrays are cleared in loops. An element of a string array is refused as the first argument of $sscanf, so each field is read into a string of its own. A conditional between string literals of unequal length pads the shorter with spaces, so each case's line is built with an if.
+
+Supply lines of the first drawing
+---------------------------------
+
+The first drawing of kf_core ran the rail (0.8 um) and vss (0.65 um) as single met1 lines along the band, fed from its left end, with g33 and gb3 farthest from the feed. signoff's capacitance-only extraction cannot see their 120 and 148 ohm. On signoff's extraction with resistance the core alone read 0.987, 0.981 and 0.990 MHz at tt, ss_cold and ff_hot against 1.025, 1.049 and 1.013 MHz capacitance-only, and its passband gain fell to 3.42 dB at ff_hot, under the core's own 3.77 dB (``make core-resistance`` on that drawing, runs/core_resistance_first_drawing.txt). The rail and vss are now metal 4 straps over the band, 8.1 and 7.9 um wide and about 6 ohm each end to end, fed at both ends, with via stacks down to the met1 lines every 4 um. signoff/kf_core.toml now signs off on the extraction with resistance.
+
+Passband gain raised by the state tracks
+----------------------------------------
+
+With the straps in place and the largest cells at the two fed ends (gb3, g23, g12, g21, g32, g33), the extraction with resistance read 5.69, 6.00 and 4.97 dB of passband gain at tt, ss_cold and ff_hot, 0.7 dB above the capacitance-only netlist and over 5.77 dB at ss_cold. In copies of that netlist at tt, shorting every resistor of rail and vss left 5.61 dB, while shorting those of the six state nets gave 5.05 dB. The order had put gb3, which drives x3, and g33, which damps it, at the two ends of the band, so the whole input current ran along 1,000 um of 0.3 um metal 2 (about 420 ohm) and the cells read x3 at different voltages. The cells that drive one state now stand side by side (g12, g21, g23, g32, g33, gb3), and the gain with resistance is within 0.2 dB of the capacitance-only netlist (runs/core_resistance.txt).
+
+Cutoff lowered by the state tracks
+----------------------------------
+
+With all state drops to the bus at one place near the left end of the band, the extraction with resistance put the core's cutoff 2.6, 5.5 and 1.2 % below the capacitance-only netlist at tt, ss_cold and ff_hot (scratch ``signoff sim`` of the core bench at the rails of the earlier search). The capacitor current of each state runs along the band's 0.3 um tracks to the drop and then along the bus to the array's columns. The drops now repeat every ten columns of the array, which leaves 1.4, 4.2 and 0.1 % (runs/core_resistance.txt), against an aim of 0.5 %. The whole-circuit benches and the search's threshold use the capacitance-only netlist, so at ss_cold the filter on the chip is expected about 4 % below the filter bench's figure. Wider state tracks on metal 3 over the band, or a drop under every cell, are the next step. The core's cutoff row with resistance holds at every corner, at 0.959 MHz at ss_cold.
+
+Replica trim step short of the new groups
+-----------------------------------------
+
+With the core's trim groups sized to 12 % of the whole state, the replica's groups of 6 on 46 base units, with the wiring of the new drawing, moved the replica by 12.5 % from trim 10 to trim 11 at code 32 against 14.4 % for the core (the yield deck at tt without mismatch, ``signoff sim tb/yield.toml spread``). Groups of 7 on 47 base units move it 14.3 %. The search's threshold was then calibrated again at tt from the same deck, where code 32 and trim 10 count 574.1 at a core cutoff of 0.9651 MHz and code 33 counts 564.4. The count for 1.000 MHz is 554.0, and half a code below it is 549.
+
+Yield split by cause
+--------------------
+
+Eight filter runs with mismatch gave a cutoff sigma of 2.03 % at ss_cold, which pointed at the replica. Thirty samples a corner on short runs (``make yield``, runs/yield_before.txt) split it. Mismatch in the DAC and the regulator moves the rail by about 1.8 codes' worth, which moves replica and core alike and cancels in the search, so each term is taken against the nominal moved by the sample's own rail. The core's cutoff at a fixed setting gave 1.15 % at ss_cold and 0.80 % at ff_hot, the rounding to whole codes 0.51 and 0.39 %, and the replica only 0.39 and 0.25 %, for a predicted sigma of 1.17 and 0.81 %. The replica was therefore not grown.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, faults T1 to T5 those of the review of the revision after the first cut, and faults D1 to D8 were found while building and measuring. Unless a row names another run, its figures come from the sign-off run of CI (``signoff run`` on signoff/kanfilt.toml and signoff/kf_core.toml), with the core extracted and the other blocks as schematics.
+The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, faults T1 to T5 those of the review of the revision after the first cut, faults W1 to W11 those of the review of the drawn core and the signed-off circuit and of its revision, and faults D1 to D8 were found while building and measuring. Unless a row names another run, its figures come from the sign-off run of CI (``signoff run`` on signoff/kanfilt.toml and signoff/kf_core.toml), with the core extracted and the other blocks as schematics.
 
 First measurement of the rail span
 ----------------------------------
@@ -120,6 +120,61 @@ Review table
      - costs CI
      - One transient for wake, HD3 and current. The search as one continuous transient in kf_tune's timing. The DAC's outer strings as one resistor each (the tap bench shows every step between 3.54 and 3.55 mV at the three corners). Merged fingers in the extracted core.
      - .ci/run prints its wall time and the CPU time of make check and its simulations: 1,642 s of wall time and 159.0 CPU-minutes in a fresh clone on 8 cores, of which the signoff run of signoff/kanfilt.toml took 1,290 s for its rows, the model bench among them, and 165 s for its three planted faults. An earlier run on the same circuits but for six cells of the routed logic took 1,159 s and 109.6 CPU-minutes, with the tests alone at 17 s against 21 s, so part of the rise is the machine. The wall time is 91 % of the 30 minutes, and the filter bench's eleven runs are most of it. The OpenROAD flow of kf_tune runs once before it, beside the core's extraction.
+   * - W1
+     - The core's rail (0.8 um) and vss (0.65 um) were single met1 lines along the band, fed from one end with g33 and gb3 farthest away. On signoff's extraction with resistance the core alone read 0.987, 0.981 and 0.990 MHz at tt, ss_cold and ff_hot against 1.025, 1.049 and 1.013 MHz capacitance-only, and 3.42 dB of passband gain at ff_hot.
+     - blocks cutoff, function
+     - Metal 4 straps over the band, 8.1 um (rail) and 7.9 um (vss) wide, fed at both ends, with via stacks down to the met1 lines every 4 um. The cells that drive one state stand side by side (g12, g21, g23, g32, g33, gb3), and the state nodes drop to the bus every ten columns of the array. signoff/kf_core.toml signs off on signoff's extraction with resistance, with a cutoff row beside the gain row.
+     - ``make core-resistance`` records the core with and without resistance at the searched rails (runs/core_resistance.txt, and runs/core_resistance_first_drawing.txt for the first drawing). Each strap is about 6 ohm end to end. The aim of 0.1 dB and 0.5 % between the two extractions is met at ff_hot but not at ss_cold, where the state tracks still lower the cutoff (design notes, "Cutoff lowered by the state tracks").
+   * - W2
+     - Eight samples gave the cutoff after the search a sigma of 1.40 % at tt, 2.03 % at ss_cold and 1.2 % at ff_hot, against 0.49 % from the core's coefficients, and ss_cold's samples reached code 58 of 63.
+     - risks cutoff yield
+     - Each sample's error is split into replica, core and rounding on short runs before anything is scaled. The largest term is the core's cutoff at a fixed setting, not the replica, so the replica was not grown.
+     - ``make yield``, 30 samples at ss_cold and at ff_hot, before the revision (runs/yield_before.txt) and after it (runs/yield.txt). The predicted sigma was 1.17 % at ss_cold and 0.81 % at ff_hot before, with the core's term at 1.15 and 0.80 %, rounding at 0.51 and 0.39 % and the replica at 0.39 and 0.25 %.
+   * - W3
+     - Each pair was drawn as A/2, B, A/2 blocks with dummies only at a cell's ends, and g33's self-loaded and cross-coupled inverters stood about 64 um apart.
+     - risks function, cutoff with gradients
+     - Signal pairs interleaved ABBA, and each cell's four common-mode inverters ABCDDCBA in one-finger blocks, with a dummy finger at each end of every group. An odd count puts one AB in the centre of the signal pair, and its last ABCD at the end of the common-mode group, each centroid within half a finger pitch.
+     - DRC and LVS of the drawn core in the signoff run of signoff/kf_core.toml, with the planted fault self_loaded_cross caught by LVS. The band is 1,056 um long.
+   * - W4
+     - Every p net ran beside vss and every n net beside the next state's p net (out 275 fF against 127 fF to vss), and the extraction printed only the sum of both sides.
+     - risks HD2, CMRR, supply rejection
+     - Each pair runs between vss shields in the band, the bus, the drops and the array's channels. The extraction prints each side's load to vss and to the rest and every coupling between states.
+     - ``make balance`` in make check fails where a state's two sides differ by more than 10 fF to vss (tests/test_extracted.py holds it in both orders). The drawn core reads 400 against 404, 487 against 492 and 548 against 551 fF. The loads to the other nets still differ by 10 to 31 fF, mostly through the stacks' inner nodes and the input.
+   * - W5
+     - The trim groups were 10.1, 9.1 and 8.2 % of the whole states, so C3 : C1 moved -3.6 % at trim 00.
+     - risks atten_3mhz, response shape
+     - Each group is sized to 12 % of the whole state (MIM base, wiring, gate loads and the output load). The replica takes groups of 7 on 47 base units, which give the core's trim step from 10 to 11 within 0.1 % at tt.
+     - ``make extract`` prints the ratio error at every trim value. C2 and C3 against C1 are off by -1.8 and -1.2 % at trim 00 and +0.6 and +1.4 % at trim 11, against -3.6 % before. The attenuation at 3 MHz at ff_hot (trim 00) is 27.9 dB (filter bench, ``signoff sim``).
+   * - W6
+     - After the second trim step the search counted again a setting that it had already counted at code 32, 12 to 15 % of its time.
+     - costs search time and CI
+     - Bit 5 is decided from the count of the final trim's own window at code 32, where that trim is 10, 11 or 01. Trim 00 keeps a window of its own.
+     - The logic bench checks seven windows (eight for trim 00) and that no setting is counted twice. The transistor search at tt took 195 us against 212 us (filter bench, ``signoff sim``).
+   * - W7
+     - The model's search was a Python copy of the RTL that nothing compared, and it still returned code 34 with the inverted-decision fault applied to the RTL.
+     - risks model_cutoff's meaning
+     - The model bench runs kf_tune's RTL in Icarus on its fitted replica table, and kanfilt/search.py was removed. The model reads the core's wiring loads from the extraction.
+     - The model bench prints the RTL's steps, code and trim. It found 34/10, 55/11 and 18/00 at tt, ss_cold and ff_hot, against 34/10, 55/11 and 19/00 from the transistor search.
+   * - W8
+     - The model's wiring loads were typed in, the documents gave a railed search as keeping the previous setting, the rail as 7.14 mV a code and the search's start at 2 us, the output swing had no run behind it, and the routed netlist's converter left an unconnected input floating.
+     - minor
+     - Loads from the extraction, documents corrected to the runs, and an unconnected input of a routed cell is an error.
+     - tests/test_routed.py. The datasheet gives the rail law from the model bench's rail run (0.991 V plus 6.98 mV a code at tt) and the swing from the filter bench's passband gain.
+   * - W9
+     - Deciding bit 5 from the last trim window's count would send the crossing ff with passives high (trim 00, code 38) to code 31, about 0.91 MHz.
+     - blocks cutoff
+     - The count of the final trim's own window is reused, and (00, 32) is counted in a window of its own.
+     - The logic bench covers all four trim outcomes, the ff passives-high case among them. A test mutant that reads the last trim window fails the tt and ff passives-high cases. ``make crossings`` runs that crossing on transistors (runs/crossings.txt).
+   * - W10
+     - Scaling the replica attacks a term of about 0.28 %, while the rounding and the core's common-mode inverters are larger.
+     - risks cutoff yield, area
+     - The error is split in each sample and the largest term is named before any change. The replica was not scaled.
+     - ``make yield`` (W2). The replica's own term is 0.39 % at ss_cold and 0.25 % at ff_hot, against 1.15 and 0.80 % from the core.
+   * - W11
+     - A true ABAB at the 0.27 um finger pitch cannot be drawn with shared horizontal rungs, and would make the band about 1,170 um long.
+     - risks area, strap resistance
+     - The smallest interleaved blocks that the rules allow (W3).
+     - DRC and LVS of the drawn core. The band is 1,056 um long, and the straps still give about 6 ohm end to end.
    * - D2
      - The HD3 measurement took its FFT from t = 0 through the filter's start transient and read 4 dB worse than the settled periods (-43.0 against -47.2 dBc at tt).
      - risks hd3

@@ -20,6 +20,14 @@ class MeasureError(ValueError):
     pass
 
 
+def read_text(path):
+    path = Path(path)
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+
 def read_wrdata(path, columns):
     """Read a file in the default wrdata layout, which repeats the scale
     before every vector and writes a complex vector as real and imaginary
@@ -27,10 +35,7 @@ def read_wrdata(path, columns):
     path = Path(path)
     if columns < 1:
         raise MeasureError(f"{path}: columns must be at least 1, got {columns}")
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path)
 
     lines = text.rstrip().splitlines()
     if not lines:
@@ -79,10 +84,7 @@ def read_wrdata(path, columns):
 
 def read_number(path):
     path = Path(path)
-    try:
-        fields = path.read_text().split()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    fields = read_text(path).split()
     if len(fields) != 1:
         raise MeasureError(f"{path}: expected one number, found {len(fields)} fields")
     try:
@@ -390,10 +392,7 @@ def _ac(directory, name):
 
 def read_settings(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path)
     try:
         return parse_settings(text)
     except MeasureError as error:

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from kanfilt import tune
-from kanfilt.measure import MeasureError, cutoff, read_number, read_wrdata, rising_edges
+from kanfilt.measure import MeasureError, cutoff, read_number, read_text, read_wrdata, rising_edges
 
 TARGET_HZ = 1e6
 CLOCK_HZ = 32e6
@@ -56,10 +56,7 @@ def logic_value(levels):
 
 def read_setting(path):
     path = Path(path)
-    try:
-        fields = path.read_text().split()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    fields = read_text(path).split()
     try:
         value = float(fields[0]) if len(fields) == 1 else math.nan
     except ValueError:
@@ -71,10 +68,7 @@ def read_setting(path):
 
 def read_lines(path):
     path = Path(path)
-    try:
-        fields = path.read_text().split()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    fields = read_text(path).split()
     try:
         levels = [float(field) for field in fields]
     except ValueError:
@@ -220,10 +214,7 @@ def statistics(values):
 def read_settings(path):
     """Corner, searched code and trim, a row each under a header line."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path)
     rows = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("#")]
     if not rows or rows[0] != ["corner", "code", "trim"]:
         raise MeasureError(f"{path}: the first row must be the header corner code trim")

@@ -60,7 +60,7 @@ The plot is written by `python3 -m kanfilt.plots` from the filter runs of the si
 
 ![Layout of kf_core](doc/layout.png)
 
-The drawn core, 770 by 124 um, written by `make layout-png` from the GDS that `make layout` draws. The transconductor band runs along the top, with the trim switches and kf_trim at its left end, and the array of 540 unit MIM cells (362 in use, 178 dummies) fills the lower part.
+The drawn core, 1,057 by 132 um, written by `make layout-png` from the GDS that `make layout` draws. The transconductor band runs along the top under two metal 4 straps (rail and vss, fed at both ends), with the trim switches and kf_trim at its left end, and the array of 504 unit MIM cells (362 in use, 142 dummies) fills the lower part. Each state pair runs between vss shields, and the state nodes drop from the band to the array's bus every ten columns.
 
 ## Blocks
 
@@ -90,14 +90,14 @@ The drawn core, 770 by 124 um, written by `make layout-png` from the GDS that `m
 | vref | input | 1.2 V | reference for the DAC and the bias |
 | en | input | vdd logic | 1 wakes, 0 sleeps |
 | repl_en | input | vdd logic | replica and slicer on, during the search only |
-| code[5:0] | input | vdd logic | rail code, rail = 1.000 V + code x 7.14 mV |
+| code[5:0] | input | vdd logic | rail code, rail = 0.991 V + code x 6.98 mV at tt with the core as load |
 | trim[1:0] | input | vdd logic | capacitor trim, 00 connects all three groups (slowest), 11 none (fastest) |
 | inp, inn | input | vcm +/- 50 mV | differential input, common mode from vcm |
-| outp, outn | output | vcm +/- 0.3 V | differential output |
+| outp, outn | output | vcm +/- 90 mV | differential output, at 200 mVpp of input in the passband |
 | vcm | output | 0.50 to 0.72 V | core common mode |
 | repl_clk | output | vdd logic | replica clock to kf_tune |
 
-kf_tune has the inputs clk, rst_n, en, start and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less half a code. It was calibrated once at typical to 518 from the filter bench at tt (extracted core, `signoff sim`), where code 32 and trim 10 count 545 at an untrimmed cutoff of 0.958 MHz and one code moves the count by about 9. runs/search_tt.txt records the search with that threshold. The 32 MHz clock must be synchronous with en and start, and reaches the registers only while a search runs or a start is pending.
+kf_tune has the inputs clk, rst_n, en, start and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less half a code. It was calibrated at typical to 549 from the yield deck at tt without mismatch (extracted core, `signoff sim tb/yield.toml spread`), where code 32 and trim 10 count 574.1 at a core cutoff of 0.965 MHz and one code moves the count by 9.7. runs/search_tt.txt records the transistor search with that threshold. A trim of 10, 11 or 01 reuses its own count at code 32 for code bit 5, so the search takes seven windows, and eight when it ends at trim 00. A search that ends at code 0 or 63 holds that code and raises err. The 32 MHz clock must be synchronous with en and start, and reaches the registers only while a search runs or a start is pending.
 
 ## Use
 
@@ -106,11 +106,14 @@ Two commands set up and run the project, `make` for the main job and `make check
 | Command | What it does |
 |---|---|
 | `make` | the main job: the synthesis, the drawn and extracted core, kf_tune through the OpenROAD flow, then every bench at tt (the model bench and the flow bench among them), and the results table |
-| `make check` | the tests (`make test`: synthesis, measurement, extraction, logic bench, model fit and search, routed netlist), the drawn and extracted core, kf_tune through the OpenROAD flow, then `signoff run` on each configuration in signoff/ |
+| `make check` | the tests (`make test`: synthesis, measurement, extraction, logic bench, model fit and search, routed netlist), the drawn and extracted core and its side balance, kf_tune through the OpenROAD flow, then `signoff run` on each configuration in signoff/ |
 | `make layout`, `make extract`, `make layout-png` | the GDS of kf_core, its merged-finger extraction, and doc/layout.png, all under build/ but the picture |
 | `make search-record` | the full transistor search at tt, recorded in runs/search_tt.txt |
 | `make crossings` | the replica, ldo, sleep and filter benches at the six crossings of the specification's ranges, recorded in runs/crossings.txt |
 | `make mismatch-corners` | 8 mismatch samples of the filter bench at ss_cold and ff_hot, recorded in runs/mismatch_corners.txt |
+| `make core-resistance` | the core bench at the searched rails on the merged capacitance-only netlist and on signoff's extraction with resistance, recorded in runs/core_resistance.txt |
+| `make yield` | the replica and the core of 30 mismatch samples at ss_cold and ff_hot at the searched setting, the cutoff after the search predicted and split into replica, core and rounding, recorded in runs/yield.txt |
+| `make balance` | fails where a state's two sides of the extracted core differ by more than 10 fF to vss (part of `make check`) |
 | `make flow` | kf_tune through the kit's OpenROAD flow, routed under build/flow, and its transistor netlist for the sleep bench |
 | `make model` | the Verilog-A model compiled by OpenVAF into build/model (the model bench compiles its own copy in its run folder) |
 | `make replica-table` | the model bench at the three corners, and its replica table in tests/cases/replica_frequency.txt, which the logic bench reads |

@@ -124,7 +124,7 @@ Review table
      - The core's rail (0.8 um) and vss (0.65 um) were single met1 lines along the band, fed from one end with g33 and gb3 farthest away. On signoff's extraction with resistance the core alone read 0.987, 0.981 and 0.990 MHz at tt, ss_cold and ff_hot against 1.025, 1.049 and 1.013 MHz capacitance-only, and 3.42 dB of passband gain at ff_hot.
      - blocks cutoff, function
      - Metal 4 straps over the band, 8.1 um (rail) and 7.9 um (vss) wide, fed at both ends, with via stacks down to the met1 lines every 4 um. The cells that drive one state stand side by side (g12, g21, g23, g32, g33, gb3), and the state nodes drop to the bus every ten columns of the array. signoff/kf_core.toml signs off on signoff's extraction with resistance, with a cutoff row beside the gain row.
-     - ``make core-resistance`` records the core with and without resistance at the searched rails (runs/core_resistance.txt, and runs/core_resistance_first_drawing.txt for the first drawing). Each strap is about 6 ohm end to end. The aim of 0.1 dB and 0.5 % between the two extractions is met at ff_hot but not at ss_cold, where the state tracks still lower the cutoff (design notes, "Cutoff lowered by the state tracks").
+     - ``make core-resistance`` records the core with and without resistance at the searched rails (runs/core_resistance.txt, and runs/core_resistance_first_drawing.txt for the first drawing). Each strap is about 6 ohm end to end. Against the capacitance-only netlist, resistance lowers the cutoff by 1.4, 4.2 and 0.1 % and the gain by 0.06, 0.01 and 0.18 dB at tt, ss_cold and ff_hot, so the aims of 0.5 % and 0.1 dB are missed at tt and ss_cold for the cutoff and at ff_hot for the gain. The state tracks cause it (design notes, "Cutoff lowered by the state tracks"). Both rows of signoff/kf_core.toml hold, the cutoff at 0.959 MHz at ss_cold.
    * - W2
      - Eight samples gave the cutoff after the search a sigma of 1.40 % at tt, 2.03 % at ss_cold and 1.2 % at ff_hot, against 0.49 % from the core's coefficients, and ss_cold's samples reached code 58 of 63.
      - risks cutoff yield

@@ -120,38 +120,34 @@ The receiver's controller wakes the filter (en high), then raises start and en o
      - Decided at
    * - 0
      - 10, 32
-     - 545
-     - 48.95 us
+     - 574
+     - 50.45 us
    * - 1
      - 11, 32
-     - 483
-     - 71.61 us
+     - 503
+     - 74.02 us
    * - 2
-     - 10, 32
-     - 545
-     - 97.14 us
-   * - 3
      - 10, 48
-     - 426
-     - 117.14 us
-   * - 4
+     - 449
+     - 95.08 us
+   * - 3
      - 10, 40
-     - 479
-     - 139.55 us
-   * - 5
+     - 504
+     - 118.67 us
+   * - 4
      - 10, 36
-     - 510
-     - 163.42 us
-   * - 6
+     - 537
+     - 143.83 us
+   * - 5
      - 10, 34
-     - 527
-     - 188.11 us
-   * - 7
+     - 555
+     - 169.83 us
+   * - 6
      - 10, 35
-     - 518
-     - 212.39 us
+     - 546
+     - 195.42 us
 
-The search began at 2 us and ended with code 34 and trim 10 at 212.4 us, where the cutoff was 0.991 MHz.
+The search began 0.11 us after start rose and ended with code 34 and trim 10 at 195.4 us, where the cutoff was 0.998 MHz. Step 1 found trim 11 fast, so trim 10 was kept, and its count at code 32 in step 0 also kept code bit 5.
 
 Electrical characteristics
 --------------------------

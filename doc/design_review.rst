@@ -199,7 +199,7 @@ Review table
      - The corners of the specification do not cover ss at 1.9 V, ff at 1.7 V, the other temperature, or passives against transistors.
      - risks every row
      - The shortest bench of each block at the six crossings, once, outside CI.
-     - ``make crossings``: every binding row held at the six crossings, the cutoff between 0.978 and 1.011 MHz, the replica's start-up at most 5.2 us and the regulator's margin at least 71.0 degrees. The active current, set at typical alone, read 1.036 mA at ff, 1.9 V and 70 C with passives high (code 38), over the 1.0 mA that the specification sets at typical (runs/crossings.txt). Its sleep figures hold the routed kf_tune, 0.094 uA at most.
+     - ``make crossings``: every binding row held at the six crossings, the cutoff between 0.983 and 1.003 MHz, the replica's start-up at most 5.4 us and the regulator's margin at least 71.0 degrees. The active current, set at typical alone, read 1.055 mA at ff, 1.9 V and 70 C with passives high (code 39, trim 00), over the 1.0 mA that the specification sets at typical (runs/crossings.txt). Its sleep figures hold the routed kf_tune, 0.094 uA at most.
    * - D7
      - The model's cubic terms, taken from a cell's DC transfer with its input common mode held, read HD3 of -58.0 dBc at 200 mVpp against -47.0 dBc on transistors, because the states' common mode moves with the square of their swing.
      - risks the model's dynamic range

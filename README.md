@@ -48,9 +48,11 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 | hold slack of the routed kf_tune, ff, -40 C, 1.95 V, 5 % derate | 0 ns or more | 0.174 ns | | | routed kf_tune |
 | routing, antenna and electrical violations of the routed kf_tune | 0 | 0 | | | routed kf_tune |
 
-Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The three planted faults (the regulator's Miller node, an inverted search decision, and the cell g23 drawn with g32's finger count) are each caught by the row they aim at, and the layout fault of the core by LVS. signoff prints these rows as met on the schematic, because every block but the core stays a schematic, and its note names those blocks. The DAC's bench has no row, so the sign-off run leaves it out, and its figures come from `signoff sim signoff/kanfilt.toml dac` at the three corners. The stretch rows are printed and gate nothing: the cutoff is within 2 % at every corner, and HD3 reaches -45 dBc at every corner. The figures of the extracted core cover cutoff, attenuation, HD3 and noise at every corner. The model bench fits the Verilog-A model from block simulations at each corner, runs kf_tune's search on it in Python, and compares its cutoff with the transistors' at the code and trim that it found, which are those of the transistor search at every corner. The flow figures come from OpenSTA on the routed kf_tune with one library corner loaded at a time. signoff/pending is empty.
+Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The three planted faults (the regulator's Miller node, an inverted search decision, and the cell g23 drawn with g32's finger count) are each caught by the row they aim at, and the layout fault of the core by LVS. signoff prints these rows as met on the schematic, because every block but the core stays a schematic, and its note names those blocks. The DAC's bench has no row, so the sign-off run leaves it out, and its figures come from `signoff sim signoff/kanfilt.toml dac` at the three corners. The stretch rows are printed and gate nothing: the cutoff is within 2 % at every corner, and HD3 reaches -45 dBc at every corner. The figures of the extracted core cover cutoff, attenuation, HD3 and noise at every corner. The model bench fits the Verilog-A model from block simulations at each corner, runs kf_tune's RTL in Icarus on its fitted replica table, and compares its cutoff with the transistors' at the code and trim that it found, which are those of the transistor search at every corner. The flow figures come from OpenSTA on the routed kf_tune with one library corner loaded at a time. The core's own configuration, signoff/kf_core.toml, signs off on signoff's extraction with wire resistance, with the core's passband gain and cutoff at the rail and trim that the search finds at each corner.
 
-The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt. They gave a cutoff of 0.963 to 1.029 MHz at ss_cold and 0.970 to 1.007 MHz at ff_hot, and HD3 of -45.9 dBc or less. At the six crossings every binding row held, and the cutoff after the search lay between 0.978 and 1.011 MHz. The one row that the run judged out of its corner, the active current, read 1.036 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 38. The specification sets that row at typical alone, so no row fails, and the case is stated here and in the design review. Its sleep figures hold the routed kf_tune, 0.094 uA at most.
+`make core-resistance` records the core with and without wire resistance (runs/core_resistance.txt). Resistance lowers the core's cutoff by 1.4, 4.2 and 0.1 % at tt, ss_cold and ff_hot and its gain by 0.06, 0.01 and 0.18 dB, against aims of 0.5 % and 0.1 dB, because the state currents still run along thin tracks in the band. The first drawing, with its one-ended met1 supply lines, read 3.7, 6.5 and 2.2 % lower and 0.60 to 0.87 dB lower (runs/core_resistance_first_drawing.txt). `make yield` splits the cutoff after the search of 30 mismatch samples at ss_cold and ff_hot into replica, core and rounding terms on short runs. It predicts a sigma of 1.62 % at ss_cold and 1.12 % at ff_hot (runs/yield.txt, 1.17 and 0.81 % before the revision in runs/yield_before.txt), with the core's cutoff at a fixed setting the largest term (1.34 and 0.86 %) and the replica's own only 0.40 and 0.25 %. The aim of 1.2 % is missed at ss_cold, which signoff/pending lists. It holds nothing else.
+
+The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt, which was last run on the first drawing of the core and not again after this revision, whose spread `make yield` records instead. They gave a cutoff of 0.963 to 1.029 MHz at ss_cold and 0.970 to 1.007 MHz at ff_hot, and HD3 of -45.9 dBc or less. At the six crossings every binding row held, and the cutoff after the search lay between 0.983 and 1.003 MHz, with the slowest crossing (ss, 1.9 V, 0 C) at code 54 and the fastest (ff, 1.7 V, 70 C) at code 19, so each keeps at least 9 codes to the ends. The one row that the run judged out of its corner, the active current, read 1.055 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 39 at trim 00. The specification sets that row at typical alone, so no row fails, and the case is stated here and in the design review. Its sleep figures hold the routed kf_tune, 0.094 uA at most.
 
 The model's records come from `make dynamic-range` and `make monte-carlo` at tt. The model reads HD3 of -45.0 dBc at 200 mVpp against -47.3 dBc from the extracted core alone on the same rail, reaches -35 dBc at 335 mVpp, and gives a dynamic range of 66.2 dB over its output noise of 107.8 uVrms (runs/dynamic_range.txt). Over 400 samples of the coefficients' mismatch the cutoff's sigma is 0.49 % and the passband gain's 0.043 dB (runs/monte_carlo.txt).
 

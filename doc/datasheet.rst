@@ -167,23 +167,23 @@ Unless its source column names another run, every figure comes from the sign-off
      - Source
    * - cutoff, -3 dB, after the search
      - limit 0.95 to 1.05 MHz
-     - 0.991
-     - 0.991
-     - 0.994
+     - 0.998
+     - 0.998
+     - 1.000
      - MHz
      - extracted core, filter bench
    * - cutoff, 8 mismatch samples
      - tt, limit 0.95 to 1.05 MHz
-     - 0.977
+     - 0.990
      -
-     - 1.027
+     - 1.016
      - MHz
      - extracted core, filter bench
    * - cutoff before the search
      - code 32, trim 10
-     - 0.514
-     - 0.958
-     - 1.453
+     - 0.519
+     - 0.965
+     - 1.458
      - MHz
      - extracted core, filter bench
    * - code, trim found
@@ -192,33 +192,33 @@ Unless its source column names another run, every figure comes from the sign-off
      - 34, 10
      -
      -
-     - extracted core, filter bench (56, 11 at ss_cold and 18, 00 at ff_hot)
+     - extracted core, filter bench (55, 11 at ss_cold and 19, 00 at ff_hot)
    * - attenuation at 3 MHz
      - limit 24 dB or more
-     - 27.5
+     - 27.9
      - 28.6
-     - 28.9
+     - 28.6
      - dB
      - extracted core, filter bench
    * - passband gain at 200 kHz
      - after wake
      - 4.27
      - 5.06
-     - 5.34
+     - 5.35
      - dB
      - extracted core, filter bench
    * - HD3
      - 200 mVpp at 200 kHz, limit -35 dBc
-     - -52.3
+     - -52.4
      - -47.0
-     - -46.3
+     - -46.1
      - dBc
      - extracted core, filter bench
    * - output noise
      - 1 kHz to 2 MHz, limit 200 uVrms
-     - 104
+     - 105
      - 109
-     - 110
+     - 109
      - uVrms
      - extracted core, filter bench (.noise)
    * - dynamic range
@@ -239,14 +239,14 @@ Unless its source column names another run, every figure comes from the sign-off
      - from 4 us after enable, limit 6 %
      -
      -
-     - 0.0014
+     - 0.0009
      - %
      - extracted core, filter bench
    * - time from enable to within 6 %
      -
-     - 0.69
-     - 0.75
-     - 0.80
+     - 0.68
+     - 0.73
+     - 0.77
      - us
      - extracted core, filter bench
    * - active current
@@ -272,36 +272,36 @@ Unless its source column names another run, every figure comes from the sign-off
      - schematic, ldo bench
    * - replica start-up
      - code 32, trim 10, limit 20 us
-     - 0.5
-     - 2.9
-     - 5.2
+     - 0.6
+     - 3.1
+     - 5.5
      - us
      - schematic, replica bench
    * - search time
      - from start to done
-     - 199
-     - 213
-     - 291
+     - 195
+     - 195
+     - 266
      - us
-     - typical from make search-record, minimum and maximum from the logic bench on the model's replica table
+     - typical from make search-record, minimum and maximum from the logic bench on the model's replica table at the three corners
    * - model against transistors
      - cutoff at the model's code and trim, limit 3 %
-     - 0.03
-     - 0.47
-     - 0.47
+     - 0.02
+     - 0.30
+     - 0.36
      - %
      - model against the extracted core, model bench
    * - setup slack of kf_tune
      - ss, 100 C, 1.60 V, 5 % derate
      -
-     - 11.78
+     - 11.70
      -
      - ns
      - routed kf_tune, flow bench
    * - hold slack of kf_tune
      - ff, -40 C, 1.95 V, 5 % derate
      -
-     - 0.174
+     - 0.175
      -
      - ns
      - routed kf_tune, flow bench

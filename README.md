@@ -23,29 +23,30 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| code and trim found | | 34, 10 | 56, 11 | 18, 00 | extracted core |
-| -3 dB cutoff after the search | 0.95 to 1.05 MHz | 0.991 MHz | 0.994 MHz | 0.994 MHz | extracted core |
-| same, 8 mismatch samples | 0.95 to 1.05 MHz | 0.977 to 1.027 MHz | | | extracted core |
-| cutoff at code 32, trim 10 (untrimmed) | printed | 0.958 MHz | 0.514 MHz | 1.453 MHz | extracted core |
-| attenuation at 3 MHz | 24 dB or more | 28.6 dB | 28.9 dB | 27.5 dB | extracted core |
-| HD3, 200 mVpp at 200 kHz | -35 dBc or less | -47.0 dBc | -46.3 dBc | -52.3 dBc | extracted core |
-| same, 8 mismatch samples | -35 dBc or less | -47.5 to -46.9 dBc | | | extracted core |
-| output noise, 1 kHz to 2 MHz | 200 uVrms or less | 109 uVrms | 104 uVrms | 110 uVrms | extracted core |
-| error against the settled waveform from 4 us after enable | 6 % or less | 0.0006 % | 0.0014 % | 0.0003 % | extracted core |
-| time from enable to within 6 % | printed | 0.75 us | 0.80 us | 0.69 us | extracted core |
-| passband gain at 200 kHz after wake | 3.77 to 5.77 dB | 5.06 dB | 5.34 dB | 4.27 dB | extracted core |
+| code and trim found | | 34, 10 | 55, 11 | 19, 00 | extracted core |
+| -3 dB cutoff after the search | 0.95 to 1.05 MHz | 0.998 MHz | 1.000 MHz | 0.998 MHz | extracted core |
+| same, 8 mismatch samples | 0.95 to 1.05 MHz | 0.990 to 1.016 MHz | | | extracted core |
+| cutoff at code 32, trim 10 (untrimmed) | printed | 0.965 MHz | 0.519 MHz | 1.458 MHz | extracted core |
+| attenuation at 3 MHz | 24 dB or more | 28.6 dB | 28.6 dB | 27.9 dB | extracted core |
+| HD3, 200 mVpp at 200 kHz | -35 dBc or less | -47.0 dBc | -46.1 dBc | -52.4 dBc | extracted core |
+| same, 8 mismatch samples | -35 dBc or less | -47.3 to -46.8 dBc | | | extracted core |
+| output noise, 1 kHz to 2 MHz | 200 uVrms or less | 109 uVrms | 105 uVrms | 109 uVrms | extracted core |
+| error against the settled waveform from 4 us after enable | 6 % or less | 0.0007 % | 0.0009 % | 0.0003 % | extracted core |
+| time from enable to within 6 % | printed | 0.73 us | 0.77 us | 0.68 us | extracted core |
+| passband gain at 200 kHz after wake | 3.77 to 5.77 dB | 5.06 dB | 5.35 dB | 4.27 dB | extracted core |
 | active current, replica off | 1.0 mA or less | 0.528 mA | | | extracted core |
 | sleep current, with kf_tune holding its setting | 2 uA or less | | | 0.094 uA | schematic, and kf_tune as routed on the kit's cell netlists |
 | regulator phase margin, worst of 9 cases | 45 degrees or more | 73.5 deg | 76.0 deg | 71.6 deg | schematic |
-| replica start-up at code 32 and trim 10 | 20 us or less | 2.9 us | 5.2 us | 0.5 us | schematic |
-| replica amplitude, peak differential, at code 32 and trim 10 | printed | 137 mV | 126 mV | 124 mV | schematic |
+| replica start-up at code 32 and trim 10 | 20 us or less | 3.1 us | 5.5 us | 0.6 us | schematic |
+| replica amplitude, peak differential, at code 32 and trim 10 | printed | 137 mV | 129 mV | 124 mV | schematic |
 | smallest step of the DAC's taps over all codes | printed | 3.54 mV | 3.55 mV | 3.54 mV | schematic, `signoff sim` of the dac bench |
-| passband gain of the core alone at 10 kHz | 3.77 to 5.77 dB | 4.97 dB | 5.24 dB | 4.30 dB | extracted core |
-| model cutoff against the transistors' at the model's code and trim | 3 % or less | 0.47 % | 0.09 % | 0.03 % | model against the extracted core |
-| model's code and trim | | 34, 10 | 56, 11 | 18, 00 | model |
+| passband gain of the core alone at 10 kHz, with wire resistance | 3.77 to 5.77 dB | 4.91 dB | 5.24 dB | 4.12 dB | extracted core with resistance |
+| cutoff of the core alone at the searched rail and trim, with wire resistance | 0.95 to 1.05 MHz | 0.983 MHz | 0.959 MHz | 0.997 MHz | extracted core with resistance |
+| model cutoff against the transistors' at the model's code and trim | 3 % or less | 0.30 % | 0.02 % | 0.36 % | model against the extracted core |
+| model's code and trim, from kf_tune's RTL on the model's replica table | | 34, 10 | 55, 11 | 18, 00 | model |
 | logic bench failures, on the model's replica table | 0 | 0 | | | RTL in Icarus |
-| setup slack of the routed kf_tune, ss, 100 C, 1.60 V, 5 % derate | 0 ns or more | 11.78 ns | | | routed kf_tune |
-| hold slack of the routed kf_tune, ff, -40 C, 1.95 V, 5 % derate | 0 ns or more | 0.174 ns | | | routed kf_tune |
+| setup slack of the routed kf_tune, ss, 100 C, 1.60 V, 5 % derate | 0 ns or more | 11.70 ns | | | routed kf_tune |
+| hold slack of the routed kf_tune, ff, -40 C, 1.95 V, 5 % derate | 0 ns or more | 0.175 ns | | | routed kf_tune |
 | routing, antenna and electrical violations of the routed kf_tune | 0 | 0 | | | routed kf_tune |
 
 Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The three planted faults (the regulator's Miller node, an inverted search decision, and the cell g23 drawn with g32's finger count) are each caught by the row they aim at, and the layout fault of the core by LVS. signoff prints these rows as met on the schematic, because every block but the core stays a schematic, and its note names those blocks. The DAC's bench has no row, so the sign-off run leaves it out, and its figures come from `signoff sim signoff/kanfilt.toml dac` at the three corners. The stretch rows are printed and gate nothing: the cutoff is within 2 % at every corner, and HD3 reaches -45 dBc at every corner. The figures of the extracted core cover cutoff, attenuation, HD3 and noise at every corner. The model bench fits the Verilog-A model from block simulations at each corner, runs kf_tune's RTL in Icarus on its fitted replica table, and compares its cutoff with the transistors' at the code and trim that it found, which are those of the transistor search at every corner. The flow figures come from OpenSTA on the routed kf_tune with one library corner loaded at a time. The core's own configuration, signoff/kf_core.toml, signs off on signoff's extraction with wire resistance, with the core's passband gain and cutoff at the rail and trim that the search finds at each corner.
@@ -54,7 +55,7 @@ Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The thre
 
 The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt, which was last run on the first drawing of the core and not again after this revision, whose spread `make yield` records instead. They gave a cutoff of 0.963 to 1.029 MHz at ss_cold and 0.970 to 1.007 MHz at ff_hot, and HD3 of -45.9 dBc or less. At the six crossings every binding row held, and the cutoff after the search lay between 0.983 and 1.003 MHz, with the slowest crossing (ss, 1.9 V, 0 C) at code 54 and the fastest (ff, 1.7 V, 70 C) at code 19, so each keeps at least 9 codes to the ends. The one row that the run judged out of its corner, the active current, read 1.055 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 39 at trim 00. The specification sets that row at typical alone, so no row fails, and the case is stated here and in the design review. Its sleep figures hold the routed kf_tune, 0.094 uA at most.
 
-The model's records come from `make dynamic-range` and `make monte-carlo` at tt. The model reads HD3 of -45.0 dBc at 200 mVpp against -47.3 dBc from the extracted core alone on the same rail, reaches -35 dBc at 335 mVpp, and gives a dynamic range of 66.2 dB over its output noise of 107.8 uVrms (runs/dynamic_range.txt). Over 400 samples of the coefficients' mismatch the cutoff's sigma is 0.49 % and the passband gain's 0.043 dB (runs/monte_carlo.txt).
+The model's records come from `make dynamic-range` and `make monte-carlo` at tt. The model reads HD3 of -45.0 dBc at 200 mVpp against -47.3 dBc from the extracted core alone on the same rail, reaches -35 dBc at 335 mVpp, and gives a dynamic range of 66.2 dB over its output noise of 108.1 uVrms (runs/dynamic_range.txt). Over 400 samples of the coefficients' mismatch the cutoff's sigma is 0.49 % and the passband gain's 0.043 dB (runs/monte_carlo.txt).
 
 ![Response after the search at the three corners](doc/response.png)
 

@@ -119,7 +119,7 @@ Review table
      - CI exceeds 200 CPU-minutes with one tuned bench, and the DAC's 336 units take 40 % of every whole-circuit transient.
      - costs CI
      - One transient for wake, HD3 and current. The search as one continuous transient in kf_tune's timing. The DAC's outer strings as one resistor each (the tap bench shows every step between 3.54 and 3.55 mV at the three corners). Merged fingers in the extracted core.
-     - .ci/run prints its wall time and the CPU time of make check and its simulations: 1,642 s of wall time and 159.0 CPU-minutes in a fresh clone on 8 cores, of which the signoff run of signoff/kanfilt.toml took 1,290 s for its rows, the model bench among them, and 165 s for its three planted faults. An earlier run on the same circuits but for six cells of the routed logic took 1,159 s and 109.6 CPU-minutes, with the tests alone at 17 s against 21 s, so part of the rise is the machine. The wall time is 91 % of the 30 minutes, and the filter bench's eleven runs are most of it. The OpenROAD flow of kf_tune runs once before it, beside the core's extraction.
+     - .ci/run prints its wall time and the CPU time of make check and its simulations. The last run before the revision took 1,642 s of wall time and 159.0 CPU-minutes in a fresh clone on 8 cores. The run of the revised circuit (fresh clone, empty HOME) took 3,648 s and 262.3 CPU-minutes, with ``make crossings``, ``make yield`` and the model studies running beside it on the same 8 cores for most of it, so both figures are high by an unknown share and this run does not show the 30-minute budget. In it the signoff run of signoff/kanfilt.toml took 2,238 s for its rows and 241 s for its faults, and that of signoff/kf_core.toml 969 s for its rows, the three AC runs on the extraction with resistance. The filter bench's search is one window shorter at tt and ss_cold. A run on an idle machine is still due.
    * - W1
      - The core's rail (0.8 um) and vss (0.65 um) were single met1 lines along the band, fed from one end with g33 and gb3 farthest away. On signoff's extraction with resistance the core alone read 0.987, 0.981 and 0.990 MHz at tt, ss_cold and ff_hot against 1.025, 1.049 and 1.013 MHz capacitance-only, and 3.42 dB of passband gain at ff_hot.
      - blocks cutoff, function

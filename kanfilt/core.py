@@ -59,9 +59,9 @@ def unit_capacitor(name, plus, minus, units):
 
 def trim_group(name, plus, minus, units, connect, short):
     # junctions as drawn, 0.6 um of diffusion each side of the gate
-    lines = [f"xs{name}p {plus} {connect} {name}a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=2.4 as=2.4 pd=9.2 ps=9.2",
-             f"xs{name}n {minus} {connect} {name}b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=2.4 as=2.4 pd=9.2 ps=9.2",
-             f"xs{name}s {name}a {short} {name}b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.252 as=0.252 pd=2.04 ps=2.04"]
+    lines = [f"xs{name}p {plus} {connect} {name}a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1 mult=1 ad=2.4 as=2.4 pd=9.2 ps=9.2",
+             f"xs{name}n {minus} {connect} {name}b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1 mult=1 ad=2.4 as=2.4 pd=9.2 ps=9.2",
+             f"xs{name}s {name}a {short} {name}b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04"]
     return lines + unit_capacitor(f"c{name}", f"{name}a", f"{name}b", units)
 
 

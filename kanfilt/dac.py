@@ -17,14 +17,14 @@ LENGTH_OFFSET = 0.247
 WIDTH_OFFSET = -0.001
 
 # vtap drives only a gate, so minimum switches do; lvt keeps them on at a 0.725 V tap and a 1.7 V supply
-SWITCH = "sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+SWITCH = "sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 m=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 
 # l=0.18 for leakage in sleep at 1.9 V and 70 C
-INVERTER_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42"
-INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26"
+INVERTER_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 m=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 m=1 mult=1 ad=0.24 as=0.24 pd=2.26 ps=2.26"
 
 # about 40 ohm on, 0.08 % of the 50 kohm below the first tap
-FOOTER = "sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.4"
+FOOTER = "sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=1 m=2 mult=2 ad=0.725 as=1.45 pd=5.6 ps=11.2"
 
 
 def resistance(length):

@@ -121,6 +121,7 @@ def merge(devices):
             total["pd"] += values.get(near, 0.0)
             total["ps"] += values.get(far, 0.0)
         total["l"] = first["parameters"]["l"]
+        total["finger"] = total["w"] / total["nf"]
         merged.append({"name": first["name"], "nodes": [drain, gate, source, bulk], "model": first["model"],
                        "parameters": total})
     return merged
@@ -129,8 +130,11 @@ def merge(devices):
 def device_line(device, index):
     values = device["parameters"]
     if kind(device["model"]) == "fet":
-        text = (f"w={values['w']:.6g} l={values['l']:.6g} nf={values['nf']} ad={values['ad']:.6g} "
-                f"as={values['as']:.6g} pd={values['pd']:.6g} ps={values['ps']:.6g}")
+        # one finger's width and junctions with m and mult its count, so the kit shifts it as a drawn finger
+        count = values["nf"]
+        text = (f"w={values['finger']:.6g} l={values['l']:.6g} nf=1 m={count} mult={count} "
+                f"ad={values['ad'] / count:.6g} as={values['as'] / count:.6g} "
+                f"pd={values['pd'] / count:.6g} ps={values['ps'] / count:.6g}")
     else:
         text = " ".join(f"{name}={value:.6g}" for name, value in values.items())
     return f"X{index} {' '.join(device['nodes'])} {device['model']} {text}"

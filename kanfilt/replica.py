@@ -34,9 +34,9 @@ def capacitor(name, plus, minus, count):
 
 
 def trim_group(name, plus, minus, count, connect, short):
-    lines = [f"xs{name}p {plus} {connect} {name}a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6",
-             f"xs{name}n {minus} {connect} {name}b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6",
-             f"xs{name}s {name}a {short} {name}b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4"]
+    lines = [f"xs{name}p {plus} {connect} {name}a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.6 ps=8.6",
+             f"xs{name}n {minus} {connect} {name}b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.6 ps=8.6",
+             f"xs{name}s {name}a {short} {name}b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1 mult=1 ad=0.12 as=0.12 pd=1.4 ps=1.4"]
     lines += wire_loads(f"{name}a", f"{name}b", count, TRIM_COUPLING_FF_PER_UNIT, TRIM_SIDE_FF_PER_UNIT)
     return lines + capacitor(f"c{name}", f"{name}a", f"{name}b", count)
 
@@ -54,11 +54,11 @@ def netlist():
              "xtrim vdd vss trim0 trim1 connect1 connect2 connect3 open1 open2 open3 kf_trim",
              "",
              "* enable logic and header",
-             "xpoff off repl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4",
-             "xnoff off repl_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4",
+             "xpoff off repl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=1 mult=1 ad=0.12 as=0.12 pd=1.4 ps=1.4",
+             "xnoff off repl_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1 mult=1 ad=0.12 as=0.12 pd=1.4 ps=1.4",
              "* header 100 um wide drops 4 to 7 mV at the replica's 75 to 100 uA near the tuned codes, about 1.2 % of frequency",
              "* which the calibrated search threshold takes in",
-             "xheader local off rail rail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=29 as=29 pd=120 ps=120",
+             "xheader local off rail rail sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 m=20 mult=20 ad=1.45 as=1.45 pd=6 ps=6",
              "",
              "* integrators",
              f"xforward local vss x2p x2n outp outn kf_gm signal={FINGERS} common={common}",
@@ -70,8 +70,8 @@ def netlist():
              "",
              "* preset holds x1 apart by the rail while disabled, so the loop starts from a large state",
              "* the pull-up is long, because its drain diode into the unpowered wells leaks while held",
-             "xpresetup outp repl_en rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4",
-             "xpresetdown outn off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6",
+             "xpresetup outp repl_en rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 m=1 mult=1 ad=0.12 as=0.12 pd=1.4 ps=1.4",
+             "xpresetdown outn off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.6 ps=2.6",
              "",
              f"* state capacitors of {base} unit cells and trim groups of {group}, trim 10 connects one group"]
     for state, (plus, minus) in enumerate((("outp", "outn"), ("x2p", "x2n")), start=1):

@@ -10,12 +10,12 @@ RAILS = np.round(np.arange(1.00, 1.4501, 0.025), 3)
 
 def inverter(name, gate, drain, unit, fingers=1):
     wn, ln, wp, lp, stack = unit["wn"], unit["ln"], unit["wp"], unit["lp"], unit["stack"]
-    lines = [f"xn{name} {drain} {gate} 0 0 sky130_fd_pr__nfet_01v8_lvt w={wn * fingers} l={ln} nf={fingers}"]
+    lines = [f"xn{name} {drain} {gate} 0 0 sky130_fd_pr__nfet_01v8_lvt w={wn} l={ln} nf=1 m={fingers} mult={fingers}"]
     node = drain
     for level in range(stack):
         source = "rail" if level == stack - 1 else f"{name}s{level}"
         lines.append(f"xp{name}{level} {node} {gate} {source} rail sky130_fd_pr__pfet_01v8_lvt "
-                     f"w={wp * fingers} l={lp} nf={fingers}")
+                     f"w={wp} l={lp} nf=1 m={fingers} mult={fingers}")
         node = source
     return "\n".join(lines) + "\n"
 

@@ -2,10 +2,12 @@ import argparse
 import math
 import os
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.stats import chi2
 
 from kanfilt import tune
 from kanfilt.measure import MeasureError, cutoff, read_number, read_text, read_wrdata, rising_edges
@@ -17,6 +19,8 @@ SETTLE_PERIODS = 8
 FIRST_WAIT = 14e-6
 CODES = range(64)
 TRIMS = range(4)
+ROOT = Path(__file__).resolve().parent.parent
+CONFIDENCE = 0.90
 
 # logic lines sit at ground or at vdd, which is 1.7 V at least
 LOW_MAX = 0.1
@@ -158,11 +162,22 @@ def predict(sample, threshold):
     code = min(max(sample.code + math.ceil(place) - 1, CODES[0]), CODES[-1])
     step = sample.core_above_hz / sample.core_hz
     return {"count": counts[0], "count_above": counts[1], "code": code,
-            "cutoff_hz": sample.core_hz * step ** (code - sample.code)}
+            "cutoff_hz": sample.core_hz * step ** (code - sample.code),
+            "exact_hz": sample.core_hz * step ** place}
 
 
 def error_pct(frequency):
     return 100 * (frequency / TARGET_HZ - 1)
+
+
+def own_errors(nominal, threshold):
+    """The nominal part's error in percent, as its rounding to whole codes and
+    the core's cutoff against 1 MHz where the replica's count meets the
+    threshold exactly. Its replica and core terms are zero, since it is the
+    reference of every sample's."""
+    parts = split(nominal, nominal, threshold)
+    exact = error_pct(parts["exact_hz"])
+    return {**parts, "exact": exact, "own_rounding": parts["error"] - exact}
 
 
 def split(sample, nominal, threshold):
@@ -189,7 +204,7 @@ def split(sample, nominal, threshold):
     return {**predicted, "error": total, **terms, "tracking": tracking, "rail_codes": codes}
 
 
-TERMS = ("error", "systematic", "replica", "core", "rounding")
+TERMS = ("error", "replica", "core", "rounding")
 
 
 def worst(values):
@@ -207,6 +222,89 @@ def statistics(values):
     if values.size < 2:
         raise MeasureError(f"{values.size} value(s), a sigma needs 2 or more")
     return float(np.mean(values)), float(np.std(values, ddof=1)), worst(values)
+
+
+def root_sum_square(sigmas):
+    sigmas = np.asarray(list(sigmas), float)
+    if sigmas.size == 0 or not np.all(np.isfinite(sigmas)) or np.any(sigmas < 0):
+        raise MeasureError(f"sigmas {sigmas.tolist()} are not a set of spreads")
+    return float(math.sqrt(np.sum(sigmas ** 2)))
+
+
+def interval(sigma, count, confidence=CONFIDENCE):
+    """The bounds of the true sigma from a sample sigma over count values,
+    from the chi-square distribution with count - 1 degrees of freedom."""
+    if count < 2 or not (math.isfinite(sigma) and sigma >= 0) or not 0 < confidence < 1:
+        raise MeasureError(f"no interval for sigma {sigma} over {count} values at {confidence}")
+    freedom = count - 1
+    tail = (1 - confidence) / 2
+    return (sigma * math.sqrt(freedom / chi2.ppf(1 - tail, freedom)),
+            sigma * math.sqrt(freedom / chi2.ppf(tail, freedom)))
+
+
+def headline(corner, errors, samples):
+    """The corner's predicted cutoff in one line, its mean error over the
+    samples (the systematic term) and its sigma with the interval."""
+    mean, sigma, _ = statistics(errors)
+    low, high = interval(sigma, len(errors))
+    return (f"{corner}: predicted cutoff mean error (systematic) {mean:+.3f} %, sigma {sigma:.3f} % "
+            f"({100 * CONFIDENCE:.0f} % interval {low:.3f} to {high:.3f} %), {len(errors)} of {samples} samples")
+
+
+# the simulated netlists
+
+def read_config(path, seen=()):
+    """The tables of a signoff configuration and of the files that it
+    includes, whose paths are the project's."""
+    path = Path(path)
+    if path in seen:
+        raise MeasureError(f"{path}: included twice")
+    try:
+        with (ROOT / path).open("rb") as handle:
+            table = tomllib.load(handle)
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    included = table.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    tables = [table]
+    for name in included:
+        tables += read_config(name, (*seen, path))
+    return tables
+
+
+PARASITICS = {"c": "capacitance-only", "rc": "resistance and capacitance"}
+
+
+def netlists(config):
+    """The simulated netlists in words: each drawn cell's own extraction, the
+    other cells' schematics."""
+    tables = read_config(config)
+    drawn, cells, schematic = [], [], None
+    for table in tables:
+        library = table.get("library", {})
+        cells += library.get("cells", [])
+        schematic = library.get("schematic", schematic)
+        for cell in table.get("cell", []):
+            if not cell.get("layout"):
+                continue
+            if not cell.get("extracted"):
+                raise MeasureError(f"{config}: the drawn cell {cell.get('name')} names no extracted netlist")
+            kind = cell.get("parasitics", "c")
+            if kind not in PARASITICS:
+                raise MeasureError(f"{config}: parasitics {kind!r} of {cell.get('name')} is not c or rc")
+            drawn.append((cell["name"], cell["extracted"], PARASITICS[kind]))
+    if not drawn:
+        raise MeasureError(f"{config}: no drawn cell names its extracted netlist")
+    if not schematic:
+        raise MeasureError(f"{config}: no schematic path for the library's cells")
+    names = [name for name, _, _ in drawn]
+    others = [cell for cell in cells if cell not in names]
+    text = ", ".join(f"{name} as the merged {kind} extraction {path} (each group of drawn fingers one device "
+                     f"with nf=1 and m and mult equal to the finger count)" for name, path, kind in drawn)
+    return f"{text}, the other cells ({', '.join(others)}) and the levels above them as the schematics {schematic}"
 
 
 # the yield record
@@ -247,7 +345,7 @@ def run_folders(directory, corner, samples):
 
 
 HEADER = ("sample", "F_mhz", "N", "N_above", "core_mhz", "core_above_mhz", "rail_codes", "k", "f_mhz",
-          "error", "systematic", "replica", "core", "rounding", "drift")
+          "error", "replica", "core", "rounding", "drift")
 
 
 def row(name, sample, parts):
@@ -260,7 +358,8 @@ def row(name, sample, parts):
 
 
 def corner_report(directory, corner, setting, samples, threshold):
-    """The corner's table and statistics, and the count of failed runs."""
+    """The corner's table and statistics, its headline and the count of
+    failed runs."""
     lines = ["", f"corner {corner}, searched code {setting[0]} trim {setting[1]}, threshold {threshold}"]
     nominal_folder, folders = run_folders(directory, corner, samples)
     try:
@@ -269,12 +368,16 @@ def corner_report(directory, corner, setting, samples, threshold):
         nominal = read_run(nominal_folder)
         if (nominal.code, nominal.trim) != setting:
             raise MeasureError(f"nominal ran at {(nominal.code, nominal.trim)}, the table gives {setting}")
-        expected = split(nominal, nominal, threshold)
+        own = own_errors(nominal, threshold)
     except MeasureError as error:
         lines += [f"nominal failed: {error}", f"{corner}: {samples} samples unjudged without the nominal"]
-        return lines, 1 + samples
-    lines += ["  ".join(HEADER), row("nominal", nominal, expected),
-              f"core against replica from one code to the next: {expected['tracking']:.4f}"]
+        return lines, f"{corner}: no figures, the nominal failed", 1 + samples
+    lines += [f"nominal part: predicted cutoff {own['cutoff_hz'] / 1e6:.5f} MHz at code {own['code']}, "
+              f"error {own['error']:+.3f} %, replica {own['replica']:+.3f} %, core {own['core']:+.3f} %, "
+              f"rounding {own['own_rounding']:+.3f} %, core against replica at the exact threshold "
+              f"{own['exact']:+.3f} %",
+              f"core against replica from one code to the next: {own['tracking']:.4f}",
+              "  ".join(HEADER), row("nominal", nominal, own)]
     results, numbers = [], []
     for number, folder in folders:
         try:
@@ -290,38 +393,58 @@ def corner_report(directory, corner, setting, samples, threshold):
         lines.append(row(str(number), sample, parts))
     failures = len(folders) - len(results)
     lines.append(f"{corner}: {len(results)} of {len(folders)} samples measured, {failures} failed")
-    if len(results) >= 2:
-        lines.append("statistic  " + "  ".join(TERMS) + "  f_mhz")
-        columns = [[parts[term] for parts in results] for term in TERMS]
-        columns.append([parts["cutoff_hz"] / TARGET_HZ - 1 for parts in results])
-        stats = [statistics(column) for column in columns]
-        lines.append("mean       " + "  ".join(f"{stat[0]:+.3f}" for stat in stats[:-1])
-                     + f"  {1 + stats[-1][0]:.5f}")
-        lines.append("sigma      " + "  ".join(f"{stat[1]:.3f}" for stat in stats[:-1])
-                     + f"  {stats[-1][1]:.5f}")
-        # the worst value and, in brackets, its sample
-        lines.append("worst      " + "  ".join(
-            f"{stat[2]:+.3f} ({numbers[column.index(stat[2])]})" for stat, column in zip(stats[:-1], columns))
-            + f"  {1 + stats[-1][2]:.5f} ({numbers[columns[-1].index(stats[-1][2])]})")
-    return lines, failures
+    if len(results) < 2:
+        return lines, f"{corner}: no figures, {len(results)} sample(s) measured", failures
+    lines.append("statistic  " + "  ".join(TERMS) + "  f_mhz")
+    columns = [[parts[term] for parts in results] for term in TERMS]
+    columns.append([parts["cutoff_hz"] / TARGET_HZ - 1 for parts in results])
+    stats = [statistics(column) for column in columns]
+    lines.append("mean       " + "  ".join(f"{stat[0]:+.3f}" for stat in stats[:-1])
+                 + f"  {1 + stats[-1][0]:.5f}")
+    lines.append("sigma      " + "  ".join(f"{stat[1]:.3f}" for stat in stats[:-1])
+                 + f"  {stats[-1][1]:.5f}")
+    # the worst value and, in brackets, its sample
+    lines.append("worst      " + "  ".join(
+        f"{stat[2]:+.3f} ({numbers[column.index(stat[2])]})" for stat, column in zip(stats[:-1], columns))
+        + f"  {1 + stats[-1][2]:.5f} ({numbers[columns[-1].index(stats[-1][2])]})")
+    error = stats[0]
+    combined = root_sum_square(stat[1] for term, stat in zip(TERMS, stats) if term != "error")
+    bounds = [interval(sigma, len(results)) for sigma in (combined, error[1])]
+    lines += [f"systematic, the mean error of the parts: {error[0]:+.3f} %",
+              f"root-sum-square of the replica, core and rounding sigmas: {combined:.3f} % "
+              f"({100 * CONFIDENCE:.0f} % interval {bounds[0][0]:.3f} to {bounds[0][1]:.3f} %)",
+              f"sigma of the predicted cutoff: {error[1]:.3f} % "
+              f"({100 * CONFIDENCE:.0f} % interval {bounds[1][0]:.3f} to {bounds[1][1]:.3f} %)"]
+    return lines, headline(corner, columns[0], samples), failures
 
 
-def report(directory, settings, samples, threshold, failures=()):
-    lines = [f"generated by make yield from tb/spread.sp, signoff sim of the replica's frequency at each corner's "
-             f"searched code and one above and of the core's cutoff at both, extracted core, other blocks "
-             f"schematic, nominal and {samples} samples a corner",
-             "terms in percent of 1 MHz, error = systematic + replica + core + rounding, replica and core against "
-             "the nominal moved by the sample's rail shift (rail_codes, in codes), which moves both alike, "
-             "drift the first window's second half against its first in percent",
-             "sigma over the samples (n - 1), worst the farthest from zero, f_mhz the predicted cutoff "
-             "(its sigma in MHz)"]
+def report(directory, settings, samples, threshold, failures=(), config="tb/yield.toml"):
+    """The record's lines and the count of failures, a configuration whose
+    netlists cannot be named among them."""
     failed = len(failures)
-    lines += [f"run failed: {line}" for line in failures]
+    try:
+        simulated = f"netlists of {config}: {netlists(config)}"
+    except MeasureError as error:
+        simulated = f"netlists failed: {error}"
+        failed += 1
+    lines = [f"generated by make yield from tb/spread.sp, signoff sim of the replica's frequency at each corner's "
+             f"searched code and one above and of the core's cutoff at both, nominal and {samples} samples a corner",
+             simulated,
+             "terms in percent of 1 MHz, error = the nominal part's error + replica + core + rounding, replica and "
+             "core against the nominal moved by the sample's rail shift (rail_codes, in codes), which moves both "
+             "alike, rounding what remains, mostly the change of the rounding to whole codes from the nominal "
+             "part's, drift the first window's second half against its first in percent",
+             "sigma over the samples (n - 1), worst the farthest from zero, f_mhz the predicted cutoff "
+             "(its sigma in MHz), intervals of a sigma from the chi-square distribution with n - 1 degrees of "
+             "freedom",
+             "the headline of each corner, the mean and sigma of the predicted cutoff's error over the samples"]
+    body = [f"run failed: {line}" for line in failures]
     for corner, setting in settings.items():
-        text, count = corner_report(Path(directory) / corner, corner, setting, samples, threshold)
-        lines += text
+        text, line, count = corner_report(Path(directory) / corner, corner, setting, samples, threshold)
+        lines.append(line)
+        body += text
         failed += count
-    return lines, failed
+    return lines + body, failed
 
 
 def measure(directory):
@@ -344,6 +467,7 @@ def main(arguments=None):
     record.add_argument("--settings", required=True)
     record.add_argument("--samples", type=int, required=True)
     record.add_argument("--out", required=True)
+    record.add_argument("--config", default="tb/yield.toml", help="the signoff configuration that was simulated")
     options = parser.parse_args(arguments)
 
     if options.command == "measure":
@@ -368,11 +492,11 @@ def main(arguments=None):
     # signoff sim's own failures, which the yield target lists here
     listed = Path(options.runs) / "failures.txt"
     failures = listed.read_text().splitlines() if listed.exists() else []
-    lines, failed = report(options.runs, settings, options.samples, threshold, failures)
+    lines, failed = report(options.runs, settings, options.samples, threshold, failures, options.config)
     Path(options.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     if failed:
-        print(f"spread: {failed} run(s) failed", file=sys.stderr)
+        print(f"spread: {failed} failure(s), runs or the netlists", file=sys.stderr)
         return 1
     return 0
 

@@ -401,7 +401,8 @@ def transconductor(drawing, left, ports, signal, common, cross):
     return interleaved(drawing, right, runs(common_sequence(common)), nets)
 
 
-# cells that drive one state side by side, so that no state current runs along the band
+# cells that drive one state side by side
+# x1 has g12 alone, and its current runs along the band to the nearest drop
 BAND_ORDER = ["g12", "g21", "g23", "g32", "g33", "gb3"]
 
 
@@ -753,7 +754,7 @@ def draw(out):
     drops = ["vss"]
     for node in core.NODES:
         drops += node.split() + ["vss"]
-    # a group of drops every ten columns, so that no state current runs far along the band or the bus
+    # a group of drops every ten columns along the whole band, the last ones beyond the array's last column
     band_drawing = Drawing("band")
     start, end = band(band_drawing, design, 0.0)
     groups = []

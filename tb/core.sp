@@ -22,11 +22,30 @@ cloadp outp 0 0.2p
 cloadn outn 0 0.2p
 
 .control
-ac dec 40 1k 10meg
-let response = db(v(outp) - v(outn))
-meas ac gain_db find response at=10k
+* passband gain at 10 kHz
+ac lin 1 10k 10k
+let gain_db = db(v(outp) - v(outn))
+print gain_db
 let corner = gain_db - 3.0103
-meas ac f3db_hz when response = $&corner fall=1
+set corner = $&corner
+
+* band around the cutoff
+* steps of 1.16 % put a straight line between points within 0.004 % of the -3 dB point
+ac dec 200 0.8meg 1.25meg
+let response = db(v(outp) - v(outn))
+let last = length(response) - 1
+* a cutoff outside the band leaves f3db_hz unset, and the line that reads it fails the run
+if response[0] > $corner
+  if response[last] < $corner
+    meas ac f3db_hz when response = $corner fall=1
+  end
+end
+if response[0] <= $corner
+  echo "error: the cutoff is below the band"
+end
+if response[last] >= $corner
+  echo "error: the cutoff is above the band"
+end
 let f3db_mhz = f3db_hz / 1e6
 print f3db_mhz
 .endc

@@ -72,7 +72,13 @@ def test_written_subcircuit_takes_the_schematic_port_order(tmp_path):
     assert extracted.write(source, schematic, out) == (9, 5, 2)
     text = out.read_text()
     assert ".subckt cell in out vss" in text
-    assert "nf=3" in text and "C1 mid in 0.25f" in text
+    assert "C1 mid in 0.25f" in text
+    # the merged fingers as one finger's width and junctions, counted by m and mult
+    line = next(line for line in text.splitlines() if line.startswith("X") and " out in vss vss " in line
+                and "w=1 " in line)
+    assert "nf=1 m=3 mult=3" in line
+    assert "ad=0.26 " in line and "as=0.326667 " in line
+    assert "nf=3" not in text and "w=3 " not in text
 
 
 def test_wrong_ports_fail(tmp_path):

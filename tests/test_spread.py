@@ -343,3 +343,145 @@ def test_report_fails_without_the_nominal_or_on_a_listed_run_failure(tmp_path):
     assert status == 1
     assert "run failed: signoff sim of the samples at ss_cold exited with 1" in text
 
+
+
+def test_report_gives_the_systematic_mean_and_the_headline(tmp_path):
+    write_corner(tmp_path, "ss_cold", 3)
+    status, text = report(tmp_path, "ss_cold 56 3", 3)
+    assert status == 0
+    lines = text.splitlines()
+    errors = [float(line.split()[9]) for line in lines if line.split()[:1] in (["1"], ["2"], ["3"])]
+    assert len(errors) == 3 and max(errors) - min(errors) > 1.0
+    mean = sum(errors) / 3
+    systematic = next(line for line in lines if line.startswith("systematic, the mean error of the parts: "))
+    assert float(systematic.split()[-2]) == pytest.approx(mean, abs=2e-3)
+    nominal = next(line for line in lines if line.startswith("nominal part: "))
+    assert f"error {mean:+.3f} %" not in nominal
+    headlines = [line for line in lines if line.startswith("ss_cold: predicted cutoff")]
+    assert len(headlines) == 1 and lines.index(headlines[0]) < lines.index(nominal)
+    assert f"mean error (systematic) {systematic.split()[-2]} %" in headlines[0]
+    assert headlines[0].endswith("3 of 3 samples")
+    assert "netlists of tb/yield.toml: kf_core as the merged capacitance-only extraction" in text
+
+
+def test_report_headline_names_a_corner_without_figures(tmp_path):
+    write_corner(tmp_path, "ss_cold", 2, missing=(2,))
+    status, text = report(tmp_path, "ss_cold 56 3", 2)
+    assert status == 1
+    assert "ss_cold: no figures, 1 sample(s) measured" in text
+    status, text = report(tmp_path, "ff_hot 18 0", 2)
+    assert status == 1
+    assert "ff_hot: no figures, the nominal failed" in text
+
+
+def test_report_fails_on_a_configuration_without_the_extracted_netlist(tmp_path):
+    write_corner(tmp_path, "ss_cold", 2)
+    config = tmp_path / "schematic.toml"
+    config.write_text('[library]\ncells = ["kf_core"]\nschematic = "cir/{cell}.spice"\n')
+    settings = tmp_path / "settings.txt"
+    settings.write_text("corner code trim\nss_cold 56 3\n")
+    out = tmp_path / "yield.txt"
+    status = spread.main(["report", str(tmp_path), "--settings", str(settings), "--samples", "2",
+                          "--out", str(out), "--config", str(config)])
+    assert status == 1
+    text = out.read_text()
+    assert "netlists failed: " in text and "names its extracted netlist" in text
+    assert "ss_cold: 2 of 2 samples measured, 0 failed" in text
+
+
+# nominal part, spreads and intervals
+
+def test_own_errors_of_the_nominal():
+    # the count meets 518 half a code above 56, where the cutoff is 0.97 MHz * sqrt(1.02)
+    nominal = sample(replica=count_hz(518 / 0.98 ** 0.5), replica_step=1 / 0.98, core_step=1.02)
+    own = spread.own_errors(nominal, THRESHOLD)
+    assert own["code"] == 56
+    assert own["error"] == pytest.approx(-3.0)
+    assert own["exact"] == pytest.approx(97 * math.sqrt(1.02) - 100)
+    assert own["exact"] == pytest.approx(-2.034, abs=1e-3)
+    assert own["own_rounding"] == pytest.approx(-0.966, abs=1e-3)
+    assert own["replica"] == pytest.approx(0.0, abs=1e-9)
+    assert own["core"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_statistics_worst_in_either_order():
+    assert spread.statistics([1.0, -3.0])[2] == -3.0
+    assert spread.statistics([-3.0, 1.0])[2] == -3.0
+    assert spread.statistics([3.0, -1.0])[2] == 3.0
+    assert spread.statistics([-1.0, 3.0])[2] == 3.0
+
+
+def test_root_sum_square():
+    assert spread.root_sum_square([0.6, 0.8]) == pytest.approx(1.0)
+    assert spread.root_sum_square([1.0, 2.0, 2.0]) == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        spread.root_sum_square([])
+    with pytest.raises(MeasureError):
+        spread.root_sum_square([1.0, math.nan])
+
+
+def test_interval_of_a_sigma_over_60_samples():
+    # chi-square with 59 degrees of freedom is 77.931 at 0.95 and 42.339 at 0.05
+    low, high = spread.interval(1.0, 60)
+    assert low == pytest.approx(0.870, abs=5e-4)
+    assert high == pytest.approx(1.180, abs=5e-4)
+    low, high = spread.interval(2.0, 60)
+    assert (low, high) == pytest.approx((1.740, 2.361), abs=1e-3)
+
+
+def test_interval_of_a_sigma_over_3_samples():
+    # with 2 degrees of freedom the chi-square quantile is -2 ln(1 - p)
+    low, high = spread.interval(1.0, 3)
+    assert low == pytest.approx(math.sqrt(2 / (-2 * math.log(0.05))))
+    assert high == pytest.approx(math.sqrt(2 / (-2 * math.log(0.95))))
+    with pytest.raises(MeasureError):
+        spread.interval(1.0, 1)
+    with pytest.raises(MeasureError):
+        spread.interval(-1.0, 60)
+
+
+def test_headline():
+    # mean 2/3, sigma sqrt(19/3) = 2.517, interval 2.517 * 0.5778 to 2.517 * 4.4154
+    line = spread.headline("tt", [1.0, 3.0, -2.0], 3)
+    assert line == ("tt: predicted cutoff mean error (systematic) +0.667 %, sigma 2.517 % "
+                    "(90 % interval 1.454 to 11.112 %), 3 of 3 samples")
+    with pytest.raises(MeasureError):
+        spread.headline("tt", [1.0], 3)
+
+
+# simulated netlists
+
+def test_netlists_of_a_configuration_in_the_cases():
+    text = spread.netlists("tests/cases/yield_config.toml")
+    assert text.startswith("kf_core as the merged capacitance-only extraction "
+                           "build/layout/kf_core.extracted.spice (each group of drawn fingers one device "
+                           "with nf=1 and m and mult equal to the finger count)")
+    assert "the other cells (kf_gm, kf_trim) and the levels above them as the schematics cir/{cell}.spice" in text
+
+
+def test_netlists_of_the_yield_configuration():
+    assert "build/layout/kf_core.extracted.spice" in spread.netlists("tb/yield.toml")
+
+
+def test_netlists_refuse_a_configuration_without_an_extraction(tmp_path):
+    library = '[library]\ncells = ["kf_gm", "kf_core"]\nschematic = "cir/{cell}.spice"\n'
+    cases = {"schematic.toml": library,
+             "unnamed.toml": library + '[[cell]]\nname = "kf_core"\nlayout = "build/layout/kf_core.gds"\n',
+             "unknown.toml": library + '[[cell]]\nname = "kf_core"\nlayout = "a.gds"\nextracted = "a.spice"\n'
+                                       'parasitics = "r"\n',
+             "lost.toml": 'include = ["tests/cases/none.toml"]\n' + library,
+             "garbled.toml": library + "[[cell]\n"}
+    for name, text in cases.items():
+        (tmp_path / name).write_text(text)
+        with pytest.raises(MeasureError):
+            spread.netlists(tmp_path / name)
+    with pytest.raises(MeasureError, match="cannot read"):
+        spread.netlists(tmp_path / "none.toml")
+
+
+def test_netlists_name_a_resistance_extraction(tmp_path):
+    (tmp_path / "rc.toml").write_text('[library]\ncells = ["kf_gm", "kf_core"]\nschematic = "cir/{cell}.spice"\n'
+                                      '[[cell]]\nname = "kf_core"\nlayout = "a.gds"\nextracted = "a.spice"\n'
+                                      'parasitics = "rc"\n')
+    assert spread.netlists(tmp_path / "rc.toml").startswith(
+        "kf_core as the merged resistance and capacitance extraction a.spice")

@@ -4,9 +4,11 @@ import pathlib
 
 from kanfilt import synth
 
-UNIT_GM = 14.96e-6
+# the unit gm sits about 7 % under its typical value at code 32, and the trim step is 16 %, so that the
+# slowest and the fastest corner's searched codes stand equally far from the ends of the code range
+UNIT_GM = 13.98e-6
 UNIT_CAPACITANCE = UNIT_GM / (2 * synth.OMEGA)
-TRIM_STEP = 0.12
+TRIM_STEP = 0.16
 TRIM_GROUPS = 3
 GATE_FF_PER_FINGER = 32.0
 LOAD_FF = 200.0

@@ -18,9 +18,9 @@ TRIM_SIDE_FF_PER_UNIT = 8.6
 
 def units():
     # about half the filter's mean state capacitance at trim 10, in unit cells
-    # 47 base units and groups of 7 give the drawn core's trim step from 10 to 11 (14.4 % at tt), where
-    # 46 and 6 left it 1.7 % short
-    return 47, 7
+    # the replica's own wiring and gates add about 2 units, so groups of 8 on 40 base units step it as the
+    # drawn core's groups of 16 % do, 42 and 9 stepped it 1.3 % too far from trim 10 to trim 11
+    return 40, 8
 
 
 def capacitor(name, plus, minus, count):

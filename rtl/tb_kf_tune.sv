@@ -471,8 +471,8 @@ module tb_kf_tune;
     // slow part, the fully trimmed end
     good_search("slow", ss_cold, SLOW_PART, 3, ok, clocks);
 
-    // a fast typical part whose trim 01 crosses at code 36
-    good_search("trim01", tt, crossing_part(tt, 1, 36), 1, ok, clocks);
+    // a slow typical part whose trim 10 crosses at code 36
+    good_search("trim10", tt, crossing_part(tt, 2, 36), 2, ok, clocks);
 
     // ff with passives high, where 10 and 01 at code 32 are fast and trim 00 crosses at code 38
     // bit 5 needs the count at 00 and code 32, since the last trim window (01) was fast

@@ -20,7 +20,7 @@ CASES = [
     "ss_cold",
     "ff_hot",
     "slow",
-    "trim01",
+    "trim10",
     "ff_passives_high",
     "dead",
     "fast",
@@ -29,7 +29,7 @@ CASES = [
     "timeout",
     "known",
 ]
-SEARCHES = ["tt", "ss_cold", "ff_hot", "slow", "trim01", "ff_passives_high", "fast"]
+SEARCHES = ["tt", "ss_cold", "ff_hot", "slow", "trim10", "ff_passives_high", "fast"]
 
 # last slow code of each trim value and the slope of the law, a corner each
 LAST_SLOW = {
@@ -39,13 +39,13 @@ LAST_SLOW = {
 }
 
 # trim and code that the law gives, the slow part at 0.95 and the fast part at 1.1
-# trim01 and ff_passives_high take the part that puts their trim's crossing half a code above codes 36 and 38
+# trim10 and ff_passives_high take the part that puts their trim's crossing half a code above codes 36 and 38
 ANSWERS = {
     "tt": ("10", 35),
     "ss_cold": ("11", 50),
     "ff_hot": ("00", 25),
     "slow": ("11", 55),
-    "trim01": ("01", 36),
+    "trim10": ("10", 36),
     "ff_passives_high": ("00", 38),
     "fast": ("00", 16),
 }
@@ -167,7 +167,7 @@ def test_every_trim_and_its_windows_on_the_replica_table(bench):
     found = results(bench.stdout)
     assert {found[name][1][0] for name in SEARCHES} == {"00", "01", "10", "11"}
     assert found["ff_passives_high"][1] == ("00", 38)
-    assert found["tt"][1] == ("10", 34)
+    assert found["tt"][1] == ("01", 39)
     counted = windows(bench.stdout)
     for name in SEARCHES:
         assert counted[name] == ((8 if found[name][1][0] == "00" else 7),) * 2 + (0,), name
@@ -321,7 +321,7 @@ def test_every_window_counted_again_is_caught(tmp_path, table):
           "bit 5 always counted again")
     result = run_bench(tmp_path, table)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert failed(result.stdout) == {"tt", "ss_cold", "slow", "trim01"}
+    assert failed(result.stdout) == {"tt", "ss_cold", "slow", "trim10"}
     assert windows(result.stdout)["tt"] == (8, 7, 1)
 
 

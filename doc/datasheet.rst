@@ -120,34 +120,34 @@ The receiver's controller wakes the filter (en high), then raises start and en o
      - Decided at
    * - 0
      - 10, 32
-     - 574
-     - 50.45 us
+     - 514
+     - 48.23 us
    * - 1
-     - 11, 32
-     - 503
-     - 74.02 us
+     - 01, 32
+     - 596
+     - 76.17 us
    * - 2
-     - 10, 48
-     - 449
-     - 95.08 us
+     - 01, 48
+     - 466
+     - 98.08 us
    * - 3
-     - 10, 40
-     - 504
-     - 118.67 us
+     - 01, 40
+     - 523
+     - 122.58 us
    * - 4
-     - 10, 36
-     - 537
-     - 143.83 us
+     - 01, 36
+     - 558
+     - 148.73 us
    * - 5
-     - 10, 34
-     - 555
-     - 169.83 us
+     - 01, 38
+     - 540
+     - 174.05 us
    * - 6
-     - 10, 35
-     - 546
-     - 195.42 us
+     - 01, 39
+     - 532
+     - 198.98 us
 
-The search began 0.11 us after start rose and ended with code 34 and trim 10 at 195.4 us, where the cutoff was 0.998 MHz. Step 1 found trim 11 fast, so trim 10 was kept, and its count at code 32 in step 0 also kept code bit 5.
+The search began 0.11 us after start rose and ended with code 39 and trim 01 at 199.0 us, where the cutoff was 0.993 MHz. Step 0 found trim 10 fast at code 32 (514 against the threshold of 524), so step 1 tried trim 01, whose slow count kept it and also kept code bit 5.
 
 Electrical characteristics
 --------------------------
@@ -167,58 +167,58 @@ Unless its source column names another run, every figure comes from the sign-off
      - Source
    * - cutoff, -3 dB, after the search
      - limit 0.95 to 1.05 MHz
-     - 0.998
-     - 0.998
-     - 1.000
+     - 0.988
+     - 0.993
+     - 0.993
      - MHz
      - extracted core, filter bench
    * - cutoff, 8 mismatch samples
      - tt, limit 0.95 to 1.05 MHz
-     - 0.990
+     - @@
      -
-     - 1.016
+     - @@
      - MHz
      - extracted core, filter bench
    * - cutoff before the search
      - code 32, trim 10
-     - 0.519
-     - 0.965
-     - 1.458
+     - 0.526
+     - 1.028
+     - 1.572
      - MHz
      - extracted core, filter bench
    * - code, trim found
      -
      -
-     - 34, 10
+     - 39, 01
      -
      -
-     - extracted core, filter bench (55, 11 at ss_cold and 19, 00 at ff_hot)
+     - extracted core, filter bench (51, 11 at ss_cold and 16, 00 at ff_hot)
    * - attenuation at 3 MHz
      - limit 24 dB or more
-     - 27.9
+     - 28.1
      - 28.6
      - 28.6
      - dB
      - extracted core, filter bench
    * - passband gain at 200 kHz
      - after wake
-     - 4.27
-     - 5.06
-     - 5.35
+     - 4.16
+     - 5.03
+     - 5.43
      - dB
      - extracted core, filter bench
    * - HD3
      - 200 mVpp at 200 kHz, limit -35 dBc
-     - -52.4
-     - -47.0
-     - -46.1
+     - -51.2
+     - -48.4
+     - -45.7
      - dBc
      - extracted core, filter bench
    * - output noise
      - 1 kHz to 2 MHz, limit 200 uVrms
      - 105
-     - 109
-     - 109
+     - 105
+     - 110
      - uVrms
      - extracted core, filter bench (.noise)
    * - dynamic range
@@ -246,13 +246,13 @@ Unless its source column names another run, every figure comes from the sign-off
      -
      - 0.68
      - 0.73
-     - 0.77
+     - 0.78
      - us
      - extracted core, filter bench
    * - active current
      - tt, replica off, limit 1.0 mA
      -
-     - 0.528
+     - 0.600
      -
      - mA
      - extracted core, filter bench
@@ -260,48 +260,48 @@ Unless its source column names another run, every figure comes from the sign-off
      - ff_hot, with kf_tune, limit 2 uA
      -
      -
-     - 0.094
+     - @@
      - uA
      - schematic and routed kf_tune, sleep bench
    * - regulator phase margin
      - worst of 3 codes and 3 loads, limit 45 degrees
-     - 71.6
+     - 71.5
      - 73.5
-     - 76.0
+     - 76.1
      - degrees
      - schematic, ldo bench
    * - replica start-up
      - code 32, trim 10, limit 20 us
-     - 0.6
-     - 3.1
-     - 5.5
+     - 0.5
+     - 2.8
+     - 2.8
      - us
      - schematic, replica bench
    * - search time
      - from start to done
-     - 195
-     - 195
-     - 266
+     - 197
+     - 199
+     - 247
      - us
      - typical from make search-record, minimum and maximum from the logic bench on the model's replica table at the three corners
    * - model against transistors
      - cutoff at the model's code and trim, limit 3 %
-     - 0.02
-     - 0.30
-     - 0.36
+     - 0.00
+     - 0.06
+     - 0.57
      - %
      - model against the extracted core, model bench
    * - setup slack of kf_tune
      - ss, 100 C, 1.60 V, 5 % derate
      -
-     - 11.70
+     - @@
      -
      - ns
      - routed kf_tune, flow bench
    * - hold slack of kf_tune
      - ff, -40 C, 1.95 V, 5 % derate
      -
-     - 0.175
+     - @@
      -
      - ns
      - routed kf_tune, flow bench
@@ -338,7 +338,7 @@ Input drive. The input cell gb3 loads each input with its gate capacitance only.
 
 Load. The output is the first state node, whose capacitor absorbs 0.2 pF a side, the next stage's input. A larger load lowers the cutoff after the search, since the replica does not see it.
 
-Wiring. The rail and vss straps of kf_core are labelled at both ends of the band and must be fed at both. On signoff's extraction with wire resistance the core alone reads its cutoff 1.4 % lower at tt, 4.2 % lower at ss_cold and 0.1 % lower at ff_hot than on the capacitance-only netlist that the filter bench and the search's threshold use (``make core-resistance``, runs/core_resistance.txt). The replica does not see the state tracks' resistance, so at ss_cold the cutoff after the search is expected about 4 % below the table's figure.
+Wiring. The rail and vss straps of kf_core are labelled at both ends of the band and must be fed at both. On signoff's extraction, with every finger its own device, wire resistance lowers the core's cutoff by @@ % at tt, ss_cold and ff_hot (``make core-resistance``, runs/core_resistance.txt), about 1.0 % of it on the state tracks in the band. The filter bench and the search's threshold use the capacitance-only netlist, and the replica does not see the tracks' resistance, so on the chip the cutoff after the search is expected that much below the table's figure.
 
 Clock. kf_tune needs a 32 MHz clock synchronous with en and start, which must change only while clk is high. The clock may run all the time, since the block gates it. The count scales with the clock, so a clock off by 1 % moves the cutoff by 1 %.
 

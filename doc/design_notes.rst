@@ -244,12 +244,27 @@ With the straps in place and the largest cells at the two fed ends (gb3, g23, g1
 Cutoff lowered by the state tracks
 ----------------------------------
 
-With all state drops to the bus at one place near the left end of the band, the extraction with resistance put the core's cutoff 2.6, 5.5 and 1.2 % below the capacitance-only netlist at tt, ss_cold and ff_hot (scratch ``signoff sim`` of the core bench at the rails of the earlier search). The capacitor current of each state runs along the band's 0.3 um tracks to the drop and then along the bus to the array's columns. The drops now repeat every ten columns of the array, which leaves 1.4, 4.2 and 0.1 % (runs/core_resistance.txt), against an aim of 0.5 %. The whole-circuit benches and the search's threshold use the capacitance-only netlist, so at ss_cold the filter on the chip is expected about 4 % below the filter bench's figure. Wider state tracks on metal 3 over the band, or a drop under every cell, are the next step. The core's cutoff row with resistance holds at every corner, at 0.959 MHz at ss_cold.
+With all state drops to the bus at one place near the left end of the band, the extraction with resistance put the core's cutoff 2.6, 5.5 and 1.2 % below the capacitance-only netlist at tt, ss_cold and ff_hot (scratch ``signoff sim`` of the core bench at the rails of the earlier search). The capacitor current of each state runs along the band's 0.3 um tracks to the drop and then along the bus to the array's columns. The drops now repeat every ten columns of the array. The record of that drawing read 1.4, 4.2 and 0.1 %, but it set signoff's extraction, in which every finger is its own device, against the merged netlist, so it also held the difference of the two device descriptions (see Merged fingers given a wide device's corner shift). On the same devices, wire resistance lowers the cutoff by about 1.4 % at every corner, 1.0 % of it on the state tracks, and the replica sees none of it (runs/core_resistance.txt). Wider state tracks on metal 3 over the band and a drop under every cell are the next step.
+
+Merged fingers given a wide device's corner shift
+-------------------------------------------------
+
+The netlists described each transistor of N drawn fingers as one device of w = N um and nf = N. The kit's corner shift of the threshold is a function of the instance's width, so such a device took the shift of a wide transistor, about 15 mV less on the pfet at ss and ff than the 1 um fingers that are drawn. In the finger test (tests/test_fingers.py), 14 fingers of pfet_01v8_lvt 1/0.35 at ss_cold carried 73.6 uA as 14 devices and 8.1 % more as one merged device, and at ff_hot 2.9 % less. Every ss and ff figure of the whole circuit stood on the merged description, and the searched codes with it. Every transistor is now written as one finger's width with nf = 1 and m and mult equal to its finger count, in the schematics, the typed-out netlists and the merged extraction of the core, so the corner shift is a finger's and the mismatch is the whole device's. The test runs in CI.
+
+Code room on per-finger devices
+-------------------------------
+
+On per-finger devices the searches ended at code 34 and trim 10 at tt, 57 and 11 at ss_cold, and 17 and 00 at ff_hot (``signoff sim`` of the filter bench at each corner, extracted core), so ss_cold kept only 6 codes to the top and its mismatch samples, which spread about 3 codes, would reach code 60. A move of the base capacitance alone cannot give both ends 8 codes, because one code moves the cutoff about 1.9 % at ss_cold's codes and 1.3 % at ff_hot's. The trim step was raised from 12 to 16 % of the whole state, and the unit gm of the capacitor sizing lowered from 14.96 to 13.98 uS, which makes every state capacitor 7 % smaller. The replica's groups of 9 on 42 base units then stepped it 20.5 % from trim 10 to trim 11 against the core's 18.9 %, and groups of 8 on 40 base units step it 19.0 % (the yield deck at tt without mismatch). The searches now end at code 39 and trim 01 at tt, 51 and 11 at ss_cold, and 16 and 00 at ff_hot, with cutoffs of 0.993, 0.992 and 0.988 MHz. The larger step leaves the ratio error of C2 and C3 against C1 within 1.6 % at every trim value, where it was within 1.5 % (make extract).
 
 Replica trim step short of the new groups
 -----------------------------------------
 
 With the core's trim groups sized to 12 % of the whole state, the replica's groups of 6 on 46 base units, with the wiring of the new drawing, moved the replica by 12.5 % from trim 10 to trim 11 at code 32 against 14.4 % for the core (the yield deck at tt without mismatch, ``signoff sim tb/yield.toml spread``). Groups of 7 on 47 base units move it 14.3 %. The search's threshold was then calibrated again at tt from the same deck, where code 32 and trim 10 count 574.1 at a core cutoff of 0.9651 MHz and code 33 counts 564.4. The count for 1.000 MHz is 554.0, and half a code below it is 549.
+
+Threshold on per-finger devices
+-------------------------------
+
+With every finger its own device and before the code map moved, the yield deck at tt without mismatch (``signoff sim tb/yield.toml spread`` at code 32 and trim 10) gave the same count as before, 574.1 at a core cutoff of 0.9651 MHz, and the threshold stayed 549. With the new capacitors and replica the same deck at code 30 and trim 10 counts 532.7 at a core cutoff of 0.9933 MHz, and code 31 counts 523.4 at 1.0106 MHz. The count for 1.000 MHz is 529.0, and half a code below it is 524, the threshold of kf_tune.
 
 Yield split by cause
 --------------------

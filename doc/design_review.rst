@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, faults T1 to T5 those of the review of the revision after the first cut, faults W1 to W11 those of the review of the drawn core and the signed-off circuit and of its revision, and faults D1 to D8 were found while building and measuring. Unless a row names another run, its figures come from the sign-off run of CI (``signoff run`` on signoff/kanfilt.toml and signoff/kf_core.toml), with the core extracted and the other blocks as schematics.
+The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, faults T1 to T5 those of the review of the revision after the first cut, faults W1 to W11 those of the review of the drawn core and the signed-off circuit and of its revision, faults F1 to F5 those of the review of the device description and of the revised core, and faults D1 to D8 were found while building and measuring. Unless a row names another run, its figures come from the sign-off run of CI (``signoff run`` on signoff/kanfilt.toml and signoff/kf_core.toml), with the core extracted and the other blocks as schematics.
 
 First measurement of the rail span
 ----------------------------------
@@ -175,6 +175,31 @@ Review table
      - risks area, strap resistance
      - The smallest interleaved blocks that the rules allow (W3).
      - DRC and LVS of the drawn core. The band is 1,056 um long, and the straps still give about 6 ohm end to end.
+   * - F1
+     - The netlists gave each merged device of N fingers (w = N, nf = N) the kit's corner shift of a wide transistor, about 15 mV less on the pfet at ss and ff than a drawn 1 um finger gets. The core alone at the searched rails read 0.997, 1.001 and 0.999 MHz at tt, ss_cold and ff_hot on the merged netlist and 0.997, 0.972 and 1.013 MHz with each finger its own device, and ss_cold's search would end about 2 codes higher on the chip.
+     - blocks cutoff (code room), and the truth of every corner figure
+     - Every transistor is written as one finger's width with nf = 1 and m and mult equal to its finger count, in the schematics, the typed-out netlists and the merged extraction. The threshold, the code map, the crossings and the yield were run again on that description.
+     - tests/test_fingers.py in CI: 14 fingers in that form carry the current of 14 separate 1 um devices within 0.1 % at ss_cold and ff_hot, and one wide pfet does not (8.1 % more at ss_cold). ``make core-resistance`` sets the merged netlist beside signoff's per-finger extraction, which agree within 0.001 % in cutoff and gain at every corner (runs/core_resistance.txt). The searches now end at codes 39, 51 and 16 (see the design notes, Code room on per-finger devices). LVS of the core in the sign-off run of signoff/kf_core.toml.
+   * - F2
+     - Wire resistance lowers the core's cutoff by about 1.4 % at every corner, 1.0 % of it on the state tracks (at ss_cold, scaling the state nets' resistors down a thousandfold gave +1.0 %, the rail's and vss's +0.25 %), while the documents laid 4.2 % at ss_cold on the tracks, most of which was F1. The replica sees none of it, so the search lands about 1.4 % low.
+     - risks cutoff (a systematic 1.4 % of the 5 %)
+     - The documents give the cause. The redrawn core, with a drop at every cell and wider state tracks, is open.
+     - ``make core-resistance`` on the per-finger extraction with and without resistance, on the same devices, at every corner: -1.64, -1.37 and -1.64 % at tt, ss_cold and ff_hot, and -0.065 to -0.076 dB of gain (runs/core_resistance.txt). The aim of 0.5 % is missed and stands in signoff/pending. The core's cutoff row with resistance in signoff/kf_core.toml.
+   * - F3
+     - The core's mismatch term is the pfet stack, which carries 80 to 87 % of a finger's gm variance.
+     - risks cutoff yield (sigma aim 1.2 %)
+     - More pfet gate area at the same W / L, in the redrawn core. Not done yet, and the sigma aim stays in signoff/pending.
+     - ``make yield`` at tt, ss_cold and ff_hot, 60 samples each (runs/yield.txt).
+   * - F4
+     - The yield record gave the sigma of the summed error as its headline, which carries a chance covariance of independent terms, booked the nominal part's rounding as systematic, did not sample tt, and did not say which netlist it used.
+     - risks decisions taken on noise
+     - The record states the root-sum-square of the replica, core and rounding sigmas with its 90 % interval from the chi-square distribution, the mean error across parts as the systematic term, the nominal part's own rounding apart, samples tt as well, 60 samples a corner, and names the netlists of its configuration.
+     - tests/test_spread.py (known sigmas and intervals, both orders of the worst sample, a missing nominal, a garbled configuration). ``make yield`` (runs/yield.txt).
+   * - F5
+     - Smaller faults: the README said that the model's code and trim were the transistor search's at every corner while its own table gave 18 and 00 against 19 and 00 at ff_hot; the dummies stand 2.25 um from their groups against 0.27 um inside them; a layout comment said that no state current runs far, untrue for x1 and gb3; each AC of the core on the resistance extraction swept 161 points; CI took 2,980 s and 220.7 CPU-minutes in a fresh clone on a loaded machine.
+     - minor
+     - The documents follow the runs. The core bench takes its gain at 10 kHz alone and the cutoff from a band of 0.8 to 1.25 MHz, and fails where the cutoff falls outside it. The two sign-off configurations run side by side, each with its time printed.
+     - The README and the datasheet name their runs. ``.ci/run`` prints its wall time, the CPU time of its simulations, and the time of each sign-off run.
    * - D2
      - The HD3 measurement took its FFT from t = 0 through the filter's start transient and read 4 dB worse than the settled periods (-43.0 against -47.2 dBc at tt).
      - risks hd3

@@ -594,8 +594,8 @@ def unit_cell(drawing, x, y, top, bottom, channel, dummy=False):
 
 
 # whole units against the sizing, each state at trim 10 with its extracted parasitics (make extract):
-# C2 -0.28 % and C3 +0.41 % against C1, the groups of 11, 14 and 13 units step 12.5, 11.7 and 11.6 % of
-# each whole state, so the ratio error is -1.7 to +1.5 % over the four trims (printed by make extract)
+# C2 -0.95 % and C3 -0.81 % against C1, the groups of 13, 18 and 17 units step 15.5, 15.9 and 16.2 % of
+# each whole state, so the ratio error is -1.6 to +0.2 % over the four trims (printed by make extract)
 def array(drawing, capacitors, origin):
     grid, columns = place(capacitors, ARRAY_ROWS)
     x0, y0 = origin

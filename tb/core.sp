@@ -29,9 +29,9 @@ print gain_db
 let corner = gain_db - 3.0103
 set corner = $&corner
 
-* band around the cutoff
+* band around the cutoff, a little wider than the cutoff row's limits
 * steps of 1.16 % put a straight line between points within 0.004 % of the -3 dB point
-ac dec 200 0.8meg 1.25meg
+ac dec 200 0.93meg 1.08meg
 let response = db(v(outp) - v(outn))
 let last = length(response) - 1
 * a cutoff outside the band leaves f3db_hz unset, and the line that reads it fails the run

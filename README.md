@@ -19,39 +19,39 @@ The block's reference, with its pins, search sequence, electrical table, curves 
 
 ## Results
 
-Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.toml` and `signoff run signoff/kf_core.toml`, the runs that CI makes) at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low). The core kf_core is drawn, and every bench simulates its extracted netlist (Magic's capacitance extraction with the parallel fingers merged back into one device). Every other block is simulated as its schematic with estimated wire loads. Mismatch rows are 8 fixed-seed samples at tt. The filter bench first runs the whole search with kf_tune itself in the loop (Icarus through ngspice's d_cosim), then measures with the code that kf_tune found.
+Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.toml` and `signoff run signoff/kf_core.toml`, the runs that CI makes) at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low). The core kf_core is drawn, and every bench simulates its extracted netlist (Magic's capacitance extraction with the parallel fingers merged back into one device of one finger's width, nf = 1, and m and mult equal to the finger count). Every transistor of the schematics is written in the same form, so that the kit's corner shift is that of a drawn 1 um finger and the mismatch that of the whole device. Every other block is simulated as its schematic with estimated wire loads. Mismatch rows are 8 fixed-seed samples at tt. The filter bench first runs the whole search with kf_tune itself in the loop (Icarus through ngspice's d_cosim), then measures with the code that kf_tune found.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| code and trim found | | 34, 10 | 55, 11 | 19, 00 | extracted core |
-| -3 dB cutoff after the search | 0.95 to 1.05 MHz | 0.998 MHz | 1.000 MHz | 0.998 MHz | extracted core |
-| same, 8 mismatch samples | 0.95 to 1.05 MHz | 0.990 to 1.016 MHz | | | extracted core |
-| cutoff at code 32, trim 10 (untrimmed) | printed | 0.965 MHz | 0.519 MHz | 1.458 MHz | extracted core |
-| attenuation at 3 MHz | 24 dB or more | 28.6 dB | 28.6 dB | 27.9 dB | extracted core |
-| HD3, 200 mVpp at 200 kHz | -35 dBc or less | -47.0 dBc | -46.1 dBc | -52.4 dBc | extracted core |
+| code and trim found | | 39, 01 | 51, 11 | 16, 00 | extracted core |
+| -3 dB cutoff after the search | 0.95 to 1.05 MHz | 0.993 MHz | 0.992 MHz | 0.988 MHz | extracted core |
+| same, 8 mismatch samples | 0.95 to 1.05 MHz | @@ | | | extracted core |
+| cutoff at code 32, trim 10 (untrimmed) | printed | 1.028 MHz | 0.526 MHz | 1.572 MHz | extracted core |
+| attenuation at 3 MHz | 24 dB or more | 28.6 dB | 28.5 dB | 28.1 dB | extracted core |
+| HD3, 200 mVpp at 200 kHz | -35 dBc or less | -48.4 dBc | -45.7 dBc | -51.2 dBc | extracted core |
 | same, 8 mismatch samples | -35 dBc or less | -47.3 to -46.8 dBc | | | extracted core |
-| output noise, 1 kHz to 2 MHz | 200 uVrms or less | 109 uVrms | 105 uVrms | 109 uVrms | extracted core |
-| error against the settled waveform from 4 us after enable | 6 % or less | 0.0007 % | 0.0009 % | 0.0003 % | extracted core |
-| time from enable to within 6 % | printed | 0.73 us | 0.77 us | 0.68 us | extracted core |
-| passband gain at 200 kHz after wake | 3.77 to 5.77 dB | 5.06 dB | 5.35 dB | 4.27 dB | extracted core |
-| active current, replica off | 1.0 mA or less | 0.528 mA | | | extracted core |
-| sleep current, with kf_tune holding its setting | 2 uA or less | | | 0.094 uA | schematic, and kf_tune as routed on the kit's cell netlists |
-| regulator phase margin, worst of 9 cases | 45 degrees or more | 73.5 deg | 76.0 deg | 71.6 deg | schematic |
-| replica start-up at code 32 and trim 10 | 20 us or less | 3.1 us | 5.5 us | 0.6 us | schematic |
-| replica amplitude, peak differential, at code 32 and trim 10 | printed | 137 mV | 129 mV | 124 mV | schematic |
+| output noise, 1 kHz to 2 MHz | 200 uVrms or less | 105 uVrms | 110 uVrms | 110 uVrms | extracted core |
+| error against the settled waveform from 4 us after enable | 6 % or less | 0.0008 % | 0.0009 % | 0.0003 % | extracted core |
+| time from enable to within 6 % | printed | 0.73 us | 0.78 us | 0.68 us | extracted core |
+| passband gain at 200 kHz after wake | 3.77 to 5.77 dB | 5.03 dB | 5.43 dB | 4.16 dB | extracted core |
+| active current, replica off | 1.0 mA or less | 0.600 mA | | | extracted core |
+| sleep current, with kf_tune holding its setting | 2 uA or less | | | @@ | schematic, and kf_tune as routed on the kit's cell netlists |
+| regulator phase margin, worst of 9 cases | 45 degrees or more | 73.5 deg | 76.1 deg | 71.5 deg | schematic |
+| replica start-up at code 32 and trim 10 | 20 us or less | 2.8 us | 1.2 us | 0.5 us | schematic |
+| replica amplitude, peak differential, at code 32 and trim 10 | printed | 137 mV | 140 mV | 112 mV | schematic |
 | smallest step of the DAC's taps over all codes | printed | 3.54 mV | 3.55 mV | 3.54 mV | schematic, `signoff sim` of the dac bench |
 | passband gain of the core alone at 10 kHz, with wire resistance | 3.77 to 5.77 dB | 4.91 dB | 5.24 dB | 4.12 dB | extracted core with resistance |
 | cutoff of the core alone at the searched rail and trim, with wire resistance | 0.95 to 1.05 MHz | 0.983 MHz | 0.959 MHz | 0.997 MHz | extracted core with resistance |
-| model cutoff against the transistors' at the model's code and trim | 3 % or less | 0.30 % | 0.02 % | 0.36 % | model against the extracted core |
-| model's code and trim, from kf_tune's RTL on the model's replica table | | 34, 10 | 55, 11 | 18, 00 | model |
+| model cutoff against the transistors' at the model's code and trim | 3 % or less | 0.06 % | 0.57 % | 0.00 % | model against the extracted core |
+| model's code and trim, from kf_tune's RTL on the model's replica table | | 39, 01 | 51, 11 | 16, 00 | model |
 | logic bench failures, on the model's replica table | 0 | 0 | | | RTL in Icarus |
 | setup slack of the routed kf_tune, ss, 100 C, 1.60 V, 5 % derate | 0 ns or more | 11.70 ns | | | routed kf_tune |
 | hold slack of the routed kf_tune, ff, -40 C, 1.95 V, 5 % derate | 0 ns or more | 0.175 ns | | | routed kf_tune |
 | routing, antenna and electrical violations of the routed kf_tune | 0 | 0 | | | routed kf_tune |
 
-Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The three planted faults (the regulator's Miller node, an inverted search decision, and the cell g23 drawn with g32's finger count) are each caught by the row they aim at, and the layout fault of the core by LVS. signoff prints these rows as met on the schematic, because every block but the core stays a schematic, and its note names those blocks. The DAC's bench has no row, so the sign-off run leaves it out, and its figures come from `signoff sim signoff/kanfilt.toml dac` at the three corners. The stretch rows are printed and gate nothing: the cutoff is within 2 % at every corner, and HD3 reaches -45 dBc at every corner. The figures of the extracted core cover cutoff, attenuation, HD3 and noise at every corner. The model bench fits the Verilog-A model from block simulations at each corner, runs kf_tune's RTL in Icarus on its fitted replica table, and compares its cutoff with the transistors' at the code and trim that it found, which are those of the transistor search at every corner. The flow figures come from OpenSTA on the routed kf_tune with one library corner loaded at a time. The core's own configuration, signoff/kf_core.toml, signs off on signoff's extraction with wire resistance, with the core's passband gain and cutoff at the rail and trim that the search finds at each corner.
+Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The three planted faults (the regulator's Miller node, an inverted search decision, and the cell g23 drawn with g32's finger count) are each caught by the row they aim at, and the layout fault of the core by LVS. signoff prints these rows as met on the schematic, because every block but the core stays a schematic, and its note names those blocks. The DAC's bench has no row, so the sign-off run leaves it out, and its figures come from `signoff sim signoff/kanfilt.toml dac` at the three corners. The stretch rows are printed and gate nothing: the cutoff is within 2 % at every corner, and HD3 reaches -45 dBc at every corner. The figures of the extracted core cover cutoff, attenuation, HD3 and noise at every corner. The model bench fits the Verilog-A model from block simulations at each corner, runs kf_tune's RTL in Icarus on its fitted replica table, and compares its cutoff with the transistors' at the code and trim that it found. In this run those are the transistor search's at all three corners, but the model's table is not the transistors' and may round to a neighbouring code, as it did at ff_hot before (18 against 19). The flow figures come from OpenSTA on the routed kf_tune with one library corner loaded at a time. The core's own configuration, signoff/kf_core.toml, signs off on signoff's extraction with wire resistance, with the core's passband gain and cutoff at the rail and trim that the search finds at each corner.
 
-`make core-resistance` records the core with and without wire resistance (runs/core_resistance.txt). Resistance lowers the core's cutoff by 1.4, 4.2 and 0.1 % at tt, ss_cold and ff_hot and its gain by 0.06, 0.01 and 0.18 dB, against aims of 0.5 % and 0.1 dB, because the state currents still run along thin tracks in the band. The first drawing, with its one-ended met1 supply lines, read 3.7, 6.5 and 2.2 % lower and 0.60 to 0.87 dB lower (runs/core_resistance_first_drawing.txt). `make yield` splits the cutoff after the search of 30 mismatch samples at ss_cold and ff_hot into replica, core and rounding terms on short runs. It predicts a sigma of 1.62 % at ss_cold and 1.12 % at ff_hot (runs/yield.txt, 1.17 and 0.81 % before the revision in runs/yield_before.txt), with the core's cutoff at a fixed setting the largest term (1.34 and 0.86 %) and the replica's own only 0.40 and 0.25 %. The aim of 1.2 % is missed at ss_cold, which signoff/pending lists. It holds nothing else.
+`make core-resistance` records the core alone at the searched rails and trims on signoff's extraction, with every finger its own device, without and with wire resistance, and on the merged netlist beside them (runs/core_resistance.txt). The merged netlist reads the per-finger extraction's cutoff and gain within 0.001 % at every corner. Wire resistance lowers the cutoff by 1.64, 1.37 and 1.64 % at tt, ss_cold and ff_hot and the gain by 0.065, 0.052 and 0.076 dB, against aims of 0.5 % and 0.1 dB. The design review (fault F2) traced about 1.0 % of it at ss_cold to the state tracks and drops of the band and about 0.25 % to the rail and vss straps, by runs with those resistors scaled down a thousandfold on the earlier code map, and that split was not run again here. The replica sees none of it, so on the chip the search lands about that much low. The record of the earlier drawing laid 4.2 % at ss_cold on the tracks, but it set the per-finger extraction against the merged description, which gave every ss and ff device a wide transistor's corner shift (see the design notes). The redrawn core is to meet the 0.5 % aim, which signoff/pending lists. @@YIELD
 
 The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt, which was last run on the first drawing of the core and not again after this revision, whose spread `make yield` records instead. They gave a cutoff of 0.963 to 1.029 MHz at ss_cold and 0.970 to 1.007 MHz at ff_hot, and HD3 of -45.9 dBc or less. At the six crossings every binding row held, and the cutoff after the search lay between 0.983 and 1.003 MHz, with the slowest crossing (ss, 1.9 V, 0 C) at code 54 and the fastest (ff, 1.7 V, 70 C) at code 19, so each keeps at least 9 codes to the ends. The one row that the run judged out of its corner, the active current, read 1.055 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 39 at trim 00. The specification sets that row at typical alone, so no row fails, and the case is stated here and in the design review. Its sleep figures hold the routed kf_tune, 0.094 uA at most.
 
@@ -63,7 +63,7 @@ The plot is written by `python3 -m kanfilt.plots` from the filter runs of the si
 
 ![Layout of kf_core](doc/layout.png)
 
-The drawn core, 1,057 by 132 um, written by `make layout-png` from the GDS that `make layout` draws. The transconductor band runs along the top under two metal 4 straps (rail and vss, fed at both ends), with the trim switches and kf_trim at its left end, and the array of 504 unit MIM cells (362 in use, 142 dummies) fills the lower part. Each state pair runs between vss shields, and the state nodes drop from the band to the array's bus every ten columns.
+The drawn core, 1,057 by 132 um, written by `make layout-png` from the GDS that `make layout` draws. The transconductor band runs along the top under two metal 4 straps (rail and vss, fed at both ends), with the trim switches and kf_trim at its left end, and the array of 522 unit MIM cells (358 in use, 164 dummies) fills the lower part. Each state pair runs between vss shields. Each cell's two signal inverters and its common-mode inverters are interleaved at a finger gap of 0.27 um, with a dummy finger 2.25 um beyond each end of every group. The state nodes drop from the band to the array's bus every ten columns along the whole band, so g12, the only driver of x1, stands 58 to 140 um from its first drop, and gb3's last drops land beyond the array's last column.
 
 ## Blocks
 
@@ -112,10 +112,11 @@ Two commands set up and run the project, `make` for the main job and `make check
 | `make check` | the tests (`make test`: synthesis, measurement, extraction, logic bench, model fit and search, routed netlist), the drawn and extracted core and its side balance, kf_tune through the OpenROAD flow, then `signoff run` on each configuration in signoff/ |
 | `make layout`, `make extract`, `make layout-png` | the GDS of kf_core, its merged-finger extraction, and doc/layout.png, all under build/ but the picture |
 | `make search-record` | the full transistor search at tt, recorded in runs/search_tt.txt |
-| `make crossings` | the replica, ldo, sleep and filter benches at the six crossings of the specification's ranges, recorded in runs/crossings.txt |
+| `make crossings` | the replica, ldo, sleep and filter benches at the six crossings of the specification's ranges, with the regulator's rail at each code and load, recorded in runs/crossings.txt |
 | `make mismatch-corners` | 8 mismatch samples of the filter bench at ss_cold and ff_hot, recorded in runs/mismatch_corners.txt |
-| `make core-resistance` | the core bench at the searched rails on the merged capacitance-only netlist and on signoff's extraction with resistance, recorded in runs/core_resistance.txt |
-| `make yield` | the replica and the core of 30 mismatch samples at ss_cold and ff_hot at the searched setting, the cutoff after the search predicted and split into replica, core and rounding, recorded in runs/yield.txt |
+| `make core-resistance` | the core bench at the searched rails and trims on signoff's extraction without and with wire resistance (every finger its own device) and on the merged capacitance-only netlist, at every corner, recorded in runs/core_resistance.txt |
+| `make yield` | the replica and the core of 60 mismatch samples at tt, ss_cold and ff_hot at each corner's searched setting, the cutoff after the search predicted and split into replica, core and rounding, with the root-sum-square of the terms and its 90 % interval, recorded in runs/yield.txt |
+| `make regulator` | the ldo and replica benches at the three corners, with each loop's margin and the rail at codes 0, 32 and 63 for each load, recorded in runs/regulator.txt |
 | `make balance` | fails where a state's two sides of the extracted core differ by more than 10 fF to vss (part of `make check`) |
 | `make flow` | kf_tune through the kit's OpenROAD flow, routed under build/flow, and its transistor netlist for the sleep bench |
 | `make model` | the Verilog-A model compiled by OpenVAF into build/model (the model bench compiles its own copy in its run folder) |

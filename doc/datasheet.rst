@@ -338,7 +338,7 @@ Input drive. The input cell gb3 loads each input with its gate capacitance only.
 
 Load. The output is the first state node, whose capacitor absorbs 0.2 pF a side, the next stage's input. A larger load lowers the cutoff after the search, since the replica does not see it.
 
-Wiring. The rail and vss straps of kf_core are labelled at both ends of the band and must be fed at both. On signoff's extraction, with every finger its own device, wire resistance lowers the core's cutoff by @@ % at tt, ss_cold and ff_hot (``make core-resistance``, runs/core_resistance.txt), about 1.0 % of it on the state tracks in the band. The filter bench and the search's threshold use the capacitance-only netlist, and the replica does not see the tracks' resistance, so on the chip the cutoff after the search is expected that much below the table's figure.
+Wiring. The rail and vss straps of kf_core are labelled at both ends of the band and must be fed at both. On signoff's extraction, with every finger its own device, wire resistance lowers the core's cutoff by 1.64, 1.37 and 1.64 % at tt, ss_cold and ff_hot (``make core-resistance``, runs/core_resistance.txt), about 1.0 % of it on the state tracks in the band. The filter bench and the search's threshold use the capacitance-only netlist, and the replica does not see the tracks' resistance, so on the chip the cutoff after the search is expected that much below the table's figure.
 
 Clock. kf_tune needs a 32 MHz clock synchronous with en and start, which must change only while clk is high. The clock may run all the time, since the block gates it. The count scales with the clock, so a clock off by 1 % moves the cutoff by 1 %.
 

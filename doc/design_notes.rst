@@ -269,4 +269,4 @@ With every finger its own device and before the code map moved, the yield deck a
 Yield split by cause
 --------------------
 
-Eight filter runs with mismatch gave a cutoff sigma of 2.03 % at ss_cold, which pointed at the replica. Thirty samples a corner on short runs (``make yield``, runs/yield_before.txt) split it. Mismatch in the DAC and the regulator moves the rail by about 1.8 codes' worth, which moves replica and core alike and cancels in the search, so each term is taken against the nominal moved by the sample's own rail. The core's cutoff at a fixed setting gave 1.15 % at ss_cold and 0.80 % at ff_hot, the rounding to whole codes 0.51 and 0.39 %, and the replica only 0.39 and 0.25 %, for a predicted sigma of 1.17 and 0.81 %. The replica was therefore not grown. After the revision of the core and replica the same target gave 1.62 % at ss_cold and 1.12 % at ff_hot (runs/yield.txt), with the core's term at 1.34 and 0.86 %. The layout changes the order of the devices and so which draw each device takes, which is one reason two records differ; with 30 samples a sigma is itself known to about 13 %. The core's term is the one to act on, by larger common-mode inverters, and that work is still open.
+Eight filter runs with mismatch gave a cutoff sigma of 2.03 % at ss_cold, which pointed at the replica. Thirty samples a corner on short runs (``make yield``, runs/yield_before.txt) split it. Mismatch in the DAC and the regulator moves the rail by about 1.8 codes' worth, which moves replica and core alike and cancels in the search, so each term is taken against the nominal moved by the sample's own rail. The core's cutoff at a fixed setting gave 1.15 % at ss_cold and 0.80 % at ff_hot, the rounding to whole codes 0.51 and 0.39 %, and the replica only 0.39 and 0.25 %, for a predicted sigma of 1.17 and 0.81 %. The replica was therefore not grown. After the revision of the core and replica the same target gave 1.62 % at ss_cold and 1.12 % at ff_hot (runs/yield.txt), with the core's term at 1.34 and 0.86 %. The layout changes the order of the devices and so which draw each device takes, which is one reason two records differ; with 30 samples a sigma is itself known to about 13 %. The core's term is the one to act on, and that work is still open. On per-finger devices and the new code map, 60 samples a corner gave a predicted sigma of 1.19, 1.73 and 0.98 % at tt, ss_cold and ff_hot, with the core's term at 0.99, 1.42 and 0.75 % (runs/yield.txt). The record now states the root-sum-square of the three terms with its 90 % interval and the mean error across parts as the systematic term, because the sigma of the sum carries a chance covariance of independent terms.

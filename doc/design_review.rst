@@ -16,7 +16,7 @@ ss_cold    1.115        above     above     1.429 V   1.384 V
 ff_hot     0.890        1.095 V   1.048 V   1.002 V   below
 =========  ===========  ========  ========  ========  ========
 
-Without the trim the rail would have to span 1.00 to 1.43 V at trim 10, which leaves no margin at either end. The trim step was therefore set to 12 % of the state capacitance, which puts every corner between 1.05 and 1.40 V at its best trim value (ss_cold at trim 11, ff_hot at trim 00).
+Without the trim the rail would have to span 1.00 to 1.43 V at trim 10, which leaves no margin at either end. The trim step was therefore set to 12 % of the state capacitance, which puts every corner between 1.05 and 1.40 V at its best trim value (ss_cold at trim 11, ff_hot at trim 00). On per-finger devices the step was later raised to 16 % and the unit gm of the capacitor sizing lowered to 13.98 uS, so that the slowest and the fastest crossing keep at least 8 codes to the ends (fault F1 and the design notes).
 
 Review table
 ------------
@@ -143,7 +143,7 @@ Review table
    * - W5
      - The trim groups were 10.1, 9.1 and 8.2 % of the whole states, so C3 : C1 moved -3.6 % at trim 00.
      - risks atten_3mhz, response shape
-     - Each group is sized to 12 % of the whole state (MIM base, wiring, gate loads and the output load). The replica takes groups of 7 on 47 base units, which give the core's trim step from 10 to 11 within 0.1 % at tt.
+     - Each group is sized to a fixed share of the whole state (MIM base, wiring, gate loads and the output load), 12 % at first and 16 % since the code map moved (F1). The replica takes groups of 8 on 40 base units, which give the core's trim step from 10 to 11 within 0.1 % at tt.
      - ``make extract`` prints the ratio error at every trim value. C2 and C3 against C1 are off by -1.8 and -1.2 % at trim 00 and +0.6 and +1.4 % at trim 11, against -3.6 % before. The attenuation at 3 MHz at ff_hot (trim 00) is 27.9 dB (filter bench, ``signoff sim``).
    * - W6
      - After the second trim step the search counted again a setting that it had already counted at code 32, 12 to 15 % of its time.
@@ -189,12 +189,12 @@ Review table
      - The core's mismatch term is the pfet stack, which carries 80 to 87 % of a finger's gm variance.
      - risks cutoff yield (sigma aim 1.2 %)
      - More pfet gate area at the same W / L, in the redrawn core. Not done yet, and the sigma aim stays in signoff/pending.
-     - ``make yield`` at tt, ss_cold and ff_hot, 60 samples each (runs/yield.txt).
+     - ``make yield`` at tt, ss_cold and ff_hot, 60 samples each on per-finger devices (runs/yield.txt): the core's term is 0.99, 1.42 and 0.75 %, the replica's 0.34, 0.50 and 0.26 %, and the predicted sigma 1.19, 1.73 and 0.98 %, so the aim is missed at ss_cold and stands in signoff/pending.
    * - F4
      - The yield record gave the sigma of the summed error as its headline, which carries a chance covariance of independent terms, booked the nominal part's rounding as systematic, did not sample tt, and did not say which netlist it used.
      - risks decisions taken on noise
      - The record states the root-sum-square of the replica, core and rounding sigmas with its 90 % interval from the chi-square distribution, the mean error across parts as the systematic term, the nominal part's own rounding apart, samples tt as well, 60 samples a corner, and names the netlists of its configuration.
-     - tests/test_spread.py (known sigmas and intervals, both orders of the worst sample, a missing nominal, a garbled configuration). ``make yield`` (runs/yield.txt).
+     - tests/test_spread.py (known sigmas and intervals, both orders of the worst sample, a missing nominal, a garbled configuration). ``make yield`` (runs/yield.txt) gives the root-sum-square of the terms as 1.15, 1.61 and 0.89 % at tt, ss_cold and ff_hot with their 90 % intervals, the systematic term as +0.23, -0.11 and -0.65 %, and names the merged extraction of the core and the schematics of the other cells.
    * - F5
      - Smaller faults: the README said that the model's code and trim were the transistor search's at every corner while its own table gave 18 and 00 against 19 and 00 at ff_hot; the dummies stand 2.25 um from their groups against 0.27 um inside them; a layout comment said that no state current runs far, untrue for x1 and gb3; each AC of the core on the resistance extraction swept 161 points; CI took 2,980 s and 220.7 CPU-minutes in a fresh clone on a loaded machine.
      - minor
@@ -224,7 +224,7 @@ Review table
      - The corners of the specification do not cover ss at 1.9 V, ff at 1.7 V, the other temperature, or passives against transistors.
      - risks every row
      - The shortest bench of each block at the six crossings, once, outside CI.
-     - ``make crossings``: every binding row held at the six crossings, the cutoff between 0.983 and 1.003 MHz, the replica's start-up at most 5.4 us and the regulator's margin at least 71.0 degrees. The active current, set at typical alone, read 1.055 mA at ff, 1.9 V and 70 C with passives high (code 39, trim 00), over the 1.0 mA that the specification sets at typical (runs/crossings.txt). Its sleep figures hold the routed kf_tune, 0.094 uA at most.
+     - ``make crossings``: every binding row held at the six crossings, the cutoff between 0.987 and 1.008 MHz at codes 17 to 50, the replica's start-up at most 5.1 us and the regulator's margin at least 70.9 degrees. The active current, set at typical alone, read 1.051 mA at ff, 1.9 V and 70 C with passives high (code 37, trim 00), over the 1.0 mA that the specification sets at typical (runs/crossings.txt). Its sleep figures hold the routed kf_tune, 0.094 uA at most.
    * - D7
      - The model's cubic terms, taken from a cell's DC transfer with its input common mode held, read HD3 of -58.0 dBc at 200 mVpp against -47.0 dBc on transistors, because the states' common mode moves with the square of their swing.
      - risks the model's dynamic range

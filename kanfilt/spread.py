@@ -224,6 +224,14 @@ def statistics(values):
     return float(np.mean(values)), float(np.std(values, ddof=1)), worst(values)
 
 
+def code_room(codes):
+    """The lowest and highest code that the samples' searches end on, and
+    the codes left between them and the ends of the range."""
+    low, high = min(codes), max(codes)
+    return (f"codes after the search from {low} to {high}, {low - CODES[0]} codes above code {CODES[0]} "
+            f"and {CODES[-1] - high} below code {CODES[-1]}")
+
+
 def root_sum_square(sigmas):
     sigmas = np.asarray(list(sigmas), float)
     if sigmas.size == 0 or not np.all(np.isfinite(sigmas)) or np.any(sigmas < 0):
@@ -414,7 +422,8 @@ def corner_report(directory, corner, setting, samples, threshold):
               f"root-sum-square of the replica, core and rounding sigmas: {combined:.3f} % "
               f"({100 * CONFIDENCE:.0f} % interval {bounds[0][0]:.3f} to {bounds[0][1]:.3f} %)",
               f"sigma of the predicted cutoff: {error[1]:.3f} % "
-              f"({100 * CONFIDENCE:.0f} % interval {bounds[1][0]:.3f} to {bounds[1][1]:.3f} %)"]
+              f"({100 * CONFIDENCE:.0f} % interval {bounds[1][0]:.3f} to {bounds[1][1]:.3f} %)",
+              code_room([parts["code"] for parts in results])]
     return lines, headline(corner, columns[0], samples), failures
 
 

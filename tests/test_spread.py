@@ -485,3 +485,8 @@ def test_netlists_name_a_resistance_extraction(tmp_path):
                                       'parasitics = "rc"\n')
     assert spread.netlists(tmp_path / "rc.toml").startswith(
         "kf_core as the merged resistance and capacitance extraction a.spice")
+
+
+@pytest.mark.parametrize("codes", [[12, 50, 30], [50, 12, 30]])
+def test_code_room_names_both_ends(codes):
+    assert spread.code_room(codes) == "codes after the search from 12 to 50, 12 codes above code 0 and 13 below code 63"

@@ -40,8 +40,8 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 | replica start-up at code 32 and trim 10 | 20 us or less | 2.8 us | 1.2 us | 0.5 us | schematic |
 | replica amplitude, peak differential, at code 32 and trim 10 | printed | 137 mV | 140 mV | 112 mV | schematic |
 | smallest step of the DAC's taps over all codes | printed | 3.54 mV | 3.55 mV | 3.54 mV | schematic, `signoff sim` of the dac bench |
-| passband gain of the core alone at 10 kHz, with wire resistance | 3.77 to 5.77 dB | 4.91 dB | 5.24 dB | 4.12 dB | extracted core with resistance |
-| cutoff of the core alone at the searched rail and trim, with wire resistance | 0.95 to 1.05 MHz | 0.983 MHz | 0.959 MHz | 0.997 MHz | extracted core with resistance |
+| passband gain of the core alone at 10 kHz, with wire resistance | 3.77 to 5.77 dB | 4.90 dB | 5.26 dB | 4.11 dB | extracted core with resistance |
+| cutoff of the core alone at the searched rail and trim, with wire resistance | 0.95 to 1.05 MHz | 0.977 MHz | 0.979 MHz | 0.971 MHz | extracted core with resistance |
 | model cutoff against the transistors' at the model's code and trim | 3 % or less | 0.06 % | 0.57 % | 0.00 % | model against the extracted core |
 | model's code and trim, from kf_tune's RTL on the model's replica table | | 39, 01 | 51, 11 | 16, 00 | model |
 | logic bench failures, on the model's replica table | 0 | 0 | | | RTL in Icarus |
@@ -51,11 +51,13 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 
 Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The three planted faults (the regulator's Miller node, an inverted search decision, and the cell g23 drawn with g32's finger count) are each caught by the row they aim at, and the layout fault of the core by LVS. signoff prints these rows as met on the schematic, because every block but the core stays a schematic, and its note names those blocks. The DAC's bench has no row, so the sign-off run leaves it out, and its figures come from `signoff sim signoff/kanfilt.toml dac` at the three corners. The stretch rows are printed and gate nothing: the cutoff is within 2 % at every corner, and HD3 reaches -45 dBc at every corner. The figures of the extracted core cover cutoff, attenuation, HD3 and noise at every corner. The model bench fits the Verilog-A model from block simulations at each corner, runs kf_tune's RTL in Icarus on its fitted replica table, and compares its cutoff with the transistors' at the code and trim that it found. In this run those are the transistor search's at all three corners, but the model's table is not the transistors' and may round to a neighbouring code, as it did at ff_hot before (18 against 19). The flow figures come from OpenSTA on the routed kf_tune with one library corner loaded at a time. The core's own configuration, signoff/kf_core.toml, signs off on signoff's extraction with wire resistance, with the core's passband gain and cutoff at the rail and trim that the search finds at each corner.
 
-`make core-resistance` records the core alone at the searched rails and trims on signoff's extraction, with every finger its own device, without and with wire resistance, and on the merged netlist beside them (runs/core_resistance.txt). The merged netlist reads the per-finger extraction's cutoff and gain within 0.001 % at every corner. Wire resistance lowers the cutoff by 1.64, 1.37 and 1.64 % at tt, ss_cold and ff_hot and the gain by 0.065, 0.052 and 0.076 dB, against aims of 0.5 % and 0.1 dB. The design review (fault F2) traced about 1.0 % of it at ss_cold to the state tracks and drops of the band and about 0.25 % to the rail and vss straps, by runs with those resistors scaled down a thousandfold on the earlier code map, and that split was not run again here. The replica sees none of it, so on the chip the search lands about that much low. The record of the earlier drawing laid 4.2 % at ss_cold on the tracks, but it set the per-finger extraction against the merged description, which gave every ss and ff device a wide transistor's corner shift (see the design notes). The redrawn core is to meet the 0.5 % aim, which signoff/pending lists. @@YIELD
+`make core-resistance` records the core alone at the searched rails and trims on signoff's extraction, with every finger its own device, without and with wire resistance, and on the merged netlist beside them (runs/core_resistance.txt). The merged netlist reads the per-finger extraction's cutoff and gain within 0.001 % at every corner. Wire resistance lowers the cutoff by 1.64, 1.37 and 1.64 % at tt, ss_cold and ff_hot and the gain by 0.065, 0.052 and 0.076 dB, against aims of 0.5 % and 0.1 dB. The design review (fault F2) traced about 1.0 % of it at ss_cold to the state tracks and drops of the band and about 0.25 % to the rail and vss straps, by runs with those resistors scaled down a thousandfold on the earlier code map, and that split was not run again here. The replica sees none of it, so on the chip the search lands about that much low. The record of the earlier drawing laid 4.2 % at ss_cold on the tracks, but it set the per-finger extraction against the merged description, which gave every ss and ff device a wide transistor's corner shift (see the design notes). The redrawn core is to meet the 0.5 % aim, which signoff/pending lists.
 
-The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt, which was last run on the first drawing of the core and not again after this revision, whose spread `make yield` records instead. They gave a cutoff of 0.963 to 1.029 MHz at ss_cold and 0.970 to 1.007 MHz at ff_hot, and HD3 of -45.9 dBc or less. At the six crossings every binding row held, and the cutoff after the search lay between 0.983 and 1.003 MHz, with the slowest crossing (ss, 1.9 V, 0 C) at code 54 and the fastest (ff, 1.7 V, 70 C) at code 19, so each keeps at least 9 codes to the ends. The one row that the run judged out of its corner, the active current, read 1.055 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 39 at trim 00. The specification sets that row at typical alone, so no row fails, and the case is stated here and in the design review. Its sleep figures hold the routed kf_tune, 0.094 uA at most.
+`make yield` predicts the cutoff after the search of 60 mismatch samples at each of tt, ss_cold and ff_hot from short runs on the per-finger description, with the core as the merged extraction and the other blocks as schematics, and splits each sample's error into replica, core and rounding terms (runs/yield.txt). The predicted sigma is 1.19, 1.73 and 0.98 % at tt, ss_cold and ff_hot (90 % intervals 1.04 to 1.41, 1.51 to 2.04 and 0.85 to 1.16 %), and the root-sum-square of the three terms 1.15, 1.61 and 0.89 %. The mean error across parts, the systematic term, is +0.23, -0.11 and -0.65 %. The core's cutoff at a fixed setting is the largest term (0.99, 1.42 and 0.75 %), against 0.34, 0.50 and 0.26 % for the replica and 0.48, 0.56 and 0.39 % for the rounding. The aim of 1.2 % is missed at ss_cold, which signoff/pending lists, and the redrawn core is to act on the core's term. The samples' searches end between codes 37 and 42 at tt, 49 and 54 at ss_cold, and 14 and 19 at ff_hot, so every sample keeps at least 9 codes to the ends of the range. runs/yield_before.txt keeps the record of the first drawing, on merged devices and 30 samples a corner.
 
-The model's records come from `make dynamic-range` and `make monte-carlo` at tt. The model reads HD3 of -45.0 dBc at 200 mVpp against -47.3 dBc from the extracted core alone on the same rail, reaches -35 dBc at 335 mVpp, and gives a dynamic range of 66.2 dB over its output noise of 108.1 uVrms (runs/dynamic_range.txt). Over 400 samples of the coefficients' mismatch the cutoff's sigma is 0.49 % and the passband gain's 0.043 dB (runs/monte_carlo.txt).
+The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. At the six crossings every binding row held, and the cutoff after the search lay between 0.987 and 1.008 MHz, with the slowest crossing (ss, 1.9 V, 0 C) at code 50 and the fastest (ff, 1.7 V, 70 C) at code 17, so each keeps at least 13 codes to the ends. The one row that the run judged out of its corner, the active current, read 1.051 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 37 at trim 00. The specification sets that row at typical alone, so no row fails, and the case is stated here and in the design review. Its sleep figures hold the routed kf_tune, 0.094 uA at most. `make regulator` records the regulator's loops and its rail at codes 0, 32 and 63 for each load at the three corners (runs/regulator.txt), and the crossings record holds the rail at every code and load as well. With the core and replica as load at code 63 the rail stays within 10 mV of its value with the divider alone at every corner and crossing, and at 1.7 V it is 1.426 V at ss_cold (274 mV below vdd), so the pass device holds the rail out of dropout. Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt, which was last run on the first drawing of the core with merged devices and not again since, whose spread `make yield` records instead.
+
+The model's records come from `make dynamic-range` and `make monte-carlo` at tt. They were run on merged devices before the code map moved, and not again since. The model reads HD3 of -45.0 dBc at 200 mVpp against -47.3 dBc from the extracted core alone on the same rail, reaches -35 dBc at 335 mVpp, and gives a dynamic range of 66.2 dB over its output noise of 108.1 uVrms (runs/dynamic_range.txt). Over 400 samples of the coefficients' mismatch the cutoff's sigma is 0.49 % and the passband gain's 0.043 dB (runs/monte_carlo.txt).
 
 ![Response after the search at the three corners](doc/response.png)
 
@@ -100,7 +102,7 @@ The drawn core, 1,057 by 132 um, written by `make layout-png` from the GDS that 
 | vcm | output | 0.50 to 0.72 V | core common mode |
 | repl_clk | output | vdd logic | replica clock to kf_tune |
 
-kf_tune has the inputs clk, rst_n, en, start and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less half a code. It was calibrated at typical to 549 from the yield deck at tt without mismatch (extracted core, `signoff sim tb/yield.toml spread`), where code 32 and trim 10 count 574.1 at a core cutoff of 0.965 MHz and one code moves the count by 9.7. runs/search_tt.txt records the transistor search with that threshold. A trim of 10, 11 or 01 reuses its own count at code 32 for code bit 5, so the search takes seven windows, and eight when it ends at trim 00. A search that ends at code 0 or 63 holds that code and raises err. The 32 MHz clock must be synchronous with en and start, and reaches the registers only while a search runs or a start is pending.
+kf_tune has the inputs clk, rst_n, en, start and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less half a code. It was calibrated at typical to 524 from the yield deck at tt without mismatch (extracted core, `signoff sim tb/yield.toml spread`), where code 30 and trim 10 count 532.7 at a core cutoff of 0.993 MHz and one code moves the count by 9.3. runs/search_tt.txt records the transistor search with that threshold. A trim of 10, 11 or 01 reuses its own count at code 32 for code bit 5, so the search takes seven windows, and eight when it ends at trim 00. A search that ends at code 0 or 63 holds that code and raises err. The 32 MHz clock must be synchronous with en and start, and reaches the registers only while a search runs or a start is pending.
 
 ## Use
 

@@ -147,7 +147,7 @@ The receiver's controller wakes the filter (en high), then raises start and en o
      - 532
      - 198.98 us
 
-The search began 0.11 us after start rose and ended with code 39 and trim 01 at 199.0 us, where the cutoff was 0.993 MHz. Step 0 found trim 10 fast at code 32 (514 against the threshold of 524), so step 1 tried trim 01, whose slow count kept it and also kept code bit 5.
+The search ended with code 39 and trim 01 at 199.0 us into the bench's transient, where the cutoff was 0.993 MHz. Step 0 found trim 10 fast at code 32 (514 against the threshold of 524), so step 1 tried trim 01, whose slow count kept it and also kept code bit 5.
 
 Electrical characteristics
 --------------------------

@@ -471,6 +471,9 @@ module tb_kf_tune;
     // slow part, the fully trimmed end
     good_search("slow", ss_cold, SLOW_PART, 3, ok, clocks);
 
+    // a fast typical part whose trim 01 crosses at code 36
+    good_search("trim01", tt, crossing_part(tt, 1, 36), 1, ok, clocks);
+
     // a slow typical part whose trim 10 crosses at code 36
     good_search("trim10", tt, crossing_part(tt, 2, 36), 2, ok, clocks);
 

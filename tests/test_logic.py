@@ -20,6 +20,7 @@ CASES = [
     "ss_cold",
     "ff_hot",
     "slow",
+    "trim01",
     "trim10",
     "ff_passives_high",
     "dead",
@@ -29,7 +30,7 @@ CASES = [
     "timeout",
     "known",
 ]
-SEARCHES = ["tt", "ss_cold", "ff_hot", "slow", "trim10", "ff_passives_high", "fast"]
+SEARCHES = ["tt", "ss_cold", "ff_hot", "slow", "trim01", "trim10", "ff_passives_high", "fast"]
 
 # last slow code of each trim value and the slope of the law, a corner each
 LAST_SLOW = {
@@ -39,12 +40,14 @@ LAST_SLOW = {
 }
 
 # trim and code that the law gives, the slow part at 0.95 and the fast part at 1.1
-# trim10 and ff_passives_high take the part that puts their trim's crossing half a code above codes 36 and 38
+# trim01, trim10 and ff_passives_high take the part that puts their trim's crossing half a code above codes 36,
+# 36 and 38
 ANSWERS = {
     "tt": ("10", 35),
     "ss_cold": ("11", 50),
     "ff_hot": ("00", 25),
     "slow": ("11", 55),
+    "trim01": ("01", 36),
     "trim10": ("10", 36),
     "ff_passives_high": ("00", 38),
     "fast": ("00", 16),
@@ -321,7 +324,7 @@ def test_every_window_counted_again_is_caught(tmp_path, table):
           "bit 5 always counted again")
     result = run_bench(tmp_path, table)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert failed(result.stdout) == {"tt", "ss_cold", "slow", "trim10"}
+    assert failed(result.stdout) == {"tt", "ss_cold", "slow", "trim01", "trim10"}
     assert windows(result.stdout)["tt"] == (8, 7, 1)
 
 

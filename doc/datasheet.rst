@@ -174,9 +174,9 @@ Unless its source column names another run, every figure comes from the sign-off
      - extracted core, filter bench
    * - cutoff, 8 mismatch samples
      - tt, limit 0.95 to 1.05 MHz
-     - @@
+     - 0.967
      -
-     - @@
+     - 1.023
      - MHz
      - extracted core, filter bench
    * - cutoff before the search
@@ -260,7 +260,7 @@ Unless its source column names another run, every figure comes from the sign-off
      - ff_hot, with kf_tune, limit 2 uA
      -
      -
-     - @@
+     - 0.094
      - uA
      - schematic and routed kf_tune, sleep bench
    * - regulator phase margin
@@ -294,14 +294,14 @@ Unless its source column names another run, every figure comes from the sign-off
    * - setup slack of kf_tune
      - ss, 100 C, 1.60 V, 5 % derate
      -
-     - @@
+     - 10.66
      -
      - ns
      - routed kf_tune, flow bench
    * - hold slack of kf_tune
      - ff, -40 C, 1.95 V, 5 % derate
      -
-     - @@
+     - 0.151
      -
      - ns
      - routed kf_tune, flow bench

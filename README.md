@@ -25,17 +25,17 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 |---|---|---|---|---|---|
 | code and trim found | | 39, 01 | 51, 11 | 16, 00 | extracted core |
 | -3 dB cutoff after the search | 0.95 to 1.05 MHz | 0.993 MHz | 0.992 MHz | 0.988 MHz | extracted core |
-| same, 8 mismatch samples | 0.95 to 1.05 MHz | @@ | | | extracted core |
+| same, 8 mismatch samples | 0.95 to 1.05 MHz | 0.967 to 1.023 MHz | | | extracted core |
 | cutoff at code 32, trim 10 (untrimmed) | printed | 1.028 MHz | 0.526 MHz | 1.572 MHz | extracted core |
 | attenuation at 3 MHz | 24 dB or more | 28.6 dB | 28.5 dB | 28.1 dB | extracted core |
 | HD3, 200 mVpp at 200 kHz | -35 dBc or less | -48.4 dBc | -45.7 dBc | -51.2 dBc | extracted core |
-| same, 8 mismatch samples | -35 dBc or less | -47.3 to -46.8 dBc | | | extracted core |
+| same, 8 mismatch samples | -35 dBc or less | -48.6 to -46.3 dBc | | | extracted core |
 | output noise, 1 kHz to 2 MHz | 200 uVrms or less | 105 uVrms | 110 uVrms | 110 uVrms | extracted core |
 | error against the settled waveform from 4 us after enable | 6 % or less | 0.0008 % | 0.0009 % | 0.0003 % | extracted core |
 | time from enable to within 6 % | printed | 0.73 us | 0.78 us | 0.68 us | extracted core |
 | passband gain at 200 kHz after wake | 3.77 to 5.77 dB | 5.03 dB | 5.43 dB | 4.16 dB | extracted core |
 | active current, replica off | 1.0 mA or less | 0.600 mA | | | extracted core |
-| sleep current, with kf_tune holding its setting | 2 uA or less | | | @@ | schematic, and kf_tune as routed on the kit's cell netlists |
+| sleep current, with kf_tune holding its setting | 2 uA or less | | | 0.094 uA | schematic, and kf_tune as routed on the kit's cell netlists |
 | regulator phase margin, worst of 9 cases | 45 degrees or more | 73.5 deg | 76.1 deg | 71.5 deg | schematic |
 | replica start-up at code 32 and trim 10 | 20 us or less | 2.8 us | 1.2 us | 0.5 us | schematic |
 | replica amplitude, peak differential, at code 32 and trim 10 | printed | 137 mV | 140 mV | 112 mV | schematic |
@@ -45,8 +45,8 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 | model cutoff against the transistors' at the model's code and trim | 3 % or less | 0.06 % | 0.57 % | 0.00 % | model against the extracted core |
 | model's code and trim, from kf_tune's RTL on the model's replica table | | 39, 01 | 51, 11 | 16, 00 | model |
 | logic bench failures, on the model's replica table | 0 | 0 | | | RTL in Icarus |
-| setup slack of the routed kf_tune, ss, 100 C, 1.60 V, 5 % derate | 0 ns or more | 11.70 ns | | | routed kf_tune |
-| hold slack of the routed kf_tune, ff, -40 C, 1.95 V, 5 % derate | 0 ns or more | 0.175 ns | | | routed kf_tune |
+| setup slack of the routed kf_tune, ss, 100 C, 1.60 V, 5 % derate | 0 ns or more | 10.66 ns | | | routed kf_tune |
+| hold slack of the routed kf_tune, ff, -40 C, 1.95 V, 5 % derate | 0 ns or more | 0.151 ns | | | routed kf_tune |
 | routing, antenna and electrical violations of the routed kf_tune | 0 | 0 | | | routed kf_tune |
 
 Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The three planted faults (the regulator's Miller node, an inverted search decision, and the cell g23 drawn with g32's finger count) are each caught by the row they aim at, and the layout fault of the core by LVS. signoff prints these rows as met on the schematic, because every block but the core stays a schematic, and its note names those blocks. The DAC's bench has no row, so the sign-off run leaves it out, and its figures come from `signoff sim signoff/kanfilt.toml dac` at the three corners. The stretch rows are printed and gate nothing: the cutoff is within 2 % at every corner, and HD3 reaches -45 dBc at every corner. The figures of the extracted core cover cutoff, attenuation, HD3 and noise at every corner. The model bench fits the Verilog-A model from block simulations at each corner, runs kf_tune's RTL in Icarus on its fitted replica table, and compares its cutoff with the transistors' at the code and trim that it found. In this run those are the transistor search's at all three corners, but the model's table is not the transistors' and may round to a neighbouring code, as it did at ff_hot before (18 against 19). The flow figures come from OpenSTA on the routed kf_tune with one library corner loaded at a time. The core's own configuration, signoff/kf_core.toml, signs off on signoff's extraction with wire resistance, with the core's passband gain and cutoff at the rail and trim that the search finds at each corner.

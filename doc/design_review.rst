@@ -129,7 +129,7 @@ Review table
      - Eight samples gave the cutoff after the search a sigma of 1.40 % at tt, 2.03 % at ss_cold and 1.2 % at ff_hot, against 0.49 % from the core's coefficients, and ss_cold's samples reached code 58 of 63.
      - risks cutoff yield
      - Each sample's error is split into replica, core and rounding on short runs before anything is scaled. The largest term is the core's cutoff at a fixed setting, not the replica, so the replica was not grown.
-     - ``make yield``, 30 samples at ss_cold and at ff_hot, before the revision (runs/yield_before.txt) and after it (runs/yield.txt). The predicted sigma was 1.17 % at ss_cold and 0.81 % at ff_hot before, with the core's term at 1.15 and 0.80 %, rounding at 0.51 and 0.39 % and the replica at 0.39 and 0.25 %. After the revision (straps, interleaved band, trim groups, replica groups, threshold 549) it was 1.62 and 1.12 %, with the core's term at 1.34 and 0.86 %, so the aim of 1.2 % is missed at ss_cold and stands in signoff/pending. The core's term has had no attempt yet.
+     - ``make yield``, 30 samples at ss_cold and at ff_hot, before the revision (runs/yield_before.txt) and after it (runs/yield.txt). The predicted sigma was 1.17 % at ss_cold and 0.81 % at ff_hot before, with the core's term at 1.15 and 0.80 %, rounding at 0.51 and 0.39 % and the replica at 0.39 and 0.25 %. After the revision (straps, interleaved band, trim groups, replica groups, threshold 549) it was 1.62 and 1.12 %, with the core's term at 1.34 and 0.86 %, so the aim of 1.2 % is missed at ss_cold and stands in signoff/pending. The core's term has had no attempt yet. On per-finger devices and the centred code map (F1, F3), 60 samples at each of tt, ss_cold and ff_hot end between codes 37 and 42, 49 and 54, and 14 and 19, and the six crossings between codes 17 and 50, so every one keeps at least 9 codes to the ends (runs/yield.txt, runs/crossings.txt).
    * - W3
      - Each pair was drawn as A/2, B, A/2 blocks with dummies only at a cell's ends, and g33's self-loaded and cross-coupled inverters stood about 64 um apart.
      - risks function, cutoff with gradients

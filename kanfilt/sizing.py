@@ -60,8 +60,8 @@ MIM_SHIFT = {"nom": 1.0, "high": 1.115, "low": 0.89}
 
 
 def trim_factor(trim):
-    # trim 00 connects all three groups, 11 none, trim 10 is the design value
-    return (1 + core.TRIM_STEP * (3 - trim)) / (1 + core.TRIM_STEP)
+    # each group is the trim step of the whole state at trim 10, as core.capacitors sizes it
+    return 1 + core.TRIM_STEP * (core.connected(trim) - 1)
 
 
 def main():

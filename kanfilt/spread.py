@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import chi2
 
-from kanfilt import tune
+from kanfilt import kit, tune
 from kanfilt.measure import MeasureError, cutoff, read_number, read_text, read_wrdata, rising_edges
 
 TARGET_HZ = 1e6
@@ -19,7 +19,6 @@ SETTLE_PERIODS = 8
 FIRST_WAIT = 14e-6
 CODES = range(64)
 TRIMS = range(4)
-ROOT = Path(__file__).resolve().parent.parent
 CONFIDENCE = 0.90
 
 # logic lines sit at ground or at vdd, which is 1.7 V at least
@@ -268,7 +267,7 @@ def read_config(path, seen=()):
     if path in seen:
         raise MeasureError(f"{path}: included twice")
     try:
-        with (ROOT / path).open("rb") as handle:
+        with (kit.ROOT / path).open("rb") as handle:
             table = tomllib.load(handle)
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None

@@ -1,16 +1,11 @@
 import math
 import re
-from pathlib import Path
 
 import pytest
 
 from kanfilt import kit
 
-BENCH = Path(__file__).resolve().parent.parent / "tb/core.sp"
-
-
-def bench_text():
-    return BENCH.read_text()
+BENCH = kit.ROOT / "tb/core.sp"
 
 
 def stand_in(cutoff_hz, gain):
@@ -28,7 +23,7 @@ eminus outn vss pole vss -0.5
 
 
 def run(tmp_path, cutoff_hz, gain):
-    lines = bench_text().splitlines()
+    lines = BENCH.read_text().splitlines()
     deck = "\n".join([lines[0], ".param vdd=1.8 rail=1.2 trim0=0 trim1=0", stand_in(cutoff_hz, gain)]
                      + lines[1:]) + "\n"
     folder = tmp_path / f"bench_{cutoff_hz:.0f}_{gain}"

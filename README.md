@@ -55,7 +55,7 @@ Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The thre
 
 `make yield` predicts the cutoff after the search of 60 mismatch samples at each of tt, ss_cold and ff_hot from short runs on the per-finger description, with the core as the merged extraction and the other blocks as schematics, and splits each sample's error into replica, core and rounding terms (runs/yield.txt). The predicted sigma is 1.19, 1.73 and 0.98 % at tt, ss_cold and ff_hot (90 % intervals 1.04 to 1.41, 1.51 to 2.04 and 0.85 to 1.16 %), and the root-sum-square of the three terms 1.15, 1.61 and 0.89 %. The mean error across parts, the systematic term, is +0.23, -0.11 and -0.65 %. The core's cutoff at a fixed setting is the largest term (0.99, 1.42 and 0.75 %), against 0.34, 0.50 and 0.26 % for the replica and 0.48, 0.56 and 0.39 % for the rounding. The aim of 1.2 % is missed at ss_cold, which signoff/pending lists, and the redrawn core is to act on the core's term. The samples' searches end between codes 37 and 42 at tt, 49 and 54 at ss_cold, and 14 and 19 at ff_hot, so every sample keeps at least 9 codes to the ends of the range. runs/yield_before.txt keeps the record of the first drawing, on merged devices and 30 samples a corner.
 
-The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. At the six crossings every binding row held, and the cutoff after the search lay between 0.987 and 1.008 MHz, with the slowest crossing (ss, 1.9 V, 0 C) at code 50 and the fastest (ff, 1.7 V, 70 C) at code 17, so each keeps at least 13 codes to the ends. The one row that the run judged out of its corner, the active current, read 1.051 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 37 at trim 00. The specification sets that row at typical alone, so no row fails, and the case is stated here and in the design review. Its sleep figures hold the routed kf_tune, 0.094 uA at most. `make regulator` records the regulator's loops and its rail at codes 0, 32 and 63 for each load at the three corners (runs/regulator.txt), and the crossings record holds the rail at every code and load as well. With the core and replica as load at code 63 the rail stays within 10 mV of its value with the divider alone at every corner and crossing, and at 1.7 V it is 1.426 V at ss_cold (274 mV below vdd), so the pass device holds the rail out of dropout. Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt, which was last run on the first drawing of the core with merged devices and not again since, whose spread `make yield` records instead.
+The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. At the six crossings every binding row held, and the cutoff after the search lay between 0.987 and 1.008 MHz, with the slowest crossing (ss, 1.9 V, 0 C) at code 50 and the fastest (ff, 1.7 V, 70 C) at code 17, so each keeps at least 13 codes to the ends. The one row that the run judged out of its corner, the active current, read 1.051 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 37 at trim 00. The specification sets that row at typical alone, so no row fails, and the case is stated here and in the design review. Its sleep figures hold the routed kf_tune, 0.094 uA at most. `make regulator` records the regulator's loops and its rail at codes 0, 32 and 63 for each load at the three corners (runs/regulator.txt), and the crossings record holds the rail at every code and load as well. With the core and replica as load at code 63 the rail stays within 10 mV of its value with the divider alone at every corner and crossing, and at 1.7 V it is 1.426 V at ss_cold (274 mV below vdd), so the pass device holds the rail out of dropout (ldo bench, schematic regulator with the extracted core as load). Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt, which was last run on the first drawing of the core with merged devices and not again since, whose spread `make yield` records instead.
 
 The model's records come from `make dynamic-range` and `make monte-carlo` at tt. They were run on merged devices before the code map moved, and not again since. The model reads HD3 of -45.0 dBc at 200 mVpp against -47.3 dBc from the extracted core alone on the same rail, reaches -35 dBc at 335 mVpp, and gives a dynamic range of 66.2 dB over its output noise of 108.1 uVrms (runs/dynamic_range.txt). Over 400 samples of the coefficients' mismatch the cutoff's sigma is 0.49 % and the passband gain's 0.043 dB (runs/monte_carlo.txt).
 

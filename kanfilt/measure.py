@@ -380,7 +380,9 @@ WAKE_TOLERANCE = 6.0
 # the filter's slowest pole is 318 ns, so 10 us after enable its start transient is gone
 TONE_SETTLED = 10e-6
 UNTRIMMED = (32, 2)
-ANALYSES = ("search", "ac", "noise", "wake", "untrimmed")
+ANALYSES = ("search", "ac", "noise", "wake", "untrimmed", "far")
+# the held code at the far end of the range is taken at 0 or 70 C
+FAR_TEMPERATURES = (0.0, 70.0)
 
 
 def _ac(directory, name):
@@ -420,7 +422,7 @@ def parse_settings(text):
 
 def check_settings(settings):
     held = settings["search"]
-    for name in ("ac", "noise", "wake"):
+    for name in ("ac", "noise", "wake", "far"):
         if settings[name] != held:
             raise MeasureError(
                 f"{name} ran at code and trim {settings[name]}, the search found {held}"
@@ -444,6 +446,10 @@ def bench_filter(directory):
     if in_amplitude == 0:
         raise MeasureError("wake.txt: input tone is zero")
     settled = enable + TONE_SETTLED
+    far_frequency, far_gain = _ac(directory, "far_ac.txt")
+    far_temperature = read_number(directory / "far_temperature.txt")
+    if not any(abs(far_temperature - end) < 1e-6 for end in FAR_TEMPERATURES):
+        raise MeasureError(f"far_temperature.txt: {far_temperature:g} C is not an end of the range")
     return {
         "f3db_mhz": cutoff(frequency, gain) / 1e6,
         "atten_3mhz_db": attenuation(frequency, gain, ATTENUATION_FREQUENCY),
@@ -454,6 +460,8 @@ def bench_filter(directory):
         "gain_db": 20 * math.log10(out_amplitude / in_amplitude),
         "hd3_dbc": harmonic_distortion(time, output, TONE, settled, 3),
         "active_ma": whole_periods_mean(time, current, TONE, settled) * 1e3,
+        "f3db_held_far_mhz": cutoff(far_frequency, far_gain) / 1e6,
+        "held_far_temp_c": far_temperature,
     }
 
 

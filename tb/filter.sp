@@ -4,6 +4,9 @@ kanfilt filter after the search
 .include $ROOT/cir/kf_top.spice
 .include $ROOT/tb/fixture.inc
 
+* the run's temperature as a node, read at the first operating point
+btemperature temperature 0 v=temper
+
 .control
 * values that outlive the plots and circuits are kept in variables
 let level = @vvdd[dc] / 2
@@ -33,8 +36,10 @@ end
 op
 let start_vcm = v(vcm)
 let start_offset = v(outp) - v(outn)
+let search_temperature = v(temperature)
 set reference_vcm = "$&start_vcm"
 set reference_offset = "$&start_offset"
+set search_temperature = "$&search_temperature"
 destroy all
 
 * one search in kf_tune's own timing, ended by done or err
@@ -163,6 +168,41 @@ save outp outn
 ac dec 40 10k 10meg
 let response = v(outp) - v(outn)
 wrdata untrimmed_ac.txt response
+rusage time
+destroy all
+
+* held code and trim at the far end of the range, 70 C after a search at 0 or 27 C, 0 C after one at 70 C
+* option temp sets the temperature of the analyses that follow
+let far = 70 * ($search_temperature lt 35)
+option temp=$&far
+let setting = $code
+let index = 5
+repeat 6
+  let bit = floor(setting / 2 ^ index)
+  let level = bit * $high
+  alter vcode$&index dc = $&level
+  let setting = setting - bit * 2 ^ index
+  let index = index - 1
+end
+let bit = floor($trim / 2)
+let level = bit * $high
+alter vtrim1 dc = $&level
+let level = ($trim - 2 * bit) * $high
+alter vtrim0 dc = $&level
+let held = 32 * (@vcode5[dc] gt $half) + 16 * (@vcode4[dc] gt $half) + 8 * (@vcode3[dc] gt $half)
+let held = held + 4 * (@vcode2[dc] gt $half) + 2 * (@vcode1[dc] gt $half) + (@vcode0[dc] gt $half)
+let held_trim = 2 * (@vtrim1[dc] gt $half) + (@vtrim0[dc] gt $half)
+echo "far at code $&held trim $&held_trim"
+echo "far $&held $&held_trim" >> settings.txt
+save outp outn temperature
+op
+let far_temperature = v(temperature)
+echo "held code at $&far_temperature C"
+echo "$&far_temperature" > far_temperature.txt
+destroy all
+ac dec 40 10k 2meg
+let response = v(outp) - v(outn)
+wrdata far_ac.txt response
 rusage time
 .endc
 .end

@@ -485,12 +485,12 @@ def test_settling_time_bad_input():
 
 # settings of each analysis
 
-SETTINGS = "search 34 2\nac 34 2\nnoise 34 2\nwake 34 2\nuntrimmed 32 2\n"
+SETTINGS = "search 34 2\nac 34 2\nnoise 34 2\nwake 34 2\nuntrimmed 32 2\nfar 34 2\n"
 
 
 def test_settings():
     settings = {"search": (34, 2), "ac": (34, 2), "noise": (34, 2), "wake": (34, 2),
-                "untrimmed": (32, 2)}
+                "untrimmed": (32, 2), "far": (34, 2)}
     assert measure.parse_settings(SETTINGS) == settings
     measure.check_settings(settings)
 
@@ -501,8 +501,9 @@ def test_settings():
         (SETTINGS.replace("noise 34 2", "noise 32 2"), "noise ran at"),
         (SETTINGS.replace("wake 34 2", "wake 34 1"), "wake ran at"),
         (SETTINGS.replace("untrimmed 32 2", "untrimmed 34 2"), "untrimmed"),
+        (SETTINGS.replace("far 34 2", "far 32 2"), "far ran at"),
     ],
-    ids=["noise_untrimmed", "wake_trim", "untrimmed_held"],
+    ids=["noise_untrimmed", "wake_trim", "untrimmed_held", "far_untrimmed"],
 )
 def test_settings_mixed(text, message):
     with pytest.raises(MeasureError, match=message):
@@ -514,6 +515,7 @@ def test_settings_mixed(text, message):
     [
         "",
         SETTINGS.replace("noise 34 2\n", ""),
+        SETTINGS.replace("far 34 2\n", ""),
         SETTINGS.replace("ac 34 2", "ac 34"),
         SETTINGS.replace("ac 34 2", "ac 3x 2"),
         SETTINGS.replace("ac 34 2", "ac 64 2"),
@@ -521,7 +523,7 @@ def test_settings_mixed(text, message):
         SETTINGS.replace("ac 34 2", "noise 34 2"),
         SETTINGS.replace("search 34 2\nac 34 2", "ac 34 2\nsearch 34 2"),
     ],
-    ids=["empty", "missing", "short", "garbled", "range", "fraction", "twice", "order"],
+    ids=["empty", "missing", "far_missing", "short", "garbled", "range", "fraction", "twice", "order"],
 )
 def test_settings_bad(text):
     with pytest.raises(MeasureError):
@@ -534,6 +536,8 @@ def filter_run(folder):
     frequency = sweep(points_per_decade=40, offset=0)
     write_wrdata(folder / "filter_ac.txt", frequency, butterworth(frequency))
     write_wrdata(folder / "untrimmed_ac.txt", frequency, butterworth(frequency, corner=1.25e6))
+    write_wrdata(folder / "far_ac.txt", frequency, butterworth(frequency, corner=0.9e6))
+    (folder / "far_temperature.txt").write_text("7.000000e+01\n")
     spot = 10 ** (3 + np.arange(81) / 20)
     write_wrdata(folder / "noise.txt", spot, np.full(spot.size, 10e-9))
     time, output = wake(decaying)
@@ -554,6 +558,8 @@ FIGURES = {
     "gain_db": pytest.approx(20 * math.log10(AMPLITUDE / 0.25), abs=2e-3),
     "hd3_dbc": pytest.approx(20 * math.log10(0.02 / AMPLITUDE), abs=0.01),
     "active_ma": pytest.approx(0.5, rel=1e-3),
+    "f3db_held_far_mhz": pytest.approx(0.9, rel=1e-4),
+    "held_far_temp_c": 70.0,
 }
 
 
@@ -572,7 +578,7 @@ def test_command_needs_folder(command):
 
 @pytest.mark.parametrize(
     "name", ["settings.txt", "filter_ac.txt", "untrimmed_ac.txt", "noise.txt", "wake.txt",
-             "wake_enable.txt"]
+             "wake_enable.txt", "far_ac.txt", "far_temperature.txt"]
 )
 def test_command_missing_file(tmp_path, command, name):
     filter_run(tmp_path)
@@ -600,6 +606,16 @@ def test_command_held_code_lost(tmp_path, command):
     result = command("filter", tmp_path)
     assert result.returncode != 0
     assert "wake ran at" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("temperature", ["27", "-70", "7e+01 0", "seventy"])
+def test_command_far_temperature_not_an_end(tmp_path, command, temperature):
+    filter_run(tmp_path)
+    (tmp_path / "far_temperature.txt").write_text(temperature + "\n")
+    result = command("filter", tmp_path)
+    assert result.returncode != 0
+    assert "far_temperature.txt" in result.stderr
     assert result.stdout == ""
 
 
@@ -631,6 +647,8 @@ bout wout 0 v = u(time-2u)*(0.1*sqrt(3)*(sin(2*pi*200k*time) + 0.01*sin(6*pi*200
 + + 0.02*exp(-(time-2u)/1u))
 bin win 0 v = 0.1*sin(2*pi*200k*time)
 bcurrent current 0 v = 0.5m + 2m*exp(-(time-2u)/1u)*u(time-2u)
+btemperature temperature 0 v = temper
+.temp 27
 .control
 set num_threads=1
 echo "search 34 2" > settings.txt
@@ -657,6 +675,19 @@ alter l1p = 254.6479u
 alter l1n = 254.6479u
 ac dec 50 10k 10meg
 wrdata untrimmed_ac.txt v(bp)-v(bn)
+echo "far 34 2" >> settings.txt
+alter c1p = 176.8388p
+alter c2p = 176.8388p
+alter c1n = 176.8388p
+alter c2n = 176.8388p
+alter l1p = 353.6777u
+alter l1n = 353.6777u
+option temp=70
+op
+let far = v(temperature)
+echo $&far > far_temperature.txt
+ac dec 50 10k 10meg
+wrdata far_ac.txt v(bp)-v(bn)
 .endc
 .end
 """
@@ -682,4 +713,6 @@ def test_ngspice_readback(tmp_path, command):
         "gain_db": pytest.approx(10 * math.log10(3), abs=0.01),
         "hd3_dbc": pytest.approx(-40.0, abs=0.05),
         "active_ma": pytest.approx(0.5, rel=1e-3),
+        "f3db_held_far_mhz": pytest.approx(0.9, rel=1e-3),
+        "held_far_temp_c": 70.0,
     }

@@ -7,7 +7,7 @@ PYTHON ?= python3
 # simulations side by side in each of crossings and mismatch-corners, which make runs together
 JOBS ?= 4
 
-.PHONY: all synthesis netlists benches search-record crossings mismatch-corners test logic check clean layout extract layout-png flow model replica-table dynamic-range monte-carlo core-resistance yield balance regulator
+.PHONY: all synthesis netlists benches search-record crossings mismatch-corners test logic check clean layout extract layout-png flow model replica-table dynamic-range monte-carlo core-resistance yield balance regulator retune-record
 
 all: synthesis benches
 
@@ -66,6 +66,11 @@ regulator: extract
 	  echo "each loop's margin and the rail at each code and load, from the ldo bench's log"; \
 	  $(call ldo_lines,regulator,$(REGULATOR_CORNERS),^rail at code\|loop at code); } > runs/regulator.txt
 	cat runs/regulator.txt
+
+# the search at each corner, then with the code held the retune 20 degrees away and at the far end of the range,
+# each part its own ngspice process with kf_tune in Icarus, outside CI
+retune-record: extract
+	$(PYTHON) -m kanfilt.retune record --build build/retune --out runs/retune.txt --jobs 3
 
 # eight fixed-seed mismatch samples of the filter bench at the extreme corners
 mismatch-corners: extract

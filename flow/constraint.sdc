@@ -7,8 +7,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 set_max_fanout 16 [current_design]
 
-# en, start and rst_n change only while clk is high, so within half a period of its rising edge
-set synchronous_inputs [get_ports {en start rst_n}]
+# en, start, track and rst_n change only while clk is high, so within half a period of its rising edge
+set synchronous_inputs [get_ports {en start track rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 $synchronous_inputs
 set_input_delay -clock clk -max [expr {$period / 2}] $synchronous_inputs
 set_input_delay -clock clk -min 0 $synchronous_inputs

@@ -10,7 +10,7 @@ LIBRARY = CELLS / "spice/sky130_fd_sc_hd.spice"
 # the direction of each cell's pins, from the kit's Verilog models of the cells
 DIRECTIONS = CELLS / "verilog/sky130_fd_sc_hd__blackbox.v"
 # the order of kf_tune's ports in the rtl, which the sleep deck follows
-PORTS = ["clk", "rst_n", "en", "start", "repl_clk", "code", "trim", "repl_en", "busy", "done", "err"]
+PORTS = ["clk", "rst_n", "en", "start", "track", "repl_clk", "code", "trim", "repl_en", "busy", "done", "err"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
 NET = re.compile(rf"({IDENTIFIER})\s*(?:\[(\d+)\])?")

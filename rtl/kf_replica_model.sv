@@ -23,22 +23,26 @@ module kf_replica_model (
 
   int  corner = 0;
   real part = 1.0;
+  // a positive shift runs the replica as the table does that many codes higher, as heat does
+  real shift = 0.0;
   real startup_ns = 5000.0;
   bit  dead = 1'b0;
   int  stop_after = -1;
   int  edges = 0;
 
-  // linear in code between the table's codes
+  // linear in code between the table's codes, and beyond its ends on the end segments
   function automatic real frequency_mhz(input int trial_code, input int trial_trim);
     int index;
+    real position;
     real low;
     real high;
     index = 0;
-    while (index < code_count - 2 && trial_code > codes[index + 1])
+    position = trial_code + shift;
+    while (index < code_count - 2 && position > codes[index + 1])
       index++;
     low = frequency[corner][trial_trim][index];
     high = frequency[corner][trial_trim][index + 1];
-    return part * (low + (high - low) * (trial_code - codes[index])
+    return part * (low + (high - low) * (position - codes[index])
                    / real'(codes[index + 1] - codes[index]));
   endfunction
 

@@ -7,6 +7,7 @@ module kf_tune #(
   input  logic       rst_n,
   input  logic       en,
   input  logic       start,
+  input  logic       track,
   input  logic       repl_clk,
   output logic [5:0] code,
   output logic [1:0] trim,
@@ -42,13 +43,20 @@ module kf_tune #(
   logic        slow;
   logic        railed;
   logic        reused;
+  logic        tracking;
+  logic        upward;
+  logic [2:0]  moves;
+  logic        heading_up;
+  logic        reversed;
+  logic        overrun;
 
-  // start and en must change only while clk is high
+  // start, track and en must change only while clk is high
   // a search begins on the first clk edge that sees start and en high while none runs
-  // start must then be seen low before another search can begin
+  // an edge with track and en high and start low retunes a held setting, and raises err when none is held
+  // start and track must then both be seen low before another request is taken
 
   // clock gate
-  assign clock_enable = state != IDLE || (start && en);
+  assign clock_enable = state != IDLE || ((start || track) && en);
 
   kf_clock_gate gate (
     .clock       (clk),
@@ -81,7 +89,16 @@ module kf_tune #(
   // then holds the fast count of trim 01
   assign reused = mask[6] && decided[7:6] != 2'b00;
 
-  // search
+  // retune from the held code, one code a window at the held trim
+  // the first count sets the direction and the first reversal ends the walk on the last slow code
+  // the walk may count held + 5, since a fast count there still ends on held + 4
+  // a walk beyond that, or one that needs code 0 or 64, ends with err
+  assign heading_up = moves == 3'd0 ? slow : upward;
+  assign reversed = moves != 3'd0 && heading_up != slow;
+  assign overrun = heading_up ? slow && (moves == 3'd5 || setting[5:0] == 6'd63)
+                              : !slow && (moves == 3'd4 || setting[5:1] == 5'd0);
+
+  // search and retune
   always_ff @(posedge gated_clock or negedge rst_n)
     if (!rst_n) begin
       state <= IDLE;
@@ -94,6 +111,9 @@ module kf_tune #(
       busy <= 1'b0;
       done <= 1'b0;
       err <= 1'b0;
+      tracking <= 1'b0;
+      upward <= 1'b0;
+      moves <= '0;
     end else begin
       case (state)
         IDLE:
@@ -107,7 +127,22 @@ module kf_tune #(
             busy <= 1'b1;
             done <= 1'b0;
             err <= 1'b0;
+            tracking <= 1'b0;
             state <= STARTUP;
+          end else if (track && en && done) begin
+            saved <= setting;
+            periods <= '0;
+            clocks <= '0;
+            silence <= '0;
+            busy <= 1'b1;
+            done <= 1'b0;
+            err <= 1'b0;
+            tracking <= 1'b1;
+            moves <= '0;
+            state <= STARTUP;
+          end else if (track && en) begin
+            err <= 1'b1;
+            state <= RELEASE;
           end
 
         STARTUP, SETTLE, COUNT:
@@ -137,7 +172,7 @@ module kf_tune #(
                 end
 
               default:
-                if (rising && periods == COUNT_PERIODS - 1) begin
+                if (rising && periods == COUNT_PERIODS - 1 && !tracking) begin
                   setting <= reused ? decided | (mask >> 2) : decided;
                   mask <= reused ? mask >> 2 : mask >> 1;
                   periods <= '0;
@@ -149,12 +184,30 @@ module kf_tune #(
                   end else begin
                     state <= SETTLE;
                   end
+                end else if (rising && periods == COUNT_PERIODS - 1) begin
+                  periods <= '0;
+                  upward <= heading_up;
+                  if (reversed) begin
+                    setting[5:0] <= heading_up ? setting[5:0] - 6'd1 : setting[5:0];
+                    busy <= 1'b0;
+                    done <= 1'b1;
+                    state <= RELEASE;
+                  end else if (overrun) begin
+                    setting <= saved;
+                    busy <= 1'b0;
+                    err <= 1'b1;
+                    state <= RELEASE;
+                  end else begin
+                    setting[5:0] <= heading_up ? setting[5:0] + 6'd1 : setting[5:0] - 6'd1;
+                    moves <= moves + 3'd1;
+                    state <= SETTLE;
+                  end
                 end
             endcase
           end
 
         default:
-          if (!start)
+          if (!start && !track)
             state <= IDLE;
       endcase
     end

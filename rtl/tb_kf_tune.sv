@@ -14,6 +14,7 @@ module tb_kf_tune;
   logic       rst_n;
   logic       en;
   logic       start;
+  logic       track;
   logic       repl_clk;
   logic [5:0] code;
   logic [1:0] trim;
@@ -42,6 +43,12 @@ module tb_kf_tune;
   realtime busy_time;
   real startup_us;
   int startup_periods;
+  int busy_rises = 0;
+  int enable_rises = 0;
+  int lowest_counted;
+  int highest_counted;
+  int corners [3];
+  int shifts [8] = '{-4, -3, -2, -1, 1, 2, 3, 4};
 
   always #(CLOCK_NS / 2.0) clk = ~clk;
 
@@ -50,6 +57,7 @@ module tb_kf_tune;
     .rst_n    (rst_n),
     .en       (en),
     .start    (start),
+    .track    (track),
     .repl_clk (repl_clk),
     .code     (code),
     .trim     (trim),
@@ -85,6 +93,10 @@ module tb_kf_tune;
       if (count_number < 16)
         counted[count_number] = {trim, code};
       count_number++;
+      if (int'(code) < lowest_counted)
+        lowest_counted = code;
+      if (int'(code) > highest_counted)
+        highest_counted = code;
       count_error = dut.clocks_next - table_count(code, trim);
       if (count_error < 0.0)
         count_error = -count_error;
@@ -98,8 +110,13 @@ module tb_kf_tune;
         wrong_steps++;
     end
 
-  always @(posedge busy)
+  always @(posedge busy) begin
     busy_time = $realtime;
+    busy_rises++;
+  end
+
+  always @(posedge repl_en)
+    enable_rises++;
 
   always @(dut.state)
     if (dut.state == dut.SETTLE && startup_periods < 0) begin
@@ -318,6 +335,180 @@ module tb_kf_tune;
                        trim_before, clocks);
   endtask
 
+  task automatic pulse_track(output bit started);
+    next_clock();
+    track = 1'b1;
+    next_clock();
+    track = 1'b0;
+    started = busy === 1'b1 && repl_en === 1'b1 && done === 1'b0 && err === 1'b0;
+  endtask
+
+  task automatic retune(output bit ok, output int clocks);
+    bit started;
+    bit ended;
+    pulse_track(started);
+    wait_end(ended, clocks);
+    ok = started && ended;
+  endtask
+
+  task automatic clear_windows();
+    count_number = 0;
+    repeated_windows = 0;
+    count_error_max = 0.0;
+    wrong_steps = 0;
+    startup_periods = -1;
+    lowest_counted = 64;
+    highest_counted = -1;
+  endtask
+
+  // the setting that a retune starts from, searched on the unshifted table
+  task automatic held_search(input int corner, input real part, output bit ok);
+    bit ran;
+    int clocks;
+    use_part(corner, part);
+    replica.shift = 0.0;
+    search(ran, clocks);
+    ok = ran && done === 1'b1 && err === 1'b0 && result_right();
+  endtask
+
+  function automatic string shift_text(input int shift);
+    string sign;
+    sign = shift > 0 ? "+" : "";
+    return $sformatf("%s%0d", sign, shift);
+  endfunction
+
+  // the retune ends on the last slow code at the held trim, as a code-only search at that trim would
+  function automatic string retune_expectation(input int held_trim);
+    retune_expectation = $sformatf("expected code %0d", code_rule(held_trim));
+    if (code_lowest(held_trim) != code_highest(held_trim))
+      retune_expectation = {retune_expectation, $sformatf(" (%0d to %0d)", code_lowest(held_trim),
+                                                          code_highest(held_trim))};
+  endfunction
+
+  // a retune ends on codes 1 to 62 within four codes of the held code, and raises err otherwise
+  function automatic bit reachable(input int held, input int candidate);
+    return candidate >= 1 && candidate <= 62 && candidate >= held - 4 && candidate <= held + 4;
+  endfunction
+
+  // the held code's window and one a move, and going up the first fast code's as well
+  function automatic int retune_windows(input int held, input int result);
+    return result >= held ? result - held + 2 : held - result + 1;
+  endfunction
+
+  // a retune from the unshifted search, then a full search on the same shifted table,
+  // which may take another trim and is compared by frequency within one code's step
+  task automatic shifted_retune(input int corner, input int shift);
+    string name;
+    string expected;
+    string comparison;
+    int held;
+    logic [1:0] held_trim;
+    int lowest;
+    int highest;
+    int result;
+    int windows;
+    int counted_windows;
+    int clocks;
+    int search_clocks;
+    bit windows_ok;
+    logic retune_done;
+    logic retune_err;
+    bit held_ok;
+    bit ran;
+    bit searched;
+    bit done_possible;
+    bit err_possible;
+    bit ended_ok;
+    bit compared;
+    real retune_mhz;
+    real search_mhz;
+    real step_mhz;
+
+    name = shift < 0 ? "minus" : "plus";
+    name = $sformatf("retune_%s_%s_%0d", replica.corner_names[corner], name, shift < 0 ? -shift : shift);
+    held_search(corner, 1.0, held_ok);
+    held = code;
+    held_trim = trim;
+
+    // retune
+    replica.shift = shift;
+    expected = retune_expectation(held_trim);
+    lowest = code_lowest(held_trim);
+    highest = code_highest(held_trim);
+    done_possible = 1'b0;
+    err_possible = 1'b0;
+    for (int c = lowest; c <= highest; c++)
+      if (reachable(held, c))
+        done_possible = 1'b1;
+      else
+        err_possible = 1'b1;
+    clear_windows();
+    retune(ran, clocks);
+    result = code;
+    windows = retune_windows(held, result);
+    counted_windows = count_number;
+    retune_done = done;
+    retune_err = err;
+    windows_ok = repeated_windows == 0 && count_error_max <= 1.0 && wrong_steps == 0 && startup_us >= 24.0
+                 && startup_periods >= 16;
+    if (done === 1'b1)
+      ended_ok = done_possible && err === 1'b0 && trim === held_trim && result >= lowest && result <= highest
+                 && reachable(held, result) && counted_windows == windows;
+    else
+      ended_ok = err_possible && err === 1'b1 && done === 1'b0 && result == held && trim === held_trim;
+
+    // full search on the shifted table
+    search(searched, search_clocks);
+    searched = searched && done === 1'b1 && err === 1'b0 && result_right();
+    retune_mhz = replica.frequency_mhz(result, held_trim);
+    search_mhz = replica.frequency_mhz(code, trim);
+    step_mhz = replica.frequency_mhz(result + 1, held_trim) - retune_mhz;
+    compared = ended_ok && searched && search_mhz - retune_mhz <= step_mhz
+               && retune_mhz - search_mhz <= step_mhz;
+    if (ended_ok && retune_err === 1'b1)
+      compared = searched;
+    comparison = $sformatf("full search trim %b code %0d, %0.2f %% from the retune, one code %0.2f %%",
+                           trim, code,
+                           100.0 * (search_mhz - retune_mhz) / retune_mhz, 100.0 * step_mhz / retune_mhz);
+    replica.shift = 0.0;
+
+    report(name, held_ok && ran && ended_ok && windows_ok && compared,
+           $sformatf({"table %s shift %s, held trim %b code %0d, %s, found code %0d trim %b, ",
+                      "done %b err %b, %0d windows of %0d, steps and counts %s, %0.1f us, %s"},
+                     replica.corner_names[corner], shift_text(shift), held_trim, held, expected, result,
+                     held_trim, retune_done, retune_err, counted_windows, windows,
+                     windows_ok ? "right" : "wrong", clocks * CLOCK_NS / 1000.0, comparison));
+  endtask
+
+  // a retune whose result lies beyond its reach raises err and keeps the held setting
+  task automatic failed_retune(input int corner, input real part, input int shift, output bit ok,
+                               output string detail);
+    string expected;
+    int held;
+    logic [1:0] held_trim;
+    int clocks;
+    bit held_ok;
+    bit ran;
+    bit beyond;
+    held_search(corner, part, held_ok);
+    held = code;
+    held_trim = trim;
+    replica.shift = shift;
+    expected = retune_expectation(held_trim);
+    beyond = 1'b1;
+    for (int c = code_lowest(held_trim); c <= code_highest(held_trim); c++)
+      if (reachable(held, c))
+        beyond = 1'b0;
+    clear_windows();
+    retune(ran, clocks);
+    ok = held_ok && beyond && ran && err === 1'b1 && done === 1'b0 && code == held && trim === held_trim;
+    detail = $sformatf({"table %s x %0.3f shift %s, held trim %b code %0d, %s, %s, ",
+                        "%0d windows on codes %0d to %0d, %0.1f us"},
+                       replica.corner_names[corner], part, shift_text(shift), held_trim, held, expected,
+                       outputs(), count_number, lowest_counted, highest_counted, clocks * CLOCK_NS / 1000.0);
+    replica.shift = 0.0;
+  endtask
+
   initial begin
     bit ok;
     bit ran;
@@ -342,6 +533,7 @@ module tb_kf_tune;
     rst_n <= 1'b0;
     en = 1'b0;
     start = 1'b0;
+    track = 1'b0;
 
     // replica table
     if (!$value$plusargs("table=%s", table_path))
@@ -351,6 +543,7 @@ module tb_kf_tune;
     tt = replica.corner_index("tt");
     ss_cold = replica.corner_index("ss_cold");
     ff_hot = replica.corner_index("ff_hot");
+    corners = '{tt, ss_cold, ff_hot};
     if (problem == "" && (tt < 0 || ss_cold < 0 || ff_hot < 0))
       problem = "the table lacks one of the corners tt, ss_cold and ff_hot";
     if (problem == "")
@@ -405,6 +598,56 @@ module tb_kf_tune;
     wait_clocks(1000);
     idle_after_reset = gate_toggles - toggles;
 
+    // track with no setting held, after the aborted search and again after a reset
+    begin
+      bit aborted_refused;
+      bit reset_refused;
+      bit unchanged;
+      bit released;
+      bit err_before_reset;
+      int rises;
+      int enable_rises_before;
+      rises = busy_rises;
+      enable_rises_before = enable_rises;
+      code_before = code;
+      trim_before = trim;
+      next_clock();
+      track = 1'b1;
+      next_clock();
+      aborted_refused = err === 1'b1 && done === 1'b0 && busy === 1'b0 && repl_en === 1'b0;
+      wait_clocks(100);
+      track = 1'b0;
+      wait_clocks(3);
+      toggles = gate_toggles;
+      wait_clocks(100);
+      released = gate_toggles == toggles;
+
+      rst_n = 1'b0;
+      next_clock();
+      rst_n = 1'b1;
+      wait_clocks(3);
+      err_before_reset = err;
+      next_clock();
+      track = 1'b1;
+      next_clock();
+      reset_refused = err_before_reset === 1'b0 && err === 1'b1 && done === 1'b0 && busy === 1'b0
+                      && repl_en === 1'b0;
+      wait_clocks(100);
+      track = 1'b0;
+      wait_clocks(3);
+      toggles = gate_toggles;
+      wait_clocks(100);
+      released = released && gate_toggles == toggles;
+      unchanged = code === code_before && trim === trim_before && busy === 1'b0 && repl_en === 1'b0
+                  && busy_rises == rises && enable_rises == enable_rises_before;
+      report("refused", aborted_refused && reset_refused && unchanged && released,
+             $sformatf({"track with no setting held raises err on its first edge and leaves busy and ",
+                        "repl_en low, after the aborted search %b, after a reset (err %b before) %b, ",
+                        "%s, %0d busy and %0d repl_en rises, gated clock stopped after track fell %b"},
+                       aborted_refused, err_before_reset, reset_refused, outputs(), busy_rises - rises,
+                       enable_rises - enable_rises_before, released));
+    end
+
     // each corner's table
     toggles = gate_toggles;
     good_search("tt", tt, 1.0, -1, ok, clocks);
@@ -415,11 +658,26 @@ module tb_kf_tune;
     toggles = gate_toggles;
     wait_clocks(1000);
     idle_after_search = gate_toggles - toggles;
-    report("clock_gate", idle_after_reset == 0 && idle_after_search == 0
-           && search_toggles >= 2 * clocks && search_toggles <= 2 * clocks + 20,
-           $sformatf({"gated clock toggles idle %0d after reset and %0d after a search, ",
-                      "%0d in a search of %0d clocks"},
-                     idle_after_reset, idle_after_search, search_toggles, clocks));
+    begin
+      int retune_clocks;
+      int retune_toggles;
+      int idle_after_retune;
+      toggles = gate_toggles;
+      retune(ran, retune_clocks);
+      retune_toggles = gate_toggles - toggles;
+      wait_clocks(10);
+      toggles = gate_toggles;
+      wait_clocks(1000);
+      idle_after_retune = gate_toggles - toggles;
+      report("clock_gate", idle_after_reset == 0 && idle_after_search == 0 && idle_after_retune == 0
+             && search_toggles >= 2 * clocks && search_toggles <= 2 * clocks + 20
+             && ran && done === 1'b1 && retune_toggles >= 2 * retune_clocks
+             && retune_toggles <= 2 * retune_clocks + 20,
+             $sformatf({"gated clock toggles idle %0d after reset, %0d after a search and %0d after ",
+                        "a retune, %0d in a search of %0d clocks, %0d in a retune of %0d clocks"},
+                       idle_after_reset, idle_after_search, idle_after_retune, search_toggles, clocks,
+                       retune_toggles, retune_clocks));
+    end
 
     // start rule
     begin
@@ -539,6 +797,181 @@ module tb_kf_tune;
            $sformatf("%s, stopped at step mask %b", detail, dut.mask));
     replica.stop_after = -1;
 
+    // retune after a shift of the replica table, from each corner's search
+    foreach (corners[index])
+      foreach (shifts[step])
+        shifted_retune(corners[index], shifts[step]);
+
+    // six codes, beyond the four moves of a retune
+    // going up, a slow count at the held code + 5 ends it, and going down a fast count at the held code - 4
+    begin
+      bit up_ok;
+      bit down_ok;
+      string up_detail;
+      string down_detail;
+      failed_retune(tt, 1.0, -6, up_ok, up_detail);
+      up_ok = up_ok && count_number == 6 && lowest_counted == code && highest_counted == code + 5;
+      failed_retune(tt, 1.0, 6, down_ok, down_detail);
+      down_ok = down_ok && count_number == 5 && lowest_counted == code - 4 && highest_counted == code;
+      report("retune_far", up_ok && down_ok, $sformatf("%s; %s", up_detail, down_detail));
+    end
+
+    // the walk reaches code 63 or code 1, where the rail ends
+    begin
+      bit top_ok;
+      bit bottom_ok;
+      string top_detail;
+      string bottom_detail;
+      failed_retune(ss_cold, crossing_part(ss_cold, 3, 61), -2, top_ok, top_detail);
+      top_ok = top_ok && highest_counted == 63 && count_number == 64 - code;
+      failed_retune(ff_hot, crossing_part(ff_hot, 0, 2), 2, bottom_ok, bottom_detail);
+      bottom_ok = bottom_ok && lowest_counted == 1 && count_number == code;
+      report("retune_railed", top_ok && bottom_ok, $sformatf("%s; %s", top_detail, bottom_detail));
+    end
+
+    // sleep while counting a window after the first move
+    begin
+      bit held_ok;
+      bit reached;
+      bit aborted;
+      bit later;
+      held_search(tt, 0.97, held_ok);
+      code_before = code;
+      trim_before = trim;
+      replica.shift = -3.0;
+      clear_windows();
+      pulse_track(started);
+      clocks = 0;
+      while (!(dut.state == dut.COUNT && count_number >= 1) && clocks < SEARCH_LIMIT) begin
+        next_clock();
+        clocks++;
+      end
+      reached = clocks < SEARCH_LIMIT && code != code_before;
+      repeat (6)
+        @(posedge repl_clk);
+      next_clock();
+      counting = dut.state == dut.COUNT && code != code_before;
+      en = 1'b0;
+      wait_clocks(3);
+      aborted = busy === 1'b0 && repl_en === 1'b0 && err === 1'b1 && done === 1'b0
+                && code === code_before && trim === trim_before;
+      wait_clocks(960);
+      en = 1'b1;
+      replica.shift = 0.0;
+      wait_clocks(128);
+      search(ran, clocks);
+      later = ran && done === 1'b1 && err === 1'b0 && result_right();
+      report("retune_sleep", held_ok && started && reached && counting && aborted && later,
+             $sformatf("asleep while counting a moved code %b, aborted to code %0d trim %b %b, then %s, %s",
+                       counting, code_before, trim_before, aborted, expectation(), found()));
+    end
+
+    // replica stops after the first move of a retune
+    begin
+      bit held_ok;
+      held_search(ff_hot, 1.0, held_ok);
+      code_before = code;
+      trim_before = trim;
+      replica.shift = -3.0;
+      replica.stop_after = 60;
+      clear_windows();
+      retune(ran, clocks);
+      replica.stop_after = -1;
+      replica.shift = 0.0;
+      report("retune_timeout", held_ok && ran && err === 1'b1 && done === 1'b0 && code === code_before
+             && trim === trim_before && count_number == 1 && highest_counted == code_before,
+             $sformatf({"table ff_hot shift -3, replica stopped after 60 periods, %s, ",
+                        "before code %0d trim %b, %0d windows, %0d clocks"},
+                       outputs(), code_before, trim_before, count_number, clocks));
+    end
+
+    // track while a search runs, at its start and in its middle
+    begin
+      bit alone_ok;
+      bit together_ok;
+      bit middle_ok;
+      bit quiet;
+      int rises;
+      int windows;
+      logic [5:0] code_alone;
+      logic [1:0] trim_alone;
+      held_search(ff_hot, 1.0, alone_ok);
+      code_alone = code;
+      trim_alone = trim;
+      windows = trim_alone === 2'b00 ? 8 : 7;
+
+      // start and track on one edge, and track held beyond the end
+      clear_windows();
+      next_clock();
+      start = 1'b1;
+      track = 1'b1;
+      next_clock();
+      start = 1'b0;
+      started = busy === 1'b1 && code === 6'b100000 && trim === 2'b10;
+      wait_end(ended, clocks);
+      together_ok = started && ended && done === 1'b1 && err === 1'b0 && code === code_alone
+                    && trim === trim_alone && count_number == windows;
+      rises = busy_rises;
+      wait_clocks(200);
+      track = 1'b0;
+      wait_clocks(200);
+      quiet = busy_rises == rises && busy === 1'b0 && done === 1'b1;
+
+      // track raised and dropped while the search counts
+      clear_windows();
+      pulse_start(started);
+      while (count_number < 3)
+        next_clock();
+      track = 1'b1;
+      wait_clocks(50);
+      track = 1'b0;
+      wait_end(ended, clocks);
+      middle_ok = started && ended && done === 1'b1 && err === 1'b0 && code === code_alone
+                  && trim === trim_alone && count_number == windows;
+      rises = busy_rises;
+      wait_clocks(200);
+      quiet = quiet && busy_rises == rises && busy === 1'b0;
+      report("track_during_search", alone_ok && together_ok && middle_ok && quiet,
+             $sformatf({"table ff_hot x 1.000, %s, alone %s, with start %b, in the middle %b, ",
+                        "no retune after %b, %0d windows of %0d"},
+                       expectation(), alone_ok ? "right" : "wrong", together_ok, middle_ok, quiet,
+                       count_number, windows));
+    end
+
+    // start while a retune runs, held beyond its end
+    begin
+      bit held_ok;
+      bit ended_ok;
+      bit quiet;
+      int held;
+      int rises;
+      string expected;
+      held_search(ff_hot, 1.0, held_ok);
+      held = code;
+      trim_before = trim;
+      replica.shift = -2.0;
+      expected = retune_expectation(trim_before);
+      clear_windows();
+      pulse_track(started);
+      while (count_number < 2)
+        next_clock();
+      start = 1'b1;
+      wait_end(ended, clocks);
+      ended_ok = started && ended && done === 1'b1 && err === 1'b0 && trim === trim_before
+                 && code >= code_lowest(trim_before) && code <= code_highest(trim_before)
+                 && count_number == retune_windows(held, code);
+      rises = busy_rises;
+      wait_clocks(200);
+      start = 1'b0;
+      wait_clocks(200);
+      quiet = busy_rises == rises && busy === 1'b0 && done === 1'b1;
+      replica.shift = 0.0;
+      report("start_during_retune", held_ok && ended_ok && quiet,
+             $sformatf({"table ff_hot shift -2, held code %0d, %s, found code %0d trim %b, %0d windows, ",
+                        "no search after %b"},
+                       held, expected, code, trim, count_number, quiet));
+    end
+
     report("known", unknown_edges == 0 && known_edges > 0,
            $sformatf("%0d unknown outputs in %0d clock edges after reset", unknown_edges, known_edges));
 
@@ -547,7 +980,7 @@ module tb_kf_tune;
   end
 
   initial begin
-    #20ms;
+    #40ms;
     report("watchdog", 1'b0, "bench did not finish");
     $display("failures = %0d", failures);
     $finish;

@@ -7,14 +7,16 @@ kanfilt sleep current
 * kf_tune as routed, written by make flow
 .include $ROOT/build/flow/kf_tune.spice
 
-* kf_tune idle, its clock stopped low, start low, and its registers set by a reset pulse
+* kf_tune idle, its clock stopped low, start and track low, and its registers set by a reset pulse
 vclock clocksource 0 0
 vreset resetsource 0 pwl 0 0 100n 0 101n {vdd}
 vstart startsource 0 0
+vtrack tracksource 0 0
 rclock clocksource clk 100
 rreset resetsource rst_n 100
 rstart startsource start 100
-xtune vdd 0 clk rst_n en start repl_clk code0logic code1logic code2logic code3logic code4logic code5logic
+rtrack tracksource track 100
+xtune vdd 0 clk rst_n en start track repl_clk code0logic code1logic code2logic code3logic code4logic code5logic
 + trim0logic trim1logic replicalogic busy done err kf_tune
 
 * the receiver's controller on busy, done and err

@@ -11,9 +11,16 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 SCRIPT = RTL / "run_bench.sh"
 FAULTS = ROOT / "tests/faults"
+RETUNES = [
+    f"retune_{corner}_{direction}_{size}"
+    for corner in ["tt", "ss_cold", "ff_hot"]
+    for direction, size in [("minus", 4), ("minus", 3), ("minus", 2), ("minus", 1),
+                            ("plus", 1), ("plus", 2), ("plus", 3), ("plus", 4)]
+]
 CASES = [
     "table",
     "reset",
+    "refused",
     "tt",
     "clock_gate",
     "start_rule",
@@ -28,6 +35,13 @@ CASES = [
     "sleep",
     "saturating",
     "timeout",
+    *RETUNES,
+    "retune_far",
+    "retune_railed",
+    "retune_sleep",
+    "retune_timeout",
+    "track_during_search",
+    "start_during_retune",
     "known",
 ]
 SEARCHES = ["tt", "ss_cold", "ff_hot", "slow", "trim01", "trim10", "ff_passives_high", "fast"]
@@ -364,3 +378,68 @@ def test_bench_without_count_fails(tmp_path, table):
     assert result.returncode != 0
     with pytest.raises(ValueError):
         failure_count(result.stdout)
+
+
+def retunes(stdout):
+    found = {}
+    for name, held, found_code, counted, expected in re.findall(
+        r"^(?:PASS|FAIL) (retune_\w+) .*held trim [01]{2} code (\d+), expected code \d+.*, found code (\d+) "
+        r"trim [01]{2}, done 1 err 0, (\d+) windows of (\d+)",
+        stdout,
+        re.MULTILINE,
+    ):
+        found[name] = (int(held), int(found_code), int(counted), int(expected))
+    return found
+
+
+def test_retune_ends_where_the_law_puts_it(law_bench):
+    # the law's crossings lie half a code from the threshold, so a shift of s codes moves the result by s
+    assert failure_count(law_bench.stdout) == 0, law_bench.stdout
+    found = retunes(law_bench.stdout)
+    assert set(found) == set(RETUNES)
+    for name, (held, code, counted, expected) in found.items():
+        direction, size = name.rsplit("_", 2)[1:]
+        shift = int(size) if direction == "plus" else -int(size)
+        assert code == held - shift, name
+        assert counted == expected == (abs(shift) + 1 if shift > 0 else abs(shift) + 2), name
+
+
+def test_retune_stopping_one_code_late_is_caught(tmp_path, table):
+    # going up, the walk keeps the first fast code instead of the last slow one
+    copy_sources(tmp_path)
+    plant(tmp_path / "kf_tune.sv", "setting[5:0] <= heading_up ? setting[5:0] - 6'd1 : setting[5:0];",
+          "setting[5:0] <= setting[5:0];", "the walk up ends on the first fast code")
+    result = run_bench(tmp_path, table)
+    assert result.returncode == 0, result.stdout + result.stderr
+    upward = {name for name in RETUNES if "_minus_" in name}
+    assert upward <= failed(result.stdout)
+    assert not (set(RETUNES) - upward) & failed(result.stdout)
+
+
+def test_retune_keeping_its_last_code_on_err_is_caught(tmp_path, table):
+    copy_sources(tmp_path)
+    plant(tmp_path / "kf_tune.sv", "end else if (overrun) begin\n                    setting <= saved;",
+          "end else if (overrun) begin", "a retune that ends with err keeps the code it reached")
+    result = run_bench(tmp_path, table)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert {"retune_far", "retune_railed"} <= failed(result.stdout)
+
+
+def test_retune_probing_one_code_short_is_caught(tmp_path, table):
+    # a slow count at the held code + 4 ends the walk with err, so a shift of four codes up fails
+    copy_sources(tmp_path)
+    plant(tmp_path / "kf_tune.sv", "slow && (moves == 3'd5 ||", "slow && (moves == 3'd4 ||",
+          "the walk up stops a code short")
+    result = run_bench(tmp_path, table)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert {"retune_tt_minus_4", "retune_ss_cold_minus_4", "retune_ff_hot_minus_4"} <= failed(result.stdout)
+
+
+def test_retune_without_a_held_setting_is_caught(tmp_path, table):
+    # track after reset retunes the reset setting instead of being refused
+    copy_sources(tmp_path)
+    plant(tmp_path / "kf_tune.sv", "end else if (track && en && done) begin", "end else if (track && en) begin",
+          "track taken with no setting held")
+    result = run_bench(tmp_path, table)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "refused" in failed(result.stdout)

@@ -1,0 +1,134 @@
+kanfilt search or retune at one temperature, for make retune-record
+.include $ROOT/cir/kf_core.spice
+.include $ROOT/cir/kf_replica.spice
+.include $ROOT/cir/kf_top.spice
+.include $ROOT/tb/fixture.inc
+
+* retune, held_code and held_trim come from make retune-record, a run without them stops on the undefined names
+* with retune set the held setting is retuned, otherwise one search runs and the held setting is not used
+vretune retunesetting 0 {retune}
+rretune retunesetting 0 1k
+vheld heldsetting 0 {held_code + 64 * held_trim}
+rheld heldsetting 0 1k
+
+* the run's temperature as a node
+btemperature temperature 0 v=temper
+
+.control
+let level = @vvdd[dc] / 2
+set half = "$&level"
+let level = @vvdd[dc]
+set high = "$&level"
+let retune = @vretune[dc]
+set retune = "$&retune"
+let setting = @vheld[dc]
+let trim = floor(setting / 64)
+let code = setting - 64 * trim
+set held_code = "$&code"
+set held_trim = "$&trim"
+
+* search logic built in the run folder, the held setting passed as parameters
+shell iverilog -g2012 -Pkf_tune_cosim.TRACK=$retune -Pkf_tune_cosim.HELD_CODE=$held_code -Pkf_tune_cosim.HELD_TRIM=$held_trim -o kf_tune_cosim $ROOT/rtl/kf_tune_cosim.sv $ROOT/rtl/kf_tune.sv $ROOT/rtl/kf_clock_gate.sv
+
+* the search circuit, this deck with search set and the logic added, as in the filter bench
+shell cp $inputdir/*.sp search.cir
+shell sed -i /^[.]control/Q search.cir
+shell sed -i s/search=0/search=1/ search.cir
+shell sed -i 1r$ROOT/tb/filter_logic.inc search.cir
+
+* temperature
+save temperature
+op
+let temperature = v(temperature)
+echo "$&temperature" > retune_temperature.txt
+destroy all
+
+* held code and trim before the retune
+if $retune = 1
+  let setting = $held_code
+  let index = 5
+  repeat 6
+    let bit = floor(setting / 2 ^ index)
+    let level = bit * $high
+    alter vcode$&index dc = $&level
+    let setting = setting - bit * 2 ^ index
+    let index = index - 1
+  end
+  let bit = floor($held_trim / 2)
+  let level = bit * $high
+  alter vtrim1 dc = $&level
+  let level = ($held_trim - 2 * bit) * $high
+  alter vtrim0 dc = $&level
+  let held = 32 * (@vcode5[dc] gt $half) + 16 * (@vcode4[dc] gt $half) + 8 * (@vcode3[dc] gt $half)
+  let held = held + 4 * (@vcode2[dc] gt $half) + 2 * (@vcode1[dc] gt $half) + (@vcode0[dc] gt $half)
+  let held_trim = 2 * (@vtrim1[dc] gt $half) + (@vtrim0[dc] gt $half)
+  echo "held at code $&held trim $&held_trim"
+  echo "held $&held $&held_trim" > retune_settings.txt
+  save outp outn
+  ac dec 40 10k 2meg
+  let response = v(outp) - v(outn)
+  wrdata held_ac.txt response
+  rusage time
+  destroy all
+else
+  echo "held none none" > retune_settings.txt
+end
+
+* the search or retune in kf_tune's own timing, ended by done or err
+source search.cir
+save done err code5logic code4logic code3logic code2logic code1logic code0logic trim1logic trim0logic
+stop when v(done) > 1.45
+stop when v(err) > 1.45
+tran 10n 600u 0 20n
+rusage time
+
+* code and trim from the logic's outputs
+let last = length(time) - 1
+let finished = v(done)[last] gt $half
+let failed = v(err)[last] gt $half
+let found = 32 * (v(code5logic)[last] gt $half) + 16 * (v(code4logic)[last] gt $half)
+let found = found + 8 * (v(code3logic)[last] gt $half) + 4 * (v(code2logic)[last] gt $half)
+let found = found + 2 * (v(code1logic)[last] gt $half) + (v(code0logic)[last] gt $half)
+let found_trim = 2 * (v(trim1logic)[last] gt $half) + (v(trim0logic)[last] gt $half)
+let stopped = time[last] * 1e6
+echo "stopped at $&stopped us with done $&finished err $&failed"
+echo "$&finished $&failed $&stopped" > retune_end.txt
+set code = "$&found"
+set trim = "$&found_trim"
+set finished = "$&finished"
+echo "ended $code $trim" >> retune_settings.txt
+destroy all
+delete all
+remcirc
+
+* cutoff after a search or retune that ended with done
+if $finished = 1
+  let setting = $code
+  let index = 5
+  repeat 6
+    let bit = floor(setting / 2 ^ index)
+    let level = bit * $high
+    alter vcode$&index dc = $&level
+    let setting = setting - bit * 2 ^ index
+    let index = index - 1
+  end
+  let bit = floor($trim / 2)
+  let level = bit * $high
+  alter vtrim1 dc = $&level
+  let level = ($trim - 2 * bit) * $high
+  alter vtrim0 dc = $&level
+  let held = 32 * (@vcode5[dc] gt $half) + 16 * (@vcode4[dc] gt $half) + 8 * (@vcode3[dc] gt $half)
+  let held = held + 4 * (@vcode2[dc] gt $half) + 2 * (@vcode1[dc] gt $half) + (@vcode0[dc] gt $half)
+  let held_trim = 2 * (@vtrim1[dc] gt $half) + (@vtrim0[dc] gt $half)
+  echo "after at code $&held trim $&held_trim"
+  echo "after $&held $&held_trim" >> retune_settings.txt
+  save outp outn
+  ac dec 40 10k 2meg
+  let response = v(outp) - v(outn)
+  wrdata after_ac.txt response
+  rusage time
+else
+  echo "after none none" >> retune_settings.txt
+end
+.endc
+.end

@@ -83,16 +83,19 @@ The analog part is the subcircuit kf_top (cir/kf_top.spice). The search logic kf
      - Function
    * - clk
      - input
-     - 32 MHz clock, gated inside the block so that it reaches the registers only while a search runs or a start is pending
+     - 32 MHz clock, gated inside the block so that it reaches the registers only while a search or retune runs or a request is pending
    * - rst_n
      - input
      - asynchronous reset, low active, sets code 32 and trim 10
    * - en
      - input
-     - a low level aborts a running search, which then restores the previous code and trim and raises err
+     - a low level aborts a running search or retune, which then restores the previous code and trim and raises err
    * - start
      - input
      - a search begins on the first clock edge that sees start and en high while none runs
+   * - track
+     - input
+     - a retune of the held setting begins on the first clock edge that sees track and en high and start low while none runs, and done is high. With done low, err rises at once and nothing else changes.
    * - repl_clk
      - input
      - the replica clock, synchronised in two stages
@@ -101,10 +104,10 @@ The analog part is the subcircuit kf_top (cir/kf_top.spice). The search logic kf
      - the held setting, to kf_top
    * - repl_en
      - output
-     - high while a search runs, to kf_top
+     - high while a search or retune runs, to kf_top
    * - busy, done, err
      - output
-     - search running, ended with a code inside the range, ended at a railed code, without a replica clock or by abort
+     - search or retune running, ended with a code inside the range, ended at a railed code, beyond the retune's reach, without a replica clock, by abort or on a refused track request
 
 Search sequence
 ---------------
@@ -148,6 +151,133 @@ The receiver's controller wakes the filter (en high), then raises start and en o
      - 198.98 us
 
 The search ended with code 39 and trim 01 at 199.0 us into the bench's transient, where the cutoff was 0.993 MHz. Step 0 found trim 10 fast at code 32 (514 against the threshold of 524), so step 1 tried trim 01, whose slow count kept it and also kept code bit 5.
+
+Retune sequence
+---------------
+
+The rail is nearly flat in temperature, while the unit inverter's gm at a fixed rail rises with temperature. A held code therefore moves the cutoff by 2.0 to 5.0 % over 20 degrees (runs/retune.txt), most at ss_cold. Between packets, once the temperature has moved, the receiver's controller raises track and en of kf_tune while clk is high. A retune needs a held setting, which is one that the last search or retune ended with done. kf_tune enables the replica at the held code and trim, waits as the search does (768 clock periods and 16 replica periods), and counts one window of 8 settling and 16 counted periods at the held code. A slow count walks the code up one step a window and a fast count walks it down, and the walk ends on the largest code whose count exceeds THRESHOLD at the held trim, which is the code that a search of the code alone at that trim would find. Going up, the walk counts one code past its result. The trim is never changed, so the result may differ from a full search's code while its cutoff stays within one code of the full search's.
+
+The retune reaches four codes from the held code. A walk that needs more, a code at 0 or 63, a missing replica clock or en low ends with err, restores the held setting and leaves done low. A full search is then due, and a track request with done low raises err at once without enabling the replica. A retune that moves one code takes two windows going down and three going up, about 73 and 97 us from the request with the first wait, and one that moves four codes takes up to six windows, about 180 us (logic bench). The replica and the logic draw current only while it runs.
+
+.. list-table:: the held code's cutoff against temperature, from runs/rail_slope.txt (make rail-slope, the code nearest 1 MHz at each corner's own temperature held from 0 to 70 C, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Code, trim held
+     - 0 C
+     - 27 C
+     - 70 C
+     - Largest change
+   * - tt
+     - 39, 01
+     - 0.943 MHz
+     - 0.993 MHz
+     - 1.046 MHz
+     - +5.3 %
+   * - ss_cold
+     - 51, 11
+     - 0.992 MHz
+     - 1.067 MHz
+     - 1.150 MHz
+     - +15.9 %
+   * - ff_hot
+     - 16, 00
+     - 0.868 MHz
+     - 0.928 MHz
+     - 0.988 MHz
+     - -12.1 %
+   * - ss, 1.7 V, passives low
+     - 41, 11
+     - 1.008 MHz
+     - 1.132 MHz
+     - 1.274 MHz
+     - +26.4 %
+   * - ff, 1.9 V, passives high
+     - 38, 00
+     - 0.982 MHz
+     - 0.994 MHz
+     - 0.998 MHz
+     - -1.6 %
+
+The rail moves under 0.08 mV a degree at these codes. The filter bench prints the same held code's cutoff at the far end of the range as f3db_held_far_mhz. Three attempts at a rail slope that would hold the code within 2 % missed at ss_cold and at the passive crossings (design notes, Rail slope attempts), so the held code is retuned.
+
+.. list-table:: the retune at each corner, from runs/retune.txt (make retune-record, each part a transistor run of its own with kf_tune in Icarus, extracted core, flat rail)
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Start
+     - Held code's cutoff
+     - Windows, time
+     - End
+     - Cutoff after
+   * - tt, 27 C
+     - search
+     -
+     - 7, 199.0 us
+     - 39, 01
+     - 0.993 MHz
+   * - tt, 47 C
+     - retune from 39, 01
+     - 1.021 MHz
+     - 3, 96.8 us
+     - 37, 01
+     - 0.994 MHz
+   * - tt, 70 C
+     - retune from 37, 01
+     - 1.021 MHz
+     - 3, 97.5 us
+     - 35, 01
+     - 0.995 MHz
+   * - ss_cold, 0 C
+     - search
+     -
+     - 7, 239.5 us
+     - 51, 11
+     - 0.992 MHz
+   * - ss_cold, 20 C
+     - retune from 51, 11
+     - 1.050 MHz
+     - 4, 120.2 us
+     - 48, 11
+     - 0.995 MHz
+   * - ss_cold, 70 C
+     - retune from 48, 11
+     - 1.104 MHz
+     - 5, 138.8 us
+     - err, 48, 11 kept
+     -
+   * - ss_cold, 70 C
+     - search
+     -
+     - 7, 206.5 us
+     - 41, 11
+     - 0.999 MHz
+   * - ff_hot, 70 C
+     - search
+     -
+     - 8, 197.6 us
+     - 16, 00
+     - 0.988 MHz
+   * - ff_hot, 50 C
+     - retune from 16, 00
+     - 0.965 MHz
+     - 4, 123.8 us
+     - 18, 00
+     - 0.993 MHz
+   * - ff_hot, 0 C
+     - retune from 18, 00
+     - 0.902 MHz
+     - 6, 182.0 us
+     - err, 18, 00 kept
+     -
+   * - ff_hot, 0 C
+     - search
+     -
+     - 8, 206.5 us
+     - 24, 00
+     - 1.006 MHz
+
+Every retune and search ended within 1.2 % of 1 MHz, against the aim of 2 %. Over 20 degrees the retune moved two or three codes. From 20 to 70 C at ss_cold and from 50 to 0 C at ff_hot it needed more than four codes and raised err, and the full search took over. The search at 27 C moves to codes 37 and 35 at 47 and 70 C at tt. At ss_cold the search moves from code 51 at 0 C to code 41 at 70 C, and at ff_hot from 16 at 70 C to 24 at 0 C, so a part that sleeps through a large change of temperature needs the full search.
 
 Electrical characteristics
 --------------------------
@@ -260,7 +390,7 @@ Unless its source column names another run, every figure comes from the sign-off
      - ff_hot, with kf_tune, limit 2 uA
      -
      -
-     - 0.094
+     - 0.098
      - uA
      - schematic and routed kf_tune, sleep bench
    * - regulator phase margin
@@ -294,14 +424,14 @@ Unless its source column names another run, every figure comes from the sign-off
    * - setup slack of kf_tune
      - ss, 100 C, 1.60 V, 5 % derate
      -
-     - 10.66
+     - 10.97
      -
      - ns
      - routed kf_tune, flow bench
    * - hold slack of kf_tune
      - ff, -40 C, 1.95 V, 5 % derate
      -
-     - 0.151
+     - 0.170
      -
      - ns
      - routed kf_tune, flow bench

@@ -275,3 +275,22 @@ Yield split by cause
 --------------------
 
 Eight filter runs with mismatch gave a cutoff sigma of 2.03 % at ss_cold, which pointed at the replica. Thirty samples a corner on short runs (``make yield``, runs/yield_before.txt) split it. Mismatch in the DAC and the regulator moves the rail by about 1.8 codes' worth, which moves replica and core alike and cancels in the search, so each term is taken against the nominal moved by the sample's own rail. The core's cutoff at a fixed setting gave 1.15 % at ss_cold and 0.80 % at ff_hot, the rounding to whole codes 0.51 and 0.39 %, and the replica only 0.39 and 0.25 %, for a predicted sigma of 1.17 and 0.81 %. The replica was therefore not grown. After the revision of the core and replica the same target gave 1.62 % at ss_cold and 1.12 % at ff_hot (runs/yield.txt), with the core's term at 1.34 and 0.86 %. The layout changes the order of the devices and so which draw each device takes, which is one reason two records differ; with 30 samples a sigma is itself known to about 13 %. The core's term is the one to act on, and that work is still open. On per-finger devices and the new code map, 60 samples a corner gave a predicted sigma of 1.19, 1.73 and 0.98 % at tt, ss_cold and ff_hot, with the core's term at 0.99, 1.42 and 0.75 % (runs/yield.txt). The record now states the root-sum-square of the three terms with its 90 % interval and the mean error across parts as the systematic term, because the sigma of the sum carries a chance covariance of independent terms.
+
+Held setting ending the retune's transient
+------------------------------------------
+
+Each part of the retune record is an ngspice process of its own, so kf_tune starts from reset there and the setting that an earlier part held must be put back. The wrapper rtl/kf_tune_cosim.sv sets it by ``force`` and ``release`` on the setting and done registers, as the always-on flip-flops keep it on the chip. The forced done reached the bench's ``stop when v(done)`` and would end the transient before the retune began. The wrapper therefore passes done on only after the logic has answered the request.
+
+Retune bench reports
+--------------------
+
+Three faults of the first retune cases were in the bench, not in kf_tune. Icarus made a conditional between two string literals a packed vector padded to the longer one, so names and shifts printed with stray spaces, and the bench now assigns such text to a string first. The lowest and highest codes that a retune counted were compared as the unsigned 6-bit code against an int of -1, so the highest stayed -1 and the railed case failed, and the code is now cast to int. The window count was read after the full search on the same table had added its own windows, and the retune's count, done and err are now kept before that search. The patch of the planted unknown-output fault applied only with fuzz after the reset case grew, and both planted patches were given fresh context.
+
+Rail slope attempts
+-------------------
+
+The rail is flat in temperature, so a code held from 0 to 70 C moves the cutoff +5.3 % at tt, +15.9 % at ss_cold and -12.1 % at ff_hot (``make rail-slope``, runs/rail_slope.txt). The aim was a slope near -0.8 mV a degree, zero near 27 C, that keeps a held code within 2 %. The kit's resistors give tc1 of 0.51e-3 a degree for res_high_po, 0.89e-3 for res_generic_po and 1.42e-3 for res_generic_nd, read from the models and checked by one-resistor sweeps. res_generic_pd and res_iso_pw give currents in steps of about 4 % in ngspice and were not used. Each attempt was recorded by the same target at each corner's code nearest 1 MHz.
+
+The first attempt put the divider's lower half in n+ diffusion 1 um wide under the poly upper half, which lowers the rail about 0.45 mV a degree for each volt of rail (runs/rail_slope_attempt1.txt). At 0.42 um the diffusion's width shift cancelled its sheet change over the corners while the poly moved 11 %, so the width is 1 um. The diffusion's junction capacitance lagged the tap about 10 degrees at 2 MHz and lowered the regulator's margin to 55.4 degrees at ff_hot, and 0.4 pF across the upper half brought it back to 66.7. The held code moved +6.2 % at ss_cold. The second attempt kept the poly divider and injected into the tap a current of PTAT less CTAT from a bipolar core of one pnp against eight, whose slope is a ratio of poly resistors and so is the same at every code and corner, -0.75 to -0.80 mV a degree (runs/rail_slope_attempt2.txt). Its first mirrors left the forcing device 0.16 V of drain voltage and gave 7 mV of offset, and wider mirrors fixed it. It moved +2.7 % at ss_cold and cost 7.2 uA. The third attempt joined the diffusion half and a smaller injection and moved +2.2 % at ss_cold and +2.1 % at ff_hot (runs/rail_slope_attempt3.txt).
+
+Every attempt moved 6.7 to 16.3 % at the crossings of passives against transistors, and the flat rail's -1.55 % at ff with passives high became +6.7 to +10.6 % with a slope. The slope that holds the gm at a fixed code is not the same at every corner, as first planned. It runs from about -1.3 mV a degree at ss with passives low through -1.0 at ss_cold, -0.7 at tt and -0.6 at ff_hot to about +0.1 at ff with passives high, because it depends on how far the rail stands above the inverters' thresholds. No fixed slope meets the aim, the flat rail stays, and the retune and the full search carry the drift (runs/retune.txt). The aim stays open in signoff/pending with these figures.

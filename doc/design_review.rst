@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, faults T1 to T5 those of the review of the revision after the first cut, faults W1 to W11 those of the review of the drawn core and the signed-off circuit and of its revision, faults F1 to F5 those of the review of the device description and of the revised core, and faults D1 to D8 were found while building and measuring. Unless a row names another run, its figures come from the sign-off run of CI (``signoff run`` on signoff/kanfilt.toml and signoff/kf_core.toml), with the core extracted and the other blocks as schematics.
+The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, faults T1 to T5 those of the review of the revision after the first cut, faults W1 to W14 those of the review of the drawn core and the signed-off circuit and of its revision, faults F1 to F5 those of the review of the device description and of the revised core, and faults D1 to D8 were found while building and measuring. Unless a row names another run, its figures come from the sign-off run of CI (``signoff run`` on signoff/kanfilt.toml and signoff/kf_core.toml), with the core extracted and the other blocks as schematics.
 
 First measurement of the rail span
 ----------------------------------
@@ -74,7 +74,7 @@ Review table
      - The 32 MHz clock reaching the held registers in sleep costs tens of uA, and the sleep deck does not contain the logic.
      - blocks sleep_current
      - kf_tune gates its clock at its input with a latch-based gate, enabled only while a search runs or a start is pending.
-     - The logic bench checks that the gated clock does not toggle when idle. kf_tune goes through the kit's OpenROAD flow (``make flow``) with the library's clock-gating cell, and its routed netlist on the kit's cell netlists sits in the sleep bench with its clock stopped. The sleep bench gave 0.094 uA at ff_hot with the logic and 0.070 uA without it (``signoff sim``). Met.
+     - The logic bench checks that the gated clock does not toggle when idle. kf_tune goes through the kit's OpenROAD flow (``make flow``) with the library's clock-gating cell, and its routed netlist on the kit's cell netlists sits in the sleep bench with its clock stopped. The sleep bench gave 0.098 uA at ff_hot with the logic, which now holds the retune, and 0.070 uA without it (``signoff sim``). Met.
    * - S2
      - A sleep during a search returns late replica edges, a trial reads slow, and a wrong code is held with no error.
      - risks cutoff
@@ -175,6 +175,21 @@ Review table
      - risks area, strap resistance
      - The smallest interleaved blocks that the rules allow (W3).
      - DRC and LVS of the drawn core. The band is 1,056 um long, and the straps still give about 6 ohm end to end.
+   * - W12
+     - The held code leaves the cutoff row within 20 to 25 degrees of the search. Code 34 and trim 10 found at 27 C gave 0.926 MHz at 0 C and 1.062 MHz at 70 C, a part searched at ss, 1.7 V and 0 C read +10.7 % at 70 C, and one searched at ff, 1.9 V and 70 C read -12.3 % at 0 C. The rail is flat in temperature, and no bench measured away from the search's temperature.
+     - blocks the product's use
+     - kf_tune retunes the held code on a track request between packets (datasheet, Retune sequence). The filter bench prints the held code's cutoff at the far end of the range, and a rail slope is the aim beyond the retune (W14).
+     - The filter bench prints f3db_held_far_mhz at 70 C after a search at 0 or 27 C and at 0 C after one at 70 C, with no row. ``make retune-record`` (runs/retune.txt) runs the search, the retune 20 degrees away and the retune or full search at the far end at every corner with kf_tune in Icarus. The held code read 1.021, 1.050 and 0.965 MHz 20 degrees away at tt, ss_cold and ff_hot, and every retune and search ended within 1.2 % of 1 MHz. The logic bench's retune cases pass.
+   * - W13
+     - A retune of one code a window with eight steps cannot cover the range, and cannot agree with a search by code. ss moves 9 codes from 70 to 0 C, and a new search at tt after heating takes trim 01 while a retune keeps trim 10, both near 1 MHz.
+     - risks the retune's tests and use
+     - The retune serves the few degrees between packets. It reaches four codes from the held code, and beyond that, or at code 0 or 63, it raises err and restores the held setting, so that a full search follows. It is compared with a search of the code alone at the held trim, and with a full search by cutoff within one code.
+     - The logic bench shifts the model's replica table by one to four codes each way at tt, ss_cold and ff_hot, and each retune ends on the code of a code-only search at the held trim, with a full search on the same table within one code's step in frequency. A shift of six codes, a railed walk at each end, en low, a stopped replica, a track request during a search, a start request during a retune and a track request with no setting held are cases of their own. Planted on copies in tests/test_logic.py, a walk that stops one code late, one that keeps its last code on err, a reach of one code less and a retune taken without a held setting are each caught. On transistors, 20 to 50 degrees at ss_cold and ff_hot needed more than four codes and the full search took over (runs/retune.txt).
+   * - W14
+     - The rail slope's example circuit had the wrong sign. A current drawn from the regulator's feedback node adds about +0.8 mV a degree, and a pure PTAT current injected there moves the rail by about 240 mV at 27 C.
+     - risks the slope attempt
+     - Three attempts on kf_ldo, each zero near 27 C (design notes, Rail slope attempts): the divider's lower half in n+ diffusion, an injected current of PTAT less a matched CTAT from a bipolar core, and both together. Not adopted, the flat rail stays, and the retune carries the drift.
+     - ``make rail-slope`` records the rail and the held code's cutoff at 0, 27 and 70 C at the three corners and the two crossings of passives against transistors (runs/rail_slope.txt on the flat rail, runs/rail_slope_attempt1.txt to attempt3.txt). The best attempt held tt within 1.3 %, but moved +2.20 % at ss_cold and about 10 % at both passive crossings, against the aim of 2 %, because the slope that holds gm differs by corner (about -1.3 to +0.1 mV a degree). Open in signoff/pending.
    * - F1
      - The netlists gave each merged device of N fingers (w = N, nf = N) the kit's corner shift of a wide transistor, about 15 mV less on the pfet at ss and ff than a drawn 1 um finger gets. The core alone at the searched rails read 0.997, 1.001 and 0.999 MHz at tt, ss_cold and ff_hot on the merged netlist and 0.997, 0.972 and 1.013 MHz with each finger its own device, and ss_cold's search would end about 2 codes higher on the chip.
      - blocks cutoff (code room), and the truth of every corner figure

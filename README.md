@@ -27,6 +27,7 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 | -3 dB cutoff after the search | 0.95 to 1.05 MHz | 0.993 MHz | 0.992 MHz | 0.988 MHz | extracted core |
 | same, 8 mismatch samples | 0.95 to 1.05 MHz | 0.967 to 1.023 MHz | | | extracted core |
 | cutoff at code 32, trim 10 (untrimmed) | printed | 1.028 MHz | 0.526 MHz | 1.572 MHz | extracted core |
+| cutoff with the code and trim held at the far end of the range, 70, 70 and 0 C | printed | 1.046 MHz | 1.150 MHz | 0.868 MHz | extracted core |
 | attenuation at 3 MHz | 24 dB or more | 28.6 dB | 28.5 dB | 28.1 dB | extracted core |
 | HD3, 200 mVpp at 200 kHz | -35 dBc or less | -48.4 dBc | -45.7 dBc | -51.2 dBc | extracted core |
 | same, 8 mismatch samples | -35 dBc or less | -48.6 to -46.3 dBc | | | extracted core |
@@ -35,7 +36,7 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 | time from enable to within 6 % | printed | 0.73 us | 0.78 us | 0.68 us | extracted core |
 | passband gain at 200 kHz after wake | 3.77 to 5.77 dB | 5.03 dB | 5.43 dB | 4.16 dB | extracted core |
 | active current, replica off | 1.0 mA or less | 0.600 mA | | | extracted core |
-| sleep current, with kf_tune holding its setting | 2 uA or less | | | 0.094 uA | schematic, and kf_tune as routed on the kit's cell netlists |
+| sleep current, with kf_tune holding its setting | 2 uA or less | | | 0.098 uA | schematic, and kf_tune as routed on the kit's cell netlists |
 | regulator phase margin, worst of 9 cases | 45 degrees or more | 73.5 deg | 76.1 deg | 71.5 deg | schematic |
 | replica start-up at code 32 and trim 10 | 20 us or less | 2.8 us | 1.2 us | 0.5 us | schematic |
 | replica amplitude, peak differential, at code 32 and trim 10 | printed | 137 mV | 140 mV | 112 mV | schematic |
@@ -45,8 +46,8 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 | model cutoff against the transistors' at the model's code and trim | 3 % or less | 0.06 % | 0.57 % | 0.00 % | model against the extracted core |
 | model's code and trim, from kf_tune's RTL on the model's replica table | | 39, 01 | 51, 11 | 16, 00 | model |
 | logic bench failures, on the model's replica table | 0 | 0 | | | RTL in Icarus |
-| setup slack of the routed kf_tune, ss, 100 C, 1.60 V, 5 % derate | 0 ns or more | 10.66 ns | | | routed kf_tune |
-| hold slack of the routed kf_tune, ff, -40 C, 1.95 V, 5 % derate | 0 ns or more | 0.151 ns | | | routed kf_tune |
+| setup slack of the routed kf_tune, ss, 100 C, 1.60 V, 5 % derate | 0 ns or more | 10.97 ns | | | routed kf_tune |
+| hold slack of the routed kf_tune, ff, -40 C, 1.95 V, 5 % derate | 0 ns or more | 0.170 ns | | | routed kf_tune |
 | routing, antenna and electrical violations of the routed kf_tune | 0 | 0 | | | routed kf_tune |
 
 Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The three planted faults (the regulator's Miller node, an inverted search decision, and the cell g23 drawn with g32's finger count) are each caught by the row they aim at, and the layout fault of the core by LVS. signoff prints these rows as met on the schematic, because every block but the core stays a schematic, and its note names those blocks. The DAC's bench has no row, so the sign-off run leaves it out, and its figures come from `signoff sim signoff/kanfilt.toml dac` at the three corners. The stretch rows are printed and gate nothing: the cutoff is within 2 % at every corner, and HD3 reaches -45 dBc at every corner. The figures of the extracted core cover cutoff, attenuation, HD3 and noise at every corner. The model bench fits the Verilog-A model from block simulations at each corner, runs kf_tune's RTL in Icarus on its fitted replica table, and compares its cutoff with the transistors' at the code and trim that it found. In this run those are the transistor search's at all three corners, but the model's table is not the transistors' and may round to a neighbouring code, as it did at ff_hot before (18 against 19). The flow figures come from OpenSTA on the routed kf_tune with one library corner loaded at a time. The core's own configuration, signoff/kf_core.toml, signs off on signoff's extraction with wire resistance, with the core's passband gain and cutoff at the rail and trim that the search finds at each corner.
@@ -56,6 +57,8 @@ Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The thre
 `make yield` predicts the cutoff after the search of 60 mismatch samples at each of tt, ss_cold and ff_hot from short runs on the per-finger description, with the core as the merged extraction and the other blocks as schematics, and splits each sample's error into replica, core and rounding terms (runs/yield.txt). The predicted sigma is 1.19, 1.73 and 0.98 % at tt, ss_cold and ff_hot (90 % intervals 1.04 to 1.41, 1.51 to 2.04 and 0.85 to 1.16 %), and the root-sum-square of the three terms 1.15, 1.61 and 0.89 %. The mean error across parts, the systematic term, is +0.23, -0.11 and -0.65 %. The core's cutoff at a fixed setting is the largest term (0.99, 1.42 and 0.75 %), against 0.34, 0.50 and 0.26 % for the replica and 0.48, 0.56 and 0.39 % for the rounding. The aim of 1.2 % is missed at ss_cold, which signoff/pending lists, and the redrawn core is to act on the core's term. The samples' searches end between codes 37 and 42 at tt, 49 and 54 at ss_cold, and 14 and 19 at ff_hot, so every sample keeps at least 9 codes to the ends of the range. runs/yield_before.txt keeps the record of the first drawing, on merged devices and 30 samples a corner.
 
 The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. At the six crossings every binding row held, and the cutoff after the search lay between 0.987 and 1.008 MHz, with the slowest crossing (ss, 1.9 V, 0 C) at code 50 and the fastest (ff, 1.7 V, 70 C) at code 17, so each keeps at least 13 codes to the ends. The one row that the run judged out of its corner, the active current, read 1.051 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 37 at trim 00. The specification sets that row at typical alone, so no row fails, and the case is stated here and in the design review. Its sleep figures hold the routed kf_tune, 0.094 uA at most. `make regulator` records the regulator's loops and its rail at codes 0, 32 and 63 for each load at the three corners (runs/regulator.txt), and the crossings record holds the rail at every code and load as well. With the core and replica as load at code 63 the rail stays within 10 mV of its value with the divider alone at every corner and crossing, and at 1.7 V it is 1.426 V at ss_cold (274 mV below vdd), so the pass device holds the rail out of dropout (ldo bench, schematic regulator with the extracted core as load). Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt, which was last run on the first drawing of the core with merged devices and not again since, whose spread `make yield` records instead.
+
+A held code drifts with temperature, because the rail is flat while the inverters' gm at a fixed rail rises. `make rail-slope` holds each corner's searched setting from 0 to 70 C (runs/rail_slope.txt), and the cutoff moves +5.3 % at tt, +15.9 % at ss_cold, -12.1 % at ff_hot and +26.4 % at ss with passives low. `make retune-record` runs at each corner the search, then with the code held the retune 20 degrees away, and at the far end of the range the retune or, where it raises err, the full search, each a transistor run of its own with kf_tune in Icarus (runs/retune.txt). The held code read 1.021, 1.050 and 0.965 MHz 20 degrees away at tt, ss_cold and ff_hot, the retune moved it two or three codes in 97 to 124 us, and every retune and search ended between 0.988 and 1.006 MHz. At tt the retune also served 47 to 70 C, while at ss_cold from 20 to 70 C and at ff_hot from 50 to 0 C it needed more than four codes, raised err, and the full search took over. Three recorded attempts at a rail slope that would hold the code within 2 % missed it (runs/rail_slope_attempt1.txt to attempt3.txt, best +2.20 % at ss_cold and about 10 % at the passive crossings), because the slope that holds gm differs by corner, and signoff/pending lists the aim (design notes, Rail slope attempts).
 
 The model's records come from `make dynamic-range` and `make monte-carlo` at tt. They were run on merged devices before the code map moved, and not again since. The model reads HD3 of -45.0 dBc at 200 mVpp against -47.3 dBc from the extracted core alone on the same rail, reaches -35 dBc at 335 mVpp, and gives a dynamic range of 66.2 dB over its output noise of 108.1 uVrms (runs/dynamic_range.txt). Over 400 samples of the coefficients' mismatch the cutoff's sigma is 0.49 % and the passband gain's 0.043 dB (runs/monte_carlo.txt).
 
@@ -83,7 +86,7 @@ The drawn core, 1,057 by 132 um, written by `make layout-png` from the GDS that 
 | kf_limiter | cir/kf_limiter.spice | gain of three and a clamp, the replica's amplitude |
 | kf_slicer | cir/kf_slicer.spice | comparator from the replica's sine to repl_clk |
 | kf_top | cir/kf_top.spice | the whole analog circuit |
-| kf_tune | rtl/kf_tune.sv | the search and the held code, with its clock gate in rtl/kf_clock_gate.sv, and rtl/kf_tune_cosim.sv, its 32 MHz clock for the filter bench |
+| kf_tune | rtl/kf_tune.sv | the search, the retune and the held code, with its clock gate in rtl/kf_clock_gate.sv, and rtl/kf_tune_cosim.sv, its 32 MHz clock for the filter bench and the retune record |
 | kanfilt_model | model/kanfilt.va | the Verilog-A model of the filter for OpenVAF, its parameters fitted from block simulations by kanfilt/model.py |
 | kf_tune, routed | flow/ | kf_tune through the kit's OpenROAD flow (sky130hd) with the library's clock-gating cell, and its routed netlist on the kit's cell netlists for the sleep bench |
 
@@ -102,7 +105,7 @@ The drawn core, 1,057 by 132 um, written by `make layout-png` from the GDS that 
 | vcm | output | 0.50 to 0.72 V | core common mode |
 | repl_clk | output | vdd logic | replica clock to kf_tune |
 
-kf_tune has the inputs clk, rst_n, en, start and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less half a code. It was calibrated at typical to 524 from the yield deck at tt without mismatch (extracted core, `signoff sim tb/yield.toml spread`), where code 30 and trim 10 count 532.7 at a core cutoff of 0.993 MHz and one code moves the count by 9.3. runs/search_tt.txt records the transistor search with that threshold. A trim of 10, 11 or 01 reuses its own count at code 32 for code bit 5, so the search takes seven windows, and eight when it ends at trim 00. A search that ends at code 0 or 63 holds that code and raises err. The 32 MHz clock must be synchronous with en and start, and reaches the registers only while a search runs or a start is pending.
+kf_tune has the inputs clk, rst_n, en, start, track and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less half a code. It was calibrated at typical to 524 from the yield deck at tt without mismatch (extracted core, `signoff sim tb/yield.toml spread`), where code 30 and trim 10 count 532.7 at a core cutoff of 0.993 MHz and one code moves the count by 9.3. runs/search_tt.txt records the transistor search with that threshold. A trim of 10, 11 or 01 reuses its own count at code 32 for code bit 5, so the search takes seven windows, and eight when it ends at trim 00. A search that ends at code 0 or 63 holds that code and raises err. A track request retunes a held setting between packets. It walks the code one step a window toward the threshold at the held trim, reaches four codes from the held code, and otherwise raises err and restores the held setting, so that a full search follows (datasheet, Retune sequence). The 32 MHz clock must be synchronous with en, start and track, and reaches the registers only while a search or retune runs or a request is pending.
 
 ## Use
 
@@ -119,6 +122,8 @@ Two commands set up and run the project, `make` for the main job and `make check
 | `make core-resistance` | the core bench at the searched rails and trims on signoff's extraction without and with wire resistance (every finger its own device) and on the merged capacitance-only netlist, at every corner, recorded in runs/core_resistance.txt |
 | `make yield` | the replica and the core of 60 mismatch samples at tt, ss_cold and ff_hot at each corner's searched setting, the cutoff after the search predicted and split into replica, core and rounding, with the root-sum-square of the terms and its 90 % interval, recorded in runs/yield.txt |
 | `make regulator` | the ldo and replica benches at the three corners, with each loop's margin and the rail at codes 0, 32 and 63 for each load, recorded in runs/regulator.txt |
+| `make retune-record` | at each corner the search, then with the code held the retune 20 degrees away and the retune or full search at the far end of the range, each a transistor run with kf_tune in Icarus, recorded in runs/retune.txt |
+| `make rail-slope` | the rail and the held code's cutoff at 0, 27 and 70 C at each corner's searched setting, recorded in runs/rail_slope.txt |
 | `make balance` | fails where a state's two sides of the extracted core differ by more than 10 fF to vss (part of `make check`) |
 | `make flow` | kf_tune through the kit's OpenROAD flow, routed under build/flow, and its transistor netlist for the sleep bench |
 | `make model` | the Verilog-A model compiled by OpenVAF into build/model (the model bench compiles its own copy in its run folder) |

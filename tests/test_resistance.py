@@ -3,6 +3,7 @@ import math
 import pytest
 
 from kanfilt import resistance
+from records import row
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 FINGERS = {"tt": (1.0, 4.77), "ss_cold": (0.96, 5.2), "ff_hot": (1.02, 4.3)}
@@ -38,15 +39,6 @@ def run(folder, corners=CORNERS):
     out = folder / "table.txt"
     code = resistance.main(["--logs", str(folder), "--corners", ",".join(corners), "--out", str(out)])
     return code, out.read_text()
-
-
-def row(text, heading, corner):
-    lines = text.splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith(heading))
-    for line in lines[start + 2:]:
-        if line.split()[0] == corner:
-            return line.split()[1:]
-    raise AssertionError(f"no row {corner} under {heading}")
 
 
 def test_known_changes(logs):

@@ -157,7 +157,7 @@ Retune sequence
 
 The rail is nearly flat in temperature, while the unit inverter's gm at a fixed rail rises with temperature. A held code therefore moves the cutoff by 2.0 to 5.0 % over 20 degrees (runs/retune.txt), most at ss_cold. Between packets, once the temperature has moved, the receiver's controller raises track and en of kf_tune while clk is high. A retune needs a held setting, which is one that the last search or retune ended with done. kf_tune enables the replica at the held code and trim, waits as the search does (768 clock periods and 16 replica periods), and counts one window of 8 settling and 16 counted periods at the held code. A slow count walks the code up one step a window and a fast count walks it down, and the walk ends on the largest code whose count exceeds THRESHOLD at the held trim, which is the code that a search of the code alone at that trim would find. Going up, the walk counts one code past its result. The trim is never changed, so the result may differ from a full search's code while its cutoff stays within one code of the full search's.
 
-The retune reaches four codes from the held code. A walk that needs more, a code at 0 or 63, a missing replica clock or en low ends with err, restores the held setting and leaves done low. A full search is then due, and a track request with done low raises err at once without enabling the replica. A retune that moves one code takes two windows going down and three going up, about 73 and 97 us from the request with the first wait, and one that moves four codes takes up to six windows, about 180 us (logic bench). The replica and the logic draw current only while it runs.
+The retune reaches four codes from the held code. A walk that needs more, a code at 0 or 63, a missing replica clock or en low ends with err, restores the held setting and leaves done low. A full search is then due, and a track request with done low raises err at once without enabling the replica. A retune that moves one code takes two windows going down and three going up, about 73 and 97 us from the request with the first wait, and one that moves four codes takes up to six windows, about 180 us (logic bench, kf_tune's RTL on the model's replica table). The replica and the logic draw current only while it runs.
 
 .. list-table:: the held code's cutoff against temperature, from runs/rail_slope.txt (make rail-slope, the code nearest 1 MHz at each corner's own temperature held from 0 to 70 C, extracted core)
    :header-rows: 1

@@ -123,7 +123,7 @@ With d_cosim's default output delay of 1 ns, each change of a kf_tune output cut
 Control-language traps
 ----------------------
 
-ngspice drops quotes, backslashes and commas from ``shell`` lines and takes ``>`` as its own redirection, also inside ``let``, so the bench compares with ``gt`` and builds the second circuit with ``cp`` and ``sed`` lines that need none of them. Vectors made by ``let`` vanish with their plot, so the held code and trim live in control variables. A ``save`` list left from the AC emptied the noise plot, and ``delete all`` now runs before ``.noise``.
+ngspice drops quotes, backslashes and commas from ``shell`` lines and takes ``>`` as its own redirection, also inside ``let``, so the bench compares with ``gt`` and builds the second circuit with ``cp`` and ``sed`` lines that need none of them. Vectors made by ``let`` vanish with their plot, so the held code and trim live in control variables. A ``save`` list left from the AC emptied the noise plot, and ``delete all`` now runs before ``.noise``. The control language has no functions, so the steps that the filter bench and the retune deck share, writing the held setting onto the sources and reading it back, and reading the logic's result after the search, are control scripts in tb/ (held_setting.script and logic_result.script). ngspice runs a file by ``source`` as a script of the current circuit when its first line is ``*ng_script``, and a script sees and sets the deck's variables.
 
 HD3 read through the start transient
 ------------------------------------
@@ -289,8 +289,8 @@ Three faults of the first retune cases were in the bench, not in kf_tune. Icarus
 Rail slope attempts
 -------------------
 
-The rail is flat in temperature, so a code held from 0 to 70 C moves the cutoff +5.3 % at tt, +15.9 % at ss_cold and -12.1 % at ff_hot (``make rail-slope``, runs/rail_slope.txt). The aim was a slope near -0.8 mV a degree, zero near 27 C, that keeps a held code within 2 %. The kit's resistors give tc1 of 0.51e-3 a degree for res_high_po, 0.89e-3 for res_generic_po and 1.42e-3 for res_generic_nd, read from the models and checked by one-resistor sweeps. res_generic_pd and res_iso_pw give currents in steps of about 4 % in ngspice and were not used. Each attempt was recorded by the same target at each corner's code nearest 1 MHz.
+The rail is flat in temperature, so a code held from 0 to 70 C moves the cutoff +5.3 % at tt, +15.9 % at ss_cold and -12.1 % at ff_hot (``make rail-slope``, runs/rail_slope.txt). The aim was a slope near -0.8 mV a degree, zero near 27 C, that keeps a held code within 2 %. The kit's resistors give tc1 of 0.51e-3 a degree for res_high_po, 0.89e-3 for res_generic_po and 1.42e-3 for res_generic_nd, read from the models and checked by one-resistor sweeps. res_generic_pd and res_iso_pw give currents in steps of about 4 % in ngspice and were not used. Each attempt was recorded by the same target at each corner's code nearest 1 MHz, with the extracted core and the other blocks as schematics.
 
-The first attempt put the divider's lower half in n+ diffusion 1 um wide under the poly upper half, which lowers the rail about 0.45 mV a degree for each volt of rail (runs/rail_slope_attempt1.txt). At 0.42 um the diffusion's width shift cancelled its sheet change over the corners while the poly moved 11 %, so the width is 1 um. The diffusion's junction capacitance lagged the tap about 10 degrees at 2 MHz and lowered the regulator's margin to 55.4 degrees at ff_hot, and 0.4 pF across the upper half brought it back to 66.7. The held code moved +6.2 % at ss_cold. The second attempt kept the poly divider and injected into the tap a current of PTAT less CTAT from a bipolar core of one pnp against eight, whose slope is a ratio of poly resistors and so is the same at every code and corner, -0.75 to -0.80 mV a degree (runs/rail_slope_attempt2.txt). Its first mirrors left the forcing device 0.16 V of drain voltage and gave 7 mV of offset, and wider mirrors fixed it. It moved +2.7 % at ss_cold and cost 7.2 uA. The third attempt joined the diffusion half and a smaller injection and moved +2.2 % at ss_cold and +2.1 % at ff_hot (runs/rail_slope_attempt3.txt).
+The first attempt put the divider's lower half in n+ diffusion 1 um wide under the poly upper half, which lowers the rail about 0.45 mV a degree for each volt of rail (runs/rail_slope_attempt1.txt). At 0.42 um the diffusion's width shift cancelled its sheet change over the corners while the poly moved 11 %, so the width is 1 um. The diffusion's junction capacitance lagged the tap about 10 degrees at 2 MHz and lowered the regulator's margin to 55.4 degrees at ff_hot, and 0.4 pF across the upper half brought it back to 66.7. The held code moved +6.2 % at ss_cold. The second attempt kept the poly divider and injected into the tap a current of PTAT less CTAT from a bipolar core of one pnp against eight, whose slope is a ratio of poly resistors and so is the same at every code and corner, -0.75 to -0.80 mV a degree (runs/rail_slope_attempt2.txt). Its first mirrors left the forcing device 0.16 V of drain voltage and gave 7 mV of offset, and wider mirrors fixed it. Its first constant part, an amplifier and a current source from vref, could not lift the sink's gate, and kf_ldo has no vref pin, so a follower inside the block at the pair's own current density now puts one base-emitter voltage across a poly resistor. It moved +2.7 % at ss_cold and cost 7.2 uA. The third attempt joined the diffusion half and a smaller injection and moved +2.2 % at ss_cold and +2.1 % at ff_hot (runs/rail_slope_attempt3.txt).
 
 Every attempt moved 6.7 to 16.3 % at the crossings of passives against transistors, and the flat rail's -1.55 % at ff with passives high became +6.7 to +10.6 % with a slope. The slope that holds the gm at a fixed code is not the same at every corner, as first planned. It runs from about -1.3 mV a degree at ss with passives low through -1.0 at ss_cold, -0.7 at tt and -0.6 at ff_hot to about +0.1 at ff with passives high, because it depends on how far the rail stands above the inverters' thresholds. No fixed slope meets the aim, the flat rail stays, and the retune and the full search carry the drift (runs/retune.txt). The aim stays open in signoff/pending with these figures.

@@ -538,28 +538,32 @@ BENCHES = {
 }
 
 
+def print_figures(parser, name, read, directory=None, errors=(MeasureError,)):
+    """The figures that read takes from a run folder, $SIGNOFF_DIR unless given, a name = value line each."""
+    directory = directory or os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        parser.exit(2, f"{name}: no run folder, give --dir or set SIGNOFF_DIR\n")
+    directory = Path(directory)
+    if not directory.is_dir():
+        parser.exit(1, f"{name}: {directory} is not a folder\n")
+    try:
+        figures = read(directory)
+    except errors as error:
+        parser.exit(1, f"{name}: {error}\n")
+    for figure, value in figures.items():
+        if not math.isfinite(value):
+            parser.exit(1, f"{name}: {figure} is {value}\n")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m kanfilt.measure")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder, default $SIGNOFF_DIR")
     options = parser.parse_args(arguments)
-
-    directory = options.dir or os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        parser.exit(2, "measure: no run folder, give --dir or set SIGNOFF_DIR\n")
-    directory = Path(directory)
-    if not directory.is_dir():
-        parser.exit(1, f"measure: {directory} is not a folder\n")
-    try:
-        figures = BENCHES[options.bench](directory)
-    except MeasureError as error:
-        parser.exit(1, f"measure: {options.bench}: {error}\n")
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            parser.exit(1, f"measure: {options.bench}: {name} is {value}\n")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(parser, f"measure: {options.bench}", BENCHES[options.bench], options.dir)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -7,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kanfilt.measure import MeasureError, cutoff, read_number, read_text, read_wrdata
+from kanfilt.measure import MeasureError, cutoff, print_figures, read_number, read_text, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tb/retune.toml"
@@ -237,16 +236,7 @@ def main(arguments=None):
         ok = record(options.build, options.out, options.jobs)
         print(Path(options.out).read_text(), end="")
         return 0 if ok else 1
-    directory = options.dir or os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        parser.exit(2, "retune: no run folder, give --dir or set SIGNOFF_DIR\n")
-    try:
-        values = figures(measure(directory))
-    except MeasureError as error:
-        parser.exit(1, f"retune: {error}\n")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(parser, "retune", lambda directory: figures(measure(directory)), options.dir)
 
 
 if __name__ == "__main__":

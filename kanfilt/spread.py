@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -10,7 +9,8 @@ import numpy as np
 from scipy.stats import chi2
 
 from kanfilt import kit, tune
-from kanfilt.measure import MeasureError, cutoff, read_number, read_text, read_wrdata, rising_edges
+from kanfilt.measure import (MeasureError, cutoff, print_figures, read_number, read_text, read_wrdata,
+                             rising_edges)
 
 TARGET_HZ = 1e6
 CLOCK_HZ = 32e6
@@ -479,16 +479,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     if options.command == "measure":
-        directory = options.dir or os.environ.get("SIGNOFF_DIR")
-        if not directory:
-            parser.exit(2, "spread: no run folder, give --dir or set SIGNOFF_DIR\n")
-        try:
-            figures = measure(Path(directory))
-        except (MeasureError, tune.TuneError) as error:
-            parser.exit(1, f"spread: {error}\n")
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        return 0
+        return print_figures(parser, "spread", measure, options.dir, (MeasureError, tune.TuneError))
 
     if options.samples < 2:
         parser.exit(2, "spread: a sigma needs 2 samples or more\n")

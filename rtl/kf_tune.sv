@@ -117,19 +117,12 @@ module kf_tune #(
     end else begin
       case (state)
         IDLE:
-          if (start && en) begin
-            saved <= setting;
-            setting <= FIRST_TRIAL;
-            mask <= 8'b1000_0000;
-            periods <= '0;
-            clocks <= '0;
-            silence <= '0;
-            busy <= 1'b1;
-            done <= 1'b0;
-            err <= 1'b0;
-            tracking <= 1'b0;
-            state <= STARTUP;
-          end else if (track && en && done) begin
+          if ((start || (track && done)) && en) begin
+            // a search starts from the first trial, a retune from the held setting
+            if (start) begin
+              setting <= FIRST_TRIAL;
+              mask <= 8'b1000_0000;
+            end
             saved <= setting;
             periods <= '0;
             clocks <= '0;
@@ -137,7 +130,7 @@ module kf_tune #(
             busy <= 1'b1;
             done <= 1'b0;
             err <= 1'b0;
-            tracking <= 1'b1;
+            tracking <= !start;
             moves <= '0;
             state <= STARTUP;
           end else if (track && en) begin

@@ -65,53 +65,26 @@ if offset_error gt 1e-6
 end
 
 * code and trim from the logic's outputs
-let last = length(time) - 1
-let finished = v(done)[last] gt $half
-let failed = v(err)[last] gt $half
-let found = 32 * (v(code5logic)[last] gt $half) + 16 * (v(code4logic)[last] gt $half)
-let found = found + 8 * (v(code3logic)[last] gt $half) + 4 * (v(code2logic)[last] gt $half)
-let found = found + 2 * (v(code1logic)[last] gt $half) + (v(code0logic)[last] gt $half)
-let found_trim = 2 * (v(trim1logic)[last] gt $half) + (v(trim0logic)[last] gt $half)
-let stopped = time[last] * 1e6
-echo "search stopped at $&stopped us with done $&finished err $&failed"
-if finished = 0
+source $ROOT/tb/logic_result.script
+if $finished = 0
   echo "error: the search did not end with done"
   quit 1
 end
-if failed = 1
+if $failed = 1
   echo "error: the search ended with err"
   quit 1
 end
-set code = "$&found"
-set trim = "$&found_trim"
 echo "code = $code"
 echo "trim = $trim"
-echo "search $code $trim" > settings.txt
+set settings = settings.txt
+echo "search $code $trim" > $settings
 destroy all
 delete all
 remcirc
 
 * held code and trim for AC, noise and the wake
-let setting = $code
-let index = 5
-repeat 6
-  let bit = floor(setting / 2 ^ index)
-  let level = bit * $high
-  alter vcode$&index dc = $&level
-  let setting = setting - bit * 2 ^ index
-  let index = index - 1
-end
-let bit = floor($trim / 2)
-let level = bit * $high
-alter vtrim1 dc = $&level
-let level = ($trim - 2 * bit) * $high
-alter vtrim0 dc = $&level
-
-let held = 32 * (@vcode5[dc] gt $half) + 16 * (@vcode4[dc] gt $half) + 8 * (@vcode3[dc] gt $half)
-let held = held + 4 * (@vcode2[dc] gt $half) + 2 * (@vcode1[dc] gt $half) + (@vcode0[dc] gt $half)
-let held_trim = 2 * (@vtrim1[dc] gt $half) + (@vtrim0[dc] gt $half)
-echo "ac at code $&held trim $&held_trim"
-echo "ac $&held $&held_trim" >> settings.txt
+set label = ac
+source $ROOT/tb/held_setting.script
 save outp outn
 ac dec 40 10k 10meg
 let response = v(outp) - v(outn)
@@ -122,11 +95,8 @@ delete all
 
 * default solver, since KLU breaks .noise
 * the sweep runs past 2 MHz so that the band ends inside it
-let held = 32 * (@vcode5[dc] gt $half) + 16 * (@vcode4[dc] gt $half) + 8 * (@vcode3[dc] gt $half)
-let held = held + 4 * (@vcode2[dc] gt $half) + 2 * (@vcode1[dc] gt $half) + (@vcode0[dc] gt $half)
-let held_trim = 2 * (@vtrim1[dc] gt $half) + (@vtrim0[dc] gt $half)
-echo "noise at code $&held trim $&held_trim"
-echo "noise $&held $&held_trim" >> settings.txt
+set label = noise
+source $ROOT/tb/held_setting.script
 noise v(outp,outn) vinp dec 20 1k 10meg
 setplot previous
 wrdata noise.txt onoise_spectrum
@@ -136,11 +106,8 @@ destroy all
 * asleep through the operating point with the tone running, enable at 2 us
 let rise = $enable_at + 1n
 alter @ven[pwl] = [ 0 0 $enable_at 0 $&rise $high ]
-let held = 32 * (@vcode5[dc] gt $half) + 16 * (@vcode4[dc] gt $half) + 8 * (@vcode3[dc] gt $half)
-let held = held + 4 * (@vcode2[dc] gt $half) + 2 * (@vcode1[dc] gt $half) + (@vcode0[dc] gt $half)
-let held_trim = 2 * (@vtrim1[dc] gt $half) + (@vtrim0[dc] gt $half)
-echo "wake at code $&held trim $&held_trim"
-echo "wake $&held $&held_trim" >> settings.txt
+set label = wake
+source $ROOT/tb/held_setting.script
 save outp outn inp inn vvdd#branch vvref#branch
 tran 5n 32u 0 10n
 let output = v(outp) - v(outn)
@@ -163,7 +130,7 @@ let held = 32 * (@vcode5[dc] gt $half) + 16 * (@vcode4[dc] gt $half) + 8 * (@vco
 let held = held + 4 * (@vcode2[dc] gt $half) + 2 * (@vcode1[dc] gt $half) + (@vcode0[dc] gt $half)
 let held_trim = 2 * (@vtrim1[dc] gt $half) + (@vtrim0[dc] gt $half)
 echo "untrimmed at code $&held trim $&held_trim"
-echo "untrimmed $&held $&held_trim" >> settings.txt
+echo "untrimmed $&held $&held_trim" >> $settings
 save outp outn
 ac dec 40 10k 10meg
 let response = v(outp) - v(outn)
@@ -175,25 +142,8 @@ destroy all
 * option temp sets the temperature of the analyses that follow
 let far = 70 * ($search_temperature lt 35)
 option temp=$&far
-let setting = $code
-let index = 5
-repeat 6
-  let bit = floor(setting / 2 ^ index)
-  let level = bit * $high
-  alter vcode$&index dc = $&level
-  let setting = setting - bit * 2 ^ index
-  let index = index - 1
-end
-let bit = floor($trim / 2)
-let level = bit * $high
-alter vtrim1 dc = $&level
-let level = ($trim - 2 * bit) * $high
-alter vtrim0 dc = $&level
-let held = 32 * (@vcode5[dc] gt $half) + 16 * (@vcode4[dc] gt $half) + 8 * (@vcode3[dc] gt $half)
-let held = held + 4 * (@vcode2[dc] gt $half) + 2 * (@vcode1[dc] gt $half) + (@vcode0[dc] gt $half)
-let held_trim = 2 * (@vtrim1[dc] gt $half) + (@vtrim0[dc] gt $half)
-echo "far at code $&held trim $&held_trim"
-echo "far $&held $&held_trim" >> settings.txt
+set label = far
+source $ROOT/tb/held_setting.script
 save outp outn temperature
 op
 let far_temperature = v(temperature)

@@ -26,6 +26,8 @@ let trim = floor(setting / 64)
 let code = setting - 64 * trim
 set held_code = "$&code"
 set held_trim = "$&trim"
+set settings = retune_settings.txt
+shell rm -f retune_settings.txt
 
 * search logic built in the run folder, the held setting passed as parameters
 shell iverilog -g2012 -Pkf_tune_cosim.TRACK=$retune -Pkf_tune_cosim.HELD_CODE=$held_code -Pkf_tune_cosim.HELD_TRIM=$held_trim -o kf_tune_cosim $ROOT/rtl/kf_tune_cosim.sv $ROOT/rtl/kf_tune.sv $ROOT/rtl/kf_clock_gate.sv
@@ -45,25 +47,10 @@ destroy all
 
 * held code and trim before the retune
 if $retune = 1
-  let setting = $held_code
-  let index = 5
-  repeat 6
-    let bit = floor(setting / 2 ^ index)
-    let level = bit * $high
-    alter vcode$&index dc = $&level
-    let setting = setting - bit * 2 ^ index
-    let index = index - 1
-  end
-  let bit = floor($held_trim / 2)
-  let level = bit * $high
-  alter vtrim1 dc = $&level
-  let level = ($held_trim - 2 * bit) * $high
-  alter vtrim0 dc = $&level
-  let held = 32 * (@vcode5[dc] gt $half) + 16 * (@vcode4[dc] gt $half) + 8 * (@vcode3[dc] gt $half)
-  let held = held + 4 * (@vcode2[dc] gt $half) + 2 * (@vcode1[dc] gt $half) + (@vcode0[dc] gt $half)
-  let held_trim = 2 * (@vtrim1[dc] gt $half) + (@vtrim0[dc] gt $half)
-  echo "held at code $&held trim $&held_trim"
-  echo "held $&held $&held_trim" > retune_settings.txt
+  set code = $held_code
+  set trim = $held_trim
+  set label = held
+  source $ROOT/tb/held_setting.script
   save outp outn
   ac dec 40 10k 2meg
   let response = v(outp) - v(outn)
@@ -71,7 +58,7 @@ if $retune = 1
   rusage time
   destroy all
 else
-  echo "held none none" > retune_settings.txt
+  echo "held none none" >> $settings
 end
 
 * the search or retune in kf_tune's own timing, ended by done or err
@@ -83,52 +70,24 @@ tran 10n 600u 0 20n
 rusage time
 
 * code and trim from the logic's outputs
-let last = length(time) - 1
-let finished = v(done)[last] gt $half
-let failed = v(err)[last] gt $half
-let found = 32 * (v(code5logic)[last] gt $half) + 16 * (v(code4logic)[last] gt $half)
-let found = found + 8 * (v(code3logic)[last] gt $half) + 4 * (v(code2logic)[last] gt $half)
-let found = found + 2 * (v(code1logic)[last] gt $half) + (v(code0logic)[last] gt $half)
-let found_trim = 2 * (v(trim1logic)[last] gt $half) + (v(trim0logic)[last] gt $half)
-let stopped = time[last] * 1e6
-echo "stopped at $&stopped us with done $&finished err $&failed"
-echo "$&finished $&failed $&stopped" > retune_end.txt
-set code = "$&found"
-set trim = "$&found_trim"
-set finished = "$&finished"
-echo "ended $code $trim" >> retune_settings.txt
+source $ROOT/tb/logic_result.script
+echo "$finished $failed $stopped" > retune_end.txt
+echo "ended $code $trim" >> $settings
 destroy all
 delete all
 remcirc
 
 * cutoff after a search or retune that ended with done
 if $finished = 1
-  let setting = $code
-  let index = 5
-  repeat 6
-    let bit = floor(setting / 2 ^ index)
-    let level = bit * $high
-    alter vcode$&index dc = $&level
-    let setting = setting - bit * 2 ^ index
-    let index = index - 1
-  end
-  let bit = floor($trim / 2)
-  let level = bit * $high
-  alter vtrim1 dc = $&level
-  let level = ($trim - 2 * bit) * $high
-  alter vtrim0 dc = $&level
-  let held = 32 * (@vcode5[dc] gt $half) + 16 * (@vcode4[dc] gt $half) + 8 * (@vcode3[dc] gt $half)
-  let held = held + 4 * (@vcode2[dc] gt $half) + 2 * (@vcode1[dc] gt $half) + (@vcode0[dc] gt $half)
-  let held_trim = 2 * (@vtrim1[dc] gt $half) + (@vtrim0[dc] gt $half)
-  echo "after at code $&held trim $&held_trim"
-  echo "after $&held $&held_trim" >> retune_settings.txt
+  set label = after
+  source $ROOT/tb/held_setting.script
   save outp outn
   ac dec 40 10k 2meg
   let response = v(outp) - v(outn)
   wrdata after_ac.txt response
   rusage time
 else
-  echo "after none none" >> retune_settings.txt
+  echo "after none none" >> $settings
 end
 .endc
 .end

@@ -438,7 +438,7 @@ def test_retune_probing_one_code_short_is_caught(tmp_path, table):
 def test_retune_without_a_held_setting_is_caught(tmp_path, table):
     # track after reset retunes the reset setting instead of being refused
     copy_sources(tmp_path)
-    plant(tmp_path / "kf_tune.sv", "end else if (track && en && done) begin", "end else if (track && en) begin",
+    plant(tmp_path / "kf_tune.sv", "if ((start || (track && done)) && en) begin", "if ((start || track) && en) begin",
           "track taken with no setting held")
     result = run_bench(tmp_path, table)
     assert result.returncode == 0, result.stdout + result.stderr

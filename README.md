@@ -58,7 +58,7 @@ Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The thre
 
 The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. At the six crossings every binding row held, and the cutoff after the search lay between 0.987 and 1.008 MHz, with the slowest crossing (ss, 1.9 V, 0 C) at code 50 and the fastest (ff, 1.7 V, 70 C) at code 17, so each keeps at least 13 codes to the ends. The one row that the run judged out of its corner, the active current, read 1.051 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 37 at trim 00. The specification sets that row at typical alone, so no row fails, and the case is stated here and in the design review. Its sleep figures hold the routed kf_tune, 0.094 uA at most. `make regulator` records the regulator's loops and its rail at codes 0, 32 and 63 for each load at the three corners (runs/regulator.txt), and the crossings record holds the rail at every code and load as well. With the core and replica as load at code 63 the rail stays within 10 mV of its value with the divider alone at every corner and crossing, and at 1.7 V it is 1.426 V at ss_cold (274 mV below vdd), so the pass device holds the rail out of dropout (ldo bench, schematic regulator with the extracted core as load). Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt, which was last run on the first drawing of the core with merged devices and not again since, whose spread `make yield` records instead.
 
-A held code drifts with temperature, because the rail is flat while the inverters' gm at a fixed rail rises. `make rail-slope` holds each corner's searched setting from 0 to 70 C (runs/rail_slope.txt), and the cutoff moves +5.3 % at tt, +15.9 % at ss_cold, -12.1 % at ff_hot and +26.4 % at ss with passives low. `make retune-record` runs at each corner the search, then with the code held the retune 20 degrees away, and at the far end of the range the retune or, where it raises err, the full search, each a transistor run of its own with kf_tune in Icarus (runs/retune.txt). The held code read 1.021, 1.050 and 0.965 MHz 20 degrees away at tt, ss_cold and ff_hot, the retune moved it two or three codes in 97 to 124 us, and every retune and search ended between 0.988 and 1.006 MHz. At tt the retune also served 47 to 70 C, while at ss_cold from 20 to 70 C and at ff_hot from 50 to 0 C it needed more than four codes, raised err, and the full search took over. Three recorded attempts at a rail slope that would hold the code within 2 % missed it (runs/rail_slope_attempt1.txt to attempt3.txt, best +2.20 % at ss_cold and about 10 % at the passive crossings), because the slope that holds gm differs by corner, and signoff/pending lists the aim (design notes, Rail slope attempts).
+A held code drifts with temperature, because the rail is flat while the inverters' gm at a fixed rail rises. `make rail-slope` holds each corner's searched setting from 0 to 70 C (runs/rail_slope.txt, extracted core, the other blocks schematic), and the cutoff moves +5.3 % at tt, +15.9 % at ss_cold, -12.1 % at ff_hot and +26.4 % at ss with passives low. `make retune-record` runs at each corner the search, then with the code held the retune 20 degrees away, and at the far end of the range the retune or, where it raises err, the full search, each a transistor run of its own with kf_tune in Icarus, the extracted core and the other blocks as schematics (runs/retune.txt). The held code read 1.021, 1.050 and 0.965 MHz 20 degrees away at tt, ss_cold and ff_hot, the retune moved it two or three codes in 97 to 124 us, and every retune and search ended between 0.988 and 1.006 MHz. At tt the retune also served 47 to 70 C, while at ss_cold from 20 to 70 C and at ff_hot from 50 to 0 C it needed more than four codes, raised err, and the full search took over. Three recorded attempts at a rail slope that would hold the code within 2 % missed it (runs/rail_slope_attempt1.txt to attempt3.txt, best +2.20 % at ss_cold and about 10 % at the passive crossings), because the slope that holds gm differs by corner, and signoff/pending lists the aim (design notes, Rail slope attempts).
 
 The model's records come from `make dynamic-range` and `make monte-carlo` at tt. They were run on merged devices before the code map moved, and not again since. The model reads HD3 of -45.0 dBc at 200 mVpp against -47.3 dBc from the extracted core alone on the same rail, reaches -35 dBc at 335 mVpp, and gives a dynamic range of 66.2 dB over its output noise of 108.1 uVrms (runs/dynamic_range.txt). Over 400 samples of the coefficients' mismatch the cutoff's sigma is 0.49 % and the passband gain's 0.043 dB (runs/monte_carlo.txt).
 

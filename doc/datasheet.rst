@@ -424,14 +424,14 @@ Unless its source column names another run, every figure comes from the sign-off
    * - setup slack of kf_tune
      - ss, 100 C, 1.60 V, 5 % derate
      -
-     - 10.97
+     - 11.24
      -
      - ns
      - routed kf_tune, flow bench
    * - hold slack of kf_tune
      - ff, -40 C, 1.95 V, 5 % derate
      -
-     - 0.170
+     - 0.128
      -
      - ns
      - routed kf_tune, flow bench

@@ -264,7 +264,7 @@ With the core's trim groups sized to 12 % of the whole state, the replica's grou
 CI over its time on per-finger devices
 --------------------------------------
 
-The first fresh-clone run of ``.ci/run`` after the code map moved took 2,146 s and 213.3 CPU-minutes on an idle machine, against 30 minutes and about 200. The sign-off run of signoff/kanfilt.toml took 1,998 s. Its eleven filter runs (three corners and eight mismatch samples) took 850 to 945 s each, and eight cores run them in two waves. The search's transient took 832 s of the tt run. A copy of that run with KLU as the solver gave the same counts at every step of the search in 470 s, against about 780 s for SPARSE beside it, but KLU refuses .noise. The search circuit alone now solves with KLU, and the main circuit keeps the default solver for AC, .noise and the wake. The core bench on the extraction with resistance took about 11 CPU-minutes a corner, nearly all in its two operating points, and 2.2 with KLU for the same figures, so the core's configurations use KLU. The next fresh-clone run took 1,683 s and 171.2 CPU-minutes, with 1,504 s for signoff/kanfilt.toml and 330 s for signoff/kf_core.toml side by side, and the same codes and trims at the three corners. The run on the final commit took 1,408 s and 146.1 CPU-minutes with the same figures. With the retune's logic cases and the far-temperature AC the fresh-clone run took 1,655 s and 167.2 CPU-minutes. The test step took 142 s, most of it the logic bench, which each of its tests runs in full in about 7 s.
+The first fresh-clone run of ``.ci/run`` after the code map moved took 2,146 s and 213.3 CPU-minutes on an idle machine, against 30 minutes and about 200. The sign-off run of signoff/kanfilt.toml took 1,998 s. Its eleven filter runs (three corners and eight mismatch samples) took 850 to 945 s each, and eight cores run them in two waves. The search's transient took 832 s of the tt run. A copy of that run with KLU as the solver gave the same counts at every step of the search in 470 s, against about 780 s for SPARSE beside it, but KLU refuses .noise. The search circuit alone now solves with KLU, and the main circuit keeps the default solver for AC, .noise and the wake. The core bench on the extraction with resistance took about 11 CPU-minutes a corner, nearly all in its two operating points, and 2.2 with KLU for the same figures, so the core's configurations use KLU. The next fresh-clone run took 1,683 s and 171.2 CPU-minutes, with 1,504 s for signoff/kanfilt.toml and 330 s for signoff/kf_core.toml side by side, and the same codes and trims at the three corners. The run on the final commit took 1,408 s and 146.1 CPU-minutes with the same figures. With the retune's logic cases and the far-temperature AC the fresh-clone run took 1,655 s and 167.2 CPU-minutes, and 1,363 s and 140.1 CPU-minutes on the final commit. The test step took 142 s, most of it the logic bench, which each of its tests runs in full in about 7 s.
 
 Threshold on per-finger devices
 -------------------------------

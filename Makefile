@@ -7,7 +7,7 @@ PYTHON ?= python3
 # simulations side by side in each of crossings and mismatch-corners, which make runs together
 JOBS ?= 4
 
-.PHONY: all synthesis netlists benches search-record crossings mismatch-corners test logic check clean layout extract layout-png flow model replica-table dynamic-range monte-carlo core-resistance yield balance regulator retune-record
+.PHONY: all synthesis netlists benches search-record crossings mismatch-corners test logic check clean layout extract layout-png flow model replica-table dynamic-range monte-carlo core-resistance yield balance regulator retune-record cell-record
 
 all: synthesis benches
 
@@ -15,6 +15,7 @@ synthesis:
 	$(PYTHON) -m kanfilt.synth
 
 netlists:
+	$(PYTHON) -m kanfilt.cells --out cir
 	$(PYTHON) -m kanfilt.core --out cir/kf_core.spice
 	$(PYTHON) -m kanfilt.replica --out cir/kf_replica.spice
 	$(PYTHON) -m kanfilt.dac --out cir/kf_dac.spice
@@ -71,6 +72,11 @@ regulator: extract
 # each part its own ngspice process with kf_tune in Icarus, outside CI
 retune-record: extract
 	$(PYTHON) -m kanfilt.retune record --build build/retune --out runs/retune.txt --jobs 3
+
+# each cell of the core and the replica's cell alone at the searched rails, three corners side by side, outside CI
+cell-record:
+	status=0; $(PYTHON) -m kanfilt.cells_record --build build/cells_record --out runs/cells.txt --jobs 3 \
+	  || status=$$?; cat runs/cells.txt; exit $$status
 
 # the rail and the held code's cutoff at 0, 27 and 70 C, three corners at a time, outside CI
 # a setting is corner:code:trim, the code and trim nearest 1 MHz at the corner's own temperature

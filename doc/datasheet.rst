@@ -112,7 +112,7 @@ The analog part is the subcircuit kf_top (cir/kf_top.spice). The search logic kf
 Search sequence
 ---------------
 
-The receiver's controller wakes the filter (en high), then raises start and en of kf_tune while clk is high. kf_tune enables the replica and waits 768 clock periods (24 us) and 16 replica periods. It then searches the 8-bit setting {trim, code} from 10_100000, most significant bit first. Each step sets a trial setting, waits 8 replica periods, and counts the 32 MHz clock over the next 16 periods in a 12-bit saturating counter. A trial bit is kept while the count exceeds THRESHOLD, which is the count that puts the filter at 1.000 MHz less half a code, so the result rounds. The first two steps choose the trim at code 32. A trim of 10, 11 or 01 was kept on a slow count at code 32 with that trim, so that count also sets code bit 5 and the search goes on with bit 4, in seven windows. Trim 00 was never counted at code 32 and takes a window of its own for bit 5, in eight windows. A search with no replica edge for 4096 clocks, or one aborted by en low, ends with err and restores the previous setting. A search that ends at code 0 or 63 holds that code and raises err, because the rail is then at its end. Otherwise the search drops repl_en and raises done. start must be seen low before another search begins.
+The receiver's controller wakes the filter (en high), then raises start and en of kf_tune while clk is high. kf_tune enables the replica and waits 768 clock periods (24 us) and 16 replica periods. It then searches the 8-bit setting {trim, code} from 10_100000, most significant bit first. Each step sets a trial setting, waits 8 replica periods, and counts the 32 MHz clock over the next 16 periods in a 12-bit saturating counter. A trial bit is kept while the count exceeds THRESHOLD, which is the count that puts the filter at 1.000 MHz at typical less about a quarter of a code, so the search ends between three quarters of a code below 1.000 MHz and a quarter above. The first two steps choose the trim at code 32. A trim of 10, 11 or 01 was kept on a slow count at code 32 with that trim, so that count also sets code bit 5 and the search goes on with bit 4, in seven windows. Trim 00 was never counted at code 32 and takes a window of its own for bit 5, in eight windows. A search with no replica edge for 4096 clocks, or one aborted by en low, ends with err and restores the previous setting. A search that ends at code 0 or 63 holds that code and raises err, because the rail is then at its end. Otherwise the search drops repl_en and raises done. start must be seen low before another search begins.
 
 .. list-table:: the search at tt, from runs/search_tt.txt (make search-record, the filter bench's transistor search with kf_tune in Icarus, extracted core)
    :header-rows: 1

@@ -294,3 +294,22 @@ The rail is flat in temperature, so a code held from 0 to 70 C moves the cutoff 
 The first attempt put the divider's lower half in n+ diffusion 1 um wide under the poly upper half, which lowers the rail about 0.45 mV a degree for each volt of rail (runs/rail_slope_attempt1.txt). At 0.42 um the diffusion's width shift cancelled its sheet change over the corners while the poly moved 11 %, so the width is 1 um. The diffusion's junction capacitance lagged the tap about 10 degrees at 2 MHz and lowered the regulator's margin to 55.4 degrees at ff_hot, and 0.4 pF across the upper half brought it back to 66.7. The held code moved +6.2 % at ss_cold. The second attempt kept the poly divider and injected into the tap a current of PTAT less CTAT from a bipolar core of one pnp against eight, whose slope is a ratio of poly resistors and so is the same at every code and corner, -0.75 to -0.80 mV a degree (runs/rail_slope_attempt2.txt). Its first mirrors left the forcing device 0.16 V of drain voltage and gave 7 mV of offset, and wider mirrors fixed it. Its first constant part, an amplifier and a current source from vref, could not lift the sink's gate, and kf_ldo has no vref pin, so a follower inside the block at the pair's own current density now puts one base-emitter voltage across a poly resistor. It moved +2.7 % at ss_cold and cost 7.2 uA. The third attempt joined the diffusion half and a smaller injection and moved +2.2 % at ss_cold and +2.1 % at ff_hot (runs/rail_slope_attempt3.txt).
 
 Every attempt moved 6.7 to 16.3 % at the crossings of passives against transistors, and the flat rail's -1.55 % at ff with passives high became +6.7 to +10.6 % with a slope. The slope that holds the gm at a fixed code is not the same at every corner, as first planned. It runs from about -1.3 mV a degree at ss with passives low through -1.0 at ss_cold, -0.7 at tt and -0.6 at ff_hot to about +0.1 at ff with passives high, because it depends on how far the rail stands above the inverters' thresholds. No fixed slope meets the aim, the flat rail stays, and the retune and the full search carry the drift (runs/retune.txt). The aim stays open in signoff/pending with these figures.
+
+Four times the pfet gate area
+-----------------------------
+
+The core's own mismatch was the largest term of the cutoff's spread after the search, and the pfet stack carried 80 to 87 % of a finger's gm variance (10.89 mV um for the pfet against 5.456 mV um for the nfet). Each finger's stack is now twelve 2 / 0.35 devices instead of six 1 / 0.35, the same W / L at four times the gate area, and every inverter of core and replica (kf_gm, kf_negative, kf_limiter, kf_vcm) takes the new finger, which kanfilt/cells.py types out. A finger's gate load at the trip point, by AC at the searched rails, rose from 29.5 to 60.3 fF at tt (55.7 fF at ss_cold, 62.6 fF at ff_hot), and the sizing takes 65 fF with the finger's gate and drain wiring. The MIM bases fell from 68, 85 and 61 units to 64, 74 and 35 units, while the trim groups of 13, 18 and 17 units stay at 16 % of each whole state.
+
+The twelve-device stack has about three quarters of the old stack's go / gm (gm / go of 114.7 against 85.8 at 1.2 V and tt), so the cross-coupled fingers' old widths over-cancelled the loss. On the schematic core bench at the searched rails the old widths gave 5.29, 5.56 and 4.68 dB at tt, ss_cold and ff_hot. Every width 10 nm narrower gave 4.87, 5.11 and 4.31 dB, and 5 nm narrower in g12, g21 and g23 with 10 nm in g32, g33 and gb3 gave 4.93, 5.17 and 4.36 dB, which centres the gain between ss_cold and ff_hot and is kept. The cell record (``make cell-record``, runs/cells.txt) gives every cell a common-mode gain of 0.41 to 0.44 and an excess phase of 0.36 to 0.41 degrees at 1 MHz at the three corners, on the schematic cell.
+
+The replica's cells take a cross-coupled width of 1.02 um, the width of the core's damped cells. With the core's default of 1.03 um its amplitude rose from 137 to 157 mV at tt and its HD3 fell to -45.6 dBc at ss_cold. Its wiring per unit cell follows the new extraction (4.7 fF between the state nodes and 11.1 fF from each to the rest, 3.4 and 5.3 fF on the trim groups), and its base went from 40 to 36 units with groups of 8 to take out its own added gate load. The core's cutoff against the replica's, at each corner's searched setting without mismatch (``signoff sim tb/yield.toml spread``, extracted core), moves from tt by +0.19 % at ss_cold and -0.15 % at ff_hot with 36 base units. Trials with 37 and 34 base units, at the searched settings of their time, moved it by -0.19 and -1.49 % and by -1.57 and +0.25 %. The replica bench then reads an amplitude of 137, 140 and 112 mV, HD3 of -46.4, -45.8 and -51.2 dBc and a start-up of 2.8, 1.2 and 0.5 us at tt, ss_cold and ff_hot (``make regulator``, runs/regulator.txt, schematic).
+
+Search transient slow on the new stacks
+---------------------------------------
+
+The filter bench's search on the schematic core took 1,355 s for 183 us at tt with the new finger against 283 s for 199 us with the old one, while the core alone and the replica bench took only 1.8 to 1.9 times as long. The search circuit solves with KLU, which needed 36,340 Newton iterations for the first 12 us against 9,268 for SPARSE on the same circuit and 10,876 for KLU on the old finger. An absolute tolerance of 10 pA instead of 1 pA brought KLU to 12,188 iterations, and on the extracted core KLU is then about 1.5 times faster than SPARSE. The search also runs at reltol 1e-3, set after the search circuit is sourced, which halves its time points and counts the same as 1e-4 or one count more in each window (534, 449, 414, 467, 498, 516 and 525 against 533, 448, 414, 466, 498, 515 and 524 at tt). The spread deck counts its replica at the same tolerance, so the threshold calibrated there holds for the search. The main circuit keeps its own options, since each circuit of an ngspice process keeps its own. A first try that appended the option to the search circuit from a shell line of the deck left the file unchanged, so the option is set by the control section instead.
+
+Threshold on the redrawn core
+-----------------------------
+
+With the redrawn core and replica, the yield deck at tt without mismatch (``signoff sim tb/yield.toml spread``) counts 536.9 at code 31 and trim 10, where the core's cutoff is 0.9961 MHz, and 527.1 at code 32 (1.0139 MHz). The count for 1.000 MHz there is 534.6, and half a code below it is 530. With 530 the filter bench (``signoff sim`` at the three corners, extracted core) ended at code 40 and trim 01 with 0.995 MHz at tt, but its last window at ss_cold counted 530 at code 51, a count equal to the threshold is fast, and the search kept code 50 with 0.981 MHz. At code 40 and trim 01, where the search at tt ends, the same deck counts 532.5 at 0.9953 MHz and 524.2 at code 41 (1.0109 MHz), so the count for 1.000 MHz there is 530.0, 0.9 % under the count at trim 10. Half a code below that is 526, which would make code 32 at trim 10 slow (527 in the search) and end the search at tt at code 32 and trim 10 with 1.014 MHz. The threshold is 528, which keeps trim 01 at tt and stands 2 counts under the count for 1.000 MHz at tt's last step. The filter bench then ends at code 40 and trim 01 with 0.995 MHz at tt, code 51 and trim 11 with 1.002 MHz at ss_cold, and code 19 and trim 00 with 1.000 MHz at ff_hot.

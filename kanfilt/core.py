@@ -10,26 +10,29 @@ UNIT_GM = 13.98e-6
 UNIT_CAPACITANCE = UNIT_GM / (2 * synth.OMEGA)
 TRIM_STEP = 0.16
 TRIM_GROUPS = 3
-GATE_FF_PER_FINGER = 32.0
+# gate load of one unit finger at the trip point, 60 fF at tt, 56 fF at ss_cold and 63 fF at ff_hot by AC,
+# with the wiring of its gate and drain in the band
+GATE_FF_PER_FINGER = 65.0
 LOAD_FF = 200.0
 MIM_FF_PER_UM2 = 2.0
 MIM_EDGE_UM = 0.15
 
 # differential wiring load of each state pair in the drawn core, from make extract
-WIRING_FF = (602.0, 792.0, 984.0)
+WIRING_FF = (536.0, 891.0, 1469.0)
 # differential wiring of a trim group for each unit cell, its coupling and half its side load, from make extract
-TRIM_WIRING_FF_PER_UNIT = 10.7
+TRIM_WIRING_FF_PER_UNIT = 6.0
 
 # every capacitor of core and replica is a whole number of this cell, so the edge term cancels in their ratio
 UNIT_MIM_UM = 7.0
 
 NODES = ["outp outn", "x2p x2n", "x3p x3n"]
 
-# cross-coupled finger width of each cell in um, against 1 um self-loaded fingers
+# cross-coupled nfet width of each cell in um against the unit finger, the pfets twice it
 # the stacked pfet's go/gm grows 2.5 times from ss cold to ff hot while the cancellation is a fixed share of gm,
 # so the residual loss is centred between those corners instead of nulled at typical
-# g12 and g32 centre the passband gain, g23 offsets their pull on the cutoff
-CROSS_UM = {"g12": 1.035, "g21": 1.030, "g23": 1.035, "g32": 1.040, "g33": 1.030, "gb3": 1.030}
+# the twelve-device stack has about three quarters of the six-device stack's go/gm, so every cell's width came
+# down by 5 to 10 nm, and g32, g33 and gb3 by more to centre the passband gain between ss cold and ff hot
+CROSS_UM = {"g12": 1.030, "g21": 1.025, "g23": 1.030, "g32": 1.030, "g33": 1.020, "gb3": 1.020}
 
 
 def common_fingers(signal):

@@ -3,7 +3,7 @@ import pathlib
 
 import numpy as np
 
-from kanfilt import core, kit
+from kanfilt import cells, core, kit
 
 RAILS = np.round(np.arange(1.00, 1.4501, 0.025), 3)
 
@@ -55,7 +55,7 @@ def rail_for(table, gm):
     return float(np.interp(gm, table["gm"], table["rail"]))
 
 
-UNIT = {"wn": 1.0, "ln": 3.6, "wp": 1.0, "lp": 0.35, "stack": 6}
+UNIT = cells.UNIT
 MIM_SHIFT = {"nom": 1.0, "high": 1.115, "low": 0.89}
 
 

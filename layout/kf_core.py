@@ -1,5 +1,4 @@
 import argparse
-import math
 import pathlib
 import sys
 
@@ -12,9 +11,10 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
     "lvtn": (125, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+    "capm": (89, 44),
 }
-LABELS = {"met1": (68, 5, 16), "met2": (69, 5, 16), "met4": (71, 5, 16)}
+LABELS = {"met1": (68, 5, 16), "met2": (69, 5, 16), "met3": (70, 5, 16), "met4": (71, 5, 16)}
 
 # band rows, from the bottom of the p-tap ring
 VSS_TAP = (0.20, 0.60)
@@ -27,60 +27,55 @@ NMOS_DRAIN = 4.81
 RING_TAP = (5.31, 5.71)
 NMOS_SELECT = (0.735, 5.165)
 NWELL_BOTTOM = 6.00
-SPINE_CONTACT = 10.935
-PMOS_DIFF = (11.30, 15.42)
-PMOS_DRAIN = 11.36
-RUNG_BOTTOM = 11.585
-RUNG_PITCH = 0.64
-RAIL_LI = (15.19, 16.10)
-RAIL_TAP = (15.70, 16.10)
-RAIL_MET1 = (15.55, 16.35)
-NWELL_TOP = 16.40
-STACK = 6
+# an n-tap row at the foot of the well as well, no pmos is then more than 15 um from a tap
+WELL_TAP = (6.25, 6.65)
 
-# channel tracks over the ring and the n-well edge, each pair between vss shields
-TRACK_Y = 5.60
-TRACK_PITCH = 0.50
-BAND_TRACKS = ["inp", "inn", "vss", "outp", "outn", "vss", "x2p", "x2n", "vss", "x3p", "x3n", "vss"]
+# pmos rows on one grid, each inverter of a group on its own slot of it, so that the inner nodes of every
+# inverter run as unbroken local interconnect lines across the other inverters' rungs and diffusion
+ROW_ZERO = 15.95
+ROW_PITCH = 0.34
+SLOTS = 4
+STACK = 12
+# rows with no line, where the gate column contacts each spine, so that no spine is fed over more than
+# five rungs from one end
+ZONE = 0.76
+ZONES_AFTER = (5, 10)
+SPINE_CONTACT = ROW_ZERO - 0.51
+PMOS_CONTACTS = (-0.6, 0.0, 0.6)
 
-# inner stack nodes of one inverter joined across its blocks, in local interconnect under the tracks
-# or in metal 2 over the pmos rows
-LI_LINES = [5.975 + 0.34 * index for index in range(14)]
-METAL2_LINES = [12.03 + 0.40 * index for index in range(9)]
-STUB_PITCH = 0.40
-# a stub down to the local interconnect passes the gate and drain columns
-COLUMN_CLEARANCE = 0.415
-
-# straps on metal 4, the gap between them over a vss shield
-VSS_STRAP = (-0.05, 7.85)
-RAIL_STRAP = (8.35, 16.45)
+# state tracks on metal 3 over the well between its lower tap and the pmos, where nothing under them differs
+# from side to side, the output pair nearest the array, the input pair above it, each pair between vss shields
+TRACKS = {"shield0": (7.15, 0.5), "p1p": (8.3, 1.2), "p1n": (9.8, 1.2), "shield1": (10.95, 0.5),
+          "p2p": (12.1, 1.2), "p2n": (13.6, 1.2), "shield2": (14.75, 0.5)}
 STACK_PITCH = 4.0
+STITCH_PITCH = 6.0
 
-# fingers and groups
+# fingers of one block share their rungs, blocks of different gates stand a spine apart
 STRIP_GAP = 0.27
-GROUP_GAP = 1.05
-# room at each end of a group for the stubs of its single end fingers
-END_GAP = 1.2
+# the zone contacts in the gap keep 0.235 um to both strips
+BLOCK_GAP = 0.64
+# room at a cell boundary where the two pairs change places
+CROSSOVER_SPACE = 7.0
 
-
-# unit capacitor cell and its routing channel
+# unit capacitor cell and its routing channel, the state pair wide, a trim group pair narrow
 UNIT = core.UNIT_MIM_UM
 PLATE = 0.14
 CHANNEL_MARGIN = 1.25
-TRACK_WIDTH = 0.37
 TRACK_SPACE = 0.30
-CHANNEL_TRACKS = 7
-PITCH_X = UNIT + 2 * PLATE + 2 * CHANNEL_MARGIN + CHANNEL_TRACKS * TRACK_WIDTH + (CHANNEL_TRACKS - 1) * TRACK_SPACE
+CHANNEL_WIDTHS = (0.37, 1.0, 1.0, 0.37, 0.37, 0.37, 0.37)
+CHANNEL = sum(CHANNEL_WIDTHS) + TRACK_SPACE * (len(CHANNEL_WIDTHS) - 1)
+PITCH_X = UNIT + 2 * PLATE + 2 * CHANNEL_MARGIN + CHANNEL
 PITCH_Y = 8.50
-ARRAY_ROWS = 7
 TOP_STUB = 5.0
 CONTACT_X = 6.3
 BOTTOM_STUB = 0.435
-
-DROP_FIRST_COLUMN = 10
-DROP_COLUMN_STEP = 10
+NARROW = 0.37
 
 BUS_PITCH = 0.60
+DROP = 1.0
+# a hole in a strap keeps the 0.4 um that wide metal 4 needs
+HOLE = 0.45
+RISER = 3.0
 
 
 def snap(value):
@@ -104,11 +99,8 @@ class Drawing:
         number, texttype, pin = LABELS[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
         if port:
-            self.box_pin(number, pin, x, y)
-
-    def box_pin(self, number, datatype, x, y):
-        x, y = snap(x), snap(y)
-        self.cell.add(gdstk.rectangle((x - 0.07, y - 0.07), (x + 0.07, y + 0.07), layer=number, datatype=datatype))
+            x, y = snap(x), snap(y)
+            self.cell.add(gdstk.rectangle((x - 0.07, y - 0.07), (x + 0.07, y + 0.07), layer=number, datatype=pin))
 
     def mcon(self, x, y):
         self.square("mcon", x, y, 0.17)
@@ -129,10 +121,45 @@ class Drawing:
         if not track:
             self.square("met2", x, y, 0.37)
 
-    def via3(self, x, y):
-        self.square("via3", x, y, 0.20)
-        self.square("met3", x, y, 0.38)
-        self.square("met4", x, y, 0.33)
+    def stack(self, x, y):
+        # metal 1 column up to a metal 3 track
+        self.square("via1", x, y, 0.15)
+        self.box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+        self.square("met2", x, y, 0.37)
+        self.square("via2", x, y, 0.20)
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space, margin):
+        # an array of cuts inside a box, each margin from its edge
+        count_x = max(1, int((x1 - x0 - 2 * margin + space) // (size + space)))
+        count_y = max(1, int((y1 - y0 - 2 * margin + space) // (size + space)))
+        span_x = count_x * size + (count_x - 1) * space
+        span_y = count_y * size + (count_y - 1) * space
+        first_x = snap((x0 + x1 - span_x) / 2 + size / 2)
+        first_y = snap((y0 + y1 - span_y) / 2 + size / 2)
+        for i in range(count_x):
+            for j in range(count_y):
+                self.square(layer, first_x + i * (size + space), first_y + j * (size + space), size)
+
+    def jumper(self, x0, x1, y0, y1):
+        # metal 4 over a metal 3 track, landed by via3 arrays on pads at its two ends
+        self.box("met4", x0, y0, x1, y1)
+        for low, high in ((y0, y0 + 0.8), (y1 - 0.8, y1)):
+            self.box("met3", x0, low, x1, high)
+            self.cuts("via3", x0, low, x1, high, 0.2, 0.2, 0.1)
+
+    def twin(self, x0, x1, y0, y1, landed):
+        # the shape of a jumper on the other side of a pair, landed at one end only, so both sides see alike
+        self.box("met4", x0, y0, x1, y1)
+        low, high = (y0, y0 + 0.8) if landed == "low" else (y1 - 0.8, y1)
+        self.cuts("via3", x0, low, x1, high, 0.2, 0.2, 0.1)
+
+    def zone_contact(self, x, y):
+        # short pads, the zone between two lines leaves room for a 0.33 um local interconnect pad
+        self.square("licon", x, y, 0.17)
+        self.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.box("poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
+        self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+        self.mcon(x, y)
 
     def poly_contact(self, x, y):
         self.square("licon", x, y, 0.17)
@@ -140,6 +167,11 @@ class Drawing:
         self.square("poly", x, y, 0.37)
         self.box("li", x - 0.1, y - 0.185, x + 0.1, y + 0.185)
         self.mcon(x, y)
+
+    def shifted(self, other, dx, dy):
+        self.cell.add(*[polygon.copy().translate(dx, dy) for polygon in other.cell.polygons])
+        self.cell.add(*[gdstk.Label(label.text, (label.origin[0] + dx, label.origin[1] + dy),
+                                    layer=label.layer, texttype=label.texttype) for label in other.cell.labels])
 
 
 def centre(left, width):
@@ -154,219 +186,111 @@ def contact_columns(left, width):
 
 # transconductor band
 
-def rung(k):
-    bottom = RUNG_BOTTOM + k * RUNG_PITCH
-    return bottom, bottom + 0.35
+def zones_below(index):
+    return sum(1 for after in ZONES_AFTER if index >= SLOTS * after + SLOTS)
 
 
-def pmos_rows():
-    # drain row, five inner rows, source row
-    rows = [PMOS_DRAIN]
-    for k in range(STACK):
-        rows.append(rung(k)[1] + 0.055)
-    return rows
+def row_y(index):
+    # centre of pmos row index, rows 4 k + slot belong to the inverters on that slot
+    return ROW_ZERO + ROW_PITCH * index + ZONE * zones_below(index)
 
 
-def inner_rows():
-    return [bottom + 0.085 for bottom in pmos_rows()[1:-1]]
+def rung_y(slot, k):
+    # centre of rung k (1 to 12) of a slot, half way between its rows on the regular grid
+    index = SLOTS * k - 2 + slot
+    return ROW_ZERO + ROW_PITCH * index + ZONE * zones_below(index)
 
 
-def track_y(index):
-    return TRACK_Y + index * TRACK_PITCH
+def zone_y(after):
+    # the contact row above rows 4 k + 3, between the rungs of slots 1 and 2
+    return (rung_y(1, after + 1) + rung_y(2, after + 1)) / 2
 
 
-def signal_track(net):
-    return track_y(BAND_TRACKS.index(net))
+LAST_ROW = SLOTS * STACK + SLOTS - 1
+PMOS_TOP = row_y(LAST_ROW) + 0.145
+RAIL_TAP = (PMOS_TOP + 0.28, PMOS_TOP + 0.68)
+RAIL_LI = (row_y(SLOTS * STACK) - 0.085, RAIL_TAP[1])
+RAIL_MET1 = (RAIL_TAP[0] - 0.15, RAIL_TAP[1] + 0.25)
+NWELL_TOP = RAIL_MET1[1] + 0.05
+BAND_HEIGHT = NWELL_TOP
+LVT_PMOS = (rung_y(0, 1) - 0.175 - 0.18, rung_y(SLOTS - 1, STACK) + 0.175 + 0.18)
+STRAP_SPLIT = 15.45
+VSS_STRAP = (-0.05, STRAP_SPLIT - 0.25)
+RAIL_STRAP = (STRAP_SPLIT + 0.25, NWELL_TOP + 0.05)
 
 
-def shield_tracks():
-    return [track_y(index) for index, net in enumerate(BAND_TRACKS) if net == "vss"]
+def track_span(name):
+    middle, width = TRACKS[name]
+    return middle - width / 2, middle + width / 2
 
 
-def fingers(drawing, left, count, width):
-    pitch = width + STRIP_GAP
-    lefts = [left + index * pitch for index in range(count)]
-    right = lefts[-1] + width
-    for x in lefts:
-        drawing.box("diff", x, NMOS_DIFF[0], x + width, NMOS_DIFF[1])
-        drawing.box("diff", x, PMOS_DIFF[0], x + width, PMOS_DIFF[1])
-        for middle in contact_columns(x, width):
-            for bottom in [NMOS_SOURCE, NMOS_DRAIN] + pmos_rows():
-                drawing.box("licon", middle - 0.085, bottom, middle + 0.085, bottom + 0.17)
+def edge(name, side):
+    low, high = track_span(name)
+    return low if side == "low" else high
 
-    # gates, the pmos rungs joined by a spine in the gap
-    drawing.box("poly", left - 0.635, NMOS_GATE[0], right + 0.13, NMOS_GATE[1])
-    for k in range(STACK):
-        bottom, top = rung(k)
-        drawing.box("poly", left - 0.635, bottom, right + 0.13, top)
-    drawing.box("poly", left - 0.635, SPINE_CONTACT - 0.185, left - 0.265, rung(STACK - 1)[1])
-    column = left - 0.45
+
+# a pair leaving the band downwards: p straight into the lower track, n on metal 4 from a pad in the gap of
+# the lower shield; a pair arriving from above: n straight into the upper track, p on metal 4 from a pad in
+# the gap of the middle shield
+DROP_PAD = (edge("shield0", "high") - 0.8, edge("shield0", "high"))
+DROP_JUMP = (DROP_PAD[0], edge("p1n", "high"))
+ARRIVE_PAD = (edge("shield1", "low"), edge("shield1", "low") + 0.8)
+ARRIVE_JUMP = (TRACKS["p1p"][0] - 0.4, ARRIVE_PAD[1])
+
+
+def strip(drawing, x, width, slot):
+    # one pmos strip of a slot, contacted at every row of the slot, and the nmos finger under it
+    drawing.box("diff", x, row_y(slot) - 0.145, x + width, row_y(SLOTS * STACK + slot) + 0.145)
+    for index in range(STACK + 1):
+        y = row_y(SLOTS * index + slot)
+        for offset in PMOS_CONTACTS:
+            drawing.square("licon", centre(x, width) + offset, y, 0.17)
+    nmos = width / 2
+    left = snap(x + (width - nmos) / 2)
+    drawing.box("diff", left, NMOS_DIFF[0], left + nmos, NMOS_DIFF[1])
+    for middle in contact_columns(left, nmos):
+        for bottom in (NMOS_SOURCE, NMOS_DRAIN):
+            drawing.box("licon", middle - 0.085, bottom, middle + 0.085, bottom + 0.17)
+    return left, left + nmos
+
+
+def gates(drawing, left, right, slot, nmos_right, zones=True):
+    # nmos gate bar, pmos rungs joined by a spine on the left, contacted below the pmos and in the zones
+    column = left - BLOCK_GAP / 2
+    drawing.box("poly", column - 0.185, NMOS_GATE[0], snap(nmos_right + 0.13), NMOS_GATE[1])
+    for k in range(1, STACK + 1):
+        y = rung_y(slot, k)
+        drawing.box("poly", left - 0.235, y - 0.175, right + 0.13, y + 0.175)
+    drawing.box("poly", left - 0.235, SPINE_CONTACT, left - 0.085, rung_y(slot, STACK) + 0.175)
     drawing.poly_contact(column, sum(NMOS_GATE) / 2)
     drawing.poly_contact(column, SPINE_CONTACT)
-    return lefts, right
+    if zones:
+        for after in ZONES_AFTER:
+            drawing.zone_contact(column, zone_y(after))
+    return column
 
 
 def dummy(drawing, left):
-    # gates and diffusions on the supplies, and a vss column that ties the track shields
-    lefts, right = fingers(drawing, left, 1, 1.0)
-    column = left - 0.45
+    # gates and diffusions on the supplies
+    width = 2.0
+    nmos_left, nmos_right = strip(drawing, left, width, 0)
+    column = gates(drawing, left, left + width, 0, nmos_right, zones=False)
     nmos_contact = sum(NMOS_GATE) / 2
-    low, high = left + 0.5 - 0.255, left + 0.5 + 0.255
-    drawing.box("li", low, VSS_LI[0], high, NMOS_DRAIN + 0.25)
-    drawing.box("li", column - 0.1, nmos_contact - 0.185, high, nmos_contact + 0.185)
-    drawing.box("li", low, SPINE_CONTACT - 0.185, high, RAIL_LI[0] + 0.1)
-    drawing.box("li", column - 0.1, SPINE_CONTACT - 0.185, high, SPINE_CONTACT + 0.185)
-    tie = left + 0.5
-    drawing.box("met1", tie - 0.145, VSS_MET1[0], tie + 0.145, shield_tracks()[-1] + 0.16)
-    for y in shield_tracks():
-        drawing.via1(tie, y, track=True)
-    return right
-
-
-def block_layout(left, count, width):
-    pitch = width + STRIP_GAP
-    lefts = [left + index * pitch for index in range(count)]
-    return {"left": left, "right": lefts[-1] + width, "count": count, "width": width,
-            "gate_x": left - 0.45, "drain_x": centre(lefts[count // 2], width)}
-
-
-def stub_places(territory, columns, low_needed):
-    # low stubs first where they clear every column, then the rest anywhere, all a stub pitch apart
-    start, end = territory[0] + 0.13, territory[1] - 0.27
-    steps = int(round((end - start) / 0.005))
-    grid = [snap(start + step * 0.005) for step in range(steps + 1)]
-    placed = []
-
-    def free(x):
-        return all(abs(x - other) >= STUB_PITCH - 1e-6 for other, _ in placed)
-
-    for x in grid:
-        if len(placed) == low_needed:
-            break
-        if free(x) and all(abs(x - column) >= COLUMN_CLEARANCE - 1e-6 for column in columns):
-            placed.append((x, "low"))
-    if len(placed) < low_needed:
-        return None
-    for x in grid:
-        if len(placed) == len(inner_rows()):
-            break
-        if free(x):
-            placed.append((x, "high"))
-    if len(placed) < len(inner_rows()):
-        return None
-    return sorted(placed)
-
-
-def interleaved(drawing, left, blocks, nets):
-    # blocks of (inverter, finger count) side by side, each inverter's stack nodes joined across its blocks
-    x = left + GROUP_GAP + END_GAP
-    laid = []
-    for name, count in blocks:
-        block = block_layout(x, count, nets[name][2])
-        block["name"] = name
-        laid.append(block)
-        x = block["right"] + GROUP_GAP
-    right = laid[-1]["right"]
-    columns = [block["gate_x"] for block in laid] + [block["drain_x"] for block in laid]
-    for index, block in enumerate(laid):
-        begin = block["left"] - 1.0 - (END_GAP if index == 0 else 0.0)
-        finish = laid[index + 1]["left"] - 1.0 if index + 1 < len(laid) else block["right"] + END_GAP + 0.05
-        block["territory"] = (begin, finish)
-
-    # stack nodes to local interconnect where every block of the inverter has room, the rest to metal 2
-    names = list(dict.fromkeys(name for name, _ in blocks))
-    low = {}
-    for name in names:
-        room = []
-        for block in laid:
-            if block["name"] != name:
-                continue
-            most = 0
-            for needed in range(len(inner_rows()), -1, -1):
-                if stub_places(block["territory"], columns, needed):
-                    most = needed
-                    break
-            room.append(most)
-        low[name] = min(room)
-    while sum(low.values()) > len(LI_LINES):
-        low[max(names, key=lambda item: low[item])] -= 1
-    if sum(len(inner_rows()) - low[name] for name in names) > len(METAL2_LINES):
-        raise ValueError(f"stack nodes need more metal 2 lines than the band holds: {low}")
-    lines = {}
-    li_index = metal2_index = 0
-    for name in names:
-        for k in range(len(inner_rows())):
-            if k < low[name]:
-                lines[(name, k)] = ("li", LI_LINES[li_index])
-                li_index += 1
-            else:
-                lines[(name, k)] = ("met2", METAL2_LINES[metal2_index])
-                metal2_index += 1
-    assert li_index <= len(LI_LINES) and metal2_index <= len(METAL2_LINES)
-
-    reach = {}
-    for block in laid:
-        name = block["name"]
-        gate, out, width = nets[name]
-        draw_block(drawing, block, gate, out)
-        places = stub_places(block["territory"], columns, low[name])
-        assert places, (name, block)
-        lows = [x for x, kind in places if kind == "low"]
-        highs = [x for x, kind in places if kind == "high"]
-        for k, row in enumerate(inner_rows()):
-            layer, line = lines[(name, k)]
-            x = lows.pop(0) if layer == "li" else highs.pop(0)
-            strap = strap_span(block)
-            drawing.box("li", min(strap[0], x - 0.085), row - 0.085, max(strap[1], x + 0.085), row + 0.085)
-            # the stub itself encloses its contacts, a pad would crowd the next stub
-            drawing.square("mcon", x, row, 0.17)
-            drawing.box("met1", x - 0.13, min(row, line) - 0.16, x + 0.13, max(row, line) + 0.16)
-            if layer == "li":
-                drawing.square("mcon", x, line, 0.17)
-            else:
-                drawing.via1(x, line, track=True)
-            reach.setdefault((name, k), []).append(x)
-        assert not lows and not highs, (name, lows, highs)
-    for (name, k), xs in reach.items():
-        layer, line = lines[(name, k)]
-        if len(xs) < 2:
-            continue
-        if layer == "li":
-            drawing.box("li", min(xs) - 0.085, line - 0.085, max(xs) + 0.085, line + 0.085)
-        else:
-            drawing.box("met2", min(xs) - 0.16, line - 0.13, max(xs) + 0.16, line + 0.13)
-    return right + GROUP_GAP + END_GAP
-
-
-def strap_span(block):
-    pitch = block["width"] + STRIP_GAP
-    first = centre(block["left"], block["width"])
-    last = centre(block["left"] + (block["count"] - 1) * pitch, block["width"])
-    return first - 0.255 - 0.08, last + 0.255 + 0.08
-
-
-def draw_block(drawing, block, gate, out):
-    lefts, right = fingers(drawing, block["left"], block["count"], block["width"])
-    strap = strap_span(block)
-    # drain and inner-node straps
-    for bottom in [NMOS_DRAIN] + pmos_rows()[:-1]:
-        drawing.box("li", strap[0], bottom, strap[1], bottom + 0.17)
-    # gate and output to the channel
-    column = block["gate_x"]
-    nmos_contact = sum(NMOS_GATE) / 2
-    drawing.box("met1", column - 0.145, nmos_contact - 0.145, column + 0.145, SPINE_CONTACT + 0.145)
-    drawing.via1(column, signal_track(gate), track=True)
-    middle = block["drain_x"]
-    drawing.mcon(middle, NMOS_DRAIN + 0.085)
-    drawing.mcon(middle, PMOS_DRAIN + 0.085)
-    drawing.box("met1", middle - 0.145, NMOS_DRAIN - 0.06, middle + 0.145, PMOS_DRAIN + 0.23)
-    drawing.via1(middle, signal_track(out), track=True)
+    middle = centre(left, width)
+    drawing.box("li", nmos_left + 0.005, VSS_LI[0], nmos_right - 0.005, NMOS_DRAIN + 0.25)
+    drawing.box("li", column - 0.1, nmos_contact - 0.185, nmos_right - 0.005, nmos_contact + 0.185)
+    drawing.box("li", middle - 0.255, SPINE_CONTACT - 0.185, middle + 0.255, RAIL_LI[0] + 0.1)
+    drawing.box("li", column - 0.1, SPINE_CONTACT - 0.185, middle, SPINE_CONTACT + 0.185)
+    for index in range(STACK + 1):
+        y = row_y(SLOTS * index)
+        drawing.box("li", middle - 0.765, y - 0.085, middle + 0.765, y + 0.085)
+    return left + width
 
 
 def inverters(inp, inn, outp, outn, cross):
-    # gate, output and finger width of the six inverters of kf_gm
-    return {"sn": (inp, outn, 1.0), "sp": (inn, outp, 1.0), "an": (outn, outn, 1.0),
-            "ap": (outp, outp, 1.0), "cn": (outn, outp, cross), "cp": (outp, outn, cross)}
+    # gate, output, finger width and slot of the six inverters of kf_gm
+    return {"sn": (inp, outn, 1.0, 0), "sp": (inn, outp, 1.0, 1), "an": (outn, outn, 1.0, 0),
+            "ap": (outp, outp, 1.0, 1), "cn": (outn, outp, cross, 2), "cp": (outp, outn, cross, 3)}
 
 
 def runs(sequence):
@@ -393,34 +317,143 @@ def common_sequence(count):
     return period * (count // 2) + period[:4] * (count % 2)
 
 
-def transconductor(drawing, left, ports, signal, common, cross):
-    nets = inverters(*ports, cross)
-    right = dummy(drawing, left)
-    x = interleaved(drawing, right, runs(pair_sequence(signal)), nets)
-    right = dummy(drawing, x)
-    return interleaved(drawing, right, runs(common_sequence(common)), nets)
+def group(drawing, left, blocks, nets, columns):
+    # blocks side by side, the inner nodes of each inverter on its slot's lines across the whole group
+    x = left
+    right = left
+    for name, count in blocks:
+        gate, out, scale, slot = nets[name]
+        width = 2 * scale
+        lefts = [x + index * (width + STRIP_GAP) for index in range(count)]
+        right = lefts[-1] + width
+        nmos = [strip(drawing, finger, width, slot) for finger in lefts]
+        column = gates(drawing, x, right, slot, nmos[-1][1])
+        # drain straps, the drain column from the tracks up past the last drain row
+        drawing.box("li", lefts[0] + 0.04, row_y(slot) - 0.085, right - 0.04, row_y(slot) + 0.085)
+        drawing.box("li", nmos[0][0] + 0.005, NMOS_DRAIN, nmos[-1][1] - 0.005, NMOS_DRAIN + 0.17)
+        middle = centre(lefts[count // 2], width)
+        drawing.mcon(middle, NMOS_DRAIN + 0.085)
+        drawing.mcon(middle, row_y(slot))
+        drawing.box("met1", middle - 0.145, NMOS_DRAIN - 0.06, middle + 0.145, row_y(SLOTS - 1) + 0.145)
+        # gate column from the tracks to the last zone contact
+        drawing.box("met1", column - 0.145, sum(NMOS_GATE) / 2 - 0.145, column + 0.145,
+                    zone_y(ZONES_AFTER[-1]) + 0.145)
+        columns.append((middle, out))
+        columns.append((column, gate))
+        x = right + BLOCK_GAP
+    for slot in sorted({nets[name][3] for name, _ in blocks}):
+        for index in range(1, STACK):
+            y = row_y(SLOTS * index + slot)
+            drawing.box("li", left + 0.04, y - 0.085, right - 0.04, y + 0.085)
+    return right
 
 
-# cells that drive one state side by side
-# x1 has g12 alone, and its current runs along the band to the nearest drop
-BAND_ORDER = ["g12", "g21", "g23", "g32", "g33", "gb3"]
-
-
-def band(drawing, design, left):
-    start = left
-    x = left + 1.5
+def cell_nets(design, name):
+    # the cell's output pair and its input pair, both as the states' own p and n
     nodes = [node.split() for node in core.NODES]
     cells = {cell[0]: cell for cell in design["cells"]}
-    for name in BAND_ORDER:
-        _, row, column, value = cells[name]
-        inputs = ["inp", "inn"] if column is None else list(nodes[column])
-        if value < 0:
-            inputs.reverse()
-        x = transconductor(drawing, x, inputs + nodes[row], design["fingers"][name],
-                           core.common_fingers(design["fingers"][name]), core.CROSS_UM[name])
-    x = dummy(drawing, x) + GROUP_GAP
-    end = x + 0.5
-    return start, end
+    _, row, column, value = cells[name]
+    inputs = ["inp", "inn"] if column is None else list(nodes[column])
+    ports = inputs[::-1] if value < 0 else inputs
+    return ports + nodes[row], tuple(nodes[row]), tuple(inputs)
+
+
+def band(drawing, design, order, reversed_cells=()):
+    # cells left to right, each a dummy, its signal group, a dummy and its common-mode group, and a dummy at
+    # the end; two cells whose pairs change places stand a crossover apart
+    x = 1.5
+    columns = []
+    cells = []
+    crossovers = []
+    for index, name in enumerate(order):
+        ports, outputs, inputs = cell_nets(design, name)
+        pairs = {"p1": outputs, "p2": None if set(inputs) == set(outputs) else inputs}
+        place = None
+        if index and cells[-1]["pairs"]["p1"] == pairs["p2"] and cells[-1]["pairs"]["p2"] == pairs["p1"]:
+            x = dummy(drawing, x)
+            place = x + 0.3
+            crossovers.append(place)
+            x += CROSSOVER_SPACE
+        start = x
+        nets = inverters(*ports, core.CROSS_UM[name])
+        signal = design["fingers"][name]
+        groups = [runs(pair_sequence(signal)), runs(common_sequence(core.common_fingers(signal)))]
+        if name in reversed_cells:
+            groups.reverse()
+        first = len(columns)
+        for blocks in groups:
+            x = dummy(drawing, x) + BLOCK_GAP
+            x = group(drawing, x, blocks, nets, columns) + BLOCK_GAP
+        cells.append({"name": name, "start": start, "end": x, "pairs": pairs, "columns": columns[first:],
+                      "crossover": place})
+    end = dummy(drawing, x) + 1.0 + 0.5
+    return {"start": 0.0, "end": end, "cells": cells, "crossovers": crossovers}
+
+
+def band_tracks(layout, extend_left=None, twists=()):
+    # each track's pieces as [x0, x1, net], keyed by the track's place (p1p the lower track of the output
+    # pair): a cell's pairs run from the middle of its first dummy to the middle of the next cell's, a
+    # crossover hands each pair to the other slot, a twist exchanges the two tracks of the output pair
+    pieces = {name: [] for name in ("p1p", "p1n", "p2p", "p2n")}
+    cells = layout["cells"]
+    bounds = [layout["start"] + 0.5] + [cell["start"] + 1.0 for cell in cells[1:]] + [layout["end"] - 0.5]
+    for index, cell in enumerate(cells):
+        for slot in ("p1", "p2"):
+            pair = cell["pairs"][slot]
+            if pair is None:
+                continue
+            for side, net in zip("pn", pair):
+                low, high = bounds[index], bounds[index + 1]
+                if index + 1 < len(cells) and cells[index + 1]["crossover"] is not None:
+                    g = crossover_geometry(cells[index + 1]["crossover"])
+                    high = {"p1p": g["x0"], "p1n": g["x0"], "p2p": g["xc"], "p2n": g["xd"]}[slot + side] + 0.6
+                elif index + 1 < len(cells):
+                    high -= 0.3
+                if cell["crossover"] is not None:
+                    g = crossover_geometry(cell["crossover"])
+                    low = {"p1p": g["xc"], "p1n": g["xd"], "p2p": g["x1"], "p2n": g["x1"]}[slot + side] - 0.6
+                elif index:
+                    low += 0.3
+                pieces[slot + side].append([low, high, net])
+    # equal neighbours join across their boundary
+    merged = {}
+    for name, items in pieces.items():
+        result = []
+        for item in items:
+            if result and result[-1][2] == item[2] and item[0] - result[-1][1] < 0.7:
+                result[-1][1] = item[1]
+            else:
+                result.append(item)
+        merged[name] = result
+    if extend_left is not None:
+        for name in ("p1p", "p1n"):
+            merged[name][0][0] = extend_left
+    for x in twists:
+        lower = next(item for item in merged["p1p"] if item[0] < x < item[1])
+        upper = next(item for item in merged["p1n"] if item[0] < x < item[1])
+        index = merged["p1p"].index(lower)
+        merged["p1p"][index:index + 1] = [[lower[0], x - 0.9, lower[2]], [x - 0.6, lower[1], upper[2]]]
+        index = merged["p1n"].index(upper)
+        merged["p1n"][index:index + 1] = [[upper[0], x + 0.6, upper[2]], [x + 0.9, upper[1], lower[2]]]
+    return merged
+
+
+def net_at(pieces, name, x):
+    return next((net for x0, x1, net in pieces[name] if x0 <= x <= x1), None)
+
+
+def track_of(pieces, net, x):
+    # the track that carries a net at x, clear of the ends of its piece
+    for name, items in pieces.items():
+        for x0, x1, other in items:
+            if other == net and x0 + 0.185 <= x <= x1 - 0.185:
+                return name
+    raise ValueError(f"no track for {net} at {x:.2f}")
+
+
+def crossover_geometry(x):
+    # the left output pair climbs to the input slot on metal 4, the left input pair steps down on metal 3
+    return {"x0": x + 0.6, "xb": x + 2.1, "xc": x + 2.4, "xa": x + 3.6, "xd": x + 4.0, "x1": x + 5.9}
 
 
 def supply_stack(drawing, x, y):
@@ -434,9 +467,22 @@ def supply_stack(drawing, x, y):
         drawing.square("via3", x + offset, y, 0.20)
 
 
-def band_frame(drawing, start, end, keep_out):
-    # p-tap ring at vss around the nmos row
-    ring_left, ring_right = start, end
+def overlaps(low, high, spans, margin=0.0):
+    return any(low - margin < end and start < high + margin for start, end in spans)
+
+
+def strap(drawing, x0, x1, y0, y1, holes):
+    number, datatype = LAYERS["met4"]
+    shape = gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)))
+    cuts = [gdstk.rectangle((snap(a), snap(b)), (snap(c), snap(d))) for a, b, c, d in holes]
+    result = gdstk.boolean(shape, cuts, "not", layer=number, datatype=datatype) if cuts else \
+        [gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype)]
+    drawing.cell.add(*result)
+
+
+def band_frame(drawing, layout, pieces, holes, gaps, keep_out, shield_start=None):
+    # wells, taps, supply lines, state tracks, shields and straps of one band
+    ring_left, ring_right = layout["start"], layout["end"]
     drawing.box("tap", ring_left, VSS_TAP[0], ring_right, VSS_TAP[1])
     drawing.box("tap", ring_left, RING_TAP[0], ring_right, RING_TAP[1])
     drawing.box("tap", ring_left, VSS_TAP[0], ring_left + 0.4, RING_TAP[1])
@@ -467,13 +513,22 @@ def band_frame(drawing, start, end, keep_out):
         x += 1.0
     drawing.box("lvtn", ring_left + 0.6, NMOS_GATE[0] - 0.18, ring_right - 0.6, NMOS_GATE[1] + 0.18)
 
-    # n-well on the rail with its tap row
+    # n-well on the rail with its tap rows, the lower one joined to the rail at both ends
     drawing.box("nwell", ring_left - 0.5, NWELL_BOTTOM, ring_right + 0.5, NWELL_TOP)
-    drawing.box("psdm", ring_left, PMOS_DIFF[0] - 0.125, ring_right, PMOS_DIFF[1] + 0.125)
-    drawing.box("nsdm", ring_left, PMOS_DIFF[1] + 0.125, ring_right, RAIL_TAP[1] + 0.13)
+    drawing.box("tap", ring_left, WELL_TAP[0], ring_right, WELL_TAP[1])
+    drawing.box("nsdm", ring_left - 0.13, WELL_TAP[0] - 0.13, ring_right + 0.13, WELL_TAP[1] + 0.13)
+    drawing.box("li", ring_left, WELL_TAP[0], ring_right, WELL_TAP[1])
+    for end in (ring_left, ring_right - 0.4):
+        drawing.box("li", end, WELL_TAP[0], end + 0.4, RAIL_LI[1])
+    x = ring_left + 0.3
+    while x < ring_right - 0.3:
+        drawing.square("licon", x, sum(WELL_TAP) / 2, 0.17)
+        x += 0.51
+    drawing.box("psdm", ring_left, row_y(0) - 0.27, ring_right, PMOS_TOP + 0.125)
+    drawing.box("nsdm", ring_left, PMOS_TOP + 0.125, ring_right, RAIL_TAP[1] + 0.13)
     drawing.box("tap", ring_left, RAIL_TAP[0], ring_right, RAIL_TAP[1])
     drawing.box("li", ring_left, RAIL_LI[0], ring_right, RAIL_LI[1])
-    drawing.box("lvtn", ring_left + 0.6, rung(0)[0] - 0.18, ring_right - 0.6, rung(STACK - 1)[1] + 0.18)
+    drawing.box("lvtn", ring_left + 0.6, LVT_PMOS[0], ring_right - 0.6, LVT_PMOS[1])
     x = ring_left + 0.3
     while x < ring_right - 0.3:
         drawing.square("licon", x, sum(RAIL_TAP) / 2, 0.17)
@@ -484,24 +539,73 @@ def band_frame(drawing, start, end, keep_out):
         drawing.mcon(x, sum(RAIL_TAP) / 2)
         x += 1.0
 
-    # channel tracks along the band
-    for index in range(len(BAND_TRACKS)):
-        y = track_y(index)
-        drawing.box("met2", ring_left, y - 0.15, ring_right, y + 0.15)
+    # state tracks, then each column up to its track
+    for name, items in pieces.items():
+        low, high = track_span(name)
+        for x0, x1, _ in items:
+            drawing.box("met3", x0, low, x1, high)
+    for cell in layout["cells"]:
+        for x, net in cell["columns"]:
+            drawing.stack(x, TRACKS[track_of(pieces, net, x)][0])
+
+    # shields, cut where drops and crossovers pass, stitched to the vss strap, which covers the output pair
+    # where it runs on beyond the band
+    strap_left = ring_left if shield_start is None else min(ring_left, shield_start)
+    for name in ("shield0", "shield1", "shield2"):
+        low, high = track_span(name)
+        cuts = sorted(gaps.get(name, []))
+        x = ring_left + 0.5 if shield_start is None or name == "shield2" else shield_start
+        for start, end in cuts + [(ring_right - 0.5, ring_right)]:
+            if start > x:
+                drawing.box("met3", x, low, start, high)
+                stitch = max(x, strap_left) + 1.0
+                while stitch < min(start, ring_right) - 0.6:
+                    if not any(a - 0.4 < stitch < c + 0.4 and b < high and low < d for a, b, c, d in holes):
+                        drawing.square("via3", stitch, (low + high) / 2, 0.20)
+                    stitch += STITCH_PITCH
+            x = max(x, end)
 
     # straps over the band, fed at both ends, with stacks down to the lines at a short pitch
-    drawing.box("met4", ring_left, VSS_STRAP[0], ring_right, VSS_STRAP[1])
+    strap(drawing, strap_left, ring_right, VSS_STRAP[0], VSS_STRAP[1], holes)
     drawing.box("met4", ring_left, RAIL_STRAP[0], ring_right, RAIL_STRAP[1])
     x = ring_left + 0.5
     while x + 1.2 < ring_right - 0.5:
-        drawing.box("met1", x, RAIL_MET1[0], x + 1.2, RAIL_MET1[1])
-        supply_stack(drawing, x, sum(RAIL_MET1) / 2)
-        if not any(low - 1.0 < x + 1.2 and x < high + 1.0 for low, high in keep_out):
+        if not overlaps(x, x + 1.2, keep_out.get("rail", []), 1.0):
+            drawing.box("met1", x, RAIL_MET1[0], x + 1.2, RAIL_MET1[1])
+            supply_stack(drawing, x, sum(RAIL_MET1) / 2)
+        if not overlaps(x, x + 1.2, keep_out.get("vss", []), 1.0):
             supply_stack(drawing, x, sum(VSS_MET1) / 2)
         x += STACK_PITCH
 
 
-# capacitor array
+def crossover(drawing, x, holes, gaps):
+    # the left output pair climbs to the input slot on metal 4, the left input pair steps down on metal 3
+    g = crossover_geometry(x)
+    for position, side in ((g["xc"], "p"), (g["xd"], "n")):
+        drawing.box("met3", position - 0.6, TRACKS["p1" + side][0], position + 0.6, TRACKS["p2" + side][0])
+    gaps.setdefault("shield1", []).append((g["xc"] - 0.9, g["xd"] + 0.9))
+    for side, turn in (("p", g["xa"]), ("n", g["xb"])):
+        y0, y1 = TRACKS["p1" + side][0], TRACKS["p2" + side][0]
+        drawing.box("met4", g["x0"] - 0.4, y0 - 0.4, turn + 0.4, y0 + 0.4)
+        drawing.box("met4", turn - 0.4, y0 - 0.4, turn + 0.4, y1 + 0.4)
+        drawing.box("met4", turn - 0.4, y1 - 0.4, g["x1"] + 0.4, y1 + 0.4)
+        for position, y in ((g["x0"], y0), (g["x1"], y1)):
+            drawing.cuts("via3", position - 0.4, y - 0.4, position + 0.4, y + 0.4, 0.2, 0.2, 0.1)
+    holes.append((g["x0"] - 0.85, TRACKS["p1p"][0] - 0.85, g["x1"] + 0.85, TRACKS["p2n"][0] + 0.85))
+
+
+def twist(drawing, x, holes):
+    # the upper track steps down on metal 3, the lower one climbs over it on metal 4
+    low, high = TRACKS["p1p"][0], TRACKS["p1n"][0]
+    drawing.box("met3", x - 0.6, low, x + 0.6, high)
+    drawing.box("met4", x - 1.7, low - 0.4, x - 0.9, high + 0.4)
+    drawing.box("met4", x - 1.7, high - 0.4, x + 1.7, high + 0.4)
+    drawing.cuts("via3", x - 1.7, low - 0.4, x - 0.9, low + 0.4, 0.2, 0.2, 0.1)
+    drawing.cuts("via3", x + 0.9, high - 0.4, x + 1.7, high + 0.4, 0.2, 0.2, 0.1)
+    holes.append((x - 1.7 - HOLE, low - 0.4 - HOLE, x + 1.7 + HOLE, high + 0.4 + HOLE))
+
+
+# capacitor arrays
 
 def pieces(capacitors, rows):
     # each capacitor's half in column pieces, two pieces at most a column
@@ -525,7 +629,7 @@ def pieces(capacitors, rows):
 
 
 def interleave(columns):
-    # spread each state over the half array
+    # spread the base and each group over the half region
     order = sorted(range(len(columns)), key=lambda index: (columns[index][0][0]["name"], index))
     result = []
     streams = {}
@@ -539,16 +643,16 @@ def interleave(columns):
 
 
 def place(capacitors, rows):
+    # each unit and its mirror through the region's centre, with opposite plates; the plate on top changes
+    # with the half and again in the two edge rows, so that as many plus as minus plates face the dummies
     left = interleave(pieces(capacitors, rows))
     columns = 2 * len(left)
     grid = {}
     remaining = {capacitor["name"]: capacitor["units"] for capacitor in capacitors}
-    pair = {capacitor["name"]: 0 for capacitor in capacitors}
 
     def put(capacitor, row, column, mirror_row, mirror_column):
         name = capacitor["name"]
-        plus_top = pair[name] % 2 == 0
-        pair[name] += 1
+        plus_top = (column < columns / 2) != (row in (0, rows - 1))
         grid[(row, column)] = (capacitor, plus_top)
         remaining[name] -= 1
         if remaining[name] > 0:
@@ -568,6 +672,10 @@ def place(capacitors, rows):
                 put(capacitor, row, column, rows - 1 - row, mirror)
     assert all(value == 0 for value in remaining.values()), remaining
     return grid, columns
+
+
+def region_columns(capacitors, rows):
+    return place(capacitors, rows)[1]
 
 
 def unit_cell(drawing, x, y, top, bottom, channel, dummy=False):
@@ -593,65 +701,81 @@ def unit_cell(drawing, x, y, top, bottom, channel, dummy=False):
     drawing.square("via3", bottom_x, tab[1], 0.20)
 
 
-# whole units against the sizing, each state at trim 10 with its extracted parasitics (make extract):
-# C2 -0.95 % and C3 -0.81 % against C1, the groups of 13, 18 and 17 units step 15.5, 15.9 and 16.2 % of
-# each whole state, so the ratio error is -1.6 to +0.2 % over the four trims (printed by make extract)
-def array(drawing, capacitors, origin):
-    grid, columns = place(capacitors, ARRAY_ROWS)
+def channel_spots(x):
+    # centres of the seven channel tracks right of a unit at x
+    spots = []
+    position = x + UNIT + PLATE + CHANNEL_MARGIN
+    for width in CHANNEL_WIDTHS:
+        spots.append(position + width / 2)
+        position += width + TRACK_SPACE
+    return spots
+
+
+def array(drawing, regions, origin, rows):
+    # regions side by side in one grid inside a ring of dummy units; each column's channel holds the state's
+    # wide pair first where the column has the state's base, a trim group's narrow pair after it
+    # every other column takes its pairs minus first, so a unit and its mirror, which has the other plate on
+    # top and stands in a column of the other parity, are drawn alike with the two sides exchanged
+    placed = [place(capacitors, rows) for capacitors in regions]
+    total = sum(count for _, count in placed)
     x0, y0 = origin
-    ends = {"vss": []}
-    for column in range(-1, columns + 1):
+    height = (rows + 2) * PITCH_Y
+    columns = []
+    offset = 0
+    lookup = {}
+    for index, (grid, count) in enumerate(placed):
+        for (row, column), value in grid.items():
+            lookup[(row, offset + column)] = value
+        offset += count
+    for column in range(-1, total + 1):
         x = x0 + (column + 1) * PITCH_X
-        first = x + UNIT + PLATE + CHANNEL_MARGIN + TRACK_WIDTH / 2
-        # each capacitor's pair of tracks between vss shields
+        spots = channel_spots(x)
         present = []
-        for row in range(ARRAY_ROWS):
-            if (row, column) in grid and grid[(row, column)][0] not in present:
-                present.append(grid[(row, column)][0])
-        order = ["vss"]
-        for capacitor in present:
-            order += [capacitor["plus"], capacitor["minus"], "vss"]
-        assert len(order) <= CHANNEL_TRACKS, order
-        spots = [first + index * (TRACK_WIDTH + TRACK_SPACE) for index in range(len(order))]
-        channel = {net: spot for net, spot in zip(order, spots) if net != "vss"}
-        channel["vss"] = spots[0]
-        lowest = {}
-        for row in range(-1, ARRAY_ROWS + 1):
+        for row in range(rows):
+            if (row, column) in lookup and lookup[(row, column)][0] not in present:
+                present.append(lookup[(row, column)][0])
+        present.sort(key=lambda capacitor: "group" in capacitor)
+        assert len(present) <= 2, present
+        channel = {"vss": spots[0]}
+        tracks = {}
+        sides = ("plus", "minus") if column % 2 == 0 else ("minus", "plus")
+        for slot, capacitor in enumerate(present):
+            wide = slot == 0 and "group" not in capacitor
+            for side, spot in zip(sides, spots[1 + 3 * slot:3 + 3 * slot]):
+                channel[capacitor[side]] = spot
+                tracks[capacitor[side]] = {"x": spot, "width": DROP if wide else NARROW, "low": None}
+        for row in range(-1, rows + 1):
             y = y0 + (row + 1) * PITCH_Y
-            if (row, column) not in grid:
+            if (row, column) not in lookup:
                 top = bottom = "vss"
                 unit_cell(drawing, x, y, top, bottom, channel, dummy=True)
             else:
-                capacitor, plus_top = grid[(row, column)]
+                capacitor, plus_top = lookup[(row, column)]
                 top, bottom = (capacitor["plus"], capacitor["minus"]) if plus_top else \
                     (capacitor["minus"], capacitor["plus"])
                 unit_cell(drawing, x, y, top, bottom, channel)
             for net, stub in ((top, y + TOP_STUB), (bottom, y + BOTTOM_STUB)):
-                lowest[net] = min(lowest.get(net, stub), stub - 0.1)
-        for net, track_x in channel.items():
-            if net != "vss":
-                ends.setdefault(net, []).append((track_x, lowest[net]))
-        # shields run the whole column
-        for net, spot in zip(order, spots):
-            if net == "vss":
-                ends["vss"].append((spot, y0 + BOTTOM_STUB - 0.1))
-    return ends, (ARRAY_ROWS + 2) * PITCH_Y
+                if net in tracks:
+                    low = tracks[net]["low"]
+                    tracks[net]["low"] = stub - 0.1 if low is None else min(low, stub - 0.1)
+        # both tracks of a pair reach as low
+        for capacitor in present:
+            low = min(tracks[capacitor["plus"]]["low"], tracks[capacitor["minus"]]["low"])
+            tracks[capacitor["plus"]]["low"] = tracks[capacitor["minus"]]["low"] = low
+        state = None
+        if present and "group" not in present[0]:
+            state = (present[0]["plus"], present[0]["minus"])
+        shields = [spots[0], spots[3], spots[6]] if len(present) > 1 else [spots[0], spots[3]]
+        columns.append({"x": x, "tracks": tracks, "state": state, "shields": shields,
+                        "bottom": y0 + BOTTOM_STUB - 0.1})
+    return columns, height
 
 
 # trim switches and decoder
 
-def kit_devices():
-    devices = []
-    for capacitor in core.capacitors():
-        if "group" not in capacitor:
-            continue
-        plus, minus = core.NODES[capacitor["state"]].split()
-        name, group_index = capacitor["name"], capacitor["group"]
-        devices.append(("n", 4.0, plus, f"connect{group_index}", f"{name}a"))
-        devices.append(("n", 4.0, minus, f"connect{group_index}", f"{name}b"))
-        devices.append(("n", 0.42, f"{name}a", f"open{group_index}", f"{name}b"))
+def decoder_devices():
     text = (pathlib.Path(__file__).resolve().parent.parent / "cir" / "kf_trim.spice").read_text()
-    decoder = []
+    devices = []
     for line in text.splitlines():
         words = line.split()
         if not words or not words[0].startswith("x"):
@@ -659,10 +783,22 @@ def kit_devices():
         drain, gate, source = words[1:4]
         kind = "p" if "pfet" in words[5] else "n"
         width = float(next(word for word in words if word.startswith("w="))[2:])
-        decoder.append((kind, width, drain, gate, source))
-    devices += [device for device in decoder if device[0] == "n"]
-    pfets = [device for device in decoder if device[0] == "p"]
-    return devices, pfets
+        devices.append((kind, width, drain, gate, source))
+    return devices
+
+
+def group_switches(capacitors):
+    # both halves of a group switched to the state, a short between them while it is open
+    devices = []
+    for capacitor in capacitors:
+        if "group" not in capacitor:
+            continue
+        plus, minus = core.NODES[capacitor["state"]].split()
+        name, index = capacitor["name"], capacitor["group"]
+        devices.append(("n", 4.0, plus, f"connect{index}", f"{name}a"))
+        devices.append(("n", 4.0, minus, f"connect{index}", f"{name}b"))
+        devices.append(("n", 0.42, f"{name}a", f"open{index}", f"{name}b"))
+    return devices
 
 
 def switch(drawing, x, y, width, drain, gate, source):
@@ -682,8 +818,10 @@ def switch(drawing, x, y, width, drain, gate, source):
     return [(x + 0.145, source, first + 0.085), (gate_x, gate, y - 0.415), (right - 0.145, drain, first + 0.085)]
 
 
-def switch_row(drawing, x0, y):
-    nfets, pfets = kit_devices()
+def switch_row(drawing, x0, y, devices):
+    # nmos devices over a p-tap row at vss, pmos devices after them in their own well with a vdd tap
+    nfets = [device for device in devices if device[0] == "n"]
+    pfets = [device for device in devices if device[0] == "p"]
     terminals = []
     x = x0
     for _, width, drain, gate, source in nfets:
@@ -693,136 +831,321 @@ def switch_row(drawing, x0, y):
     drawing.box("nsdm", x0 - 0.125, y - 0.125, n_end + 0.125, y + 4.125)
     drawing.box("tap", x0 - 0.5, y + 4.5, n_end + 0.5, y + 4.9)
     drawing.box("psdm", x0 - 0.625, y + 4.375, n_end + 0.625, y + 5.025)
-    p_start = n_end + 2.0
-    x = p_start
-    for _, width, drain, gate, source in pfets:
-        terminals += switch(drawing, x, y, width, drain, gate, source)
-        x += 1.35 + 0.6
-    p_end = x - 0.6
-    drawing.box("psdm", p_start - 0.125, y - 0.125, p_end + 0.125, y + 0.545)
-    drawing.box("tap", p_start - 0.3, y + 4.5, p_end + 0.6, y + 4.9)
-    drawing.box("nsdm", p_start - 0.425, y + 4.375, p_end + 0.725, y + 5.025)
-    drawing.box("nwell", p_start - 0.6, y - 0.3, p_end + 0.9, y + 5.2)
-
-    # tap rows, vss below the band and vdd in the decoder's own well
-    for start, end, net in ((x0 - 0.5, n_end + 0.5, "vss"), (p_start - 0.3, p_end + 0.6, "vdd")):
-        drawing.box("li", start, y + 4.5, end, y + 4.9)
-        drawing.box("met1", start, y + 4.5, end, y + 4.9)
+    rows = [(x0 - 0.5, n_end + 0.5)]
+    terminals.append((x0 - 0.3, "vss", y + 4.7))
+    end = n_end + 0.5
+    if pfets:
+        p_start = n_end + 2.0
+        x = p_start
+        for _, width, drain, gate, source in pfets:
+            terminals += switch(drawing, x, y, width, drain, gate, source)
+            x += 1.35 + 0.6
+        p_end = x - 0.6
+        drawing.box("psdm", p_start - 0.125, y - 0.125, p_end + 0.125, y + 0.545)
+        drawing.box("tap", p_start - 0.3, y + 4.5, p_end + 0.6, y + 4.9)
+        drawing.box("nsdm", p_start - 0.425, y + 4.375, p_end + 0.725, y + 5.025)
+        drawing.box("nwell", p_start - 0.6, y - 0.3, p_end + 0.9, y + 5.2)
+        rows.append((p_start - 0.3, p_end + 0.6))
+        terminals.append((p_end + 0.4, "vdd", y + 4.7))
+        end = p_end + 0.9
+    for start, stop in rows:
+        drawing.box("li", start, y + 4.5, stop, y + 4.9)
+        drawing.box("met1", start, y + 4.5, stop, y + 4.9)
         position = start + 0.3
-        while position < end - 0.3:
+        while position < stop - 0.3:
             drawing.square("licon", position, y + 4.7, 0.17)
             position += 0.51
         position = start + 0.3
-        while position < end - 0.3:
+        while position < stop - 0.3:
             drawing.mcon(position, y + 4.7)
             position += 1.0
-    terminals.append((x0 - 0.3, "vss", y + 4.7))
-    terminals.append((p_end + 0.4, "vdd", y + 4.7))
-    return terminals, (x0 - 0.5, n_end + 0.5), (p_start, p_end)
+    return terminals, (x0 - 0.5, end)
 
 
-def bus_nets():
-    # control nets, then every pair of the states and trim groups between vss shields
-    nets = ["vdd", "trim0", "trim1", "connect1", "connect2", "connect3", "open1", "open2", "open3", "n1", "p3"]
-    pairs = [node.split() for node in core.NODES]
-    pairs += [[capacitor["plus"], capacitor["minus"]] for capacitor in core.capacitors() if "group" in capacitor]
-    nets.append("vss")
-    for plus, minus in pairs:
-        nets += [plus, minus, "vss"]
-    return nets, pairs
+def row_width(devices):
+    nfets = sum(1 for device in devices if device[0] == "n")
+    pfets = len(devices) - nfets
+    return nfets * 1.95 + (pfets * 1.95 + 1.4 if pfets else 0.0)
+
+
+# the bus of a tile, bottom up, each region's slots on its own nets
+BUS_SLOTS = ["vss", "g3p", "g3n", "vss", "g2p", "g2n", "vss", "g1p", "g1n", "vss", "sp", "sn", "vss",
+             "open3", "open2", "open1", "connect3", "connect2", "connect1", "p3", "n1", "trim1", "trim0", "vdd"]
+CONTROLS = ["connect1", "connect2", "connect3", "open1", "open2", "open3"]
+
+
+def region_slots(capacitors):
+    # slot to net of one state's region
+    slots = {}
+    for capacitor in capacitors:
+        if "group" in capacitor:
+            slots[f"g{capacitor['group']}p"] = capacitor["plus"]
+            slots[f"g{capacitor['group']}n"] = capacitor["minus"]
+        else:
+            slots["sp"], slots["sn"] = capacitor["plus"], capacitor["minus"]
+    return slots
+
+
+class Bus:
+    def __init__(self, bottom, regions, reverse_controls=False):
+        slots = list(BUS_SLOTS)
+        if reverse_controls:
+            # the decoder's lines come down the side from the tile above, the lowest one turning last
+            first = slots.index(CONTROLS[-1])
+            slots[first:first + len(CONTROLS)] = slots[first:first + len(CONTROLS)][::-1]
+        self.rows = [bottom + index * BUS_PITCH for index in range(len(slots))]
+        self.top = self.rows[-1]
+        self.y = {}
+        for region in regions:
+            for slot, net in region.items():
+                self.y[net] = self.rows[slots.index(slot)]
+        for index, slot in enumerate(slots):
+            if slot not in ("sp", "sn") and not slot.startswith("g"):
+                self.y.setdefault(slot, self.rows[index])
+        self.shields = [y for y, slot in zip(self.rows, slots) if slot == "vss"]
+        self.y["vss"] = self.shields[-1]
+        self.reach = {}
+        self.pairs = []
+
+    def connect(self, net, x):
+        self.reach.setdefault(net, []).append(x)
+
+    def draw(self, drawing, extra=()):
+        spans = {net: [min(xs), max(xs)] for net, xs in self.reach.items()}
+        for plus, minus in self.pairs:
+            if plus in spans and minus in spans:
+                union = [min(spans[plus][0], spans[minus][0]), max(spans[plus][1], spans[minus][1])]
+                spans[plus] = spans[minus] = union
+        for net, x in extra:
+            spans[net] = [min(spans[net][0], x), max(spans[net][1], x)]
+        inner = [span for net, span in spans.items() if net not in CONTROLS]
+        whole = (min(low for low, _ in inner), max(high for _, high in inner))
+        for net, (low, high) in spans.items():
+            if net != "vss":
+                drawing.box("met2", low - 0.2, self.y[net] - 0.15, high + 0.2, self.y[net] + 0.15)
+        for y in self.shields:
+            drawing.box("met2", whole[0] - 0.2, y - 0.15, whole[1] + 0.2, y + 0.15)
+        return spans
+
+
+def terminal_columns(drawing, bus, terminals):
+    # each switch terminal down to its bus line
+    for x, net, y in terminals:
+        drawing.box("met1", x - 0.145, bus.y[net] - 0.16, x + 0.145, y + 0.145)
+        drawing.via1(x, bus.y[net], track=True)
+        bus.connect(net, x)
+
+
+# floorplan: band A over its array of x1 and x2, band B over the array of x3, each band's output pair
+# dropped into every column of its state where the column stands, g32's output carried down to band B
+BAND_A = ["g12", "g21", "g23", "g32"]
+BAND_B = ["gb3", "g33"]
+ROWS_A = 6
+ROWS_B = 2
+TILE_GAP = 3.0
+
+
+def bundle(spots):
+    # the state pair of a column between its two shields, as x spans
+    return [(spots[0] - NARROW / 2, spots[0] + NARROW / 2), (spots[1] - DROP / 2, spots[1] + DROP / 2),
+            (spots[2] - DROP / 2, spots[2] + DROP / 2), (spots[3] - NARROW / 2, spots[3] + NARROW / 2)]
+
+
+def riser_spans(x):
+    # vss, p, n, vss of the pair that carries g32's output down to band B
+    p = x + 0.5 + TRACK_SPACE + RISER / 2
+    n = p + RISER + TRACK_SPACE
+    return [(x, x + 0.5), (p - RISER / 2, p + RISER / 2), (n - RISER / 2, n + RISER / 2),
+            (n + RISER / 2 + TRACK_SPACE, n + RISER / 2 + TRACK_SPACE + 0.5)]
+
+
+class Tile:
+    def __init__(self, layout, pieces):
+        self.layout = layout
+        self.pieces = pieces
+        self.holes = []
+        self.gaps = {}
+        self.keep_out = {}
+
+    def drop(self, drawing, band_y, shields, straight, over):
+        # one side straight into the lower output track, the other over it on metal 4 to the upper one, both
+        # shields into the lower shield; the middle shield is cut as far, so that the upper track loses as
+        # much of its shield as the lower one
+        for name in ("shield0", "shield1"):
+            self.gaps.setdefault(name, []).append((shields[0][1], shields[1][0]))
+        self.keep_out.setdefault("vss", []).append((shields[0][0], shields[1][1]))
+        drawing.jumper(*over, band_y + DROP_JUMP[0], band_y + DROP_JUMP[1])
+        drawing.twin(*straight, band_y + DROP_JUMP[0], band_y + DROP_JUMP[1], "low")
+        for x0, x1 in (straight, over):
+            self.holes.append((x0 - HOLE, DROP_JUMP[0] - HOLE, x1 + HOLE, DROP_JUMP[1] + HOLE))
+
+    def arrive(self, drawing, band_y, shields, straight, over):
+        # from above: one side straight into the upper output track, the other over it to the lower one
+        for name in ("shield0", "shield1", "shield2"):
+            self.gaps.setdefault(name, []).append((shields[0][1], shields[1][0]))
+        self.keep_out.setdefault("rail", []).append((shields[0][0], shields[1][1]))
+        drawing.jumper(*over, band_y + ARRIVE_JUMP[0], band_y + ARRIVE_JUMP[1])
+        drawing.twin(*straight, band_y + ARRIVE_JUMP[0], band_y + ARRIVE_JUMP[1], "high")
+        for x0, x1 in (straight, over):
+            self.holes.append((x0 - HOLE, ARRIVE_JUMP[0] - HOLE, x1 + HOLE, ARRIVE_JUMP[1] + HOLE))
 
 
 def draw(out):
     design = synth.design()
     capacitors = core.capacitors(design)
+    states = [[capacitor for capacitor in capacitors if capacitor["state"] == state] for state in range(3)]
     drawing = Drawing("kf_core")
 
-    # array at the bottom, the bus above it, then the switches and the band
-    ends, array_height = array(drawing, capacitors, (0.0, 0.0))
-    nets, pairs = bus_nets()
-    bus_bottom = array_height + 2.0
-    rows = [bus_bottom + index * BUS_PITCH for index in range(len(nets))]
-    bus = {}
-    for net, y in zip(nets, rows):
-        bus.setdefault(net, y)
-    shields = [y for net, y in zip(nets, rows) if net == "vss"]
-    row_y = bus_bottom + len(nets) * BUS_PITCH + 1.5
-    terminals, n_span, _ = switch_row(drawing, 2.0, row_y)
-    band_y = row_y + 6.2
+    # bands first, the arrays placed under them
+    band_a, band_b = Drawing("band_a"), Drawing("band_b")
+    layout_a = band(band_a, design, BAND_A)
+    layout_b = band(band_b, design, BAND_B, reversed_cells=("gb3",))
+    first, second = region_columns(states[0], ROWS_A), region_columns(states[1], ROWS_A)
+    third = region_columns(states[2], ROWS_B)
+    # x2's first column right after the crossover of g12 and g21, x1's columns to its left
+    handover = crossover_geometry(layout_a["crossovers"][0])
+    lead = UNIT + PLATE + CHANNEL_MARGIN
+    x0_a = handover["x1"] + 1.2 - lead - (first + 1) * PITCH_X
+    x0_b = (layout_b["end"] - (third + 2) * PITCH_X) / 2
+    tile_a = Tile(layout_a, band_tracks(layout_a, extend_left=x0_a + PITCH_X))
+    # band B's output pair changes places half way, between gb3 and g33, so each side runs as far on either track
+    twist_b = layout_b["cells"][1]["start"] + 1.0
+    tile_b = Tile(layout_b, band_tracks(layout_b, twists=[twist_b]))
 
-    # state nodes from the band down to the bus between vss shields, above a column of units where no track rises
-    drops = ["vss"]
-    for node in core.NODES:
-        drops += node.split() + ["vss"]
-    # a group of drops every ten columns along the whole band, the last ones beyond the array's last column
-    band_drawing = Drawing("band")
-    start, end = band(band_drawing, design, 0.0)
-    groups = []
-    column = DROP_FIRST_COLUMN
-    while column * PITCH_X + len(drops) * 0.75 < end - 2.0:
-        groups.append([column * PITCH_X + 0.5 + index * 0.75 for index in range(len(drops))])
-        column += DROP_COLUMN_STEP
-    band_frame(band_drawing, start, end, [(group[0] - 0.2, group[-1] + 0.2) for group in groups])
-    drawing.cell.add(*[polygon.copy().translate(0, band_y) for polygon in band_drawing.cell.polygons])
+    # heights, tile B at the bottom
+    height_b = (ROWS_B + 2) * PITCH_Y
+    height_a = (ROWS_A + 2) * PITCH_Y
+    bus_b = Bus(height_b + 2.0, [region_slots(states[2])], reverse_controls=True)
+    switches_b = bus_b.top + 1.5
+    band_y_b = switches_b + 6.2
+    array_y_a = band_y_b + BAND_HEIGHT + TILE_GAP
+    bus_a = Bus(array_y_a + height_a + 2.0, [region_slots(states[0]), region_slots(states[1])])
+    switches_a = bus_a.top + 1.5
+    band_y_a = switches_a + 6.2
+    for bus in (bus_a, bus_b):
+        for node in core.NODES:
+            bus.pairs.append(tuple(node.split()))
+        bus.pairs += [(capacitor["plus"], capacitor["minus"]) for capacitor in capacitors if "group" in capacitor]
 
-    connections = {net: [] for net in nets}
-    # switch and decoder terminals down to the bus
-    for x, net, y in terminals:
-        drawing.box("met1", x - 0.145, bus[net] - 0.16, x + 0.145, y + 0.145)
-        drawing.via1(x, bus[net], track=True)
-        connections[net].append(x)
-    # array tracks up to the bus, shields through every vss row
-    for net, tracks in ends.items():
-        for x, y in tracks:
-            top = shields[-1] if net == "vss" else bus[net]
-            drawing.box("met3", x - TRACK_WIDTH / 2, y, x + TRACK_WIDTH / 2, top + 0.185)
-            for level in (shields if net == "vss" else [bus[net]]):
-                drawing.via2(x, level, track=True)
-            connections[net].append(x)
-    band_shields = [band_y + y for y in shield_tracks()]
-    for net, x in [(net, x) for group in groups for net, x in zip(drops, group)]:
-        if net == "vss":
-            top = band_shields[-1]
-            drawing.box("met3", x - 0.185, shields[0] - 0.185, x + 0.185, top + 0.185)
-            for level in shields + band_shields:
-                drawing.via2(x, level, track=True)
-            drawing.via2(x, band_y + sum(VSS_MET1) / 2)
-            drawing.via1(x, band_y + sum(VSS_MET1) / 2)
-        else:
-            top = band_y + signal_track(net)
-            drawing.via2(x, top, track=True)
-            drawing.box("met3", x - 0.185, bus[net] - 0.185, x + 0.185, top + 0.185)
-            drawing.via2(x, bus[net], track=True)
-        connections[net].append(x)
+    # arrays and their tracks, each state column dropped into its band
+    columns_a, _ = array(drawing, [states[0], states[1]], (x0_a, array_y_a), ROWS_A)
+    columns_b, _ = array(drawing, [states[2]], (x0_b, 0.0), ROWS_B)
+    for columns, bus, tile, band_y in ((columns_a, bus_a, tile_a, band_y_a), (columns_b, bus_b, tile_b, band_y_b)):
+        for column in columns:
+            spots = channel_spots(column["x"])
+            state = column["state"]
+            for net, track in column["tracks"].items():
+                width = track["width"]
+                if state and net in state:
+                    lower = net_at(tile.pieces, "p1p", track["x"])
+                    top = band_y + (TRACKS["p1p"][0] if net == lower else DROP_PAD[1])
+                else:
+                    top = bus.y[net] + 0.185
+                drawing.box("met3", track["x"] - width / 2, track["low"], track["x"] + width / 2, top)
+                drawing.via2(track["x"], bus.y[net], track=True)
+                bus.connect(net, track["x"])
+            shield_top = band_y + edge("shield0", "high") if state else bus.shields[-1] + 0.185
+            for x in column["shields"]:
+                drawing.box("met3", x - NARROW / 2, column["bottom"], x + NARROW / 2, shield_top)
+                for y in bus.shields:
+                    drawing.via2(x, y, track=True)
+                bus.connect("vss", x)
+            if state:
+                spans = bundle(spots)
+                lower = net_at(tile.pieces, "p1p", spots[1])
+                left = next(net for net, track in column["tracks"].items() if track["x"] == spots[1])
+                straight, over = (spans[1], spans[2]) if left == lower else (spans[2], spans[1])
+                tile.drop(drawing, band_y, (spans[0], spans[3]), straight, over)
 
-    # both tracks of a pair run the same length, the shields the whole bus
-    spans = {net: (min(xs), max(xs)) for net, xs in connections.items() if xs}
-    for plus, minus in pairs:
-        union = (min(spans[plus][0], spans[minus][0]), max(spans[plus][1], spans[minus][1]))
-        spans[plus] = spans[minus] = union
-    whole = (min(low for low, _ in spans.values()), max(high for _, high in spans.values()))
-    for net, y in zip(nets, rows):
-        low, high = whole if net == "vss" else spans[net]
-        drawing.box("met2", low - 0.2, y - 0.15, high + 0.2, y + 0.15)
+    # g32's output down the free side of array A to band B, over g33 where band B has no input pair
+    g32 = layout_a["cells"][-1]
+    g33 = layout_b["cells"][-1]
+    right_a = x0_a + (first + second + 2) * PITCH_X
+    low = max(g32["start"], g33["start"], right_a + 40.0)
+    high = min(g32["end"], g33["end"]) - 20.0
+    assert low + 10.0 < high, (low, high)
+    riser_x = snap((low + high) / 2)
+    spans = riser_spans(riser_x)
+    sides = {"x3p": spans[1], "x3n": spans[2]}
+    below = net_at(tile_a.pieces, "p1p", riser_x)
+    above = net_at(tile_b.pieces, "p1n", riser_x)
+    for net, (x0, x1) in sides.items():
+        y0 = band_y_b + (TRACKS["p1n"][0] if net == above else ARRIVE_PAD[0])
+        y1 = band_y_a + (TRACKS["p1p"][0] if net == below else DROP_PAD[1])
+        drawing.box("met3", x0, y0, x1, y1)
+    for x0, x1 in (spans[0], spans[3]):
+        drawing.box("met3", x0, band_y_b + edge("shield1", "low"), x1, band_y_a + edge("shield0", "high"))
+    other = {"x3p": "x3n", "x3n": "x3p"}
+    tile_a.drop(drawing, band_y_a, (spans[0], spans[3]), sides[below], sides[other[below]])
+    tile_b.arrive(drawing, band_y_b, (spans[0], spans[3]), sides[above], sides[other[above]])
 
-    # vss of the switches joined to the band's ring
-    drawing.box("met1", n_span[0], row_y + 4.5, n_span[0] + 2.0, band_y + VSS_MET1[1])
+    # trim switches over their groups, the decoder beside array A
+    for capacitors_of, bus, columns, y in ((states[0], bus_a, columns_a[1:first + 1], switches_a),
+                                           (states[1], bus_a, columns_a[first + 1:first + second + 1], switches_a),
+                                           (states[2], bus_b, columns_b[1:-1], switches_b)):
+        devices = group_switches(capacitors_of)
+        middle = (columns[0]["x"] + columns[-1]["x"] + PITCH_X) / 2
+        terminals, _ = switch_row(drawing, snap(middle - row_width(devices) / 2), y, devices)
+        terminal_columns(drawing, bus, terminals)
+    decoder = decoder_devices()
+    terminals, decoder_span = switch_row(drawing, snap(right_a + 4.0), switches_a, decoder)
+    assert decoder_span[1] + 2.0 < riser_x, (decoder_span, riser_x)
+    terminal_columns(drawing, bus_a, terminals)
 
-    # ports
-    for net in ("inp", "inn", "outp", "outn"):
-        drawing.label("met2", net, start + 0.5, band_y + signal_track(net))
-    # inner state nodes and trim groups named for probes and the extraction's figures
-    for net in ("x2p", "x2n", "x3p", "x3n"):
-        drawing.label("met2", net, start + 0.5, band_y + signal_track(net), port=False)
-    for plus, minus in pairs[3:]:
-        for net in (plus, minus):
-            drawing.label("met2", net, spans[net][0], bus[net], port=False)
-    # supplies at both ends of their straps
-    for x in (start + 1.0, end - 1.0):
-        drawing.label("met4", "vss", x, band_y + sum(VSS_STRAP) / 2)
-        drawing.label("met4", "rail", x, band_y + sum(RAIL_STRAP) / 2)
+    # decoder outputs down the right side to tile B, lower lines turning first
+    run = max(layout_a["end"], layout_b["end"]) + 14.0
+    order = sorted(CONTROLS, key=lambda net: bus_a.y[net])
+    extra_a, extra_b = [], []
+    for index, net in enumerate(order):
+        x = run + index * BUS_PITCH
+        drawing.box("met2", x - 0.15, bus_b.y[net] - 0.15, x + 0.15, bus_a.y[net] + 0.15)
+        extra_a.append((net, x))
+        extra_b.append((net, x))
+    bus_a.draw(drawing, extra_a)
+    bus_b.draw(drawing, extra_b)
+
+    # bands with their tracks, shields and straps
+    twist(band_b, twist_b, tile_b.holes)
+    for tile, source, band_y in ((tile_a, band_a, band_y_a), (tile_b, band_b, band_y_b)):
+        for x in tile.layout["crossovers"]:
+            crossover(source, x, tile.holes, tile.gaps)
+        band_frame(source, tile.layout, tile.pieces, tile.holes, tile.gaps, tile.keep_out,
+                   shield_start=tile.pieces["p1p"][0][0])
+        drawing.shifted(source, 0.0, band_y)
+
+    # rail and vss of the two bands joined on metal 5 at both ends
+    ends = [(2.0, "rail"), (8.0, "vss"), (min(layout_a["end"], layout_b["end"]) - 12.0, "rail"),
+            (min(layout_a["end"], layout_b["end"]) - 6.0, "vss")]
+    for x, net in ends:
+        strap_span = RAIL_STRAP if net == "rail" else (VSS_STRAP[0], DROP_JUMP[0] - HOLE - 0.3)
+        drawing.box("met5", x, band_y_b + strap_span[0] + 0.2, x + 4.0, band_y_a + strap_span[1] - 0.2)
+        for band_y in (band_y_a, band_y_b):
+            drawing.box("met4", x, band_y + strap_span[0], x + 4.0, band_y + strap_span[1])
+            drawing.cuts("via4", x, band_y + strap_span[0] + 0.2, x + 4.0, band_y + strap_span[1] - 0.2,
+                         0.8, 0.8, 0.35)
+
+    # ports on metal in the top cell, the inner states and trim groups named for probes
+    for band_y, layout in ((band_y_a, layout_a), (band_y_b, layout_b)):
+        for x in (layout["start"] + 1.0, layout["end"] - 1.0):
+            drawing.label("met4", "vss", x, band_y + 1.0)
+            drawing.label("met4", "rail", x, band_y + sum(RAIL_STRAP) / 2)
+    extension = tile_a.pieces["p1p"][0][0]
+    for net, slot in (("outp", "p1p"), ("outn", "p1n")):
+        drawing.label("met3", net, extension + 0.6, band_y_a + TRACKS[slot][0])
+    for net, slot in (("inp", "p2p"), ("inn", "p2n")):
+        drawing.label("met3", net, tile_b.pieces[slot][0][0] + 0.6, band_y_b + TRACKS[slot][0])
+    for tile, band_y in ((tile_a, band_y_a), (tile_b, band_y_b)):
+        for slot, items in tile.pieces.items():
+            for x0, _, net in items:
+                if net in ("x2p", "x2n", "x3p", "x3n"):
+                    drawing.label("met3", net, x0 + 0.6, band_y + TRACKS[slot][0], port=False)
+    for capacitor in capacitors:
+        if "group" in capacitor:
+            bus = bus_a if capacitor["state"] < 2 else bus_b
+            for net in (capacitor["plus"], capacitor["minus"]):
+                drawing.label("met2", net, min(bus.reach[net]), bus.y[net], port=False)
     for net in ("vdd", "trim0", "trim1"):
-        drawing.label("met2", net, min(connections[net]), bus[net])
+        drawing.label("met2", net, min(bus_a.reach[net]), bus_a.y[net])
 
     library = gdstk.Library("kf_core", unit=1e-6, precision=5e-9)
     library.add(drawing.cell)

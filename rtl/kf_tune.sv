@@ -1,7 +1,7 @@
 module kf_tune #(
-  // the replica count that puts the filter at 1.000 MHz, less half a code,
+  // the replica count that puts the filter at 1.000 MHz, less about a quarter of a code,
   // calibrated once at typical on the transistor search
-  parameter int THRESHOLD = 524
+  parameter int THRESHOLD = 528
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -44,6 +44,9 @@ destroy all
 
 * one search in kf_tune's own timing, ended by done or err
 source search.cir
+* reltol 1e-3 counts the same as 1e-4 or one count more in each window of the search (schematic core at tt)
+* (534 449 414 467 498 516 525 against 533 448 414 466 498 515 524) in about half the time
+option reltol=1e-3
 save vcm outp outn done err code5logic code4logic code3logic code2logic code1logic code0logic trim1logic trim0logic
 stop when v(done) > 1.45
 stop when v(err) > 1.45

@@ -1,7 +1,9 @@
 * kf_tune in Icarus, driving the fixture's logic nodes while the search runs
-* the search's transient solves with KLU, about 1.7 times faster than SPARSE for the same counts at tt,
+* the search's transient solves with KLU, about 1.5 times faster than SPARSE on the extracted core,
 * while the main circuit keeps the default solver for its .noise
-.option klu
+* on the twelve-device pfet stacks KLU took four times SPARSE's Newton iterations at the default abstol
+* (12 us of the search at tt, 36,340 against 9,268), and 10 pA serves currents of a microampere
+.option klu abstol=1e-11
 aslicer [repl_clk] [repl_clk_logic] slicer
 atune [repl_clk_logic] [code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic
 + trim1_logic trim0_logic repl_en_logic busy_logic done_logic err_logic] tune

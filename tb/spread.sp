@@ -36,7 +36,10 @@ alterparam search = 1
 alterparam replica = 1
 reset
 save repl_clk replicalogic code0 code1 code2 code3 code4 code5 trim0 trim1
+* the search's own tolerance, as the filter bench sets it, so that these counts are the search's
+option reltol=1e-3
 tran 10n 64u 0 20n
+option reltol=1e-4
 wrdata spread_replica.txt v(repl_clk) v(replicalogic) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(trim0) v(trim1)
 rusage time
 destroy all

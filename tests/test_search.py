@@ -25,7 +25,7 @@ def trials(result):
 
 
 def test_threshold_is_the_logic_parameter():
-    assert tune.threshold() == 524
+    assert tune.threshold() == 528
 
 
 def test_threshold_missing_or_doubled_fails(tmp_path):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from kanfilt import spread
+from kanfilt import spread, tune
 from kanfilt.measure import MeasureError
 
 VDD = 1.7
@@ -299,11 +299,13 @@ def test_read_settings(tmp_path):
 
 
 def write_corner(base, corner, samples, missing=()):
+    # the nominal part counts just under the logic's threshold and the samples run 1 to 3 % faster
     folder = f"{corner}_searched_code_56.0_searched_trim_3.0"
-    write_run(base / corner / "nominal" / "spec" / "spread" / folder)
+    nominal = count_hz(tune.threshold() - 1.6)
+    write_run(base / corner / "nominal" / "spec" / "spread" / folder, replica=nominal, replica_above=nominal / 0.98)
     for number in range(1, samples + 1):
         if number not in missing:
-            replica = 0.98e6 * (1 + 0.01 * number)
+            replica = nominal * (1 + 0.01 * number)
             write_run(base / corner / "samples" / "spec" / "spread" / f"{folder}_sample_{number}",
                       replica=replica, replica_above=replica * 1.0 / 0.98)
 

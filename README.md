@@ -23,26 +23,26 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| code and trim found | | 39, 01 | 51, 11 | 16, 00 | extracted core |
-| -3 dB cutoff after the search | 0.95 to 1.05 MHz | 0.993 MHz | 0.992 MHz | 0.988 MHz | extracted core |
+| code and trim found | | 40, 01 | 51, 11 | 19, 00 | extracted core |
+| -3 dB cutoff after the search | 0.95 to 1.05 MHz | 0.995 MHz | 1.002 MHz | 1.000 MHz | extracted core |
 | same, 8 mismatch samples | 0.95 to 1.05 MHz | 0.967 to 1.023 MHz | | | extracted core |
-| cutoff at code 32, trim 10 (untrimmed) | printed | 1.028 MHz | 0.526 MHz | 1.572 MHz | extracted core |
-| cutoff with the code and trim held at the far end of the range, 70, 70 and 0 C | printed | 1.046 MHz | 1.150 MHz | 0.868 MHz | extracted core |
-| attenuation at 3 MHz | 24 dB or more | 28.6 dB | 28.5 dB | 28.1 dB | extracted core |
-| HD3, 200 mVpp at 200 kHz | -35 dBc or less | -48.4 dBc | -45.7 dBc | -51.2 dBc | extracted core |
+| cutoff at code 32, trim 10 (untrimmed) | printed | 1.014 MHz | 0.517 MHz | 1.547 MHz | extracted core |
+| cutoff with the code and trim held at the far end of the range, 70, 70 and 0 C | printed | 1.049 MHz | 1.171 MHz | 0.881 MHz | extracted core |
+| attenuation at 3 MHz | 24 dB or more | 28.9 dB | 28.0 dB | 28.8 dB | extracted core |
+| HD3, 200 mVpp at 200 kHz | -35 dBc or less | -47.9 dBc | -46.4 dBc | -52.3 dBc | extracted core |
 | same, 8 mismatch samples | -35 dBc or less | -48.6 to -46.3 dBc | | | extracted core |
-| output noise, 1 kHz to 2 MHz | 200 uVrms or less | 105 uVrms | 110 uVrms | 110 uVrms | extracted core |
-| error against the settled waveform from 4 us after enable | 6 % or less | 0.0008 % | 0.0009 % | 0.0003 % | extracted core |
-| time from enable to within 6 % | printed | 0.73 us | 0.78 us | 0.68 us | extracted core |
-| passband gain at 200 kHz after wake | 3.77 to 5.77 dB | 5.03 dB | 5.43 dB | 4.16 dB | extracted core |
-| active current, replica off | 1.0 mA or less | 0.600 mA | | | extracted core |
+| output noise, 1 kHz to 2 MHz | 200 uVrms or less | 104 uVrms | 108 uVrms | 110 uVrms | extracted core |
+| error against the settled waveform from 4 us after enable | 6 % or less | 0.0006 % | 0.0008 % | 0.0003 % | extracted core |
+| time from enable to within 6 % | printed | 0.73 us | 0.77 us | 0.68 us | extracted core |
+| passband gain at 200 kHz after wake | 3.77 to 5.77 dB | 5.03 dB | 5.32 dB | 4.39 dB | extracted core |
+| active current, replica off | 1.0 mA or less | 0.579 mA | | | extracted core |
 | sleep current, with kf_tune holding its setting | 2 uA or less | | | 0.098 uA | schematic, and kf_tune as routed on the kit's cell netlists |
 | regulator phase margin, worst of 9 cases | 45 degrees or more | 73.5 deg | 76.1 deg | 71.5 deg | schematic |
 | replica start-up at code 32 and trim 10 | 20 us or less | 2.8 us | 1.2 us | 0.5 us | schematic |
 | replica amplitude, peak differential, at code 32 and trim 10 | printed | 137 mV | 140 mV | 112 mV | schematic |
 | smallest step of the DAC's taps over all codes | printed | 3.54 mV | 3.55 mV | 3.54 mV | schematic, `signoff sim` of the dac bench |
-| passband gain of the core alone at 10 kHz, with wire resistance | 3.77 to 5.77 dB | 4.90 dB | 5.26 dB | 4.11 dB | extracted core with resistance |
-| cutoff of the core alone at the searched rail and trim, with wire resistance | 0.95 to 1.05 MHz | 0.977 MHz | 0.979 MHz | 0.971 MHz | extracted core with resistance |
+| passband gain of the core alone at 10 kHz, with wire resistance | 3.77 to 5.77 dB | 4.92 dB | 5.16 dB | 4.35 dB | extracted core with resistance |
+| cutoff of the core alone at the searched rail and trim, with wire resistance | 0.95 to 1.05 MHz | 0.984 MHz | 0.994 MHz | 0.988 MHz | extracted core with resistance |
 | model cutoff against the transistors' at the model's code and trim | 3 % or less | 0.06 % | 0.57 % | 0.00 % | model against the extracted core |
 | model's code and trim, from kf_tune's RTL on the model's replica table | | 39, 01 | 51, 11 | 16, 00 | model |
 | logic bench failures, on the model's replica table | 0 | 0 | | | RTL in Icarus |
@@ -68,7 +68,7 @@ The plot is written by `python3 -m kanfilt.plots` from the filter runs of the si
 
 ![Layout of kf_core](doc/layout.png)
 
-The drawn core, 1,057 by 132 um, written by `make layout-png` from the GDS that `make layout` draws. The transconductor band runs along the top under two metal 4 straps (rail and vss, fed at both ends), with the trim switches and kf_trim at its left end, and the array of 522 unit MIM cells (358 in use, 164 dummies) fills the lower part. Each state pair runs between vss shields. Each cell's two signal inverters and its common-mode inverters are interleaved at a finger gap of 0.27 um, with a dummy finger 2.25 um beyond each end of every group. The state nodes drop from the band to the array's bus every ten columns along the whole band, so g12, the only driver of x1, stands 58 to 140 um from its first drop, and gb3's last drops land beyond the array's last column.
+The drawn core, 964 by 224 um, written by `make layout-png` from the GDS that `make layout` draws. It has two transconductor bands, each under two metal 4 straps (rail and vss, fed at both ends). The upper band, 733 um long, holds g12, g21, g23 and g32 over the array of x1 and x2, and the lower band, 717 um long, holds gb3 and g33 over the array of x3, with the trim switches and kf_trim at the left end. The arrays hold 552 unit MIM cells, 318 in use and 234 dummies. Each pfet of a finger is 2 / 0.35 um, twelve in series. The state tracks run on metal 3, 1.2 um wide, each pair between vss shields, and every column of a state's array drops into the band above it, so each cell reaches the bus where it stands. Each cell's two signal inverters and its common-mode inverters are interleaved at a finger gap of 0.27 um, with a dummy finger 0.64 um beyond each end of every group, the gap between the blocks inside a group.
 
 ## Blocks
 
@@ -105,7 +105,7 @@ The drawn core, 1,057 by 132 um, written by `make layout-png` from the GDS that 
 | vcm | output | 0.50 to 0.72 V | core common mode |
 | repl_clk | output | vdd logic | replica clock to kf_tune |
 
-kf_tune has the inputs clk, rst_n, en, start, track and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less half a code. It was calibrated at typical to 524 from the yield deck at tt without mismatch (extracted core, `signoff sim tb/yield.toml spread`), where code 30 and trim 10 count 532.7 at a core cutoff of 0.993 MHz and one code moves the count by 9.3. runs/search_tt.txt records the transistor search with that threshold. A trim of 10, 11 or 01 reuses its own count at code 32 for code bit 5, so the search takes seven windows, and eight when it ends at trim 00. A search that ends at code 0 or 63 holds that code and raises err. A track request retunes a held setting between packets. It walks the code one step a window toward the threshold at the held trim, reaches four codes from the held code, and otherwise raises err and restores the held setting, so that a full search follows (datasheet, Retune sequence). The 32 MHz clock must be synchronous with en, start and track, and reaches the registers only while a search or retune runs or a request is pending.
+kf_tune has the inputs clk, rst_n, en, start, track and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less about a quarter of a code. It was calibrated at typical to 528 from the yield deck at tt without mismatch (extracted core, `signoff sim tb/yield.toml spread`), where code 40 and trim 01, the setting that the search finds at tt, count 532.5 at a core cutoff of 0.995 MHz and one code moves the count by 8.3 (design notes, Threshold on the redrawn core). runs/search_tt.txt records the transistor search with that threshold. A trim of 10, 11 or 01 reuses its own count at code 32 for code bit 5, so the search takes seven windows, and eight when it ends at trim 00. A search that ends at code 0 or 63 holds that code and raises err. A track request retunes a held setting between packets. It walks the code one step a window toward the threshold at the held trim, reaches four codes from the held code, and otherwise raises err and restores the held setting, so that a full search follows (datasheet, Retune sequence). The 32 MHz clock must be synchronous with en, start and track, and reaches the registers only while a search or retune runs or a request is pending.
 
 ## Use
 

@@ -81,7 +81,7 @@ cell-record:
 # the rail and the held code's cutoff at 0, 27 and 70 C, three corners at a time, outside CI
 # a setting is corner:code:trim, the code and trim nearest 1 MHz at the corner's own temperature
 .PHONY: rail-slope
-RAIL_SLOPE_SETTINGS ?= tt:39:1 ss_cold:51:3 ff_hot:16:0 ss_passives_low:41:3 ff_passives_high:38:0
+RAIL_SLOPE_SETTINGS ?= tt:40:1 ss_cold:51:3 ff_hot:19:0 ss_passives_low:41:3 ff_passives_high:37:0
 RAIL_SLOPE_CIRCUIT ?= kf_ldo as committed
 RAIL_SLOPE_RECORD ?= runs/rail_slope.txt
 

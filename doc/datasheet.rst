@@ -123,34 +123,34 @@ The receiver's controller wakes the filter (en high), then raises start and en o
      - Decided at
    * - 0
      - 10, 32
-     - 514
-     - 48.23 us
+     - 527
+     - 48.39 us
    * - 1
      - 01, 32
-     - 596
-     - 76.17 us
+     - 609
+     - 76.89 us
    * - 2
      - 01, 48
-     - 466
-     - 98.08 us
+     - 472
+     - 99.08 us
    * - 3
      - 01, 40
-     - 523
-     - 122.58 us
+     - 533
+     - 124.02 us
    * - 4
-     - 01, 36
-     - 558
-     - 148.73 us
+     - 01, 44
+     - 501
+     - 147.48 us
    * - 5
-     - 01, 38
-     - 540
-     - 174.05 us
+     - 01, 42
+     - 516
+     - 171.67 us
    * - 6
-     - 01, 39
-     - 532
-     - 198.98 us
+     - 01, 41
+     - 524
+     - 196.23 us
 
-The search ended with code 39 and trim 01 at 199.0 us into the bench's transient, where the cutoff was 0.993 MHz. Step 0 found trim 10 fast at code 32 (514 against the threshold of 524), so step 1 tried trim 01, whose slow count kept it and also kept code bit 5.
+The search ended with code 40 and trim 01 at 196.2 us into the bench's transient, where the cutoff was 0.995 MHz. Step 0 found trim 10 fast at code 32 (527 against the threshold of 528), so step 1 tried trim 01, whose slow count kept it and also kept code bit 5.
 
 Retune sequence
 ---------------
@@ -297,9 +297,9 @@ Unless its source column names another run, every figure comes from the sign-off
      - Source
    * - cutoff, -3 dB, after the search
      - limit 0.95 to 1.05 MHz
-     - 0.988
-     - 0.993
-     - 0.993
+     - 0.995
+     - 0.995
+     - 1.002
      - MHz
      - extracted core, filter bench
    * - cutoff, 8 mismatch samples
@@ -311,43 +311,43 @@ Unless its source column names another run, every figure comes from the sign-off
      - extracted core, filter bench
    * - cutoff before the search
      - code 32, trim 10
-     - 0.526
-     - 1.028
-     - 1.572
+     - 0.517
+     - 1.014
+     - 1.547
      - MHz
      - extracted core, filter bench
    * - code, trim found
      -
      -
-     - 39, 01
+     - 40, 01
      -
      -
-     - extracted core, filter bench (51, 11 at ss_cold and 16, 00 at ff_hot)
+     - extracted core, filter bench (51, 11 at ss_cold and 19, 00 at ff_hot)
    * - attenuation at 3 MHz
      - limit 24 dB or more
-     - 28.1
-     - 28.6
-     - 28.6
+     - 28.0
+     - 28.9
+     - 28.9
      - dB
      - extracted core, filter bench
    * - passband gain at 200 kHz
      - after wake
-     - 4.16
+     - 4.39
      - 5.03
-     - 5.43
+     - 5.32
      - dB
      - extracted core, filter bench
    * - HD3
      - 200 mVpp at 200 kHz, limit -35 dBc
-     - -51.2
-     - -48.4
-     - -45.7
+     - -52.3
+     - -47.9
+     - -46.4
      - dBc
      - extracted core, filter bench
    * - output noise
      - 1 kHz to 2 MHz, limit 200 uVrms
-     - 105
-     - 105
+     - 104
+     - 104
      - 110
      - uVrms
      - extracted core, filter bench (.noise)
@@ -369,20 +369,20 @@ Unless its source column names another run, every figure comes from the sign-off
      - from 4 us after enable, limit 6 %
      -
      -
-     - 0.0009
+     - 0.0008
      - %
      - extracted core, filter bench
    * - time from enable to within 6 %
      -
      - 0.68
      - 0.73
-     - 0.78
+     - 0.77
      - us
      - extracted core, filter bench
    * - active current
      - tt, replica off, limit 1.0 mA
      -
-     - 0.600
+     - 0.579
      -
      - mA
      - extracted core, filter bench
@@ -410,7 +410,7 @@ Unless its source column names another run, every figure comes from the sign-off
    * - search time
      - from start to done
      - 197
-     - 199
+     - 196
      - 247
      - us
      - typical from make search-record, minimum and maximum from the logic bench on the model's replica table at the three corners
@@ -457,7 +457,7 @@ Curves
 
 .. figure:: layout.png
 
-   The drawn core kf_core, 1,057 by 132 um. The transconductor band runs along the top under its metal 4 rail and vss straps, the trim switches and kf_trim sit at its left end, and the array of unit MIM cells fills the lower part.
+   The drawn core kf_core, 964 by 224 um. Two transconductor bands run under their metal 4 rail and vss straps, g12, g21, g23 and g32 in the upper band over the array of x1 and x2, gb3 and g33 in the lower band over the array of x3. The array of x1 reaches beyond the upper band's left end, under its tracks extended on metal 3, with the trim switches and kf_trim above it.
 
 Integration
 -----------
@@ -468,7 +468,7 @@ Input drive. The input cell gb3 loads each input with its gate capacitance only.
 
 Load. The output is the first state node, whose capacitor absorbs 0.2 pF a side, the next stage's input. A larger load lowers the cutoff after the search, since the replica does not see it.
 
-Wiring. The rail and vss straps of kf_core are labelled at both ends of the band and must be fed at both. On signoff's extraction, with every finger its own device, wire resistance lowers the core's cutoff by 1.64, 1.37 and 1.64 % at tt, ss_cold and ff_hot (``make core-resistance``, runs/core_resistance.txt), about 1.0 % of it on the state tracks in the band. The filter bench and the search's threshold use the capacitance-only netlist, and the replica does not see the tracks' resistance, so on the chip the cutoff after the search is expected that much below the table's figure.
+Wiring. The rail and vss straps of both bands of kf_core are joined on metal 5 at both ends and labelled at both ends of each band, and must be fed at both ends. On signoff's extraction, with every finger its own device, wire resistance lowers the core's cutoff by 1.13, 0.76 and 1.13 % at tt, ss_cold and ff_hot and its gain by 0.010 to 0.016 dB (``make core-resistance``, runs/core_resistance.txt). Scratch runs of the tt extraction with the resistors of one group of nets scaled down gave back 0.35 % on the state nets, 0.26 % on rail and vss (both at a thousandth), and 0.36 % on the inner nodes of the pfet stacks at a tenth. The filter bench and the search's threshold use the capacitance-only netlist, and the replica does not see the resistance, so on the chip the cutoff after the search is expected that much below the table's figure.
 
 Clock. kf_tune needs a 32 MHz clock synchronous with en and start, which must change only while clk is high. The clock may run all the time, since the block gates it. The count scales with the clock, so a clock off by 1 % moves the cutoff by 1 %.
 

@@ -313,3 +313,13 @@ Threshold on the redrawn core
 -----------------------------
 
 With the redrawn core and replica, the yield deck at tt without mismatch (``signoff sim tb/yield.toml spread``) counts 536.9 at code 31 and trim 10, where the core's cutoff is 0.9961 MHz, and 527.1 at code 32 (1.0139 MHz). The count for 1.000 MHz there is 534.6, and half a code below it is 530. With 530 the filter bench (``signoff sim`` at the three corners, extracted core) ended at code 40 and trim 01 with 0.995 MHz at tt, but its last window at ss_cold counted 530 at code 51, a count equal to the threshold is fast, and the search kept code 50 with 0.981 MHz. At code 40 and trim 01, where the search at tt ends, the same deck counts 532.5 at 0.9953 MHz and 524.2 at code 41 (1.0109 MHz), so the count for 1.000 MHz there is 530.0, 0.9 % under the count at trim 10. Half a code below that is 526, which would make code 32 at trim 10 slow (527 in the search) and end the search at tt at code 32 and trim 10 with 1.014 MHz. The threshold is 528, which keeps trim 01 at tt and stands 2 counts under the count for 1.000 MHz at tt's last step. The filter bench then ends at code 40 and trim 01 with 0.995 MHz at tt, code 51 and trim 11 with 1.002 MHz at ss_cold, and code 19 and trim 00 with 1.000 MHz at ff_hot.
+
+Two bands
+---------
+
+The twelve-device finger is 2 um wide where the six-device finger was 1 um, so the cells' fingers laid in one band would have run about 1,450 um. The core is drawn in two bands instead, g12, g21, g23 and g32 in the upper band of 733 um over the array of x1 and x2, and gb3 and g33 in the lower band of 717 um over the array of x3, which makes the core 964 by 224 um. The columns of x1 run from under g12 to 214 um beyond the upper band's left end, where the band's tracks are extended on metal 3 to reach them, so g12 drives its farthest x1 column over about 215 um of 1.2 um track. The bands are longer than the 530 um first planned because of the wider finger. The state tracks run on metal 3, 1.2 um wide, each pair between vss shields, and every column of a state's array drops into the band above it, so each cell reaches its state where it stands. The dummies stand 0.64 um from their groups, the gap between the blocks inside a group, where they stood 2.25 um away. The rail and vss straps of the two bands are joined on metal 5 at both ends. ``make extract`` gives 536, 892 and 1,438 fF of differential wiring on the three states, ratio errors of C2 and C3 against C1 within 0.36 % at every trim value, and both sides of every state within 10 fF (``make balance``). DRC is clean and LVS matches in ``signoff run signoff/kf_core.toml``. The two planted faults of the layout, g23 drawn with g32's finger count and a self-loaded cross-coupled inverter, were written again against the new drawing.
+
+Operating point of the resistive core at ss_cold
+------------------------------------------------
+
+On the extraction with wire resistance, the core bench at ss_cold spent more than 20 minutes in source stepping for its operating point with KLU and the default absolute tolerance of 1 pA. With 10 pA it converged in 9.5 minutes, and the run with the default tolerance was stopped unfinished, so signoff/kf_core.toml and the two configurations of ``make core-resistance`` set abstol=1e-11 with KLU.

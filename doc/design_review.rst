@@ -108,7 +108,7 @@ Review table
    * - T3
      - Segments of different widths land in different model bins, so g23 loses 7 to 10 % of gm against g21 and the filter-to-replica gm ratio moves 0.82 to 0.88 over the corners.
      - risks function, cutoff
-     - Every transconductor device keeps the 1 um finger in core, replica, kf_negative and kf_limiter. The cross-coupled fingers of the core are 1.030 to 1.040 um, inside the same bin of 1 to 3 um. Layout and schematic are the same multi-finger devices with the stacks' inner nodes strapped.
+     - Every transconductor finger is one 1 / 3.6 nfet under twelve 2 / 0.35 pfets in core, replica, kf_negative, kf_limiter and kf_vcm. The cross-coupled fingers are 1.020 to 1.030 um on the nfet and twice that on the pfet, inside the same model bins of 1 to 3 um as the plain fingers. Layout and schematic are the same multi-finger devices with the stacks' inner nodes strapped.
      - LVS of the drawn core (signoff/kf_core.toml) matches. The filter bench runs on the extracted core at every corner. Met.
    * - T4
      - The kit's MIM edge term moves 9.2 um units and the replica's 35 um plates apart by corner, about 1.2 % on the cutoff.
@@ -129,7 +129,7 @@ Review table
      - Eight samples gave the cutoff after the search a sigma of 1.40 % at tt, 2.03 % at ss_cold and 1.2 % at ff_hot, against 0.49 % from the core's coefficients, and ss_cold's samples reached code 58 of 63.
      - risks cutoff yield
      - Each sample's error is split into replica, core and rounding on short runs before anything is scaled. The largest term is the core's cutoff at a fixed setting, not the replica, so the replica was not grown.
-     - ``make yield``, 30 samples at ss_cold and at ff_hot, before the revision (runs/yield_before.txt) and after it (runs/yield.txt). The predicted sigma was 1.17 % at ss_cold and 0.81 % at ff_hot before, with the core's term at 1.15 and 0.80 %, rounding at 0.51 and 0.39 % and the replica at 0.39 and 0.25 %. After the revision (straps, interleaved band, trim groups, replica groups, threshold 549) it was 1.62 and 1.12 %, with the core's term at 1.34 and 0.86 %, so the aim of 1.2 % is missed at ss_cold and stands in signoff/pending. The core's term has had no attempt yet. On per-finger devices and the centred code map (F1, F3), 60 samples at each of tt, ss_cold and ff_hot end between codes 37 and 42, 49 and 54, and 14 and 19, and the six crossings between codes 17 and 50, so every one keeps at least 9 codes to the ends (runs/yield.txt, runs/crossings.txt).
+     - ``make yield``, 30 samples at ss_cold and at ff_hot, before the revision (runs/yield_before.txt) and after it (runs/yield.txt). The predicted sigma was 1.17 % at ss_cold and 0.81 % at ff_hot before, with the core's term at 1.15 and 0.80 %, rounding at 0.51 and 0.39 % and the replica at 0.39 and 0.25 %. After the revision (straps, interleaved band, trim groups, replica groups, threshold 549) it was 1.62 and 1.12 %, with the core's term at 1.34 and 0.86 %, so the aim of 1.2 % is missed at ss_cold and stands in signoff/pending. The core's term has had no attempt yet. On the redrawn core (F3), 60 samples at each of tt, ss_cold and ff_hot end between codes 38 and 43, 48 and 54, and 16 and 21, and the six crossings between codes 17 and 50, so every one keeps at least 9 codes to the ends (runs/yield.txt, runs/crossings.txt).
    * - W3
      - Each pair was drawn as A/2, B, A/2 blocks with dummies only at a cell's ends, and g33's self-loaded and cross-coupled inverters stood about 64 um apart.
      - risks function, cutoff with gradients
@@ -194,7 +194,7 @@ Review table
      - The netlists gave each merged device of N fingers (w = N, nf = N) the kit's corner shift of a wide transistor, about 15 mV less on the pfet at ss and ff than a drawn 1 um finger gets. The core alone at the searched rails read 0.997, 1.001 and 0.999 MHz at tt, ss_cold and ff_hot on the merged netlist and 0.997, 0.972 and 1.013 MHz with each finger its own device, and ss_cold's search would end about 2 codes higher on the chip.
      - blocks cutoff (code room), and the truth of every corner figure
      - Every transistor is written as one finger's width with nf = 1 and m and mult equal to its finger count, in the schematics, the typed-out netlists and the merged extraction. The threshold, the code map, the crossings and the yield were run again on that description.
-     - tests/test_fingers.py in CI: 14 fingers in that form carry the current of 14 separate 1 um devices within 0.1 % at ss_cold and ff_hot, and one wide pfet does not (8.1 % more at ss_cold). ``make core-resistance`` sets the merged netlist beside signoff's per-finger extraction, which agree within 0.001 % in cutoff and gain at every corner (runs/core_resistance.txt). The searches now end at codes 39, 51 and 16 (see the design notes, Code room on per-finger devices). LVS of the core in the sign-off run of signoff/kf_core.toml.
+     - tests/test_fingers.py in CI: 14 fingers in that form carry the current of 14 separate 1 um devices within 0.1 % at ss_cold and ff_hot, and one wide pfet does not (8.1 % more at ss_cold). ``make core-resistance`` sets the merged netlist beside signoff's per-finger extraction, which agree within 0.001 % in cutoff and gain at every corner (runs/core_resistance.txt). The searches ended at codes 39, 51 and 16 (see the design notes, Code room on per-finger devices), and on the redrawn core at 40, 51 and 19. LVS of the core in the sign-off run of signoff/kf_core.toml.
    * - F2
      - Wire resistance lowers the core's cutoff by about 1.4 % at every corner, 1.0 % of it on the state tracks (at ss_cold, scaling the state nets' resistors down a thousandfold gave +1.0 %, the rail's and vss's +0.25 %), while the documents laid 4.2 % at ss_cold on the tracks, most of which was F1. The replica sees none of it, so the search lands about 1.4 % low.
      - risks cutoff (a systematic 1.4 % of the 5 %)
@@ -203,8 +203,8 @@ Review table
    * - F3
      - The core's mismatch term is the pfet stack, which carries 80 to 87 % of a finger's gm variance.
      - risks cutoff yield (sigma aim 1.2 %)
-     - More pfet gate area at the same W / L, in the redrawn core. Not done yet, and the sigma aim stays in signoff/pending.
-     - ``make yield`` at tt, ss_cold and ff_hot, 60 samples each on per-finger devices (runs/yield.txt): the core's term is 0.99, 1.42 and 0.75 %, the replica's 0.34, 0.50 and 0.26 %, and the predicted sigma 1.19, 1.73 and 0.98 %, so the aim is missed at ss_cold and stands in signoff/pending.
+     - Four times the pfet gate area at the same W / L, twelve 2 / 0.35 devices a finger in every inverter cell of core and replica, the added gate load taken out of the MIM (design notes, Four times the pfet gate area).
+     - ``make yield`` at tt, ss_cold and ff_hot, 60 samples each on per-finger devices. Before (runs/yield_six_device_stack.txt) the core's term was 0.99, 1.42 and 0.75 % and the predicted sigma 1.19, 1.73 and 0.98 %. After (runs/yield.txt) the core's term is 0.72, 1.05 and 0.58 %, the replica's 0.25, 0.39 and 0.20 %, the rounding's 0.41, 0.69 and 0.40 %, and the predicted sigma 0.83, 1.29 and 0.71 % with a root-sum-square of 0.87, 1.31 and 0.73 %. The aim of 1.2 % is met at tt and ff_hot and missed at ss_cold, where it stands in signoff/pending as the first of three attempts.
    * - F4
      - The yield record gave the sigma of the summed error as its headline, which carries a chance covariance of independent terms, booked the nominal part's rounding as systematic, did not sample tt, and did not say which netlist it used.
      - risks decisions taken on noise
@@ -239,7 +239,7 @@ Review table
      - The corners of the specification do not cover ss at 1.9 V, ff at 1.7 V, the other temperature, or passives against transistors.
      - risks every row
      - The shortest bench of each block at the six crossings, once, outside CI.
-     - ``make crossings``: every binding row held at the six crossings, the cutoff between 0.987 and 1.008 MHz at codes 17 to 50, the replica's start-up at most 5.1 us and the regulator's margin at least 70.9 degrees. The active current, set at typical alone, read 1.051 mA at ff, 1.9 V and 70 C with passives high (code 37, trim 00), over the 1.0 mA that the specification sets at typical (runs/crossings.txt). Its sleep figures hold the routed kf_tune, 0.094 uA at most.
+     - ``make crossings`` on the redrawn core: every binding row held at the six crossings, the cutoff between 0.987 and 1.008 MHz at codes 17 to 50, HD3 at -45.4 dBc at worst, the replica's start-up at most 5.1 us and the regulator's margin at least 70.9 degrees. The active current, set at typical alone, read 1.051 mA at ff, 1.9 V and 70 C with passives high (code 37, trim 00), over the 1.0 mA that the specification sets at typical (runs/crossings.txt). Its sleep figures hold the routed kf_tune, 0.094 uA at most.
    * - D7
      - The model's cubic terms, taken from a cell's DC transfer with its input common mode held, read HD3 of -58.0 dBc at 200 mVpp against -47.0 dBc on transistors, because the states' common mode moves with the square of their swing.
      - risks the model's dynamic range

@@ -457,7 +457,7 @@ Curves
 
 .. figure:: layout.png
 
-   The drawn core kf_core, 964 by 224 um. Two transconductor bands run under their metal 4 rail and vss straps, g12, g21, g23 and g32 in the upper band over the array of x1 and x2, gb3 and g33 in the lower band over the array of x3. The array of x1 reaches beyond the upper band's left end, under its tracks extended on metal 3, with the trim switches and kf_trim above it.
+   The drawn core kf_core, 965 by 224 um. Two transconductor bands run under their metal 4 rail and vss straps, doubled on metal 5, g12, g21, g23 and g32 in the upper band over the array of x1 and x2, gb3 and g33 in the lower band over the array of x3. The array of x1 reaches beyond the upper band's left end, under its tracks extended on metal 3, with the trim switches and kf_trim above it.
 
 Integration
 -----------
@@ -468,7 +468,7 @@ Input drive. The input cell gb3 loads each input with its gate capacitance only.
 
 Load. The output is the first state node, whose capacitor absorbs 0.2 pF a side, the next stage's input. A larger load lowers the cutoff after the search, since the replica does not see it.
 
-Wiring. The rail and vss straps of both bands of kf_core are joined on metal 5 at both ends and labelled at both ends of each band, and must be fed at both ends. On signoff's extraction, with every finger its own device, wire resistance lowers the core's cutoff by 1.13, 0.76 and 1.13 % at tt, ss_cold and ff_hot and its gain by 0.010 to 0.016 dB (``make core-resistance``, runs/core_resistance.txt). Scratch runs of the tt extraction with the resistors of one group of nets scaled down gave back 0.35 % on the state nets, 0.26 % on rail and vss (both at a thousandth), and 0.36 % on the inner nodes of the pfet stacks at a tenth. The filter bench and the search's threshold use the capacitance-only netlist, and the replica does not see the resistance, so on the chip the cutoff after the search is expected that much below the table's figure.
+Wiring. The rail and vss straps of both bands of kf_core are joined on metal 5 at both ends and labelled at both ends of each band, and must be fed at both ends. On signoff's extraction, with every finger its own device, wire resistance lowers the core's cutoff by 0.85, 0.52 and 0.85 % at tt, ss_cold and ff_hot and its gain by 0.009 to 0.013 dB (``make core-resistance``, runs/core_resistance.txt). The filter bench and the search's threshold use the capacitance-only netlist, and the replica does not see the resistance, so on the chip the cutoff after the search is expected that much below the table's figure.
 
 Clock. kf_tune needs a 32 MHz clock synchronous with en and start, which must change only while clk is high. The clock may run all the time, since the block gates it. The count scales with the clock, so a clock off by 1 % moves the cutoff by 1 %.
 

@@ -317,7 +317,20 @@ With the redrawn core and replica, the yield deck at tt without mismatch (``sign
 Two bands
 ---------
 
-The twelve-device finger is 2 um wide where the six-device finger was 1 um, so the cells' fingers laid in one band would have run about 1,450 um. The core is drawn in two bands instead, g12, g21, g23 and g32 in the upper band of 733 um over the array of x1 and x2, and gb3 and g33 in the lower band of 717 um over the array of x3, which makes the core 964 by 224 um. The columns of x1 run from under g12 to 214 um beyond the upper band's left end, where the band's tracks are extended on metal 3 to reach them, so g12 drives its farthest x1 column over about 215 um of 1.2 um track. The bands are longer than the 530 um first planned because of the wider finger. The state tracks run on metal 3, 1.2 um wide, each pair between vss shields, and every column of a state's array drops into the band above it, so each cell reaches its state where it stands. The dummies stand 0.64 um from their groups, the gap between the blocks inside a group, where they stood 2.25 um away. The rail and vss straps of the two bands are joined on metal 5 at both ends. ``make extract`` gives 536, 892 and 1,438 fF of differential wiring on the three states, ratio errors of C2 and C3 against C1 within 0.36 % at every trim value, and both sides of every state within 10 fF (``make balance``). DRC is clean and LVS matches in ``signoff run signoff/kf_core.toml``. The two planted faults of the layout, g23 drawn with g32's finger count and a self-loaded cross-coupled inverter, were written again against the new drawing.
+The twelve-device finger is 2 um wide where the six-device finger was 1 um, so the cells' fingers laid in one band would have run about 1,450 um. The core is drawn in two bands instead, g12, g21, g23 and g32 in the upper band of 733 um over the array of x1 and x2, and gb3 and g33 in the lower band of 717 um over the array of x3, which makes the core 965 by 224 um. The columns of x1 run from under g12 to 214 um beyond the upper band's left end, where the band's tracks are extended on metal 3 to reach them, so g12 drives its farthest x1 column over about 215 um of 1.2 um track. The bands are longer than the 530 um first planned because of the wider finger. The state tracks run on metal 3, 1.2 um wide, each pair between vss shields, and every column of a state's array drops into the band above it, so each cell reaches its state where it stands. The dummies stand 0.64 um from their groups, the gap between the blocks inside a group, where they stood 2.25 um away. The rail and vss straps of the two bands are joined on metal 5 at both ends. ``make extract`` gives 538, 900 and 1,463 fF of differential wiring on the three states on the drawing in use, ratio errors of C2 and C3 against C1 within 0.59 % at every trim value (C3 at trim 11), and both sides of every state within 10 fF (``make balance``). DRC is clean and LVS matches in ``signoff run signoff/kf_core.toml``. The two planted faults of the layout, g23 drawn with g32's finger count and a self-loaded cross-coupled inverter, were written again against the new drawing.
+
+Wire resistance of the redrawn core
+-----------------------------------
+
+``make core-resistance`` sets the per-finger extraction with wire resistance against the same extraction without it, at each corner's searched rail and trim. The aim is 0.3 % in cutoff and 0.1 dB in gain. The single band with six-device stacks lowered the cutoff by 1.64, 1.37 and 1.64 % at tt, ss_cold and ff_hot (runs/core_resistance_single_band.txt).
+
+The first drawing of two bands, with the state tracks on metal 3 and a drop at every column, lowered it by 1.13, 0.76 and 1.13 % (runs/core_resistance_attempt1.txt). Scratch runs of its tt extraction with the resistors of one group of nets scaled down gave back 0.35 % on the state nets and 0.26 % on rail and vss, both at a thousandth, and 0.36 % on the inner nodes of the pfet stacks at a tenth. The tracks were no longer the main term, and the rest lay in the cells themselves.
+
+The second attempt put a metal 1 contact on every finger of each drain row with metal 1 straps along both rows of the pmos and nmos strips, five p diffusion contacts in the drain row and six in the source row where there were three, three n diffusion contacts where there were two, contacts to the rail and vss lines every 0.5 um and supply stacks to metal 4 every 2 um. It read 1.02, 0.68 and 1.03 % (runs/core_resistance_attempt2.txt).
+
+The third attempt, the drawing in use, puts the signal groups on a grid of their own with the rungs at half the pitch, so 0.33 um of p diffusion lies between rungs where there was 1.01 um, and doubles rail and vss on metal 5 along each band, joined between the bands by five more pairs of 6 um metal 5 straps. It reads 0.85, 0.52 and 0.85 % and lowers the gain by 0.011, 0.009 and 0.013 dB (runs/core_resistance_attempt3.txt, and runs/core_resistance.txt from the same drawing). Its capacitance-only cutoff at tt rose from 0.99486 to 0.99570 MHz. DRC, LVS and the side balance hold, and the planted layout faults still apply. The common-mode groups keep 1.01 um of diffusion between rungs, and the split of the remaining 0.85 % was not run on this drawing.
+
+The cutoff's aim of 0.3 % is missed after three attempts and stays in signoff/pending with the third attempt's figures. The gain's aim is met at every corner. The next steps are the common-mode groups on the signal groups' grid and a shorter diffusion path in each stack.
 
 Operating point of the resistive core at ss_cold
 ------------------------------------------------

@@ -198,8 +198,8 @@ Review table
    * - F2
      - Wire resistance lowers the core's cutoff by about 1.4 % at every corner, 1.0 % of it on the state tracks (at ss_cold, scaling the state nets' resistors down a thousandfold gave +1.0 %, the rail's and vss's +0.25 %), while the documents laid 4.2 % at ss_cold on the tracks, most of which was F1. The replica sees none of it, so the search lands about 1.4 % low.
      - risks cutoff (a systematic 1.4 % of the 5 %)
-     - The documents give the cause. The redrawn core, with a drop at every cell and wider state tracks, is open.
-     - ``make core-resistance`` on the per-finger extraction with and without resistance, on the same devices, at every corner: -1.64, -1.37 and -1.64 % at tt, ss_cold and ff_hot, and -0.065 to -0.076 dB of gain (runs/core_resistance.txt). The aim of 0.5 % is missed and stands in signoff/pending. The core's cutoff row with resistance in signoff/kf_core.toml.
+     - The core is redrawn in two bands with the state tracks on metal 3, 1.2 um wide, and a drop at every column. Three attempts followed on that drawing (design notes, Wire resistance of the redrawn core), and the third is drawn.
+     - ``make core-resistance`` on the per-finger extraction with and without resistance, on the same devices, at every corner. The single band read -1.64, -1.37 and -1.64 % at tt, ss_cold and ff_hot (runs/core_resistance_single_band.txt). The three attempts read -1.13, -0.76 and -1.13 %, -1.02, -0.68 and -1.03 %, and -0.85, -0.52 and -0.85 % (runs/core_resistance_attempt1.txt to attempt3.txt, the last also runs/core_resistance.txt), with -0.009 to -0.016 dB of gain in each. The gain's aim of 0.1 dB is met. The cutoff's aim of 0.3 % is missed after three attempts and stands in signoff/pending with the best figure. The core's cutoff row with resistance in signoff/kf_core.toml.
    * - F3
      - The core's mismatch term is the pfet stack, which carries 80 to 87 % of a finger's gm variance.
      - risks cutoff yield (sigma aim 1.2 %)

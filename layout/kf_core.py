@@ -42,18 +42,24 @@ ZONE = 0.76
 ZONES_AFTER = (5, 10)
 SPINE_CONTACT = ROW_ZERO - 0.51
 PMOS_CONTACTS = (-0.6, 0.0, 0.6)
+# the drain and source rows of a finger carry its whole current, so they take as many contacts as fit, each
+# p diffusion contact being some 585 ohm
+DRAIN_CONTACTS = (-0.68, -0.34, 0.0, 0.34, 0.68)
+SOURCE_CONTACTS = (-0.85, -0.51, -0.17, 0.17, 0.51, 0.85)
 
 # state tracks on metal 3 over the well between its lower tap and the pmos, where nothing under them differs
 # from side to side, the output pair nearest the array, the input pair above it, each pair between vss shields
 TRACKS = {"shield0": (7.15, 0.5), "p1p": (8.3, 1.2), "p1n": (9.8, 1.2), "shield1": (10.95, 0.5),
           "p2p": (12.1, 1.2), "p2n": (13.6, 1.2), "shield2": (14.75, 0.5)}
-STACK_PITCH = 4.0
+STACK_PITCH = 2.0
 STITCH_PITCH = 6.0
 
 # fingers of one block share their rungs, blocks of different gates stand a spine apart
 STRIP_GAP = 0.27
 # the zone contacts in the gap keep 0.235 um to both strips
 BLOCK_GAP = 0.64
+# poly spacing from a contact pad of a two-slot group to the rung ends of the dummy before it
+GRID_MARGIN = 0.225
 # room at a cell boundary where the two pairs change places
 CROSSOVER_SPACE = 7.0
 
@@ -181,29 +187,41 @@ def centre(left, width):
 
 def contact_columns(left, width):
     middle = centre(left, width)
+    if width >= 0.97:
+        return [middle - 0.34, middle, middle + 0.34]
     return [middle - 0.17, middle + 0.17] if width >= 0.8 else [middle]
 
 
 # transconductor band
 
-def zones_below(index):
-    return sum(1 for after in ZONES_AFTER if index >= SLOTS * after + SLOTS)
+def origin(slots):
+    # a group of two slots stands on a grid of its own, its rows at half the rung pitch and its sources on the
+    # first source rows of the full grid, so that the diffusion between its rungs is a third as long
+    return ROW_ZERO + ROW_PITCH * (SLOTS - slots) * STACK
 
 
-def row_y(index):
-    # centre of pmos row index, rows 4 k + slot belong to the inverters on that slot
-    return ROW_ZERO + ROW_PITCH * index + ZONE * zones_below(index)
+def zones_below(index, slots=SLOTS):
+    return sum(1 for after in ZONES_AFTER if index >= slots * after + slots)
 
 
-def rung_y(slot, k):
+def row_y(index, slots=SLOTS):
+    # centre of pmos row index, the rows slots * k + slot belong to the inverters on that slot
+    return origin(slots) + ROW_PITCH * index + ZONE * zones_below(index, slots)
+
+
+def rung_y(slot, k, slots=SLOTS):
     # centre of rung k (1 to 12) of a slot, half way between its rows on the regular grid
-    index = SLOTS * k - 2 + slot
-    return ROW_ZERO + ROW_PITCH * index + ZONE * zones_below(index)
+    index = slots * k - slots // 2 + slot
+    return origin(slots) + ROW_PITCH * index + ZONE * zones_below(index, slots)
 
 
-def zone_y(after):
-    # the contact row above rows 4 k + 3, between the rungs of slots 1 and 2
-    return (rung_y(1, after + 1) + rung_y(2, after + 1)) / 2
+def zone_y(after, slots=SLOTS):
+    # the contact row between the rungs of the lower and the upper half of the slots
+    return (rung_y(slots // 2 - 1, after + 1, slots) + rung_y(slots // 2, after + 1, slots)) / 2
+
+
+def spine_contact(slots=SLOTS):
+    return origin(slots) - 0.51
 
 
 LAST_ROW = SLOTS * STACK + SLOTS - 1
@@ -217,6 +235,9 @@ LVT_PMOS = (rung_y(0, 1) - 0.175 - 0.18, rung_y(SLOTS - 1, STACK) + 0.175 + 0.18
 STRAP_SPLIT = 15.45
 VSS_STRAP = (-0.05, STRAP_SPLIT - 0.25)
 RAIL_STRAP = (STRAP_SPLIT + 0.25, NWELL_TOP + 0.05)
+# the part of the vss strap below the holes of the drops
+VSS_LANDING = (VSS_STRAP[0], 5.85)
+VIA4_PITCH = 10.0
 
 
 def track_span(name):
@@ -238,12 +259,17 @@ ARRIVE_PAD = (edge("shield1", "low"), edge("shield1", "low") + 0.8)
 ARRIVE_JUMP = (TRACKS["p1p"][0] - 0.4, ARRIVE_PAD[1])
 
 
-def strip(drawing, x, width, slot):
+def strip(drawing, x, width, slot, ends=True, slots=SLOTS):
     # one pmos strip of a slot, contacted at every row of the slot, and the nmos finger under it
-    drawing.box("diff", x, row_y(slot) - 0.145, x + width, row_y(SLOTS * STACK + slot) + 0.145)
+    drawing.box("diff", x, row_y(slot, slots) - 0.145, x + width, row_y(slots * STACK + slot, slots) + 0.145)
     for index in range(STACK + 1):
-        y = row_y(SLOTS * index + slot)
-        for offset in PMOS_CONTACTS:
+        y = row_y(slots * index + slot, slots)
+        offsets = PMOS_CONTACTS
+        if ends and index == 0:
+            offsets = DRAIN_CONTACTS
+        elif ends and index == STACK:
+            offsets = SOURCE_CONTACTS
+        for offset in offsets:
             drawing.square("licon", centre(x, width) + offset, y, 0.17)
     nmos = width / 2
     left = snap(x + (width - nmos) / 2)
@@ -254,26 +280,26 @@ def strip(drawing, x, width, slot):
     return left, left + nmos
 
 
-def gates(drawing, left, right, slot, nmos_right, zones=True):
+def gates(drawing, left, right, slot, nmos_right, zones=True, slots=SLOTS):
     # nmos gate bar, pmos rungs joined by a spine on the left, contacted below the pmos and in the zones
     column = left - BLOCK_GAP / 2
     drawing.box("poly", column - 0.185, NMOS_GATE[0], snap(nmos_right + 0.13), NMOS_GATE[1])
     for k in range(1, STACK + 1):
-        y = rung_y(slot, k)
+        y = rung_y(slot, k, slots)
         drawing.box("poly", left - 0.235, y - 0.175, right + 0.13, y + 0.175)
-    drawing.box("poly", left - 0.235, SPINE_CONTACT, left - 0.085, rung_y(slot, STACK) + 0.175)
+    drawing.box("poly", left - 0.235, spine_contact(slots), left - 0.085, rung_y(slot, STACK, slots) + 0.175)
     drawing.poly_contact(column, sum(NMOS_GATE) / 2)
-    drawing.poly_contact(column, SPINE_CONTACT)
+    drawing.poly_contact(column, spine_contact(slots))
     if zones:
         for after in ZONES_AFTER:
-            drawing.zone_contact(column, zone_y(after))
+            drawing.zone_contact(column, zone_y(after, slots))
     return column
 
 
 def dummy(drawing, left):
     # gates and diffusions on the supplies
     width = 2.0
-    nmos_left, nmos_right = strip(drawing, left, width, 0)
+    nmos_left, nmos_right = strip(drawing, left, width, 0, ends=False)
     column = gates(drawing, left, left + width, 0, nmos_right, zones=False)
     nmos_contact = sum(NMOS_GATE) / 2
     middle = centre(left, width)
@@ -319,6 +345,7 @@ def common_sequence(count):
 
 def group(drawing, left, blocks, nets, columns):
     # blocks side by side, the inner nodes of each inverter on its slot's lines across the whole group
+    slots = grid_slots(blocks, nets)
     x = left
     right = left
     for name, count in blocks:
@@ -326,26 +353,38 @@ def group(drawing, left, blocks, nets, columns):
         width = 2 * scale
         lefts = [x + index * (width + STRIP_GAP) for index in range(count)]
         right = lefts[-1] + width
-        nmos = [strip(drawing, finger, width, slot) for finger in lefts]
-        column = gates(drawing, x, right, slot, nmos[-1][1])
+        nmos = [strip(drawing, finger, width, slot, slots=slots) for finger in lefts]
+        column = gates(drawing, x, right, slot, nmos[-1][1], slots=slots)
+        drain = row_y(slot, slots)
         # drain straps, the drain column from the tracks up past the last drain row
-        drawing.box("li", lefts[0] + 0.04, row_y(slot) - 0.085, right - 0.04, row_y(slot) + 0.085)
-        drawing.box("li", nmos[0][0] + 0.005, NMOS_DRAIN, nmos[-1][1] - 0.005, NMOS_DRAIN + 0.17)
+        drawing.box("li", lefts[0] + 0.04, drain - 0.085, right - 0.04, drain + 0.085)
+        # the drain rows held high enough to enclose the outer contacts, a contact to metal 1 on every finger
+        drawing.box("li", nmos[0][0] + 0.005, NMOS_DRAIN - 0.08, nmos[-1][1] - 0.005, NMOS_DRAIN + 0.25)
         middle = centre(lefts[count // 2], width)
-        drawing.mcon(middle, NMOS_DRAIN + 0.085)
-        drawing.mcon(middle, row_y(slot))
-        drawing.box("met1", middle - 0.145, NMOS_DRAIN - 0.06, middle + 0.145, row_y(SLOTS - 1) + 0.145)
+        for finger, (nmos_left, nmos_right) in zip(lefts, nmos):
+            drawing.mcon(centre(nmos_left, nmos_right - nmos_left), NMOS_DRAIN + 0.085)
+            drawing.mcon(centre(finger, width), drain)
+        first, last = centre(lefts[0], width), centre(lefts[-1], width)
+        drawing.box("met1", first - 0.145, drain - 0.145, last + 0.145, drain + 0.145)
+        first, last = centre(nmos[0][0], nmos[0][1] - nmos[0][0]), centre(nmos[-1][0], nmos[-1][1] - nmos[-1][0])
+        drawing.box("met1", first - 0.145, NMOS_DRAIN - 0.06, last + 0.145, NMOS_DRAIN + 0.23)
+        drawing.box("met1", middle - 0.145, NMOS_DRAIN - 0.06, middle + 0.145, row_y(slots - 1, slots) + 0.145)
         # gate column from the tracks to the last zone contact
         drawing.box("met1", column - 0.145, sum(NMOS_GATE) / 2 - 0.145, column + 0.145,
-                    zone_y(ZONES_AFTER[-1]) + 0.145)
+                    zone_y(ZONES_AFTER[-1], slots) + 0.145)
         columns.append((middle, out))
         columns.append((column, gate))
         x = right + BLOCK_GAP
     for slot in sorted({nets[name][3] for name, _ in blocks}):
         for index in range(1, STACK):
-            y = row_y(SLOTS * index + slot)
+            y = row_y(slots * index + slot, slots)
             drawing.box("li", left + 0.04, y - 0.085, right - 0.04, y + 0.085)
     return right
+
+
+def grid_slots(blocks, nets):
+    # a group of the first two slots only, the signal pair, takes the grid of two slots
+    return 2 if all(nets[name][3] < 2 for name, _ in blocks) else SLOTS
 
 
 def cell_nets(design, name):
@@ -383,6 +422,9 @@ def band(drawing, design, order, reversed_cells=()):
         first = len(columns)
         for blocks in groups:
             x = dummy(drawing, x) + BLOCK_GAP
+            if grid_slots(blocks, nets) < SLOTS:
+                # the first spine and zone contacts of a two-slot group stand beside the dummy's rungs
+                x += GRID_MARGIN
             x = group(drawing, x, blocks, nets, columns) + BLOCK_GAP
         cells.append({"name": name, "start": start, "end": x, "pairs": pairs, "columns": columns[first:],
                       "crossover": place})
@@ -510,7 +552,7 @@ def band_frame(drawing, layout, pieces, holes, gaps, keep_out, shield_start=None
     x = ring_left + 0.3
     while x < ring_right - 0.3:
         drawing.mcon(x, sum(VSS_TAP) / 2)
-        x += 1.0
+        x += 0.5
     drawing.box("lvtn", ring_left + 0.6, NMOS_GATE[0] - 0.18, ring_right - 0.6, NMOS_GATE[1] + 0.18)
 
     # n-well on the rail with its tap rows, the lower one joined to the rail at both ends
@@ -537,7 +579,7 @@ def band_frame(drawing, layout, pieces, holes, gaps, keep_out, shield_start=None
     x = ring_left + 0.3
     while x < ring_right - 0.3:
         drawing.mcon(x, sum(RAIL_TAP) / 2)
-        x += 1.0
+        x += 0.5
 
     # state tracks, then each column up to its track
     for name, items in pieces.items():
@@ -1113,16 +1155,48 @@ def draw(out):
                    shield_start=tile.pieces["p1p"][0][0])
         drawing.shifted(source, 0.0, band_y)
 
-    # rail and vss of the two bands joined on metal 5 at both ends
-    ends = [(2.0, "rail"), (8.0, "vss"), (min(layout_a["end"], layout_b["end"]) - 12.0, "rail"),
-            (min(layout_a["end"], layout_b["end"]) - 6.0, "vss")]
-    for x, net in ends:
-        strap_span = RAIL_STRAP if net == "rail" else (VSS_STRAP[0], DROP_JUMP[0] - HOLE - 0.3)
-        drawing.box("met5", x, band_y_b + strap_span[0] + 0.2, x + 4.0, band_y_a + strap_span[1] - 0.2)
+    # rail and vss of the two bands joined on metal 5 at both ends, and again between array A and the riser,
+    # clear of the riser and of every hole in the straps that they cross
+    end = min(layout_a["end"], layout_b["end"])
+    ends = [(2.0, "rail", 4.0), (8.0, "vss", 4.0), (end - 12.0, "rail", 4.0), (end - 6.0, "vss", 4.0)]
+    x = snap(right_a + 12.0)
+    while x + 14.0 < end - 14.0:
+        riser = riser_spans(riser_x)
+        clear = not overlaps(x - 2.0, x + 16.0, [(riser[0][0], riser[3][1])])
+        clear = clear and not any(overlaps(x - 1.0, x + 7.0, [(a, c)]) for a, _, c, _ in tile_a.holes)
+        clear = clear and not any(overlaps(x + 7.0, x + 15.0, [(a, c)]) for a, _, c, _ in tile_b.holes)
+        if clear:
+            ends += [(x, "rail", 6.0), (x + 8.0, "vss", 6.0)]
+            x += 40.0
+        else:
+            x += 2.0
+    for x, net, width in ends:
+        strap_span = RAIL_STRAP if net == "rail" else VSS_LANDING
+        drawing.box("met5", x, band_y_b + strap_span[0] + 0.2, x + width, band_y_a + strap_span[1] - 0.2)
         for band_y in (band_y_a, band_y_b):
-            drawing.box("met4", x, band_y + strap_span[0], x + 4.0, band_y + strap_span[1])
-            drawing.cuts("via4", x, band_y + strap_span[0] + 0.2, x + 4.0, band_y + strap_span[1] - 0.2,
+            drawing.box("met4", x, band_y + strap_span[0], x + width, band_y + strap_span[1])
+            drawing.cuts("via4", x, band_y + strap_span[0] + 0.2, x + width, band_y + strap_span[1] - 0.2,
                          0.8, 0.8, 0.35)
+
+    # each band's rail and vss straps doubled on metal 5 along the band, broken where a strap of the other
+    # net crosses on its way to the other band
+    crossing = {"rail": [(x, width) for x, net, width in ends if net == "vss"],
+                "vss": [(x, width) for x, net, width in ends if net == "rail"]}
+    for band_y, layout, crossed in ((band_y_a, layout_a, "vss"), (band_y_b, layout_b, "rail")):
+        for net, strap_span in (("rail", RAIL_STRAP), ("vss", VSS_LANDING)):
+            blocked = sorted((x - 1.6, x + width + 1.6) for x, width in crossing[net]) if net == crossed else []
+            low = layout["start"] + 0.5
+            for start, stop in blocked + [(layout["end"] - 0.5, layout["end"] - 0.5)]:
+                if start - low >= 4.0:
+                    y0, y1 = band_y + strap_span[0] + 0.2, band_y + strap_span[1] - 0.2
+                    drawing.box("met5", low, y0, start, y1)
+                    position = low
+                    while position + 4.0 <= start:
+                        # no cuts where a strap from the other band lands with cuts of its own
+                        if not overlaps(position, position + 4.0, [(x, x + width) for x, _, width in ends], 1.0):
+                            drawing.cuts("via4", position, y0, position + 4.0, y1, 0.8, 0.8, 0.35)
+                        position += VIA4_PITCH
+                low = max(low, stop)
 
     # ports on metal in the top cell, the inner states and trim groups named for probes
     for band_y, layout in ((band_y_a, layout_a), (band_y_b, layout_b)):

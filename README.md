@@ -41,8 +41,8 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 | replica start-up at code 32 and trim 10 | 20 us or less | 2.8 us | 1.2 us | 0.5 us | schematic |
 | replica amplitude, peak differential, at code 32 and trim 10 | printed | 137 mV | 140 mV | 112 mV | schematic |
 | smallest step of the DAC's taps over all codes | printed | 3.54 mV | 3.55 mV | 3.54 mV | schematic, `signoff sim` of the dac bench |
-| passband gain of the core alone at 10 kHz, with wire resistance | 3.77 to 5.77 dB | 4.92 dB | 5.16 dB | 4.35 dB | extracted core with resistance |
-| cutoff of the core alone at the searched rail and trim, with wire resistance | 0.95 to 1.05 MHz | 0.984 MHz | 0.994 MHz | 0.988 MHz | extracted core with resistance |
+| passband gain of the core alone at 10 kHz, with wire resistance | 3.77 to 5.77 dB | 4.92 dB | 5.16 dB | 4.36 dB | extracted core with resistance |
+| cutoff of the core alone at the searched rail and trim, with wire resistance | 0.95 to 1.05 MHz | 0.987 MHz | 0.998 MHz | 0.991 MHz | extracted core with resistance |
 | model cutoff against the transistors' at the model's code and trim | 3 % or less | 0.06 % | 0.57 % | 0.00 % | model against the extracted core |
 | model's code and trim, from kf_tune's RTL on the model's replica table | | 39, 01 | 51, 11 | 16, 00 | model |
 | logic bench failures, on the model's replica table | 0 | 0 | | | RTL in Icarus |
@@ -52,7 +52,7 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 
 Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The three planted faults (the regulator's Miller node, an inverted search decision, and the cell g23 drawn with g32's finger count) are each caught by the row they aim at, and the layout fault of the core by LVS. signoff prints these rows as met on the schematic, because every block but the core stays a schematic, and its note names those blocks. The DAC's bench has no row, so the sign-off run leaves it out, and its figures come from `signoff sim signoff/kanfilt.toml dac` at the three corners. The stretch rows are printed and gate nothing: the cutoff is within 2 % at every corner, and HD3 reaches -45 dBc at every corner. The figures of the extracted core cover cutoff, attenuation, HD3 and noise at every corner. The model bench fits the Verilog-A model from block simulations at each corner, runs kf_tune's RTL in Icarus on its fitted replica table, and compares its cutoff with the transistors' at the code and trim that it found. In this run those are the transistor search's at all three corners, but the model's table is not the transistors' and may round to a neighbouring code, as it did at ff_hot before (18 against 19). The flow figures come from OpenSTA on the routed kf_tune with one library corner loaded at a time. The core's own configuration, signoff/kf_core.toml, signs off on signoff's extraction with wire resistance, with the core's passband gain and cutoff at the rail and trim that the search finds at each corner.
 
-`make core-resistance` records the core alone at the searched rails and trims on signoff's extraction, with every finger its own device, without and with wire resistance, and on the merged netlist beside them (runs/core_resistance.txt). The merged netlist reads the per-finger extraction's cutoff and gain within 0.001 % at every corner. Wire resistance lowers the cutoff by 1.64, 1.37 and 1.64 % at tt, ss_cold and ff_hot and the gain by 0.065, 0.052 and 0.076 dB, against aims of 0.5 % and 0.1 dB. The design review (fault F2) traced about 1.0 % of it at ss_cold to the state tracks and drops of the band and about 0.25 % to the rail and vss straps, by runs with those resistors scaled down a thousandfold on the earlier code map, and that split was not run again here. The replica sees none of it, so on the chip the search lands about that much low. The record of the earlier drawing laid 4.2 % at ss_cold on the tracks, but it set the per-finger extraction against the merged description, which gave every ss and ff device a wide transistor's corner shift (see the design notes). The redrawn core is to meet the 0.5 % aim, which signoff/pending lists.
+`make core-resistance` records the core alone at the searched rails and trims on signoff's extraction, with every finger its own device, without and with wire resistance, and on the merged netlist beside them (runs/core_resistance.txt). The merged netlist reads the per-finger extraction's cutoff and gain within 0.001 % at every corner. Wire resistance lowers the cutoff by 0.85, 0.52 and 0.85 % at tt, ss_cold and ff_hot and the gain by 0.011, 0.009 and 0.013 dB. The gain is within its aim of 0.1 dB, and the cutoff misses its aim of 0.3 %, which signoff/pending lists with the best of three recorded attempts. The first drawing of two bands, with the state tracks on metal 3 and a drop at every column, lowered the cutoff by 1.13, 0.76 and 1.13 % (runs/core_resistance_attempt1.txt). Scratch runs of its tt extraction with the resistors of one group of nets scaled down gave back 0.35 % on the state nets and 0.26 % on rail and vss, both at a thousandth, and 0.36 % on the inner nodes of the pfet stacks at a tenth. A contact on every finger's drain with metal 1 straps along each diffusion row, more diffusion contacts, and denser supply contacts and stacks gave 1.02, 0.68 and 1.03 % (runs/core_resistance_attempt2.txt). The drawing in use adds a grid of its own for the signal groups, with 0.33 um of diffusion between rungs where there was 1.01 um, and rail and vss doubled on metal 5 along each band and joined between the bands (runs/core_resistance_attempt3.txt). The common-mode groups keep 1.01 um between rungs, and the rest lies there, on the stacks' inner nodes and on rail and vss. The single band with six-device stacks lowered the cutoff by 1.64, 1.37 and 1.64 % (runs/core_resistance_single_band.txt). The replica sees none of it, so on the chip the search lands about that much low.
 
 `make yield` predicts the cutoff after the search of 60 mismatch samples at each of tt, ss_cold and ff_hot from short runs on the per-finger description, with the core as the merged extraction and the other blocks as schematics, and splits each sample's error into replica, core and rounding terms (runs/yield.txt). On the redrawn core the predicted sigma is 0.83, 1.29 and 0.71 % at tt, ss_cold and ff_hot (90 % intervals 0.72 to 0.98, 1.12 to 1.52 and 0.62 to 0.84 %), and the root-sum-square of the three terms 0.87, 1.31 and 0.73 %. The mean error across parts, the systematic term, is -0.53, -0.53 and -0.50 %. The core's cutoff at a fixed setting is still the largest term (0.72, 1.05 and 0.58 %), against 0.25, 0.39 and 0.20 % for the replica and 0.41, 0.69 and 0.40 % for the rounding, where one code moves the cutoff about 2.1 % at ss_cold. With six 1 / 0.35 pfets a finger the core's term was 0.99, 1.42 and 0.75 % and the sigma 1.19, 1.73 and 0.98 % (runs/yield_six_device_stack.txt), so the fourfold gate area cut the core's term by about a quarter. The aim of 1.2 % is still missed at ss_cold, which signoff/pending lists with this first of three attempts. The samples' searches end between codes 38 and 43 at tt, 48 and 54 at ss_cold, and 16 and 21 at ff_hot, so every sample keeps at least 9 codes to the ends of the range. The three corners ran side by side with the commands of the make target and its report. runs/yield_before.txt keeps the record of the first drawing, on merged devices and 30 samples a corner.
 
@@ -68,7 +68,7 @@ The plot is written by `python3 -m kanfilt.plots` from the filter runs of the si
 
 ![Layout of kf_core](doc/layout.png)
 
-The drawn core, 964 by 224 um, written by `make layout-png` from the GDS that `make layout` draws. It has two transconductor bands, each under two metal 4 straps (rail and vss, fed at both ends). The upper band, 733 um long, holds g12, g21, g23 and g32 over the array of x1 and x2, where the columns of x1 run from under g12 to 214 um beyond the band's left end, reached there by the band's tracks extended on metal 3, with the trim switches and kf_trim above them. The lower band, 717 um long, holds gb3 and g33 over the array of x3. The arrays hold 552 unit MIM cells, 318 in use and 234 dummies. Each pfet of a finger is 2 / 0.35 um, twelve in series. The state tracks run on metal 3, 1.2 um wide, each pair between vss shields, and every column of a state's array drops into the band above it, so each cell reaches the bus where it stands. Each cell's two signal inverters and its common-mode inverters are interleaved at a finger gap of 0.27 um, with a dummy finger 0.64 um beyond each end of every group, the gap between the blocks inside a group.
+The drawn core, 965 by 224 um, written by `make layout-png` from the GDS that `make layout` draws. It has two transconductor bands, each under two metal 4 straps (rail and vss, fed at both ends) doubled on metal 5, with five more pairs of metal 5 straps joining the bands. The upper band, 733 um long, holds g12, g21, g23 and g32 over the array of x1 and x2, where the columns of x1 run from under g12 to 214 um beyond the band's left end, reached there by the band's tracks extended on metal 3, with the trim switches and kf_trim above them. The lower band, 717 um long, holds gb3 and g33 over the array of x3. The arrays hold 552 unit MIM cells, 318 in use and 234 dummies. Each pfet of a finger is 2 / 0.35 um, twelve in series. The state tracks run on metal 3, 1.2 um wide, each pair between vss shields, and every column of a state's array drops into the band above it, so each cell reaches the bus where it stands. Each cell's two signal inverters and its common-mode inverters are interleaved at a finger gap of 0.27 um, the signal inverters' rungs 0.33 um apart on a grid of their own, with a dummy finger 0.64 um beyond each end of every group, the gap between the blocks inside a group.
 
 ## Blocks
 

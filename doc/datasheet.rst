@@ -150,16 +150,16 @@ The receiver's controller wakes the filter (en high), then raises start and en o
      - 524
      - 196.23 us
 
-The search ended with code 40 and trim 01 at 196.2 us into the bench's transient, where the cutoff was 0.995 MHz. Step 0 found trim 10 fast at code 32 (527 against the threshold of 528), so step 1 tried trim 01, whose slow count kept it and also kept code bit 5.
+The search ended with code 40 and trim 01 at 196.2 us into the bench's transient, where the cutoff was 0.996 MHz. Step 0 found trim 10 fast at code 32 (527 against the threshold of 528), so step 1 tried trim 01, whose slow count kept it and also kept code bit 5.
 
 Retune sequence
 ---------------
 
-The rail is nearly flat in temperature, while the unit inverter's gm at a fixed rail rises with temperature. A held code therefore moves the cutoff by 2.0 to 5.0 % over 20 degrees (runs/retune.txt), most at ss_cold. Between packets, once the temperature has moved, the receiver's controller raises track and en of kf_tune while clk is high. A retune needs a held setting, which is one that the last search or retune ended with done. kf_tune enables the replica at the held code and trim, waits as the search does (768 clock periods and 16 replica periods), and counts one window of 8 settling and 16 counted periods at the held code. A slow count walks the code up one step a window and a fast count walks it down, and the walk ends on the largest code whose count exceeds THRESHOLD at the held trim, which is the code that a search of the code alone at that trim would find. Going up, the walk counts one code past its result. The trim is never changed, so the result may differ from a full search's code while its cutoff stays within one code of the full search's.
+The rail is nearly flat in temperature, while the unit inverter's gm at a fixed rail rises with temperature. A held code therefore moves the cutoff by 2.2 to 6.6 % over 20 degrees (runs/retune.txt), most at ss_cold. Between packets, once the temperature has moved, the receiver's controller raises track and en of kf_tune while clk is high. A retune needs a held setting, which is one that the last search or retune ended with done. kf_tune enables the replica at the held code and trim, waits as the search does (768 clock periods and 16 replica periods), and counts one window of 8 settling and 16 counted periods at the held code. A slow count walks the code up one step a window and a fast count walks it down, and the walk ends on the largest code whose count exceeds THRESHOLD at the held trim, which is the code that a search of the code alone at that trim would find. Going up, the walk counts one code past its result. The trim is never changed, so the result may differ from a full search's code while its cutoff stays within one code of the full search's.
 
 The retune reaches four codes from the held code. A walk that needs more, a code at 0 or 63, a missing replica clock or en low ends with err, restores the held setting and leaves done low. A full search is then due, and a track request with done low raises err at once without enabling the replica. A retune that moves one code takes two windows going down and three going up, about 73 and 97 us from the request with the first wait, and one that moves four codes takes up to six windows, about 180 us (logic bench, kf_tune's RTL on the model's replica table). The replica and the logic draw current only while it runs.
 
-.. list-table:: the held code's cutoff against temperature, from runs/rail_slope.txt (make rail-slope, the code nearest 1 MHz at each corner's own temperature held from 0 to 70 C, extracted core)
+.. list-table:: the held code's cutoff against temperature, from runs/rail_slope.txt (make rail-slope, the code nearest 1 MHz at each corner's own temperature held from 0 to 70 C, extracted core of the first two-band drawing)
    :header-rows: 1
 
    * - Corner
@@ -169,35 +169,35 @@ The retune reaches four codes from the held code. A walk that needs more, a code
      - 70 C
      - Largest change
    * - tt
-     - 39, 01
+     - 40, 01
      - 0.943 MHz
-     - 0.993 MHz
-     - 1.046 MHz
-     - +5.3 %
+     - 0.995 MHz
+     - 1.049 MHz
+     - +5.4 %
    * - ss_cold
      - 51, 11
-     - 0.992 MHz
-     - 1.067 MHz
-     - 1.150 MHz
-     - +15.9 %
+     - 1.002 MHz
+     - 1.083 MHz
+     - 1.171 MHz
+     - +16.9 %
    * - ff_hot
-     - 16, 00
-     - 0.868 MHz
-     - 0.928 MHz
-     - 0.988 MHz
-     - -12.1 %
+     - 19, 00
+     - 0.881 MHz
+     - 0.940 MHz
+     - 1.000 MHz
+     - -11.9 %
    * - ss, 1.7 V, passives low
      - 41, 11
-     - 1.008 MHz
-     - 1.132 MHz
-     - 1.274 MHz
-     - +26.4 %
+     - 1.007 MHz
+     - 1.138 MHz
+     - 1.287 MHz
+     - +27.8 %
    * - ff, 1.9 V, passives high
-     - 38, 00
-     - 0.982 MHz
-     - 0.994 MHz
-     - 0.998 MHz
-     - -1.6 %
+     - 37, 00
+     - 0.940 MHz
+     - 0.958 MHz
+     - 0.967 MHz
+     - -2.8 %
 
 The rail moves under 0.08 mV a degree at these codes. The filter bench prints the same held code's cutoff at the far end of the range as f3db_held_far_mhz. Three attempts at a rail slope that would hold the code within 2 % missed at ss_cold and at the passive crossings (design notes, Rail slope attempts), so the held code is retuned.
 
@@ -213,71 +213,71 @@ The rail moves under 0.08 mV a degree at these codes. The filter bench prints th
    * - tt, 27 C
      - search
      -
-     - 7, 199.0 us
-     - 39, 01
-     - 0.993 MHz
+     - 7, 196.2 us
+     - 40, 01
+     - 0.996 MHz
    * - tt, 47 C
-     - retune from 39, 01
-     - 1.021 MHz
-     - 3, 96.8 us
-     - 37, 01
-     - 0.994 MHz
+     - retune from 40, 01
+     - 1.025 MHz
+     - 3, 97.0 us
+     - 38, 01
+     - 0.996 MHz
    * - tt, 70 C
-     - retune from 37, 01
-     - 1.021 MHz
-     - 3, 97.5 us
-     - 35, 01
-     - 0.995 MHz
+     - retune from 38, 01
+     - 1.024 MHz
+     - 3, 96.9 us
+     - 36, 01
+     - 0.998 MHz
    * - ss_cold, 0 C
      - search
      -
-     - 7, 239.5 us
+     - 7, 240.1 us
      - 51, 11
-     - 0.992 MHz
+     - 1.003 MHz
    * - ss_cold, 20 C
      - retune from 51, 11
-     - 1.050 MHz
-     - 4, 120.2 us
+     - 1.066 MHz
+     - 4, 119.9 us
      - 48, 11
-     - 0.995 MHz
+     - 1.008 MHz
    * - ss_cold, 70 C
      - retune from 48, 11
-     - 1.104 MHz
-     - 5, 138.8 us
+     - 1.125 MHz
+     - 5, 138.6 us
      - err, 48, 11 kept
      -
    * - ss_cold, 70 C
      - search
      -
-     - 7, 206.5 us
-     - 41, 11
+     - 7, 206.4 us
+     - 40, 11
      - 0.999 MHz
    * - ff_hot, 70 C
      - search
      -
-     - 8, 197.6 us
-     - 16, 00
-     - 0.988 MHz
+     - 8, 203.6 us
+     - 19, 00
+     - 1.000 MHz
    * - ff_hot, 50 C
-     - retune from 16, 00
-     - 0.965 MHz
-     - 4, 123.8 us
-     - 18, 00
-     - 0.993 MHz
+     - retune from 19, 00
+     - 0.978 MHz
+     - 4, 123.4 us
+     - 21, 00
+     - 1.006 MHz
    * - ff_hot, 0 C
-     - retune from 18, 00
-     - 0.902 MHz
-     - 6, 182.0 us
-     - err, 18, 00 kept
+     - retune from 21, 00
+     - 0.917 MHz
+     - 6, 181.1 us
+     - err, 21, 00 kept
      -
    * - ff_hot, 0 C
      - search
      -
-     - 8, 206.5 us
-     - 24, 00
-     - 1.006 MHz
+     - 8, 213.6 us
+     - 26, 00
+     - 1.005 MHz
 
-Every retune and search ended within 1.2 % of 1 MHz, against the aim of 2 %. Over 20 degrees the retune moved two or three codes. From 20 to 70 C at ss_cold and from 50 to 0 C at ff_hot it needed more than four codes and raised err, and the full search took over. The search at 27 C moves to codes 37 and 35 at 47 and 70 C at tt. At ss_cold the search moves from code 51 at 0 C to code 41 at 70 C, and at ff_hot from 16 at 70 C to 24 at 0 C, so a part that sleeps through a large change of temperature needs the full search.
+Every retune and search ended within 0.8 % of 1 MHz, against the aim of 2 %. Over 20 degrees the retune moved two or three codes. From 20 to 70 C at ss_cold and from 50 to 0 C at ff_hot it needed more than four codes and raised err, and the full search took over. The search at 27 C moves to codes 38 and 36 at 47 and 70 C at tt. At ss_cold the search moves from code 51 at 0 C to code 40 at 70 C, and at ff_hot from 19 at 70 C to 26 at 0 C, so a part that sleeps through a large change of temperature needs the full search.
 
 Electrical characteristics
 --------------------------

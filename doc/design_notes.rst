@@ -289,7 +289,7 @@ Three faults of the first retune cases were in the bench, not in kf_tune. Icarus
 Rail slope attempts
 -------------------
 
-The rail is flat in temperature, so a code held from 0 to 70 C moves the cutoff +5.3 % at tt, +15.9 % at ss_cold and -12.1 % at ff_hot (``make rail-slope``, runs/rail_slope.txt). The aim was a slope near -0.8 mV a degree, zero near 27 C, that keeps a held code within 2 %. The kit's resistors give tc1 of 0.51e-3 a degree for res_high_po, 0.89e-3 for res_generic_po and 1.42e-3 for res_generic_nd, read from the models and checked by one-resistor sweeps. res_generic_pd and res_iso_pw give currents in steps of about 4 % in ngspice and were not used. Each attempt was recorded by the same target at each corner's code nearest 1 MHz, with the extracted core and the other blocks as schematics.
+The rail is flat in temperature, so a code held from 0 to 70 C moved the cutoff +5.3 % at tt, +15.9 % at ss_cold and -12.1 % at ff_hot on the single-band core, and moves it +5.4, +16.9 and -11.9 % on the two-band core (``make rail-slope``, runs/rail_slope.txt). The aim was a slope near -0.8 mV a degree, zero near 27 C, that keeps a held code within 2 %. The kit's resistors give tc1 of 0.51e-3 a degree for res_high_po, 0.89e-3 for res_generic_po and 1.42e-3 for res_generic_nd, read from the models and checked by one-resistor sweeps. res_generic_pd and res_iso_pw give currents in steps of about 4 % in ngspice and were not used. Each attempt was recorded by the same target at each corner's code nearest 1 MHz, with the extracted core and the other blocks as schematics.
 
 The first attempt put the divider's lower half in n+ diffusion 1 um wide under the poly upper half, which lowers the rail about 0.45 mV a degree for each volt of rail (runs/rail_slope_attempt1.txt). At 0.42 um the diffusion's width shift cancelled its sheet change over the corners while the poly moved 11 %, so the width is 1 um. The diffusion's junction capacitance lagged the tap about 10 degrees at 2 MHz and lowered the regulator's margin to 55.4 degrees at ff_hot, and 0.4 pF across the upper half brought it back to 66.7. The held code moved +6.2 % at ss_cold. The second attempt kept the poly divider and injected into the tap a current of PTAT less CTAT from a bipolar core of one pnp against eight, whose slope is a ratio of poly resistors and so is the same at every code and corner, -0.75 to -0.80 mV a degree (runs/rail_slope_attempt2.txt). Its first mirrors left the forcing device 0.16 V of drain voltage and gave 7 mV of offset, and wider mirrors fixed it. Its first constant part, an amplifier and a current source from vref, could not lift the sink's gate, and kf_ldo has no vref pin, so a follower inside the block at the pair's own current density now puts one base-emitter voltage across a poly resistor. It moved +2.7 % at ss_cold and cost 7.2 uA. The third attempt joined the diffusion half and a smaller injection and moved +2.2 % at ss_cold and +2.1 % at ff_hot (runs/rail_slope_attempt3.txt).
 
@@ -312,7 +312,7 @@ The filter bench's search on the schematic core took 1,355 s for 183 us at tt wi
 Threshold on the redrawn core
 -----------------------------
 
-With the redrawn core and replica, the yield deck at tt without mismatch (``signoff sim tb/yield.toml spread``) counts 536.9 at code 31 and trim 10, where the core's cutoff is 0.9961 MHz, and 527.1 at code 32 (1.0139 MHz). The count for 1.000 MHz there is 534.6, and half a code below it is 530. With 530 the filter bench (``signoff sim`` at the three corners, extracted core) ended at code 40 and trim 01 with 0.995 MHz at tt, but its last window at ss_cold counted 530 at code 51, a count equal to the threshold is fast, and the search kept code 50 with 0.981 MHz. At code 40 and trim 01, where the search at tt ends, the same deck counts 532.5 at 0.9953 MHz and 524.2 at code 41 (1.0109 MHz), so the count for 1.000 MHz there is 530.0, 0.9 % under the count at trim 10. Half a code below that is 526, which would make code 32 at trim 10 slow (527 in the search) and end the search at tt at code 32 and trim 10 with 1.014 MHz. The threshold is 528, which keeps trim 01 at tt and stands 2 counts under the count for 1.000 MHz at tt's last step. The filter bench then ends at code 40 and trim 01 with 0.995 MHz at tt, code 51 and trim 11 with 1.002 MHz at ss_cold, and code 19 and trim 00 with 1.000 MHz at ff_hot.
+With the redrawn core and replica, the yield deck at tt without mismatch (``signoff sim tb/yield.toml spread``) counts 536.9 at code 31 and trim 10, where the core's cutoff is 0.9961 MHz, and 527.1 at code 32 (1.0139 MHz). The count for 1.000 MHz there is 534.6, and half a code below it is 530. With 530 the filter bench (``signoff sim`` at the three corners, extracted core) ended at code 40 and trim 01 with 0.995 MHz at tt, but its last window at ss_cold counted 530 at code 51, a count equal to the threshold is fast, and the search kept code 50 with 0.981 MHz. At code 40 and trim 01, where the search at tt ends, the same deck counts 532.5 at 0.9953 MHz and 524.2 at code 41 (1.0109 MHz), so the count for 1.000 MHz there is 530.0, 0.9 % under the count at trim 10. Half a code below that is 526, which would make code 32 at trim 10 slow (527 in the search) and end the search at tt at code 32 and trim 10 with 1.014 MHz. The threshold is 528, which keeps trim 01 at tt and stands 2 counts under the count for 1.000 MHz at tt's last step. These runs were made on the first two-band drawing. The filter bench then ended at code 40 and trim 01 with 0.995 MHz at tt, code 51 and trim 11 with 1.002 MHz at ss_cold, and code 19 and trim 00 with 1.000 MHz at ff_hot. On the drawing in use the threshold was kept, and the searches of ``make retune-record`` end at the same codes and trims with 0.996, 1.003 and 1.001 MHz (runs/retune.txt).
 
 Two bands
 ---------

@@ -179,7 +179,7 @@ Review table
      - The held code leaves the cutoff row within 20 to 25 degrees of the search. Code 34 and trim 10 found at 27 C gave 0.926 MHz at 0 C and 1.062 MHz at 70 C, a part searched at ss, 1.7 V and 0 C read +10.7 % at 70 C, and one searched at ff, 1.9 V and 70 C read -12.3 % at 0 C. The rail is flat in temperature, and no bench measured away from the search's temperature.
      - blocks the product's use
      - kf_tune retunes the held code on a track request between packets (datasheet, Retune sequence). The filter bench prints the held code's cutoff at the far end of the range, and a rail slope is the aim beyond the retune (W14).
-     - The filter bench prints f3db_held_far_mhz at 70 C after a search at 0 or 27 C and at 0 C after one at 70 C, with no row. ``make retune-record`` (runs/retune.txt) runs the search, the retune 20 degrees away and the retune or full search at the far end at every corner with kf_tune in Icarus. The held code read 1.021, 1.050 and 0.965 MHz 20 degrees away at tt, ss_cold and ff_hot, and every retune and search ended within 1.2 % of 1 MHz. The logic bench's retune cases pass.
+     - The filter bench prints f3db_held_far_mhz at 70 C after a search at 0 or 27 C and at 0 C after one at 70 C, with no row. ``make retune-record`` (runs/retune.txt) runs the search, the retune 20 degrees away and the retune or full search at the far end at every corner with kf_tune in Icarus. On the drawing in use the held code read 1.025, 1.066 and 0.978 MHz 20 degrees away at tt, ss_cold and ff_hot, and every retune and search ended within 0.8 % of 1 MHz. The logic bench's retune cases pass.
    * - W13
      - A retune of one code a window with eight steps cannot cover the range, and cannot agree with a search by code. ss moves 9 codes from 70 to 0 C, and a new search at tt after heating takes trim 01 while a retune keeps trim 10, both near 1 MHz.
      - risks the retune's tests and use

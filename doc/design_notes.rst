@@ -332,6 +332,11 @@ The third attempt, the drawing in use, puts the signal groups on a grid of their
 
 The cutoff's aim of 0.3 % is missed after three attempts and stays in signoff/pending with the third attempt's figures. The gain's aim is met at every corner. The next steps are the common-mode groups on the signal groups' grid and a shorter diffusion path in each stack.
 
+Floating shield piece
+---------------------
+
+The two-band drawings left a piece of the metal 3 shield, 2.57 by 0.5 um between two cuts where crossovers pass, without a via to the vss strap, because every stitch position on it fell in a hole of the strap. The extraction held it as a node that only capacitors touched, 0.26 fF to outp, 0.32 fF to x2n and less to the rest. Its operating point was singular, ngspice fell back to a transient operating point, and the ldo bench's Miller loop then had no crossover at any code and load, at the three corners (runs/regulator.txt as first recorded on the two-band core) and at the six crossings. A short shield piece now takes one stitch wherever it fits, or is left out, and the merged extraction fails on any node that no device or port touches (tests/test_extracted.py). With the piece gone the ldo bench at tt measured the Miller loop again (``signoff sim signoff/kanfilt.toml ldo --corner tt``). The core's records of this drawing (core resistance, retune, crossings and the search) were made with the piece present and not run again, since it carried under 1 fF.
+
 Operating point of the resistive core at ss_cold
 ------------------------------------------------
 

@@ -205,11 +205,20 @@ def schematic_ports(path):
     raise ExtractionError(f"no subcircuit in {path}")
 
 
+def floating(ports, devices, capacitors):
+    # nodes that only capacitors touch have no dc path, which leaves the operating point singular
+    touched = set(ports) | {node for device in devices for node in device["nodes"]}
+    return sorted({node for _, first, second, _ in capacitors for node in (first, second)} - touched - {"0"})
+
+
 def write(source, schematic, out):
     ports, devices, capacitors = read(pathlib.Path(source).read_text())
     name, order = schematic_ports(schematic)
     if sorted(ports) != sorted(order):
         raise ExtractionError(f"ports {ports} differ from the schematic's {order}")
+    loose = floating(ports, devices, capacitors)
+    if loose:
+        raise ExtractionError(f"{len(loose)} nodes without a device or port, first {loose[0]}")
     merged = merge(devices)
     lines = [f"* {name} extracted by Magic with capacitance, parallel fingers merged by python3 -m kanfilt.extracted",
              f"* {len(devices)} drawn devices, {len(merged)} after the merge, {len(capacitors)} capacitors",

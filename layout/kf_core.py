@@ -599,12 +599,24 @@ def band_frame(drawing, layout, pieces, holes, gaps, keep_out, shield_start=None
         x = ring_left + 0.5 if shield_start is None or name == "shield2" else shield_start
         for start, end in cuts + [(ring_right - 0.5, ring_right)]:
             if start > x:
-                drawing.box("met3", x, low, start, high)
+                def clear(position):
+                    return not any(a - 0.4 < position < c + 0.4 and b < high and low < d for a, b, c, d in holes)
+                stitches = []
                 stitch = max(x, strap_left) + 1.0
                 while stitch < min(start, ring_right) - 0.6:
-                    if not any(a - 0.4 < stitch < c + 0.4 and b < high and low < d for a, b, c, d in holes):
-                        drawing.square("via3", stitch, (low + high) / 2, 0.20)
+                    if clear(stitch):
+                        stitches.append(stitch)
                     stitch += STITCH_PITCH
+                # a short piece under a hole in the strap gets one stitch wherever it fits, or is left out,
+                # since a floating piece leaves the extracted netlist without a dc path on that node
+                if not stitches:
+                    stitches = [position for position in
+                                (snap(max(x, strap_left) + 0.4 + 0.05 * step) for step in range(int((start - x) / 0.05)))
+                                if position < min(start, ring_right) - 0.4 and clear(position)][:1]
+                if stitches:
+                    drawing.box("met3", x, low, start, high)
+                    for stitch in stitches:
+                        drawing.square("via3", stitch, (low + high) / 2, 0.20)
             x = max(x, end)
 
     # straps over the band, fed at both ends, with stacks down to the lines at a short pitch
@@ -860,16 +872,21 @@ def switch(drawing, x, y, width, drain, gate, source):
     return [(x + 0.145, source, first + 0.085), (gate_x, gate, y - 0.415), (right - 0.145, drain, first + 0.085)]
 
 
+def switch_run(drawing, x0, y, devices):
+    # devices side by side at a 1.95 um pitch, their terminals and the run's right end
+    terminals = []
+    x = x0
+    for _, width, drain, gate, source in devices:
+        terminals += switch(drawing, x, y, width, drain, gate, source)
+        x += 1.35 + 0.6
+    return terminals, x - 0.6
+
+
 def switch_row(drawing, x0, y, devices):
     # nmos devices over a p-tap row at vss, pmos devices after them in their own well with a vdd tap
     nfets = [device for device in devices if device[0] == "n"]
     pfets = [device for device in devices if device[0] == "p"]
-    terminals = []
-    x = x0
-    for _, width, drain, gate, source in nfets:
-        terminals += switch(drawing, x, y, width, drain, gate, source)
-        x += 1.35 + 0.6
-    n_end = x - 0.6
+    terminals, n_end = switch_run(drawing, x0, y, nfets)
     drawing.box("nsdm", x0 - 0.125, y - 0.125, n_end + 0.125, y + 4.125)
     drawing.box("tap", x0 - 0.5, y + 4.5, n_end + 0.5, y + 4.9)
     drawing.box("psdm", x0 - 0.625, y + 4.375, n_end + 0.625, y + 5.025)
@@ -878,11 +895,8 @@ def switch_row(drawing, x0, y, devices):
     end = n_end + 0.5
     if pfets:
         p_start = n_end + 2.0
-        x = p_start
-        for _, width, drain, gate, source in pfets:
-            terminals += switch(drawing, x, y, width, drain, gate, source)
-            x += 1.35 + 0.6
-        p_end = x - 0.6
+        placed, p_end = switch_run(drawing, p_start, y, pfets)
+        terminals += placed
         drawing.box("psdm", p_start - 0.125, y - 0.125, p_end + 0.125, y + 0.545)
         drawing.box("tap", p_start - 0.3, y + 4.5, p_end + 0.6, y + 4.9)
         drawing.box("nsdm", p_start - 0.425, y + 4.375, p_end + 0.725, y + 5.025)

@@ -90,6 +90,21 @@ def test_wrong_ports_fail(tmp_path):
         extracted.write(source, schematic, tmp_path / "out.spice")
 
 
+def test_piece_without_a_device_fails(tmp_path):
+    source = tmp_path / "cell.magic.spice"
+    source.write_text(NETLIST.replace(".ends", "C2 m3_100_200# out 0.3f\nC3 m3_100_200# vss 0.1f\n.ends"))
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(".subckt cell in out vss\n.ends cell\n")
+    with pytest.raises(extracted.ExtractionError, match="m3_100_200#"):
+        extracted.write(source, schematic, tmp_path / "out.spice")
+
+
+def test_floating_lists_only_nodes_without_a_device():
+    ports, devices, capacitors = extracted.read(NETLIST.replace(".ends", "C2 loose out 0.3f\n.ends"))
+    assert extracted.floating(ports, devices, capacitors) == ["loose"]
+    assert extracted.floating(ports, devices, capacitors[:-1]) == []
+
+
 @pytest.mark.parametrize("line", [
     "X7 out in vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3.6",
     "X7 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=three",

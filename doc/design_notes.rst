@@ -302,7 +302,7 @@ The core's own mismatch was the largest term of the cutoff's spread after the se
 
 The twelve-device stack has about three quarters of the old stack's go / gm (gm / go of 114.7 against 85.8 at 1.2 V and tt), so the cross-coupled fingers' old widths over-cancelled the loss. On the schematic core bench at the searched rails the old widths gave 5.29, 5.56 and 4.68 dB at tt, ss_cold and ff_hot. Every width 10 nm narrower gave 4.87, 5.11 and 4.31 dB, and 5 nm narrower in g12, g21 and g23 with 10 nm in g32, g33 and gb3 gave 4.93, 5.17 and 4.36 dB, which centres the gain between ss_cold and ff_hot and is kept. The cell record (``make cell-record``, runs/cells.txt) gives every cell a common-mode gain of 0.41 to 0.44 and an excess phase of 0.36 to 0.41 degrees at 1 MHz at the three corners, on the schematic cell.
 
-The replica's cells take a cross-coupled width of 1.02 um, the width of the core's damped cells. With the core's default of 1.03 um its amplitude rose from 137 to 157 mV at tt and its HD3 fell to -45.6 dBc at ss_cold. Its wiring per unit cell follows the new extraction (4.7 fF between the state nodes and 11.1 fF from each to the rest, 3.4 and 5.3 fF on the trim groups), and its base went from 40 to 36 units with groups of 8 to take out its own added gate load. The core's cutoff against the replica's, at each corner's searched setting without mismatch (``signoff sim tb/yield.toml spread``, extracted core), moves from tt by +0.19 % at ss_cold and -0.15 % at ff_hot with 36 base units. Trials with 37 and 34 base units, at the searched settings of their time, moved it by -0.19 and -1.49 % and by -1.57 and +0.25 %. The replica bench then reads an amplitude of 137, 140 and 112 mV, HD3 of -46.4, -45.8 and -51.2 dBc and a start-up of 2.8, 1.2 and 0.5 us at tt, ss_cold and ff_hot (``make regulator``, runs/regulator.txt, schematic).
+The replica's cells take a cross-coupled width of 1.02 um, the width of the core's damped cells. With the core's default of 1.03 um its amplitude rose from 137 to 157 mV at tt and its HD3 fell to -45.6 dBc at ss_cold. Its wiring per unit cell follows the new extraction (4.7 fF between the state nodes and 11.1 fF from each to the rest, 3.4 and 5.3 fF on the trim groups), and its base went from 40 to 36 units with groups of 8 to take out its own added gate load. The core's cutoff against the replica's, at each corner's searched setting without mismatch (``signoff sim tb/yield.toml spread``, extracted core), moves from tt by +0.19 % at ss_cold and -0.15 % at ff_hot with 36 base units. Trials with 37 and 34 base units, at the searched settings of their time, moved it by -0.19 and -1.49 % and by -1.57 and +0.25 %. The replica bench then reads an amplitude of 137, 136 and 126 mV, HD3 of -46.5, -45.8 and -49.4 dBc and a start-up of 2.8, 3.2 and 0.5 us at tt, ss_cold and ff_hot (``make regulator``, runs/regulator.txt, schematic replica with the extracted core of the drawing in use).
 
 Search transient slow on the new stacks
 ---------------------------------------

@@ -215,6 +215,11 @@ Review table
      - minor
      - The documents follow the runs. The core bench takes its gain at 10 kHz alone and the cutoff from a band of 0.8 to 1.25 MHz, and fails where the cutoff falls outside it. The two sign-off configurations run side by side, each with its time printed.
      - The README and the datasheet name their runs. ``.ci/run`` prints its wall time, the CPU time of its simulations, and the time of each sign-off run. Its fresh-clone runs after the solver change took 1,683 s and 171.2 CPU-minutes, and 1,408 s and 146.1 CPU-minutes on the final commit. With the retune's logic cases and the far-temperature AC it took 1,655 s and 167.2 CPU-minutes, with 1,440 s for signoff/kanfilt.toml and 344 s for signoff/kf_core.toml side by side, and 1,363 s and 140.1 CPU-minutes on the final commit (1,175 s and 235 s).
+   * - F6
+     - Both two-band drawings left a 2.57 by 0.5 um piece of the metal 3 shield without a via to vss. Its node in the extraction had only capacitors, the operating point was singular, and the ldo bench measured no Miller loop at any corner or crossing, so its margin row was not measured.
+     - blocks the regulator's margin row
+     - A shield piece takes one stitch wherever it fits or is left out, and the merged extraction fails on a node that no device or port touches (design notes, Floating shield piece).
+     - tests/test_extracted.py (a piece touched by capacitors alone fails, both with and without it). ``make regulator`` at the corners and the crossings on the new extraction (runs/regulator.txt, runs/regulator_crossings.txt), and the ldo row in both sign-off runs.
    * - D2
      - The HD3 measurement took its FFT from t = 0 through the filter's start transient and read 4 dB worse than the settled periods (-43.0 against -47.2 dBc at tt).
      - risks hd3
@@ -239,7 +244,7 @@ Review table
      - The corners of the specification do not cover ss at 1.9 V, ff at 1.7 V, the other temperature, or passives against transistors.
      - risks every row
      - The shortest bench of each block at the six crossings, once, outside CI.
-     - ``make crossings`` on the redrawn core: every binding row held at the six crossings, the cutoff between 0.987 and 1.008 MHz at codes 17 to 50, HD3 at -45.4 dBc at worst, the replica's start-up at most 5.1 us and the regulator's margin at least 70.9 degrees. The active current, set at typical alone, read 1.051 mA at ff, 1.9 V and 70 C with passives high (code 37, trim 00), over the 1.0 mA that the specification sets at typical (runs/crossings.txt). Its sleep figures hold the routed kf_tune, 0.094 uA at most.
+     - ``make crossings`` on the drawing in use: every binding row held at the six crossings, the cutoff between 0.978 and 1.035 MHz at codes 19 to 50, and the active current at most 0.999 mA, at ff, 1.9 V and 70 C with passives high (runs/crossings.txt). The stretch cutoff of 2 % is missed at both passive crossings and the stretch HD3 at ff, 1.9 V and 0 C (-44.5 dBc), which signoff/pending lists. Its ldo bench measured no Miller loop because of the floating shield piece (design notes, Floating shield piece). ``make regulator`` with the crossings' configuration, on the extraction without the piece, gives a margin of at least 70.9 degrees and a replica start-up of at most 3.9 us (runs/regulator_crossings.txt). Its sleep figures hold the routed kf_tune, 0.127 uA at most.
    * - D7
      - The model's cubic terms, taken from a cell's DC transfer with its input common mode held, read HD3 of -58.0 dBc at 200 mVpp against -47.0 dBc on transistors, because the states' common mode moves with the square of their swing.
      - risks the model's dynamic range

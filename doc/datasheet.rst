@@ -297,23 +297,23 @@ Unless its source column names another run, every figure comes from the sign-off
      - Source
    * - cutoff, -3 dB, after the search
      - limit 0.95 to 1.05 MHz
-     - 0.995
-     - 0.995
-     - 1.002
+     - 0.996
+     - 0.996
+     - 1.003
      - MHz
      - extracted core, filter bench
    * - cutoff, 8 mismatch samples
      - tt, limit 0.95 to 1.05 MHz
-     - 0.967
+     - 0.979
      -
-     - 1.023
+     - 1.014
      - MHz
      - extracted core, filter bench
    * - cutoff before the search
      - code 32, trim 10
      - 0.517
-     - 1.014
-     - 1.547
+     - 1.015
+     - 1.548
      - MHz
      - extracted core, filter bench
    * - code, trim found
@@ -325,7 +325,7 @@ Unless its source column names another run, every figure comes from the sign-off
      - extracted core, filter bench (51, 11 at ss_cold and 19, 00 at ff_hot)
    * - attenuation at 3 MHz
      - limit 24 dB or more
-     - 28.0
+     - 27.9
      - 28.9
      - 28.9
      - dB
@@ -341,7 +341,7 @@ Unless its source column names another run, every figure comes from the sign-off
      - 200 mVpp at 200 kHz, limit -35 dBc
      - -52.3
      - -47.9
-     - -46.4
+     - -46.3
      - dBc
      - extracted core, filter bench
    * - output noise
@@ -404,7 +404,7 @@ Unless its source column names another run, every figure comes from the sign-off
      - code 32, trim 10, limit 20 us
      - 0.5
      - 2.8
-     - 2.8
+     - 3.2
      - us
      - schematic, replica bench
    * - search time
@@ -416,22 +416,22 @@ Unless its source column names another run, every figure comes from the sign-off
      - typical from make search-record, minimum and maximum from the logic bench on the model's replica table at the three corners
    * - model against transistors
      - cutoff at the model's code and trim, limit 3 %
-     - 0.00
-     - 0.06
-     - 0.57
+     - 0.14
+     - 0.14
+     - 0.75
      - %
      - model against the extracted core, model bench
    * - setup slack of kf_tune
      - ss, 100 C, 1.60 V, 5 % derate
      -
-     - 11.24
+     - 10.67
      -
      - ns
      - routed kf_tune, flow bench
    * - hold slack of kf_tune
      - ff, -40 C, 1.95 V, 5 % derate
      -
-     - 0.128
+     - 0.143
      -
      - ns
      - routed kf_tune, flow bench

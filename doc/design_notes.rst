@@ -304,10 +304,23 @@ The twelve-device stack has about three quarters of the old stack's go / gm (gm 
 
 The replica's cells take a cross-coupled width of 1.02 um, the width of the core's damped cells. With the core's default of 1.03 um its amplitude rose from 137 to 157 mV at tt and its HD3 fell to -45.6 dBc at ss_cold. Its wiring per unit cell follows the new extraction (4.7 fF between the state nodes and 11.1 fF from each to the rest, 3.4 and 5.3 fF on the trim groups), and its base went from 40 to 36 units with groups of 8 to take out its own added gate load. The core's cutoff against the replica's, at each corner's searched setting without mismatch (``signoff sim tb/yield.toml spread``, extracted core), moves from tt by +0.19 % at ss_cold and -0.15 % at ff_hot with 36 base units. Trials with 37 and 34 base units, at the searched settings of their time, moved it by -0.19 and -1.49 % and by -1.57 and +0.25 %. The replica bench then reads an amplitude of 137, 136 and 126 mV, HD3 of -46.5, -45.8 and -49.4 dBc and a start-up of 2.8, 3.2 and 0.5 us at tt, ss_cold and ff_hot (``make regulator``, runs/regulator.txt, schematic replica with the extracted core of the drawing in use).
 
+Spread after the search, three attempts
+---------------------------------------
+
+The aim is a predicted sigma of the cutoff after the search under 1.2 % at tt, ss_cold and ff_hot, 60 samples a corner by ``make yield``. Its three terms are the core's cutoff at a fixed setting, the replica's frequency and the rounding to whole codes. The rounding is one code step over the square root of 12, and the specification fixes the code at 6 bits over 1.00 to 1.45 V, so at ss_cold, where a code moves the cutoff about 2.1 %, it stays near 0.6 %. With the replica's 0.39 % beside it, the core's term had to fall under about 0.9 % at ss_cold.
+
+The first attempt, four times the pfet gate area (Four times the pfet gate area), took the core's term at ss_cold from 1.42 to 1.05 % and the sigma to 1.29 % (runs/yield.txt, first two-band drawing).
+
+The second doubled the replica in a scratch tree, ten fingers a side, 72 base units with trim groups of 16, two kf_negative and two kf_limiter cells, and the header and preset devices doubled. Its term at ss_cold fell from 0.39 to 0.26 %, as the square root of two predicts, but the core's term read 1.21 % on that run's samples against 1.05 % on the first record's for the same core, which is within the 90 % interval of a sigma from 60 samples, and the sigma was 1.50 % (runs/yield_attempt2.txt). It ran at tt and ss_cold only, since the replica alone could not bring ss_cold under the aim.
+
+The third gave every inverter finger's nfet 1.4 / 5.04 instead of 1 / 3.6, twice the gate area at the same W / L, with the replica doubled as in the second. By the kit's mismatch coefficients the nfet carried about 37 % of a finger's threshold variance after the pfet grew. A finger's gate load at the trip point rose from 60.5 to 79.1 fF at tt (74.3 fF at ss_cold and 81.5 fF at ff_hot), and the sizing takes 84 fF. The longer nfet gives a finger 3.0 % more gm at tt (5.0 % at ss_cold and 1.3 % at ff_hot), so the unit gm that sizes the states rose from 13.98 to 14.40 uS. The MIM bases went from 64, 73 and 31 units to 65, 70 and 19 units, with trim groups of 14, 19 and 18. The drawing follows the new finger and is 965 by 227 um, and DRC and LVS passed (``signoff run signoff/kf_core.toml --only drc,lvs`` in the scratch tree). The ratio errors of C2 and C3 against C1 reach 1.09 % (C3 at trim 00). Without mismatch the core against the replica moves from tt by -0.25 % at ss_cold and +0.08 % at ff_hot, and the searched codes become 50 at ss_cold and 20 at ff_hot. The record reads a sigma of 0.64, 0.93 and 0.48 % at tt, ss_cold and ff_hot, a root-sum-square of 0.68, 0.95 and 0.56 % (90 % intervals up to 0.80, 1.12 and 0.66 %), and a core's term of 0.46, 0.71 and 0.35 % (runs/yield_attempt3.txt).
+
+The third attempt meets the aim at every corner. Its source change is kept as runs/yield_attempt3_sources.diff and is not yet in the product. Before it is, the threshold is to be calibrated again (the count at ff_hot's code 20 stands 0.02 above 528), the ratio errors brought back toward the present 0.6 %, and the crossings, core resistance, retune and both sign-off runs made on it.
+
 Search transient slow on the new stacks
 ---------------------------------------
 
-The filter bench's search on the schematic core took 1,355 s for 183 us at tt with the new finger against 283 s for 199 us with the old one, while the core alone and the replica bench took only 1.8 to 1.9 times as long. The search circuit solves with KLU, which needed 36,340 Newton iterations for the first 12 us against 9,268 for SPARSE on the same circuit and 10,876 for KLU on the old finger. An absolute tolerance of 10 pA instead of 1 pA brought KLU to 12,188 iterations, and on the extracted core KLU is then about 1.5 times faster than SPARSE. The search also runs at reltol 1e-3, set after the search circuit is sourced, which halves its time points and counts the same as 1e-4 or one count more in each window (534, 449, 414, 467, 498, 516 and 525 against 533, 448, 414, 466, 498, 515 and 524 at tt). The spread deck counts its replica at the same tolerance, so the threshold calibrated there holds for the search. The main circuit keeps its own options, since each circuit of an ngspice process keeps its own. A first try that appended the option to the search circuit from a shell line of the deck left the file unchanged, so the option is set by the control section instead.
+The filter bench's search on the schematic core took 1,355 s for 183 us at tt with the new finger against 283 s for 199 us with the old one, while the core alone and the replica bench took only 1.8 to 1.9 times as long. The search circuit solves with KLU, which needed 36,340 Newton iterations for the first 12 us against 9,268 for SPARSE on the same circuit and 10,876 for KLU on the old finger. An absolute tolerance of 10 pA instead of 1 pA brought KLU to 12,188 iterations, and on the extracted core KLU is then about 1.5 times faster than SPARSE. The search also runs at reltol 1e-3, set after the search circuit is sourced, which halves its time points and counts the same as 1e-4 or one count more in each window (534, 449, 414, 467, 498, 516 and 525 against 533, 448, 414, 466, 498, 515 and 524 at tt). The spread deck counts its replica at the same tolerance, so the threshold calibrated there holds for the search. The main circuit keeps its own options, since each circuit of an ngspice process keeps its own. A first try that appended the option to the search circuit from a shell line of the deck left the file unchanged, so the option is set by the control section instead. The fresh-clone run of ``.ci/run`` on the two-band core took 1,700 s and 179.1 CPU-minutes on an idle machine, with 1,571 s for signoff/kanfilt.toml, close to the 30 minutes, so the next bench that CI gains needs time taken out elsewhere.
 
 Threshold on the redrawn core
 -----------------------------

@@ -204,7 +204,7 @@ Review table
      - The core's mismatch term is the pfet stack, which carries 80 to 87 % of a finger's gm variance.
      - risks cutoff yield (sigma aim 1.2 %)
      - Four times the pfet gate area at the same W / L, twelve 2 / 0.35 devices a finger in every inverter cell of core and replica, the added gate load taken out of the MIM (design notes, Four times the pfet gate area).
-     - ``make yield`` at tt, ss_cold and ff_hot, 60 samples each on per-finger devices. Before (runs/yield_six_device_stack.txt) the core's term was 0.99, 1.42 and 0.75 % and the predicted sigma 1.19, 1.73 and 0.98 %. After (runs/yield.txt) the core's term is 0.72, 1.05 and 0.58 %, the replica's 0.25, 0.39 and 0.20 %, the rounding's 0.41, 0.69 and 0.40 %, and the predicted sigma 0.83, 1.29 and 0.71 % with a root-sum-square of 0.87, 1.31 and 0.73 %. The aim of 1.2 % is met at tt and ff_hot and missed at ss_cold, where it stands in signoff/pending as the first of three attempts.
+     - ``make yield`` at tt, ss_cold and ff_hot, 60 samples each on per-finger devices. Before (runs/yield_six_device_stack.txt) the core's term was 0.99, 1.42 and 0.75 % and the predicted sigma 1.19, 1.73 and 0.98 %. After (runs/yield.txt) the core's term is 0.72, 1.05 and 0.58 %, the replica's 0.25, 0.39 and 0.20 %, the rounding's 0.41, 0.69 and 0.40 %, and the predicted sigma 0.83, 1.29 and 0.71 % with a root-sum-square of 0.87, 1.31 and 0.73 %. The aim of 1.2 % is met at tt and ff_hot and missed at ss_cold in this first of three attempts. The second, the replica doubled, read 1.09 and 1.50 % at tt and ss_cold (runs/yield_attempt2.txt). The third, each finger's nfet at twice its gate area with the replica doubled, reads 0.64, 0.93 and 0.48 % with a root-sum-square of 0.68, 0.95 and 0.56 % (runs/yield_attempt3.txt), within the aim at every corner. It is a scratch drawing (runs/yield_attempt3_sources.diff), not yet in the product, and the aim stays in signoff/pending until it is.
    * - F4
      - The yield record gave the sigma of the summed error as its headline, which carries a chance covariance of independent terms, booked the nominal part's rounding as systematic, did not sample tt, and did not say which netlist it used.
      - risks decisions taken on noise
@@ -214,7 +214,7 @@ Review table
      - Smaller faults: the README said that the model's code and trim were the transistor search's at every corner while its own table gave 18 and 00 against 19 and 00 at ff_hot; the dummies stand 2.25 um from their groups against 0.27 um inside them; a layout comment said that no state current runs far, untrue for x1 and gb3; each AC of the core on the resistance extraction swept 161 points; CI took 2,980 s and 220.7 CPU-minutes in a fresh clone on a loaded machine.
      - minor
      - The documents follow the runs. The core bench takes its gain at 10 kHz alone and the cutoff from a band of 0.8 to 1.25 MHz, and fails where the cutoff falls outside it. The two sign-off configurations run side by side, each with its time printed.
-     - The README and the datasheet name their runs. ``.ci/run`` prints its wall time, the CPU time of its simulations, and the time of each sign-off run. Its fresh-clone runs after the solver change took 1,683 s and 171.2 CPU-minutes, and 1,408 s and 146.1 CPU-minutes on the final commit. With the retune's logic cases and the far-temperature AC it took 1,655 s and 167.2 CPU-minutes, with 1,440 s for signoff/kanfilt.toml and 344 s for signoff/kf_core.toml side by side, and 1,363 s and 140.1 CPU-minutes on the final commit (1,175 s and 235 s).
+     - The README and the datasheet name their runs. ``.ci/run`` prints its wall time, the CPU time of its simulations, and the time of each sign-off run. Its fresh-clone runs after the solver change took 1,683 s and 171.2 CPU-minutes, and 1,408 s and 146.1 CPU-minutes on the final commit. With the retune's logic cases and the far-temperature AC it took 1,655 s and 167.2 CPU-minutes, with 1,440 s for signoff/kanfilt.toml and 344 s for signoff/kf_core.toml side by side, and 1,363 s and 140.1 CPU-minutes on the final commit (1,175 s and 235 s). On the redrawn core with twelve-device stacks it took 1,700 s and 179.1 CPU-minutes in a fresh clone with an empty HOME on an otherwise idle machine, with 1,571 s for signoff/kanfilt.toml and 1,149 s for signoff/kf_core.toml side by side, which leaves 100 s of the 30 minutes.
    * - F6
      - Both two-band drawings left a 2.57 by 0.5 um piece of the metal 3 shield without a via to vss. Its node in the extraction had only capacitors, the operating point was singular, and the ldo bench measured no Miller loop at any corner or crossing, so its margin row was not measured.
      - blocks the regulator's margin row

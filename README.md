@@ -24,37 +24,37 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | code and trim found | | 40, 01 | 51, 11 | 19, 00 | extracted core |
-| -3 dB cutoff after the search | 0.95 to 1.05 MHz | 0.995 MHz | 1.002 MHz | 1.000 MHz | extracted core |
-| same, 8 mismatch samples | 0.95 to 1.05 MHz | 0.967 to 1.023 MHz | | | extracted core |
-| cutoff at code 32, trim 10 (untrimmed) | printed | 1.014 MHz | 0.517 MHz | 1.547 MHz | extracted core |
-| cutoff with the code and trim held at the far end of the range, 70, 70 and 0 C | printed | 1.049 MHz | 1.171 MHz | 0.881 MHz | extracted core |
-| attenuation at 3 MHz | 24 dB or more | 28.9 dB | 28.0 dB | 28.8 dB | extracted core |
-| HD3, 200 mVpp at 200 kHz | -35 dBc or less | -47.9 dBc | -46.4 dBc | -52.3 dBc | extracted core |
-| same, 8 mismatch samples | -35 dBc or less | -48.6 to -46.3 dBc | | | extracted core |
+| -3 dB cutoff after the search | 0.95 to 1.05 MHz | 0.996 MHz | 1.003 MHz | 1.001 MHz | extracted core |
+| same, 8 mismatch samples | 0.95 to 1.05 MHz | 0.979 to 1.014 MHz | | | extracted core |
+| cutoff at code 32, trim 10 (untrimmed) | printed | 1.015 MHz | 0.517 MHz | 1.548 MHz | extracted core |
+| cutoff with the code and trim held at the far end of the range, 70, 70 and 0 C | printed | 1.050 MHz | 1.172 MHz | 0.882 MHz | extracted core |
+| attenuation at 3 MHz | 24 dB or more | 28.9 dB | 27.9 dB | 28.8 dB | extracted core |
+| HD3, 200 mVpp at 200 kHz | -35 dBc or less | -47.9 dBc | -46.3 dBc | -52.3 dBc | extracted core |
+| same, 8 mismatch samples | -35 dBc or less | -48.1 to -45.8 dBc | | | extracted core |
 | output noise, 1 kHz to 2 MHz | 200 uVrms or less | 104 uVrms | 108 uVrms | 110 uVrms | extracted core |
-| error against the settled waveform from 4 us after enable | 6 % or less | 0.0006 % | 0.0008 % | 0.0003 % | extracted core |
+| error against the settled waveform from 4 us after enable | 6 % or less | 0.0006 % | 0.0008 % | 0.0004 % | extracted core |
 | time from enable to within 6 % | printed | 0.73 us | 0.77 us | 0.68 us | extracted core |
 | passband gain at 200 kHz after wake | 3.77 to 5.77 dB | 5.03 dB | 5.32 dB | 4.39 dB | extracted core |
 | active current, replica off | 1.0 mA or less | 0.579 mA | | | extracted core |
 | sleep current, with kf_tune holding its setting | 2 uA or less | | | 0.098 uA | schematic, and kf_tune as routed on the kit's cell netlists |
 | regulator phase margin, worst of 9 cases | 45 degrees or more | 73.5 deg | 76.1 deg | 71.5 deg | schematic |
-| replica start-up at code 32 and trim 10 | 20 us or less | 2.8 us | 1.2 us | 0.5 us | schematic |
-| replica amplitude, peak differential, at code 32 and trim 10 | printed | 137 mV | 140 mV | 112 mV | schematic |
+| replica start-up at code 32 and trim 10 | 20 us or less | 2.8 us | 3.2 us | 0.5 us | schematic |
+| replica amplitude, peak differential, at code 32 and trim 10 | printed | 137 mV | 136 mV | 126 mV | schematic |
 | smallest step of the DAC's taps over all codes | printed | 3.54 mV | 3.55 mV | 3.54 mV | schematic, `signoff sim` of the dac bench |
 | passband gain of the core alone at 10 kHz, with wire resistance | 3.77 to 5.77 dB | 4.92 dB | 5.16 dB | 4.36 dB | extracted core with resistance |
 | cutoff of the core alone at the searched rail and trim, with wire resistance | 0.95 to 1.05 MHz | 0.987 MHz | 0.998 MHz | 0.991 MHz | extracted core with resistance |
-| model cutoff against the transistors' at the model's code and trim | 3 % or less | 0.06 % | 0.57 % | 0.00 % | model against the extracted core |
-| model's code and trim, from kf_tune's RTL on the model's replica table | | 39, 01 | 51, 11 | 16, 00 | model |
+| model cutoff against the transistors' at the model's code and trim | 3 % or less | 0.14 % | 0.75 % | 0.25 % | model against the extracted core |
+| model's code and trim, from kf_tune's RTL on the model's replica table | | 40, 01 | 51, 11 | 19, 00 | model |
 | logic bench failures, on the model's replica table | 0 | 0 | | | RTL in Icarus |
-| setup slack of the routed kf_tune, ss, 100 C, 1.60 V, 5 % derate | 0 ns or more | 11.24 ns | | | routed kf_tune |
-| hold slack of the routed kf_tune, ff, -40 C, 1.95 V, 5 % derate | 0 ns or more | 0.128 ns | | | routed kf_tune |
+| setup slack of the routed kf_tune, ss, 100 C, 1.60 V, 5 % derate | 0 ns or more | 10.67 ns | | | routed kf_tune |
+| hold slack of the routed kf_tune, ff, -40 C, 1.95 V, 5 % derate | 0 ns or more | 0.143 ns | | | routed kf_tune |
 | routing, antenna and electrical violations of the routed kf_tune | 0 | 0 | | | routed kf_tune |
 
 Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The three planted faults (the regulator's Miller node, an inverted search decision, and the cell g23 drawn with g32's finger count) are each caught by the row they aim at, and the layout fault of the core by LVS. signoff prints these rows as met on the schematic, because every block but the core stays a schematic, and its note names those blocks. The DAC's bench has no row, so the sign-off run leaves it out, and its figures come from `signoff sim signoff/kanfilt.toml dac` at the three corners. The stretch rows are printed and gate nothing: the cutoff is within 2 % at every corner, and HD3 reaches -45 dBc at every corner. The figures of the extracted core cover cutoff, attenuation, HD3 and noise at every corner. The model bench fits the Verilog-A model from block simulations at each corner, runs kf_tune's RTL in Icarus on its fitted replica table, and compares its cutoff with the transistors' at the code and trim that it found. In this run those are the transistor search's at all three corners, but the model's table is not the transistors' and may round to a neighbouring code, as it did at ff_hot before (18 against 19). The flow figures come from OpenSTA on the routed kf_tune with one library corner loaded at a time. The core's own configuration, signoff/kf_core.toml, signs off on signoff's extraction with wire resistance, with the core's passband gain and cutoff at the rail and trim that the search finds at each corner.
 
 `make core-resistance` records the core alone at the searched rails and trims on signoff's extraction, with every finger its own device, without and with wire resistance, and on the merged netlist beside them (runs/core_resistance.txt). The merged netlist reads the per-finger extraction's cutoff and gain within 0.001 % at every corner. Wire resistance lowers the cutoff by 0.85, 0.52 and 0.85 % at tt, ss_cold and ff_hot and the gain by 0.011, 0.009 and 0.013 dB. The gain is within its aim of 0.1 dB, and the cutoff misses its aim of 0.3 %, which signoff/pending lists with the best of three recorded attempts. The first drawing of two bands, with the state tracks on metal 3 and a drop at every column, lowered the cutoff by 1.13, 0.76 and 1.13 % (runs/core_resistance_attempt1.txt). Scratch runs of its tt extraction with the resistors of one group of nets scaled down gave back 0.35 % on the state nets and 0.26 % on rail and vss, both at a thousandth, and 0.36 % on the inner nodes of the pfet stacks at a tenth. A contact on every finger's drain with metal 1 straps along each diffusion row, more diffusion contacts, and denser supply contacts and stacks gave 1.02, 0.68 and 1.03 % (runs/core_resistance_attempt2.txt). The drawing in use adds a grid of its own for the signal groups, with 0.33 um of diffusion between rungs where there was 1.01 um, and rail and vss doubled on metal 5 along each band and joined between the bands (runs/core_resistance_attempt3.txt). The common-mode groups keep 1.01 um between rungs, and the rest lies there, on the stacks' inner nodes and on rail and vss. The single band with six-device stacks lowered the cutoff by 1.64, 1.37 and 1.64 % (runs/core_resistance_single_band.txt). The replica sees none of it, so on the chip the search lands about that much low.
 
-`make yield` predicts the cutoff after the search of 60 mismatch samples at each of tt, ss_cold and ff_hot from short runs on the per-finger description, with the core as the merged extraction and the other blocks as schematics, and splits each sample's error into replica, core and rounding terms (runs/yield.txt). On the redrawn core the predicted sigma is 0.83, 1.29 and 0.71 % at tt, ss_cold and ff_hot (90 % intervals 0.72 to 0.98, 1.12 to 1.52 and 0.62 to 0.84 %), and the root-sum-square of the three terms 0.87, 1.31 and 0.73 %. The mean error across parts, the systematic term, is -0.53, -0.53 and -0.50 %. The core's cutoff at a fixed setting is still the largest term (0.72, 1.05 and 0.58 %), against 0.25, 0.39 and 0.20 % for the replica and 0.41, 0.69 and 0.40 % for the rounding, where one code moves the cutoff about 2.1 % at ss_cold. With six 1 / 0.35 pfets a finger the core's term was 0.99, 1.42 and 0.75 % and the sigma 1.19, 1.73 and 0.98 % (runs/yield_six_device_stack.txt), so the fourfold gate area cut the core's term by about a quarter. The aim of 1.2 % is still missed at ss_cold, which signoff/pending lists with this first of three attempts. The samples' searches end between codes 38 and 43 at tt, 48 and 54 at ss_cold, and 16 and 21 at ff_hot, so every sample keeps at least 9 codes to the ends of the range. The three corners ran side by side with the commands of the make target and its report, on the first two-band drawing. The drawing in use differs from it in the cells' contacts and straps and the supply's metal 5, which moved the capacitance-only cutoff at tt by +0.08 %, and the record was not run again on it. runs/yield_before.txt keeps the record of the first drawing, on merged devices and 30 samples a corner.
+`make yield` predicts the cutoff after the search of 60 mismatch samples at each of tt, ss_cold and ff_hot from short runs on the per-finger description, with the core as the merged extraction and the other blocks as schematics, and splits each sample's error into replica, core and rounding terms (runs/yield.txt). On the redrawn core the predicted sigma is 0.83, 1.29 and 0.71 % at tt, ss_cold and ff_hot (90 % intervals 0.72 to 0.98, 1.12 to 1.52 and 0.62 to 0.84 %), and the root-sum-square of the three terms 0.87, 1.31 and 0.73 %. The mean error across parts, the systematic term, is -0.53, -0.53 and -0.50 %. The core's cutoff at a fixed setting is still the largest term (0.72, 1.05 and 0.58 %), against 0.25, 0.39 and 0.20 % for the replica and 0.41, 0.69 and 0.40 % for the rounding, where one code moves the cutoff about 2.1 % at ss_cold. With six 1 / 0.35 pfets a finger the core's term was 0.99, 1.42 and 0.75 % and the sigma 1.19, 1.73 and 0.98 % (runs/yield_six_device_stack.txt), so the fourfold gate area cut the core's term by about a quarter. The aim of 1.2 % is still missed at ss_cold, and this record is the first of three attempts. The second doubled the replica, which cut its term at ss_cold from 0.39 to 0.26 %, while the core's term read 1.21 % on that run's own samples, so the sigma stayed at 1.50 % (runs/yield_attempt2.txt, tt and ss_cold only). The third gave each inverter finger's nfet twice its gate area at the same W / L (1.4 / 5.04) with the replica doubled, drawn and extracted in a scratch tree, and reads a sigma of 0.64, 0.93 and 0.48 % with a root-sum-square of 0.68, 0.95 and 0.56 % (90 % intervals up to 1.12 %), the core's term falling to 0.46, 0.71 and 0.35 % (runs/yield_attempt3.txt). It meets the aim at every corner, but its source change (runs/yield_attempt3_sources.diff) is not in the product yet, since the threshold, the crossings and the sign-off runs have not been made on it, and signoff/pending lists the aim until then. The samples' searches end between codes 38 and 43 at tt, 48 and 54 at ss_cold, and 16 and 21 at ff_hot, so every sample keeps at least 9 codes to the ends of the range. The three corners ran side by side with the commands of the make target and its report, on the first two-band drawing. The drawing in use differs from it in the cells' contacts and straps and the supply's metal 5, which moved the capacitance-only cutoff at tt by +0.08 %, and the record was not run again on it. runs/yield_before.txt keeps the record of the first drawing, on merged devices and 30 samples a corner.
 
 The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. On the drawing in use every binding row held at the six crossings. The cutoff after the search lay between 0.978 and 1.035 MHz, with the slowest crossing (ss, 1.9 V, 0 C) at code 50 and the fastest (ff, 1.7 V, 70 C) at code 19, so each keeps at least 13 codes to the ends. Two stretch figures that the single band with six-device stacks met at the crossings are missed there now. The cutoff is 1.035 MHz at ss with passives low (code 42, trim 11) and 0.978 MHz at ff with passives high (code 38, trim 00), outside the stretch of 2 %, and HD3 is -44.5 dBc at ff, 1.9 V and 0 C against the stretch of -45 dBc. signoff/pending lists both. The active current read 0.999 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 38 at trim 00, within the 1.0 mA that the specification sets at typical alone. The sleep figures hold the routed kf_tune, 0.127 uA at most. The crossings' run had the floating shield piece of the design notes (Floating shield piece) in its extraction, so its ldo bench measured no Miller loop. `make regulator` records the regulator's loops and its rail at codes 0, 32 and 63 for each load, with the replica's start-up, at the three corners (runs/regulator.txt) and, with the crossings' configuration, at the six crossings (runs/regulator_crossings.txt), both on the extraction without the piece. The main loop keeps at least 71.5 degrees at the corners and 70.9 degrees at the crossings, the Miller loop at least 81.4 degrees, and the replica starts within 3.2 and 3.9 us. With the core and replica as load at code 63 the rail stays within 10 mV of its value with the divider alone at every corner and crossing, and at 1.7 V it is 1.426 V at ss_cold and at ss, 1.7 V and 70 C (274 mV below vdd), so the pass device holds the rail out of dropout (ldo bench, schematic regulator with the extracted core as load). Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt, which was last run on the first drawing of the core with merged devices and not again since, whose spread `make yield` records instead.
 

@@ -105,7 +105,7 @@ The drawn core, 965 by 224 um, written by `make layout-png` from the GDS that `m
 | vcm | output | 0.50 to 0.72 V | core common mode |
 | repl_clk | output | vdd logic | replica clock to kf_tune |
 
-kf_tune has the inputs clk, rst_n, en, start, track and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less about a quarter of a code. It was calibrated at typical to 528 from the yield deck at tt without mismatch (extracted core, `signoff sim tb/yield.toml spread`), where code 40 and trim 01, the setting that the search finds at tt, count 532.5 at a core cutoff of 0.995 MHz and one code moves the count by 8.3 (design notes, Threshold on the redrawn core). runs/search_tt.txt records the transistor search with that threshold. A trim of 10, 11 or 01 reuses its own count at code 32 for code bit 5, so the search takes seven windows, and eight when it ends at trim 00. A search that ends at code 0 or 63 holds that code and raises err. A track request retunes a held setting between packets. It walks the code one step a window toward the threshold at the held trim, reaches four codes from the held code, and otherwise raises err and restores the held setting, so that a full search follows (datasheet, Retune sequence). The 32 MHz clock must be synchronous with en, start and track, and reaches the registers only while a search or retune runs or a request is pending.
+kf_tune has the inputs clk, rst_n, en, start, track and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less about a quarter of a code. It was calibrated at typical to 528 from the yield deck at tt without mismatch (extracted core of the first two-band drawing, `signoff sim tb/yield.toml spread`), where code 40 and trim 01, the setting that the search finds at tt, count 532.5 at a core cutoff of 0.995 MHz and one code moves the count by 8.3 (design notes, Threshold on the redrawn core). runs/search_tt.txt records the transistor search with that threshold. A trim of 10, 11 or 01 reuses its own count at code 32 for code bit 5, so the search takes seven windows, and eight when it ends at trim 00. A search that ends at code 0 or 63 holds that code and raises err. A track request retunes a held setting between packets. It walks the code one step a window toward the threshold at the held trim, reaches four codes from the held code, and otherwise raises err and restores the held setting, so that a full search follows (datasheet, Retune sequence). The 32 MHz clock must be synchronous with en, start and track, and reaches the registers only while a search or retune runs or a request is pending.
 
 ## Use
 

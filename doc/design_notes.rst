@@ -345,6 +345,11 @@ The third attempt, the drawing in use, puts the signal groups on a grid of their
 
 The cutoff's aim of 0.3 % is missed after three attempts and stays in signoff/pending with the third attempt's figures. The gain's aim is met at every corner. The next steps are the common-mode groups on the signal groups' grid and a shorter diffusion path in each stack.
 
+Tracking across the passives' corners
+-------------------------------------
+
+On the drawing in use ``make crossings`` ends the search at 1.035 MHz at ss with passives low and at 0.978 MHz at ff with passives high, where the single band with six-device stacks ended at 1.008 and 0.988 MHz. The spread deck without mismatch, run at those settings under the crossings' corners from a scratch configuration, reads the core at 1.0349 MHz against a replica of 0.9697 MHz with passives low, 0.9782 against 0.9667 MHz with passives high, and 0.9962 against 0.9616 MHz at tt. The core's cutoff against the replica's is 3.0 % above its ratio at tt with passives low and 2.3 % below with passives high, so the search's error at those crossings is the replica's tracking and not the rounding. The twelve-device stacks changed the gate share of every state in core and replica by different amounts, and the passives' corner moves the MIM alone, but no run has yet split the capacitance of each state by kind at those corners. The stretch row stays in signoff/pending until the replica's share is matched to the core's.
+
 Floating shield piece
 ---------------------
 

@@ -348,7 +348,7 @@ The cutoff's aim of 0.3 % is missed after three attempts and stays in signoff/pe
 Tracking across the passives' corners
 -------------------------------------
 
-On the drawing in use ``make crossings`` ends the search at 1.035 MHz at ss with passives low and at 0.978 MHz at ff with passives high, where the single band with six-device stacks ended at 1.008 and 0.988 MHz. The spread deck without mismatch, run at those settings under the crossings' corners from a scratch configuration, reads the core at 1.0349 MHz against a replica of 0.9697 MHz with passives low, 0.9782 against 0.9667 MHz with passives high, and 0.9962 against 0.9616 MHz at tt. The core's cutoff against the replica's is 3.0 % above its ratio at tt with passives low and 2.3 % below with passives high, so the search's error at those crossings is the replica's tracking and not the rounding. The twelve-device stacks changed the gate share of every state in core and replica by different amounts, and the passives' corner moves the MIM alone, but no run has yet split the capacitance of each state by kind at those corners. The stretch row stays in signoff/pending until the replica's share is matched to the core's.
+On the drawing in use ``make crossings`` ends the search at 1.035 MHz at ss with passives low and at 0.978 MHz at ff with passives high, where the single band with six-device stacks ended at 1.008 and 0.988 MHz. The spread deck without mismatch, run at those settings under the crossings' corners from a scratch configuration, reads the core at 1.0349 MHz against a replica of 0.9697 MHz with passives low, 0.9782 against 0.9667 MHz with passives high, and 0.9962 against 0.9616 MHz at tt. The core's cutoff against the replica's is 3.0 % above its ratio at tt with passives low and 2.3 % below with passives high, so the search's error at those crossings is the replica's tracking and not the rounding. The same deck at ss, 1.7 V and 0 C with code 42 and trim 11 reads a ratio of 1.0681 with capacitors low and resistors high, against 1.0672 with both low, so the capacitors' corner carries it and the resistors' hardly any. At ss_cold, with capacitors high, and at ff_hot, with capacitors low, the ratio stays within 0.2 % of tt's (1.0368 and 1.0348 against 1.0360), because the replica's base of 36 units was chosen to hold exactly those two corners, where the transistors' corner and the capacitors' corner move together. The core and the replica thus differ in the share of their state capacitance that the MIM carries, and the transistors' shift hides it at the specification's corners. The fix is to match the replica's MIM share to the core's, state by state, rather than to fit the base count at two corners. The stretch row stays in signoff/pending until then.
 
 Floating shield piece
 ---------------------

@@ -309,7 +309,7 @@ Spread after the search, three attempts
 
 The aim is a predicted sigma of the cutoff after the search under 1.2 % at tt, ss_cold and ff_hot, 60 samples a corner by ``make yield``. Its three terms are the core's cutoff at a fixed setting, the replica's frequency and the rounding to whole codes. The rounding is one code step over the square root of 12, and the specification fixes the code at 6 bits over 1.00 to 1.45 V, so at ss_cold, where a code moves the cutoff about 2.1 %, it stays near 0.6 %. With the replica's 0.39 % beside it, the core's term had to fall under about 0.9 % at ss_cold.
 
-The first attempt, four times the pfet gate area (Four times the pfet gate area), took the core's term at ss_cold from 1.42 to 1.05 % and the sigma to 1.29 % (runs/yield.txt, first two-band drawing).
+Each record predicts the search from the merged extraction of the core with the other blocks as schematics. The first attempt, four times the pfet gate area (Four times the pfet gate area), took the core's term at ss_cold from 1.42 to 1.05 % and the sigma to 1.29 % (runs/yield.txt, first two-band drawing).
 
 The second doubled the replica in a scratch tree, ten fingers a side, 72 base units with trim groups of 16, two kf_negative and two kf_limiter cells, and the header and preset devices doubled. Its term at ss_cold fell from 0.39 to 0.26 %, as the square root of two predicts, but the core's term read 1.21 % on that run's samples against 1.05 % on the first record's for the same core, which is within the 90 % interval of a sigma from 60 samples, and the sigma was 1.50 % (runs/yield_attempt2.txt). It ran at tt and ss_cold only, since the replica alone could not bring ss_cold under the aim.
 
@@ -348,7 +348,7 @@ The cutoff's aim of 0.3 % is missed after three attempts and stays in signoff/pe
 Tracking across the passives' corners
 -------------------------------------
 
-On the drawing in use ``make crossings`` ends the search at 1.035 MHz at ss with passives low and at 0.978 MHz at ff with passives high, where the single band with six-device stacks ended at 1.008 and 0.988 MHz. The spread deck without mismatch, run at those settings under the crossings' corners from a scratch configuration, reads the core at 1.0349 MHz against a replica of 0.9697 MHz with passives low, 0.9782 against 0.9667 MHz with passives high, and 0.9962 against 0.9616 MHz at tt. The core's cutoff against the replica's is 3.0 % above its ratio at tt with passives low and 2.3 % below with passives high, so the search's error at those crossings is the replica's tracking and not the rounding. The same deck at ss, 1.7 V and 0 C with code 42 and trim 11 reads a ratio of 1.0681 with capacitors low and resistors high, against 1.0672 with both low, so the capacitors' corner carries it and the resistors' hardly any. At ss_cold, with capacitors high, and at ff_hot, with capacitors low, the ratio stays within 0.2 % of tt's (1.0368 and 1.0348 against 1.0360), because the replica's base of 36 units was chosen to hold exactly those two corners, where the transistors' corner and the capacitors' corner move together. The core and the replica thus differ in the share of their state capacitance that the MIM carries, and the transistors' shift hides it at the specification's corners. The fix is to match the replica's MIM share to the core's, state by state, rather than to fit the base count at two corners. The stretch row stays in signoff/pending until then.
+On the drawing in use ``make crossings`` ends the search at 1.035 MHz at ss with passives low and at 0.978 MHz at ff with passives high, where the single band with six-device stacks ended at 1.008 and 0.988 MHz. The spread deck without mismatch at those settings (``make tracking``, runs/tracking.txt, extracted core with the other blocks schematic) reads the core at 1.0349 MHz against a replica of 0.9697 MHz with passives low, 0.9782 against 0.9667 MHz with passives high, and 0.9962 against 0.9616 MHz at tt. The core's cutoff against the replica's is 3.0 % above its ratio at tt with passives low and 2.3 % below with passives high, so the search's error at those crossings is the replica's tracking and not the rounding. The same record at ss, 1.7 V and 0 C with code 42 and trim 11 reads a ratio of 1.0681 with the capacitors low and the resistors high, against 1.0672 with both low, so the capacitors' corner carries it and the resistors' hardly any. At ss_cold, with capacitors high, and at ff_hot, with capacitors low, the ratio stays within 0.2 % of tt's (1.0368 and 1.0348 against 1.0360), because the replica's base of 36 units was chosen to hold exactly those two corners, where the transistors' corner and the capacitors' corner move together. The core and the replica thus differ in the share of their state capacitance that the MIM carries, and the transistors' shift hides it at the specification's corners. The fix is to match the replica's MIM share to the core's, state by state, rather than to fit the base count at two corners. The stretch row stays in signoff/pending until then. The README had carried the single band's crossings record as the two-band core's, because that record was not run again on the new core before the documents were written. The crossings were run on the drawing in use before this was found.
 
 Floating shield piece
 ---------------------

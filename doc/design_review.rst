@@ -220,6 +220,11 @@ Review table
      - blocks the regulator's margin row
      - A shield piece takes one stitch wherever it fits or is left out, and the merged extraction fails on a node that no device or port touches (design notes, Floating shield piece).
      - tests/test_extracted.py (a piece touched by capacitors alone fails, both with and without it). ``make regulator`` at the corners and the crossings on the new extraction (runs/regulator.txt, runs/regulator_crossings.txt), and the ldo row in both sign-off runs.
+   * - F7
+     - On the two-band core the search ends outside the stretch of 2 % at both passive crossings, 1.035 and 0.978 MHz, because the core against the replica moves 3.0 % above and 2.3 % below its ratio at tt there. The capacitors' corner alone moves it as far, while the replica's base count holds the ratio at ss_cold and ff_hot, where the transistors' corner moves with the capacitors'.
+     - risks the stretch cutoff at the passive crossings
+     - Open. The replica's MIM share of each state is to be matched to the core's (design notes, Tracking across the passives' corners).
+     - ``make crossings`` (runs/crossings.txt) and ``make tracking`` (runs/tracking.txt). The stretch row stands in signoff/pending.
    * - D2
      - The HD3 measurement took its FFT from t = 0 through the filter's start transient and read 4 dB worse than the settled periods (-43.0 against -47.2 dBc at tt).
      - risks hd3

@@ -598,25 +598,14 @@ def band_frame(drawing, layout, pieces, holes, gaps, keep_out, shield_start=None
         cuts = sorted(gaps.get(name, []))
         x = ring_left + 0.5 if shield_start is None or name == "shield2" else shield_start
         for start, end in cuts + [(ring_right - 0.5, ring_right)]:
+            # a piece with no stitch is left out, since a floating piece leaves its node without a dc path
+            stitches = []
             if start > x:
-                def clear(position):
-                    return not any(a - 0.4 < position < c + 0.4 and b < high and low < d for a, b, c, d in holes)
-                stitches = []
-                stitch = max(x, strap_left) + 1.0
-                while stitch < min(start, ring_right) - 0.6:
-                    if clear(stitch):
-                        stitches.append(stitch)
-                    stitch += STITCH_PITCH
-                # a short piece under a hole in the strap gets one stitch wherever it fits, or is left out,
-                # since a floating piece leaves the extracted netlist without a dc path on that node
-                if not stitches:
-                    stitches = [position for position in
-                                (snap(max(x, strap_left) + 0.4 + 0.05 * step) for step in range(int((start - x) / 0.05)))
-                                if position < min(start, ring_right) - 0.4 and clear(position)][:1]
-                if stitches:
-                    drawing.box("met3", x, low, start, high)
-                    for stitch in stitches:
-                        drawing.square("via3", stitch, (low + high) / 2, 0.20)
+                stitches = shield_stitches(max(x, strap_left), min(start, ring_right), low, high, holes)
+            if stitches:
+                drawing.box("met3", x, low, start, high)
+                for stitch in stitches:
+                    drawing.square("via3", stitch, (low + high) / 2, 0.20)
             x = max(x, end)
 
     # straps over the band, fed at both ends, with stacks down to the lines at a short pitch
@@ -630,6 +619,20 @@ def band_frame(drawing, layout, pieces, holes, gaps, keep_out, shield_start=None
         if not overlaps(x, x + 1.2, keep_out.get("vss", []), 1.0):
             supply_stack(drawing, x, sum(VSS_MET1) / 2)
         x += STACK_PITCH
+
+
+def shield_stitches(left, right, low, high, holes):
+    # vias to the vss strap every STITCH_PITCH clear of its holes, or on a short piece the first clear place
+    def clear(position):
+        return not any(a - 0.4 < position < c + 0.4 and b < high and low < d for a, b, c, d in holes)
+    stitches = []
+    stitch = left + 1.0
+    while stitch < right - 0.6:
+        if clear(stitch):
+            stitches.append(stitch)
+        stitch += STITCH_PITCH
+    fine = (snap(left + 0.4 + 0.05 * step) for step in range(int((right - left) / 0.05)))
+    return stitches or [position for position in fine if position < right - 0.4 and clear(position)][:1]
 
 
 def crossover(drawing, x, holes, gaps):
@@ -1173,9 +1176,9 @@ def draw(out):
     # clear of the riser and of every hole in the straps that they cross
     end = min(layout_a["end"], layout_b["end"])
     ends = [(2.0, "rail", 4.0), (8.0, "vss", 4.0), (end - 12.0, "rail", 4.0), (end - 6.0, "vss", 4.0)]
+    riser = riser_spans(riser_x)
     x = snap(right_a + 12.0)
     while x + 14.0 < end - 14.0:
-        riser = riser_spans(riser_x)
         clear = not overlaps(x - 2.0, x + 16.0, [(riser[0][0], riser[3][1])])
         clear = clear and not any(overlaps(x - 1.0, x + 7.0, [(a, c)]) for a, _, c, _ in tile_a.holes)
         clear = clear and not any(overlaps(x + 7.0, x + 15.0, [(a, c)]) for a, _, c, _ in tile_b.holes)

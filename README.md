@@ -56,7 +56,7 @@ Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The thre
 
 `make yield` predicts the cutoff after the search of 60 mismatch samples at each of tt, ss_cold and ff_hot from short runs on the per-finger description, with the core as the merged extraction and the other blocks as schematics, and splits each sample's error into replica, core and rounding terms (runs/yield.txt). On the redrawn core the predicted sigma is 0.83, 1.29 and 0.71 % at tt, ss_cold and ff_hot (90 % intervals 0.72 to 0.98, 1.12 to 1.52 and 0.62 to 0.84 %), and the root-sum-square of the three terms 0.87, 1.31 and 0.73 %. The mean error across parts, the systematic term, is -0.53, -0.53 and -0.50 %. The core's cutoff at a fixed setting is still the largest term (0.72, 1.05 and 0.58 %), against 0.25, 0.39 and 0.20 % for the replica and 0.41, 0.69 and 0.40 % for the rounding, where one code moves the cutoff about 2.1 % at ss_cold. With six 1 / 0.35 pfets a finger the core's term was 0.99, 1.42 and 0.75 % and the sigma 1.19, 1.73 and 0.98 % (runs/yield_six_device_stack.txt), so the fourfold gate area cut the core's term by about a quarter. The aim of 1.2 % is still missed at ss_cold, and this record is the first of three attempts. The second doubled the replica, which cut its term at ss_cold from 0.39 to 0.26 %, while the core's term read 1.21 % on that run's own samples, so the sigma stayed at 1.50 % (runs/yield_attempt2.txt, tt and ss_cold only). The third gave each inverter finger's nfet twice its gate area at the same W / L (1.4 / 5.04) with the replica doubled, drawn and extracted in a scratch tree, and reads a sigma of 0.64, 0.93 and 0.48 % with a root-sum-square of 0.68, 0.95 and 0.56 % (90 % intervals up to 1.12 %), the core's term falling to 0.46, 0.71 and 0.35 % (runs/yield_attempt3.txt). It meets the aim at every corner, but its source change (runs/yield_attempt3_sources.diff) is not in the product yet, since the threshold, the crossings and the sign-off runs have not been made on it, and signoff/pending lists the aim until then. The samples' searches end between codes 38 and 43 at tt, 48 and 54 at ss_cold, and 16 and 21 at ff_hot, so every sample keeps at least 9 codes to the ends of the range. The three corners ran side by side with the commands of the make target and its report, on the first two-band drawing. The drawing in use differs from it in the cells' contacts and straps and the supply's metal 5, which moved the capacitance-only cutoff at tt by +0.08 %, and the record was not run again on it. runs/yield_before.txt keeps the record of the first drawing, on merged devices and 30 samples a corner.
 
-The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt. On the drawing in use every binding row held at the six crossings. The cutoff after the search lay between 0.978 and 1.035 MHz, with the slowest crossing (ss, 1.9 V, 0 C) at code 50 and the fastest (ff, 1.7 V, 70 C) at code 19, so each keeps at least 13 codes to the ends. Two stretch figures that the single band with six-device stacks met at the crossings are missed there now. The cutoff is 1.035 MHz at ss with passives low (code 42, trim 11) and 0.978 MHz at ff with passives high (code 38, trim 00), outside the stretch of 2 %, and HD3 is -44.5 dBc at ff, 1.9 V and 0 C against the stretch of -45 dBc. The spread deck without mismatch at the two passive settings puts the core's cutoff against the replica's 3.0 % above its ratio at tt with passives low and 2.3 % below with passives high (a scratch configuration of tb/spread.sp under the crossings' corners), so the replica's tracking across the passives' corners moved, not the rounding. signoff/pending lists both. The active current read 0.999 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 38 at trim 00, within the 1.0 mA that the specification sets at typical alone. The sleep figures hold the routed kf_tune, 0.127 uA at most. The crossings' run had the floating shield piece of the design notes (Floating shield piece) in its extraction, so its ldo bench measured no Miller loop. `make regulator` records the regulator's loops and its rail at codes 0, 32 and 63 for each load, with the replica's start-up, at the three corners (runs/regulator.txt) and, with the crossings' configuration, at the six crossings (runs/regulator_crossings.txt), both on the extraction without the piece. The main loop keeps at least 71.5 degrees at the corners and 70.9 degrees at the crossings, the Miller loop at least 81.4 degrees, and the replica starts within 3.2 and 3.9 us. With the core and replica as load at code 63 the rail stays within 10 mV of its value with the divider alone at every corner and crossing, and at 1.7 V it is 1.426 V at ss_cold and at ss, 1.7 V and 70 C (274 mV below vdd), so the pass device holds the rail out of dropout (ldo bench, schematic regulator with the extracted core as load). Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt, which was last run on the first drawing of the core with merged devices and not again since, whose spread `make yield` records instead.
+The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt (extracted core, the other blocks schematic). On the drawing in use every binding row held at the six crossings. The cutoff after the search lay between 0.978 and 1.035 MHz, with the slowest crossing (ss, 1.9 V, 0 C) at code 50 and the fastest (ff, 1.7 V, 70 C) at code 19, so each keeps at least 13 codes to the ends. Two stretch figures that the single band with six-device stacks met at the crossings are missed there now. The cutoff is 1.035 MHz at ss with passives low (code 42, trim 11) and 0.978 MHz at ff with passives high (code 38, trim 00), outside the stretch of 2 %, and HD3 is -44.5 dBc at ff, 1.9 V and 0 C against the stretch of -45 dBc. The spread deck without mismatch at the two passive settings puts the core's cutoff against the replica's 3.0 % above its ratio at tt with passives low and 2.3 % below with passives high (`make tracking`, runs/tracking.txt, extracted core with the other blocks schematic), so the replica's tracking across the passives' corners moved, not the rounding. signoff/pending lists both. The active current read 0.999 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 38 at trim 00, within the 1.0 mA that the specification sets at typical alone. The sleep figures hold the routed kf_tune, 0.127 uA at most. The crossings' run had the floating shield piece of the design notes (Floating shield piece) in its extraction, so its ldo bench measured no Miller loop. `make regulator` records the regulator's loops and its rail at codes 0, 32 and 63 for each load, with the replica's start-up, at the three corners (runs/regulator.txt) and, with the crossings' configuration, at the six crossings (runs/regulator_crossings.txt), both on the extraction without the piece. The main loop keeps at least 71.5 degrees at the corners and 70.9 degrees at the crossings, the Miller loop at least 81.4 degrees, and the replica starts within 3.2 and 3.9 us. With the core and replica as load at code 63 the rail stays within 10 mV of its value with the divider alone at every corner and crossing, and at 1.7 V it is 1.426 V at ss_cold and at ss, 1.7 V and 70 C (274 mV below vdd), so the pass device holds the rail out of dropout (ldo bench, schematic regulator with the extracted core as load). Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt, which was last run on the first drawing of the core with merged devices and not again since, whose spread `make yield` records instead.
 
 A held code drifts with temperature, because the rail is flat while the inverters' gm at a fixed rail rises. `make rail-slope` holds each corner's searched setting from 0 to 70 C (runs/rail_slope.txt, extracted core of the first two-band drawing, not run again on the drawing in use, the other blocks schematic), and the cutoff moves +5.4 % at tt, +16.9 % at ss_cold, -11.9 % at ff_hot, +27.8 % at ss with passives low and -2.8 % at ff with passives high. `make retune-record` runs at each corner the search, then with the code held the retune 20 degrees away, and at the far end of the range the retune or, where it raises err, the full search, each a transistor run of its own with kf_tune in Icarus, the extracted core and the other blocks as schematics (runs/retune.txt). The held code read 1.025, 1.066 and 0.978 MHz 20 degrees away at tt, ss_cold and ff_hot, the retune moved it two or three codes in 97 to 124 us, and every retune and search ended between 0.996 and 1.008 MHz. At tt the retune also served 47 to 70 C, while at ss_cold from 20 to 70 C and at ff_hot from 50 to 0 C it needed more than four codes, raised err, and the full search took over. Three recorded attempts at a rail slope that would hold the code within 2 % missed it (runs/rail_slope_attempt1.txt to attempt3.txt, best +2.20 % at ss_cold and about 10 % at the passive crossings), because the slope that holds gm differs by corner, and signoff/pending lists the aim (design notes, Rail slope attempts).
 
@@ -121,6 +121,7 @@ Two commands set up and run the project, `make` for the main job and `make check
 | `make mismatch-corners` | 8 mismatch samples of the filter bench at ss_cold and ff_hot, recorded in runs/mismatch_corners.txt |
 | `make core-resistance` | the core bench at the searched rails and trims on signoff's extraction without and with wire resistance (every finger its own device) and on the merged capacitance-only netlist, at every corner, recorded in runs/core_resistance.txt |
 | `make yield` | the replica and the core of 60 mismatch samples at tt, ss_cold and ff_hot at each corner's searched setting, the cutoff after the search predicted and split into replica, core and rounding, with the root-sum-square of the terms and its 90 % interval, recorded in runs/yield.txt |
+| `make tracking` | the spread deck without mismatch at tt, at the two passive crossings and at ss_cold with the capacitors low, for the core's cutoff against the replica's, recorded in runs/tracking.txt |
 | `make regulator` | the ldo and replica benches at the three corners, with each loop's margin and the rail at codes 0, 32 and 63 for each load, recorded in runs/regulator.txt, and at the crossings with REGULATOR_CONFIG=tb/crossings.toml, the crossings as REGULATOR_CORNERS and REGULATOR_RECORD=runs/regulator_crossings.txt |
 | `make retune-record` | at each corner the search, then with the code held the retune 20 degrees away and the retune or full search at the far end of the range, each a transistor run with kf_tune in Icarus, recorded in runs/retune.txt |
 | `make rail-slope` | the rail and the held code's cutoff at 0, 27 and 70 C at each corner's searched setting, recorded in runs/rail_slope.txt |

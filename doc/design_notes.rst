@@ -320,7 +320,7 @@ The third attempt meets the aim at every corner. Its source change is kept as ru
 Search transient slow on the new stacks
 ---------------------------------------
 
-The filter bench's search on the schematic core took 1,355 s for 183 us at tt with the new finger against 283 s for 199 us with the old one, while the core alone and the replica bench took only 1.8 to 1.9 times as long. The search circuit solves with KLU, which needed 36,340 Newton iterations for the first 12 us against 9,268 for SPARSE on the same circuit and 10,876 for KLU on the old finger. An absolute tolerance of 10 pA instead of 1 pA brought KLU to 12,188 iterations, and on the extracted core KLU is then about 1.5 times faster than SPARSE. The search also runs at reltol 1e-3, set after the search circuit is sourced, which halves its time points and counts the same as 1e-4 or one count more in each window (534, 449, 414, 467, 498, 516 and 525 against 533, 448, 414, 466, 498, 515 and 524 at tt). The spread deck counts its replica at the same tolerance, so the threshold calibrated there holds for the search. The main circuit keeps its own options, since each circuit of an ngspice process keeps its own. A first try that appended the option to the search circuit from a shell line of the deck left the file unchanged, so the option is set by the control section instead. The fresh-clone run of ``.ci/run`` on the two-band core took 1,700 s and 179.1 CPU-minutes on an idle machine, with 1,571 s for signoff/kanfilt.toml, close to the 30 minutes, so the next bench that CI gains needs time taken out elsewhere.
+The filter bench's search on the schematic core took 1,355 s for 183 us at tt with the new finger against 283 s for 199 us with the old one, while the core alone and the replica bench took only 1.8 to 1.9 times as long. The search circuit solves with KLU, which needed 36,340 Newton iterations for the first 12 us against 9,268 for SPARSE on the same circuit and 10,876 for KLU on the old finger. An absolute tolerance of 10 pA instead of 1 pA brought KLU to 12,188 iterations, and on the extracted core KLU is then about 1.5 times faster than SPARSE. The search also runs at reltol 1e-3, set after the search circuit is sourced, which halves its time points and counts the same as 1e-4 or one count more in each window (534, 449, 414, 467, 498, 516 and 525 against 533, 448, 414, 466, 498, 515 and 524 at tt). The spread deck counts its replica at the same tolerance, so the threshold calibrated there holds for the search. The main circuit keeps its own options, since each circuit of an ngspice process keeps its own. A first try that appended the option to the search circuit from a shell line of the deck left the file unchanged, so the option is set by the control section instead. The first fresh-clone run of ``.ci/run`` on the two-band core took 1,700 s and 179.1 CPU-minutes on an idle machine, with 1,571 s for signoff/kanfilt.toml. After the core bench's operating point began at gmin stepping, it took 1,647 s and 165.9 CPU-minutes, with 1,507 s for signoff/kanfilt.toml, which still sets the time.
 
 Threshold on the redrawn core
 -----------------------------
@@ -358,4 +358,4 @@ The two-band drawings left a piece of the metal 3 shield, 2.57 by 0.5 um between
 Operating point of the resistive core at ss_cold
 ------------------------------------------------
 
-On the extraction with wire resistance, the core bench at ss_cold spent more than 20 minutes in source stepping for its operating point with KLU and the default absolute tolerance of 1 pA. With 10 pA it converged in 9.5 minutes, and the run with the default tolerance was stopped unfinished, so signoff/kf_core.toml and the two configurations of ``make core-resistance`` set abstol=1e-11 with KLU.
+On the extraction with wire resistance, the core bench at ss_cold spent more than 20 minutes in source stepping for its operating point with KLU and the default absolute tolerance of 1 pA. With 10 pA it converged in 9.5 minutes, and the run with the default tolerance was stopped unfinished, so signoff/kf_core.toml and the two configurations of ``make core-resistance`` set abstol=1e-11 with KLU. A later fresh-clone run of ``.ci/run`` on the two-band core failed: the core bench's first operating point at tt took 25 minutes, and the runs at tt and ff_hot reached signoff's time-out of 30 minutes. The same inputs had passed in an earlier run with 1,110 s for the three corners. Each operating point began with the direct Newton iteration, which never converged on this extraction before gmin stepping took over. With noopiter the operating point starts at gmin stepping, and the same sign-off of signoff/kf_core.toml took 510 s for its rows (805 s in the next fresh-clone run beside signoff/kanfilt.toml), with the gain the same to 1e-8 dB and the cutoff within 0.002 % (0.98729 against 0.98731 MHz at tt). The two configurations of ``make core-resistance`` take the same option, and runs/core_resistance.txt was made before it and not run again.

@@ -359,3 +359,5 @@ Operating point of the resistive core at ss_cold
 ------------------------------------------------
 
 On the extraction with wire resistance, the core bench at ss_cold spent more than 20 minutes in source stepping for its operating point with KLU and the default absolute tolerance of 1 pA. With 10 pA it converged in 9.5 minutes, and the run with the default tolerance was stopped unfinished, so signoff/kf_core.toml and the two configurations of ``make core-resistance`` set abstol=1e-11 with KLU. A later fresh-clone run of ``.ci/run`` on the two-band core failed: the core bench's first operating point at tt took 25 minutes, and the runs at tt and ff_hot reached signoff's time-out of 30 minutes. The same inputs had passed in an earlier run with 1,110 s for the three corners. Each operating point began with the direct Newton iteration, which never converged on this extraction before gmin stepping took over. With noopiter the operating point starts at gmin stepping, and the same sign-off of signoff/kf_core.toml took 510 s for its rows (805 s in the next fresh-clone run beside signoff/kanfilt.toml), with the gain the same to 1e-8 dB and the cutoff within 0.002 % (0.98729 against 0.98731 MHz at tt). The two configurations of ``make core-resistance`` take the same option, and runs/core_resistance.txt was made before it and not run again.
+
+The next fresh-clone run on the same inputs failed again, with the core bench at ff_hot unfinished after 30 minutes. On this machine alone the same run took 202 s, 180 Newton iterations of dynamic gmin stepping for each of its two operating points and about 0.5 s for each frequency. Each ngspice process on this extraction holds 3.9 to 4.7 GB, and one run at ss_cold beside twelve other simulations on the 8 cores took over 16 minutes, so the operating point's time rises steeply with the load that the whole-filter runs put on the machine beside it. The direct iteration with 500 iterations allowed still did not converge, and a gmin factor of 3 or 100 took 208 and 281 iterations against 180 at the default of 10, so the operating point itself was left as it was. The core bench now sweeps once, 37 linear points from 10 kHz to 1.09 MHz, so each corner needs one operating point instead of two. At ff_hot that run took 95 s against 202 s, with the gain the same and the cutoff 0.016 % lower (0.99102 against 0.99118 MHz), which is the straight line between points 3 % apart.

@@ -22,29 +22,21 @@ cloadp outp 0 0.2p
 cloadn outn 0 0.2p
 
 .control
-* passband gain at 10 kHz
-ac lin 1 10k 10k
-let gain_db = db(v(outp) - v(outn))
+* one sweep from the passband through the cutoff, since each analysis repeats the operating point,
+* which takes about a minute on the extraction with resistance against half a second a frequency
+* linear steps of 30 kHz put a straight line between points within 0.03 % of the -3 dB point
+ac lin 37 10k 1.09meg
+let response = db(v(outp) - v(outn))
+let gain_db = response[0]
 print gain_db
 let corner = gain_db - 3.0103
-set corner = $&corner
-
-* band around the cutoff, a little wider than the cutoff row's limits
-* steps of 1.16 % put a straight line between points within 0.004 % of the -3 dB point
-ac dec 200 0.93meg 1.08meg
-let response = db(v(outp) - v(outn))
 let last = length(response) - 1
-* a cutoff outside the band leaves f3db_hz unset, and the line that reads it fails the run
-if response[0] > $corner
-  if response[last] < $corner
-    meas ac f3db_hz when response = $corner fall=1
-  end
+* a cutoff above the sweep leaves f3db_hz unset, and the line that reads it fails the run
+if response[last] < corner
+  meas ac f3db_hz when response = corner fall=1
 end
-if response[0] <= $corner
-  echo "error: the cutoff is below the band"
-end
-if response[last] >= $corner
-  echo "error: the cutoff is above the band"
+if response[last] >= corner
+  echo "error: the cutoff is above the sweep"
 end
 let f3db_mhz = f3db_hz / 1e6
 print f3db_mhz

@@ -42,15 +42,20 @@ def test_known_cutoff_and_gain(tmp_path):
     assert figures["f3db_mhz"] == pytest.approx(1.0, rel=1e-3)
 
 
-def test_cutoff_near_the_band_edge(tmp_path):
+def test_cutoff_under_the_rows_limits(tmp_path):
     figures, output = run(tmp_path, 0.96e6, 1.0)
     assert figures is not None, output
     assert figures["gain_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["f3db_mhz"] == pytest.approx(0.96, rel=1e-3)
 
 
-@pytest.mark.parametrize("cutoff_hz", [0.5e6, 2.0e6])
-def test_cutoff_outside_the_band_fails(tmp_path, cutoff_hz):
-    figures, output = run(tmp_path, cutoff_hz, 1.0)
+def test_cutoff_far_below_the_rows_limits(tmp_path):
+    figures, output = run(tmp_path, 0.5e6, 1.0)
+    assert figures is not None, output
+    assert figures["f3db_mhz"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_cutoff_above_the_sweep_fails(tmp_path):
+    figures, output = run(tmp_path, 2.0e6, 1.0)
     assert figures is None or "f3db_mhz" not in figures, output
-    assert "band" in output
+    assert "above the sweep" in output

@@ -103,8 +103,10 @@ rail-slope: extract
 	  --out $(RAIL_SLOPE_RECORD); \
 	status=$$?; cat $(RAIL_SLOPE_RECORD); exit $$status
 
-# the core against the replica without mismatch at the passive crossings, tt, and ss_cold with the capacitors low
-TRACKING_SETTINGS := tt:40:1 ss_passives_low:42:3 ff_passives_high:38:0 ss_cold_capacitors_low:42:3
+# the core against the replica without mismatch at the passive crossings, tt, ss_cold with the capacitors low,
+# and tt with the capacitors high and low
+TRACKING_SETTINGS := tt:40:1 ss_passives_low:41:3 ff_passives_high:38:0 ss_cold_capacitors_low:41:3 \
+  tt_capacitors_high:40:1 tt_capacitors_low:40:1
 
 tracking: extract
 	rm -rf build/tracking

@@ -123,39 +123,39 @@ The receiver's controller wakes the filter (en high), then raises start and en o
      - Decided at
    * - 0
      - 10, 32
-     - 527
-     - 48.39 us
+     - 526
+     - 48.30 us
    * - 1
      - 01, 32
-     - 609
-     - 76.89 us
+     - 605
+     - 76.64 us
    * - 2
      - 01, 48
-     - 472
-     - 99.08 us
+     - 471
+     - 98.77 us
    * - 3
      - 01, 40
-     - 533
-     - 124.02 us
+     - 530
+     - 123.58 us
    * - 4
      - 01, 44
-     - 501
-     - 147.48 us
+     - 499
+     - 146.95 us
    * - 5
      - 01, 42
-     - 516
-     - 171.67 us
+     - 514
+     - 171.05 us
    * - 6
      - 01, 41
-     - 524
-     - 196.23 us
+     - 521
+     - 195.48 us
 
-The search ended with code 40 and trim 01 at 196.2 us into the bench's transient, where the cutoff was 0.996 MHz. Step 0 found trim 10 fast at code 32 (527 against the threshold of 528), so step 1 tried trim 01, whose slow count kept it and also kept code bit 5.
+The search ended with code 40 and trim 01 at 195.5 us into the bench's transient, where the cutoff was 1.002 MHz. Step 0 found trim 10 fast at code 32 (526 against the threshold of 528), so step 1 tried trim 01, whose slow count kept it and also kept code bit 5.
 
 Retune sequence
 ---------------
 
-The rail is nearly flat in temperature, while the unit inverter's gm at a fixed rail rises with temperature. A held code therefore moves the cutoff by 2.2 to 6.6 % over 20 degrees (runs/retune.txt), most at ss_cold. Between packets, once the temperature has moved, the receiver's controller raises track and en of kf_tune while clk is high. A retune needs a held setting, which is one that the last search or retune ended with done. kf_tune enables the replica at the held code and trim, waits as the search does (768 clock periods and 16 replica periods), and counts one window of 8 settling and 16 counted periods at the held code. A slow count walks the code up one step a window and a fast count walks it down, and the walk ends on the largest code whose count exceeds THRESHOLD at the held trim, which is the code that a search of the code alone at that trim would find. Going up, the walk counts one code past its result. The trim is never changed, so the result may differ from a full search's code while its cutoff stays within one code of the full search's.
+The rail is nearly flat in temperature, while the unit inverter's gm at a fixed rail rises with temperature. A held code therefore moves the cutoff by 2.4 to 5.5 % over 20 degrees (runs/retune.txt), most at ss_cold. Between packets, once the temperature has moved, the receiver's controller raises track and en of kf_tune while clk is high. A retune needs a held setting, which is one that the last search or retune ended with done. kf_tune enables the replica at the held code and trim, waits as the search does (768 clock periods and 16 replica periods), and counts one window of 8 settling and 16 counted periods at the held code. A slow count walks the code up one step a window and a fast count walks it down, and the walk ends on the largest code whose count exceeds THRESHOLD at the held trim, which is the code that a search of the code alone at that trim would find. Going up, the walk counts one code past its result. The trim is never changed, so the result may differ from a full search's code while its cutoff stays within one code of the full search's.
 
 The retune reaches four codes from the held code. A walk that needs more, a code at 0 or 63, a missing replica clock or en low ends with err, restores the held setting and leaves done low. A full search is then due, and a track request with done low raises err at once without enabling the replica. A retune that moves one code takes two windows going down and three going up, about 73 and 97 us from the request with the first wait, and one that moves four codes takes up to six windows, about 180 us (logic bench, kf_tune's RTL on the model's replica table). The replica and the logic draw current only while it runs.
 
@@ -213,71 +213,71 @@ The rail moves under 0.08 mV a degree at these codes. The filter bench prints th
    * - tt, 27 C
      - search
      -
-     - 7, 196.2 us
+     - 7, 195.5 us
      - 40, 01
-     - 0.996 MHz
+     - 1.002 MHz
    * - tt, 47 C
      - retune from 40, 01
-     - 1.025 MHz
-     - 3, 97.0 us
+     - 1.028 MHz
+     - 3, 96.8 us
      - 38, 01
-     - 0.996 MHz
+     - 1.000 MHz
    * - tt, 70 C
      - retune from 38, 01
      - 1.024 MHz
-     - 3, 96.9 us
+     - 3, 97.0 us
      - 36, 01
      - 0.998 MHz
    * - ss_cold, 0 C
      - search
      -
-     - 7, 240.1 us
-     - 51, 11
-     - 1.003 MHz
+     - 7, 235.1 us
+     - 50, 11
+     - 0.993 MHz
    * - ss_cold, 20 C
-     - retune from 51, 11
-     - 1.066 MHz
-     - 4, 119.9 us
-     - 48, 11
-     - 1.008 MHz
+     - retune from 50, 11
+     - 1.055 MHz
+     - 4, 120.6 us
+     - 47, 11
+     - 0.997 MHz
    * - ss_cold, 70 C
-     - retune from 48, 11
-     - 1.125 MHz
-     - 5, 138.6 us
-     - err, 48, 11 kept
+     - retune from 47, 11
+     - 1.110 MHz
+     - 5, 138.9 us
+     - err, 47, 11 kept
      -
    * - ss_cold, 70 C
      - search
      -
-     - 7, 206.4 us
+     - 7, 204.6 us
      - 40, 11
-     - 0.999 MHz
+     - 1.000 MHz
    * - ff_hot, 70 C
      - search
      -
-     - 8, 203.6 us
+     - 8, 205.6 us
      - 19, 00
-     - 1.000 MHz
+     - 0.993 MHz
    * - ff_hot, 50 C
      - retune from 19, 00
-     - 0.978 MHz
-     - 4, 123.4 us
+     - 0.973 MHz
+     - 4, 124.4 us
      - 21, 00
-     - 1.006 MHz
+     - 1.001 MHz
    * - ff_hot, 0 C
      - retune from 21, 00
-     - 0.917 MHz
-     - 6, 181.1 us
+     - 0.919 MHz
+     - 6, 181.5 us
      - err, 21, 00 kept
      -
    * - ff_hot, 0 C
      - search
      -
-     - 8, 213.6 us
+     - 8, 213.8 us
      - 26, 00
-     - 1.005 MHz
+     - 1.007 MHz
 
-Every retune and search ended within 0.8 % of 1 MHz, against the aim of 2 %. Over 20 degrees the retune moved two or three codes. From 20 to 70 C at ss_cold and from 50 to 0 C at ff_hot it needed more than four codes and raised err, and the full search took over. The search at 27 C moves to codes 38 and 36 at 47 and 70 C at tt. At ss_cold the search moves from code 51 at 0 C to code 40 at 70 C, and at ff_hot from 19 at 70 C to 26 at 0 C, so a part that sleeps through a large change of temperature needs the full search.
+Every retune and search ended within 0.7 % of 1 MHz, against the aim of 2 %. Over 20 degrees the retune moved two or three codes. From 20 to 70 C at ss_cold and from 50 to 0 C at ff_hot it needed more than four codes and raised err, and the full search took over. The search at 27 C moves to codes 38 and 36 at 47 and 70 C at tt. At ss_cold the search moves from code 50 at 0 C to code 40 at 70 C, and at ff_hot from 19 at 70 C to 26 at 0 C, so a part that sleeps through a large change of temperature needs the full search. At ff_hot and 70 C code 20 counted exactly 528, the threshold, which the search takes as fast, so it ended at code 19.
 
 Electrical characteristics
 --------------------------
@@ -297,23 +297,23 @@ Unless its source column names another run, every figure comes from the sign-off
      - Source
    * - cutoff, -3 dB, after the search
      - limit 0.95 to 1.05 MHz
-     - 0.996
-     - 0.996
-     - 1.003
+     - 0.993
+     - 1.002
+     - 1.002
      - MHz
      - extracted core, filter bench
    * - cutoff, 8 mismatch samples
      - tt, limit 0.95 to 1.05 MHz
-     - 0.979
+     - 0.990
      -
-     - 1.014
+     - 1.018
      - MHz
      - extracted core, filter bench
    * - cutoff before the search
      - code 32, trim 10
-     - 0.517
-     - 1.015
-     - 1.548
+     - 0.531
+     - 1.017
+     - 1.522
      - MHz
      - extracted core, filter bench
    * - code, trim found
@@ -322,33 +322,33 @@ Unless its source column names another run, every figure comes from the sign-off
      - 40, 01
      -
      -
-     - extracted core, filter bench (51, 11 at ss_cold and 19, 00 at ff_hot)
+     - extracted core, filter bench (50, 11 at ss_cold and 19, 00 at ff_hot)
    * - attenuation at 3 MHz
      - limit 24 dB or more
-     - 27.9
-     - 28.9
-     - 28.9
+     - 27.8
+     - 28.8
+     - 29.2
      - dB
      - extracted core, filter bench
    * - passband gain at 200 kHz
      - after wake
-     - 4.39
-     - 5.03
-     - 5.32
+     - 4.42
+     - 5.05
+     - 5.34
      - dB
      - extracted core, filter bench
    * - HD3
      - 200 mVpp at 200 kHz, limit -35 dBc
-     - -52.3
-     - -47.9
-     - -46.3
+     - -52.5
+     - -47.5
+     - -45.1
      - dBc
      - extracted core, filter bench
    * - output noise
      - 1 kHz to 2 MHz, limit 200 uVrms
-     - 104
-     - 104
-     - 110
+     - 101
+     - 101
+     - 107
      - uVrms
      - extracted core, filter bench (.noise)
    * - dynamic range
@@ -369,12 +369,12 @@ Unless its source column names another run, every figure comes from the sign-off
      - from 4 us after enable, limit 6 %
      -
      -
-     - 0.0008
+     - 0.0009
      - %
      - extracted core, filter bench
    * - time from enable to within 6 %
      -
-     - 0.68
+     - 0.69
      - 0.73
      - 0.77
      - us
@@ -382,7 +382,7 @@ Unless its source column names another run, every figure comes from the sign-off
    * - active current
      - tt, replica off, limit 1.0 mA
      -
-     - 0.579
+     - 0.599
      -
      - mA
      - extracted core, filter bench
@@ -404,21 +404,21 @@ Unless its source column names another run, every figure comes from the sign-off
      - code 32, trim 10, limit 20 us
      - 0.5
      - 2.8
-     - 3.2
+     - 2.8
      - us
      - schematic, replica bench
    * - search time
      - from start to done
      - 197
-     - 196
+     - 195
      - 247
      - us
      - typical from make search-record, minimum and maximum from the logic bench on the model's replica table at the three corners
    * - model against transistors
      - cutoff at the model's code and trim, limit 3 %
-     - 0.14
-     - 0.14
-     - 0.75
+     - 0.40
+     - 0.40
+     - 1.02
      - %
      - model against the extracted core, model bench
    * - setup slack of kf_tune
@@ -457,7 +457,7 @@ Curves
 
 .. figure:: layout.png
 
-   The drawn core kf_core, 965 by 224 um. Two transconductor bands run under their metal 4 rail and vss straps, doubled on metal 5, g12, g21, g23 and g32 in the upper band over the array of x1 and x2, gb3 and g33 in the lower band over the array of x3. The array of x1 reaches beyond the upper band's left end, under its tracks extended on metal 3, with the trim switches and kf_trim above it.
+   The drawn core kf_core, 965 by 227 um. Two transconductor bands run under their metal 4 rail and vss straps, doubled on metal 5, g12, g21, g23 and g32 in the upper band over the array of x1 and x2, gb3 and g33 in the lower band over the array of x3. The array of x1 reaches beyond the upper band's left end, under its tracks extended on metal 3, with the trim switches and kf_trim above it.
 
 Integration
 -----------
@@ -468,7 +468,7 @@ Input drive. The input cell gb3 loads each input with its gate capacitance only.
 
 Load. The output is the first state node, whose capacitor absorbs 0.2 pF a side, the next stage's input. A larger load lowers the cutoff after the search, since the replica does not see it.
 
-Wiring. The rail and vss straps of both bands of kf_core are joined on metal 5 at both ends and labelled at both ends of each band, and must be fed at both ends. On signoff's extraction, with every finger its own device, wire resistance lowers the core's cutoff by 0.85, 0.52 and 0.85 % at tt, ss_cold and ff_hot and its gain by 0.009 to 0.013 dB (``make core-resistance``, runs/core_resistance.txt). The filter bench and the search's threshold use the capacitance-only netlist, and the replica does not see the resistance, so on the chip the cutoff after the search is expected that much below the table's figure.
+Wiring. The rail and vss straps of both bands of kf_core are joined on metal 5 at both ends and labelled at both ends of each band, and must be fed at both ends. On signoff's extraction, with every finger its own device, wire resistance lowers the core's cutoff by 0.85, 0.53 and 0.84 % at tt, ss_cold and ff_hot and its gain by 0.009 to 0.013 dB (``make core-resistance``, runs/core_resistance.txt). The filter bench and the search's threshold use the capacitance-only netlist, and the replica does not see the resistance, so on the chip the cutoff after the search is expected that much below the table's figure.
 
 Clock. kf_tune needs a 32 MHz clock synchronous with en and start, which must change only while clk is high. The clock may run all the time, since the block gates it. The count scales with the clock, so a clock off by 1 % moves the cutoff by 1 %.
 

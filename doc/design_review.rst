@@ -129,7 +129,7 @@ Review table
      - Eight samples gave the cutoff after the search a sigma of 1.40 % at tt, 2.03 % at ss_cold and 1.2 % at ff_hot, against 0.49 % from the core's coefficients, and ss_cold's samples reached code 58 of 63.
      - risks cutoff yield
      - Each sample's error is split into replica, core and rounding on short runs before anything is scaled. The largest term is the core's cutoff at a fixed setting, not the replica, so the replica was not grown.
-     - ``make yield``, 30 samples at ss_cold and at ff_hot, before the revision (runs/yield_before.txt) and after it (runs/yield.txt). The predicted sigma was 1.17 % at ss_cold and 0.81 % at ff_hot before, with the core's term at 1.15 and 0.80 %, rounding at 0.51 and 0.39 % and the replica at 0.39 and 0.25 %. After the revision (straps, interleaved band, trim groups, replica groups, threshold 549) it was 1.62 and 1.12 %, with the core's term at 1.34 and 0.86 %, so the aim of 1.2 % is missed at ss_cold and stands in signoff/pending. The core's term has had no attempt yet. On the redrawn core (F3), 60 samples at each of tt, ss_cold and ff_hot end between codes 38 and 43, 48 and 54, and 16 and 21, and the six crossings between codes 17 and 50, so every one keeps at least 9 codes to the ends (runs/yield.txt, runs/crossings.txt).
+     - ``make yield``, 30 samples at ss_cold and at ff_hot, before the revision (runs/yield_before.txt) and after it (the record then in runs/yield.txt, since replaced by later ones). The predicted sigma was 1.17 % at ss_cold and 0.81 % at ff_hot before, with the core's term at 1.15 and 0.80 %, rounding at 0.51 and 0.39 % and the replica at 0.39 and 0.25 %. After the revision (straps, interleaved band, trim groups, replica groups, threshold 549) it was 1.62 and 1.12 %, with the core's term at 1.34 and 0.86 %, so the aim of 1.2 % is missed at ss_cold and stands in signoff/pending. The core's term has had no attempt yet. On the redrawn core (F3), 60 samples at each of tt, ss_cold and ff_hot end between codes 38 and 43, 48 and 54, and 16 and 21, and the six crossings between codes 17 and 50, so every one keeps at least 9 codes to the ends (runs/yield.txt, runs/crossings.txt).
    * - W3
      - Each pair was drawn as A/2, B, A/2 blocks with dummies only at a cell's ends, and g33's self-loaded and cross-coupled inverters stood about 64 um apart.
      - risks function, cutoff with gradients
@@ -199,17 +199,17 @@ Review table
      - Wire resistance lowers the core's cutoff by about 1.4 % at every corner, 1.0 % of it on the state tracks (at ss_cold, scaling the state nets' resistors down a thousandfold gave +1.0 %, the rail's and vss's +0.25 %), while the documents laid 4.2 % at ss_cold on the tracks, most of which was F1. The replica sees none of it, so the search lands about 1.4 % low.
      - risks cutoff (a systematic 1.4 % of the 5 %)
      - The core is redrawn in two bands with the state tracks on metal 3, 1.2 um wide, and a drop at every column. Three attempts followed on that drawing (design notes, Wire resistance of the redrawn core), and the third is drawn.
-     - ``make core-resistance`` on the per-finger extraction with and without resistance, on the same devices, at every corner. The single band read -1.64, -1.37 and -1.64 % at tt, ss_cold and ff_hot (runs/core_resistance_single_band.txt). The three attempts read -1.13, -0.76 and -1.13 %, -1.02, -0.68 and -1.03 %, and -0.85, -0.52 and -0.85 % (runs/core_resistance_attempt1.txt to attempt3.txt, the last also runs/core_resistance.txt), with -0.009 to -0.016 dB of gain in each. The gain's aim of 0.1 dB is met. The cutoff's aim of 0.3 % is missed after three attempts and stands in signoff/pending with the best figure. The core's cutoff row with resistance in signoff/kf_core.toml.
+     - ``make core-resistance`` on the per-finger extraction with and without resistance, on the same devices, at every corner. The single band read -1.64, -1.37 and -1.64 % at tt, ss_cold and ff_hot (runs/core_resistance_single_band.txt). The three attempts read -1.13, -0.76 and -1.13 %, -1.02, -0.68 and -1.03 %, and -0.85, -0.52 and -0.85 % (runs/core_resistance_attempt1.txt to attempt3.txt), with -0.009 to -0.016 dB of gain in each. The third drawing with each finger's nfet at 1.4 / 5.04 reads -0.85, -0.53 and -0.84 % (runs/core_resistance.txt). The gain's aim of 0.1 dB is met. The cutoff's aim of 0.3 % is missed after three attempts and stands in signoff/pending with the best figure. The core's cutoff row with resistance in signoff/kf_core.toml.
    * - F3
      - The core's mismatch term is the pfet stack, which carries 80 to 87 % of a finger's gm variance.
      - risks cutoff yield (sigma aim 1.2 %)
      - Four times the pfet gate area at the same W / L, twelve 2 / 0.35 devices a finger in every inverter cell of core and replica, the added gate load taken out of the MIM (design notes, Four times the pfet gate area).
-     - ``make yield`` at tt, ss_cold and ff_hot, 60 samples each on per-finger devices. Before (runs/yield_six_device_stack.txt) the core's term was 0.99, 1.42 and 0.75 % and the predicted sigma 1.19, 1.73 and 0.98 %. After (runs/yield.txt) the core's term is 0.72, 1.05 and 0.58 %, the replica's 0.25, 0.39 and 0.20 %, the rounding's 0.41, 0.69 and 0.40 %, and the predicted sigma 0.83, 1.29 and 0.71 % with a root-sum-square of 0.87, 1.31 and 0.73 %. The aim of 1.2 % is met at tt and ff_hot and missed at ss_cold in this first of three attempts. The second, the replica doubled, read 1.09 and 1.50 % at tt and ss_cold (runs/yield_attempt2.txt). The third, each finger's nfet at twice its gate area with the replica doubled, reads 0.64, 0.93 and 0.48 % with a root-sum-square of 0.68, 0.95 and 0.56 % (runs/yield_attempt3.txt), within the aim at every corner. It is a scratch drawing (runs/yield_attempt3_sources.diff), not yet in the product, and the aim stays in signoff/pending until it is.
+     - ``make yield`` at tt, ss_cold and ff_hot, 60 samples each on per-finger devices. Before (runs/yield_six_device_stack.txt) the core's term was 0.99, 1.42 and 0.75 % and the predicted sigma 1.19, 1.73 and 0.98 %. The first attempt (runs/yield_attempt1.txt) read a core's term of 0.72, 1.05 and 0.58 % and a sigma of 0.83, 1.29 and 0.71 %, missing the aim at ss_cold. The second, the replica doubled, read 1.09 and 1.50 % at tt and ss_cold (runs/yield_attempt2.txt). The third, each finger's nfet at twice its gate area with the replica doubled, is the product. It reads a core's term of 0.46, 0.71 and 0.35 %, a sigma of 0.64, 0.93 and 0.48 % and a root-sum-square of 0.68, 0.95 and 0.56 % (runs/yield.txt), within the aim at every corner. Its record was made in a scratch tree on the same sources before they were adopted.
    * - F4
      - The yield record gave the sigma of the summed error as its headline, which carries a chance covariance of independent terms, booked the nominal part's rounding as systematic, did not sample tt, and did not say which netlist it used.
      - risks decisions taken on noise
      - The record states the root-sum-square of the replica, core and rounding sigmas with its 90 % interval from the chi-square distribution, the mean error across parts as the systematic term, the nominal part's own rounding apart, samples tt as well, 60 samples a corner, and names the netlists of its configuration.
-     - tests/test_spread.py (known sigmas and intervals, both orders of the worst sample, a missing nominal, a garbled configuration). ``make yield`` (runs/yield.txt) gives the root-sum-square of the terms as 1.15, 1.61 and 0.89 % at tt, ss_cold and ff_hot with their 90 % intervals, the systematic term as +0.23, -0.11 and -0.65 %, and names the merged extraction of the core and the schematics of the other cells.
+     - tests/test_spread.py (known sigmas and intervals, both orders of the worst sample, a missing nominal, a garbled configuration). ``make yield`` (runs/yield_six_device_stack.txt) gives the root-sum-square of the terms as 1.15, 1.61 and 0.89 % at tt, ss_cold and ff_hot with their 90 % intervals, the systematic term as +0.23, -0.11 and -0.65 %, and names the merged extraction of the core and the schematics of the other cells.
    * - F5
      - Smaller faults: the README said that the model's code and trim were the transistor search's at every corner while its own table gave 18 and 00 against 19 and 00 at ff_hot; the dummies stand 2.25 um from their groups against 0.27 um inside them; a layout comment said that no state current runs far, untrue for x1 and gb3; each AC of the core on the resistance extraction swept 161 points; CI took 2,980 s and 220.7 CPU-minutes in a fresh clone on a loaded machine.
      - minor
@@ -224,7 +224,12 @@ Review table
      - On the two-band core the search ends outside the stretch of 2 % at both passive crossings, 1.035 and 0.978 MHz, because the core against the replica moves 3.0 % above and 2.3 % below its ratio at tt there. The capacitors' corner alone moves it as far, while the replica's base count holds the ratio at ss_cold and ff_hot, where the transistors' corner moves with the capacitors'.
      - risks the stretch cutoff at the passive crossings
      - Open. The replica's MIM share of each state is to be matched to the core's (design notes, Tracking across the passives' corners).
-     - ``make crossings`` (runs/crossings.txt) and ``make tracking`` (runs/tracking.txt). The stretch row stands in signoff/pending.
+     - ``make crossings`` (runs/crossings.txt) and ``make tracking`` (runs/tracking.txt). With the nfet of 1.4 / 5.04 and the replica doubled the search ends at 1.023 and 0.971 MHz there, the ratio moves 3.2 % above and 2.5 % below tt's, and at tt a change of the MIM moves the core's cutoff by 0.83 of it and the replica's frequency by 0.73 of it. The stretch row stands in signoff/pending.
+   * - F8
+     - A fresh-clone run failed when the core bench on the extraction with resistance had not finished at ff_hot after signoff's 30 minutes. Each of its two AC analyses repeats the operating point, 180 iterations of dynamic gmin stepping on a netlist that holds 3.9 to 4.7 GB, and one such run beside a dozen other simulations took over 16 minutes where it takes 202 s alone.
+     - blocks CI
+     - The core bench sweeps once, 37 linear points from 10 kHz to 1.09 MHz, so each corner needs one operating point (design notes, Operating point of the resistive core at ss_cold).
+     - tests/test_core_bench.py (a known pole at 1 MHz, 0.96 MHz and 0.5 MHz, and a cutoff above the sweep that fails). At ff_hot alone the run took 95 s against 202 s, with the same gain and the cutoff 0.016 % lower. ``signoff run signoff/kf_core.toml`` passed on the drawing in use with its rows in 281 s.
    * - D2
      - The HD3 measurement took its FFT from t = 0 through the filter's start transient and read 4 dB worse than the settled periods (-43.0 against -47.2 dBc at tt).
      - risks hd3

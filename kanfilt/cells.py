@@ -3,7 +3,8 @@ import pathlib
 
 # unit finger of every inverter in core and replica
 # twelve 2 / 0.35 pfets in series keep the stack's W / L of six 1 / 0.35 at four times its gate area
-UNIT = {"wn": 1.0, "ln": 3.6, "wp": 2.0, "lp": 0.35, "stack": 12}
+# the nfet 1.4 / 5.04 keeps the W / L of 1 / 3.6 at twice its gate area
+UNIT = {"wn": 1.4, "ln": 5.04, "wp": 2.0, "lp": 0.35, "stack": 12}
 
 # diffusion lengths as drawn, 0.29 um where contacted and 0.25 um between two rungs
 CONTACTED = 0.29
@@ -51,8 +52,8 @@ def inverter(name, gate, drain, fingers, width=None, nodes=None):
 
 def gm():
     lines = [".subckt kf_gm rail vss inp inn outp outn signal=1 common=1 cross=1.03",
-             "* a unit finger of nfet 1/3.6 and twelve stacked pfet 2/0.35 gives 15 uS at the typical rail",
-             "* the long nfet keeps flicker noise down and its offset sigma near 2.9 mV a finger",
+             "* a unit finger of nfet 1.4/5.04 and twelve stacked pfet 2/0.35 gives 15 uS at the typical rail",
+             "* the long nfet keeps flicker noise down and its offset sigma near 2.1 mV a finger",
              "* the stack keeps each pfet at l=0.35 with 8.4 um2 of gate a finger, about 3.8 mV of offset sigma",
              "* each device is one finger with m and mult its count, so the kit gives it a drawn finger's corner shift",
              "",

@@ -10,6 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 from kanfilt import kit, synth
+from kanfilt.cells import UNIT as FINGER
 
 CORE = kit.ROOT / "cir" / "kf_core.spice"
 REPLICA = kit.ROOT / "cir" / "kf_replica.spice"
@@ -275,7 +276,7 @@ def table(results, trips, chosen, rail_of, corners):
         lines.append(f"The largest excess phase is {phase:+.3f} degrees, of {cell} at {corner}.")
         lines.append("The kit's MOS models are quasi-static (acnqsmod = 0), so the excess phase holds the pfet "
                      "stack's internal nodes and the devices' capacitances, but no channel delay within a device, "
-                     "that of the 3.6 um nfet among them.")
+                     f"that of the {FINGER['ln']:g} um nfet among them.")
     return lines
 
 

@@ -6,19 +6,20 @@ from kanfilt import synth
 
 # the unit gm sits about 7 % under its typical value at code 32, and the trim step is 16 %, so that the
 # slowest and the fastest corner's searched codes stand equally far from the ends of the code range
-UNIT_GM = 13.98e-6
+# the nfet of 1.4 / 5.04 gives 3.0 % more gm than 1 / 3.6 at the typical searched rail, and the unit follows it
+UNIT_GM = 14.40e-6
 UNIT_CAPACITANCE = UNIT_GM / (2 * synth.OMEGA)
 TRIM_STEP = 0.16
 TRIM_GROUPS = 3
-# gate load of one unit finger at the trip point, 60 fF at tt, 56 fF at ss_cold and 63 fF at ff_hot by AC,
+# gate load of one unit finger at the trip point, 79 fF at tt, 74 fF at ss_cold and 82 fF at ff_hot by AC,
 # with the wiring of its gate and drain in the band
-GATE_FF_PER_FINGER = 65.0
+GATE_FF_PER_FINGER = 84.0
 LOAD_FF = 200.0
 MIM_FF_PER_UM2 = 2.0
 MIM_EDGE_UM = 0.15
 
 # differential wiring load of each state pair in the drawn core, from make extract
-WIRING_FF = (536.0, 891.0, 1469.0)
+WIRING_FF = (547.0, 887.0, 1405.0)
 # differential wiring of a trim group for each unit cell, its coupling and half its side load, from make extract
 TRIM_WIRING_FF_PER_UNIT = 6.0
 
@@ -27,7 +28,7 @@ UNIT_MIM_UM = 7.0
 
 NODES = ["outp outn", "x2p x2n", "x3p x3n"]
 
-# cross-coupled nfet width of each cell in um against the unit finger, the pfets twice it
+# cross-coupled width of each cell as a factor on both devices of the unit finger
 # the stacked pfet's go/gm grows 2.5 times from ss cold to ff hot while the cancellation is a fixed share of gm,
 # so the residual loss is centred between those corners instead of nulled at typical
 # the twelve-device stack has about three quarters of the six-device stack's go/gm, so every cell's width came

@@ -6,6 +6,7 @@ import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from kanfilt import core, synth  # noqa: E402
+from kanfilt.cells import UNIT as FINGER  # noqa: E402
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
@@ -17,22 +18,26 @@ LAYERS = {
 LABELS = {"met1": (68, 5, 16), "met2": (69, 5, 16), "met3": (70, 5, 16), "met4": (71, 5, 16)}
 
 # band rows, from the bottom of the p-tap ring
+# every row above the nmos gate stands as far above its end as it did over the 3.6 um gate
+NMOS_LENGTH = FINGER["ln"]
+NMOS_SHARE = FINGER["wn"] / FINGER["wp"]
+RISE = NMOS_LENGTH - 3.6
 VSS_TAP = (0.20, 0.60)
 VSS_LI = (0.20, 1.10)
 VSS_MET1 = (0.10, 0.75)
-NMOS_DIFF = (0.87, 5.04)
+NMOS_GATE = (1.155, 1.155 + NMOS_LENGTH)
+NMOS_DIFF = (0.87, NMOS_GATE[1] + 0.285)
 NMOS_SOURCE = 0.93
-NMOS_GATE = (1.155, 4.755)
-NMOS_DRAIN = 4.81
-RING_TAP = (5.31, 5.71)
-NMOS_SELECT = (0.735, 5.165)
-NWELL_BOTTOM = 6.00
+NMOS_DRAIN = NMOS_GATE[1] + 0.055
+RING_TAP = (5.31 + RISE, 5.71 + RISE)
+NMOS_SELECT = (0.735, 5.165 + RISE)
+NWELL_BOTTOM = 6.00 + RISE
 # an n-tap row at the foot of the well as well, no pmos is then more than 15 um from a tap
-WELL_TAP = (6.25, 6.65)
+WELL_TAP = (6.25 + RISE, 6.65 + RISE)
 
 # pmos rows on one grid, each inverter of a group on its own slot of it, so that the inner nodes of every
 # inverter run as unbroken local interconnect lines across the other inverters' rungs and diffusion
-ROW_ZERO = 15.95
+ROW_ZERO = 15.95 + RISE
 ROW_PITCH = 0.34
 SLOTS = 4
 STACK = 12
@@ -49,8 +54,9 @@ SOURCE_CONTACTS = (-0.85, -0.51, -0.17, 0.17, 0.51, 0.85)
 
 # state tracks on metal 3 over the well between its lower tap and the pmos, where nothing under them differs
 # from side to side, the output pair nearest the array, the input pair above it, each pair between vss shields
-TRACKS = {"shield0": (7.15, 0.5), "p1p": (8.3, 1.2), "p1n": (9.8, 1.2), "shield1": (10.95, 0.5),
-          "p2p": (12.1, 1.2), "p2n": (13.6, 1.2), "shield2": (14.75, 0.5)}
+TRACKS = {name: (middle + RISE, width) for name, (middle, width) in {
+    "shield0": (7.15, 0.5), "p1p": (8.3, 1.2), "p1n": (9.8, 1.2), "shield1": (10.95, 0.5),
+    "p2p": (12.1, 1.2), "p2n": (13.6, 1.2), "shield2": (14.75, 0.5)}.items()}
 STACK_PITCH = 2.0
 STITCH_PITCH = 6.0
 
@@ -232,11 +238,11 @@ RAIL_MET1 = (RAIL_TAP[0] - 0.15, RAIL_TAP[1] + 0.25)
 NWELL_TOP = RAIL_MET1[1] + 0.05
 BAND_HEIGHT = NWELL_TOP
 LVT_PMOS = (rung_y(0, 1) - 0.175 - 0.18, rung_y(SLOTS - 1, STACK) + 0.175 + 0.18)
-STRAP_SPLIT = 15.45
+STRAP_SPLIT = 15.45 + RISE
 VSS_STRAP = (-0.05, STRAP_SPLIT - 0.25)
 RAIL_STRAP = (STRAP_SPLIT + 0.25, NWELL_TOP + 0.05)
 # the part of the vss strap below the holes of the drops
-VSS_LANDING = (VSS_STRAP[0], 5.85)
+VSS_LANDING = (VSS_STRAP[0], 5.85 + RISE)
 VIA4_PITCH = 10.0
 
 
@@ -271,7 +277,7 @@ def strip(drawing, x, width, slot, ends=True, slots=SLOTS):
             offsets = SOURCE_CONTACTS
         for offset in offsets:
             drawing.square("licon", centre(x, width) + offset, y, 0.17)
-    nmos = width / 2
+    nmos = width * NMOS_SHARE
     left = snap(x + (width - nmos) / 2)
     drawing.box("diff", left, NMOS_DIFF[0], left + nmos, NMOS_DIFF[1])
     for middle in contact_columns(left, nmos):

@@ -254,7 +254,7 @@ Review table
      - The corners of the specification do not cover ss at 1.9 V, ff at 1.7 V, the other temperature, or passives against transistors.
      - risks every row
      - The shortest bench of each block at the six crossings, once, outside CI.
-     - ``make crossings`` on the drawing in use: every binding row held at the six crossings, the cutoff between 0.978 and 1.035 MHz at codes 19 to 50, and the active current at most 0.999 mA, at ff, 1.9 V and 70 C with passives high (runs/crossings.txt). The stretch cutoff of 2 % is missed at both passive crossings and the stretch HD3 at ff, 1.9 V and 0 C (-44.5 dBc), which signoff/pending lists. Its ldo bench measured no Miller loop because of the floating shield piece (design notes, Floating shield piece). ``make regulator`` with the crossings' configuration, on the extraction without the piece, gives a margin of at least 70.9 degrees and a replica start-up of at most 3.9 us (runs/regulator_crossings.txt). Its sleep figures hold the routed kf_tune, 0.127 uA at most.
+     - ``make crossings`` on the drawing in use, with the nfet of 1.4 / 5.04 and the replica doubled (runs/crossings.txt): the cutoff between 0.971 and 1.023 MHz at codes 20 to 49, and every binding row met except the regulator's margin, which went unmeasured at ff, 1.7 V and 70 C where the Miller loop at code 63 with both loads found no crossing of unity (design notes, Regulator margin unmeasured with the doubled replica). The stretch cutoff of 2 % is missed at both passive crossings and the stretch HD3 at ff, 1.9 V and 0 C (-44.2 dBc), and the active current reads 1.016 mA at ff, 1.9 V and 70 C with passives high against the 1.0 mA that the specification sets at tt, all listed in signoff/pending. ``make regulator`` with the crossings' configuration gives a main loop margin of at least 70.9 degrees and a replica start-up of at most 3.8 us (runs/regulator_crossings.txt).
    * - D7
      - The model's cubic terms, taken from a cell's DC transfer with its input common mode held, read HD3 of -58.0 dBc at 200 mVpp against -47.0 dBc on transistors, because the states' common mode moves with the square of their swing.
      - risks the model's dynamic range

@@ -360,6 +360,11 @@ Regulator margin unmeasured with the doubled replica
 
 With the replica doubled, ``make crossings`` found no crossing of unity in the regulator's Miller loop at ff, 1.7 V and 70 C, at code 63 with the core and the replica as load, and the ldo bench counts that as a failed measurement, so the margin row went unmeasured at that crossing. The same case read 146 degrees at 22.9 MHz with the single replica, and with the core alone as load it reads 130 degrees at 33.8 MHz. At code 63 the rail stands 271 mV under vdd there, and the added replica current pushes the pass device further toward the triode region, which points to the loop's gain falling under unity. The bench does not print the loop's magnitude, so this was not checked. The eight other cases at that crossing and every case at the other crossings and corners were measured, and the main loop there keeps 91.8 degrees. signoff/pending lists the row.
 
+Sign-off time with the doubled replica
+--------------------------------------
+
+The fresh-clone run of ``.ci/run`` on the commit that took the third yield attempt into the product passed both configurations with SIGNOFF PASS, but took 1,874 s and 182.5 CPU-minutes, over the 30 minutes. signoff/kanfilt.toml took 1,718 s, 1,323 s of it in its rows and 394 s in its planted faults, and signoff/kf_core.toml 352 s beside it. The replica bench took 478 to 508 s at each corner with the doubled replica and started only once the eleven filter runs had freed their places, so it ended the rows at 1,303 s. The faults then waited on the regulator's Miller fault, whose ldo runs at the three corners took 394 s on two places. The filter, replica and ldo decks now ask for KLU, as the filter bench's search circuit already did. At tt on an idle machine the replica bench took 311 s against 415 s with the default solver, the ldo bench 138 s against 187 s, and the filter bench's own analyses after the search 76 s, with every figure the same to five digits or more. runs/regulator.txt and runs/regulator_crossings.txt were made with the default solver and not run again.
+
 Operating point of the resistive core at ss_cold
 ------------------------------------------------
 

@@ -230,6 +230,11 @@ Review table
      - blocks CI
      - The core bench sweeps once, 37 linear points from 10 kHz to 1.09 MHz, so each corner needs one operating point (design notes, Operating point of the resistive core at ss_cold).
      - tests/test_core_bench.py (a known pole at 1 MHz, 0.96 MHz and 0.5 MHz, and a cutoff above the sweep that fails). At ff_hot alone the run took 95 s against 202 s, with the same gain and the cutoff 0.016 % lower. ``signoff run signoff/kf_core.toml`` passed on the drawing in use with its rows in 281 s.
+   * - F9
+     - The fresh-clone run with the doubled replica took 1,874 s, over the 30 minutes, because the replica bench at each corner took about 500 s after the filter runs and the regulator's planted fault ran the ldo bench at three corners on two places.
+     - blocks CI
+     - The filter, replica and ldo decks ask for KLU (design notes, Sign-off time with the doubled replica).
+     - At tt on an idle machine the replica bench took 311 s against 415 s and the ldo bench 138 s against 187 s, with the same figures to five digits. The next fresh-clone run of ``.ci/run``.
    * - D2
      - The HD3 measurement took its FFT from t = 0 through the filter's start transient and read 4 dB worse than the settled periods (-43.0 against -47.2 dBc at tt).
      - risks hd3

@@ -2,6 +2,9 @@ kanfilt tuning-rail regulator loop gain
 .include $ROOT/cir/kf_core.spice
 .include $ROOT/cir/kf_replica.spice
 
+* KLU ran this bench at tt in 138 s against 187 s with the default solver, with the same margins to six digits
+.option klu
+
 * three regulators side by side, loaded by the divider alone, the core, and the core with the replica
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=1 trim0=0 trim1=1
 vvdd vdd 0 {vdd}

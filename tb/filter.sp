@@ -4,10 +4,6 @@ kanfilt filter after the search
 .include $ROOT/cir/kf_top.spice
 .include $ROOT/tb/fixture.inc
 
-* KLU, as the search circuit has, ran this circuit's analyses at tt in 76 s on an idle machine, where the default
-* solver took 171 s in a sign-off run, with the same figures to six digits but the settling error's fifth
-.option klu
-
 * the run's temperature as a node, read at the first operating point
 btemperature temperature 0 v=temper
 

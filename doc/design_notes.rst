@@ -363,7 +363,7 @@ With the replica doubled, ``make crossings`` found no crossing of unity in the r
 Sign-off time with the doubled replica
 --------------------------------------
 
-The fresh-clone run of ``.ci/run`` on the commit that took the third yield attempt into the product passed both configurations with SIGNOFF PASS, but took 1,874 s and 182.5 CPU-minutes, over the 30 minutes. signoff/kanfilt.toml took 1,718 s, 1,323 s of it in its rows and 394 s in its planted faults, and signoff/kf_core.toml 352 s beside it. The replica bench took 478 to 508 s at each corner with the doubled replica and started only once the eleven filter runs had freed their places, so it ended the rows at 1,303 s. The faults then waited on the regulator's Miller fault, whose ldo runs at the three corners took 394 s on two places. The replica and ldo decks now ask for KLU, as the filter bench's search circuit already did. At tt on an idle machine the replica bench took 311 s against 415 s with the default solver and the ldo bench 138 s against 187 s, with every figure the same to five digits or more. The filter bench's own circuit stays on the default solver, since ngspice runs no noise analysis with KLU. A fresh-clone run with KLU in the filter deck as well failed every filter row on that error. A scratch run of the filter bench with KLU had seemed to agree to six digits, because its folder still held the noise record of the earlier run and its log's error was not read. runs/regulator.txt and runs/regulator_crossings.txt were made with the default solver and not run again.
+The fresh-clone run of ``.ci/run`` on the commit that took the third yield attempt into the product passed both configurations with SIGNOFF PASS, but took 1,874 s and 182.5 CPU-minutes, over the 30 minutes. signoff/kanfilt.toml took 1,718 s, 1,323 s of it in its rows and 394 s in its planted faults, and signoff/kf_core.toml 352 s beside it. The replica bench took 478 to 508 s at each corner with the doubled replica and started only once the eleven filter runs had freed their places, so it ended the rows at 1,303 s. The faults then waited on the regulator's Miller fault, whose ldo runs at the three corners took 394 s on two places. The replica and ldo decks now ask for KLU, as the filter bench's search circuit already did. At tt on an idle machine the replica bench took 311 s against 415 s with the default solver and the ldo bench 138 s against 187 s, with every figure the same to five digits or more. The filter bench's own circuit stays on the default solver, since ngspice runs no noise analysis with KLU. A fresh-clone run with KLU in the filter deck as well failed every filter row on that error. A scratch run of the filter bench with KLU had seemed to agree to six digits, because its folder still held the noise record of the earlier run and its log's error was not read. The next fresh-clone run, with KLU in the replica and ldo decks alone, passed both configurations with SIGNOFF PASS in 1,531 s and 168.8 CPU-minutes, with 1,400 s for signoff/kanfilt.toml (1,139 s of rows and 260 s of faults) and 375 s for signoff/kf_core.toml, and every figure of the rows the same to the digits that the documents give. runs/regulator.txt and runs/regulator_crossings.txt were made with the default solver and not run again.
 
 Operating point of the resistive core at ss_cold
 ------------------------------------------------

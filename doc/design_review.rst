@@ -234,7 +234,7 @@ Review table
      - The fresh-clone run with the doubled replica took 1,874 s, over the 30 minutes, because the replica bench at each corner took about 500 s after the filter runs and the regulator's planted fault ran the ldo bench at three corners on two places.
      - blocks CI
      - The replica and ldo decks ask for KLU (design notes, Sign-off time with the doubled replica). The filter deck keeps the default solver for its noise analysis.
-     - At tt on an idle machine the replica bench took 311 s against 415 s and the ldo bench 138 s against 187 s, with the same figures to five digits. The next fresh-clone run of ``.ci/run``.
+     - At tt on an idle machine the replica bench took 311 s against 415 s and the ldo bench 138 s against 187 s, with the same figures to five digits. The next fresh-clone run of ``.ci/run`` with an empty HOME passed both configurations in 1,531 s and 168.8 CPU-minutes.
    * - D2
      - The HD3 measurement took its FFT from t = 0 through the filter's start transient and read 4 dB worse than the settled periods (-43.0 against -47.2 dBc at tt).
      - risks hd3

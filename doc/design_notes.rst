@@ -358,7 +358,7 @@ The two-band drawings left a piece of the metal 3 shield, 2.57 by 0.5 um between
 Regulator margin unmeasured with the doubled replica
 ----------------------------------------------------
 
-With the replica doubled, ``make crossings`` found no crossing of unity in the regulator's Miller loop at ff, 1.7 V and 70 C, at code 63 with the core and the replica as load, and the ldo bench counts that as a failed measurement, so the margin row went unmeasured at that crossing. The same case read 146 degrees at 22.9 MHz with the single replica, and with the core alone as load it reads 130 degrees at 33.8 MHz. At code 63 the rail stands 271 mV under vdd there, and the added replica current pushes the pass device further toward the triode region, which points to the loop's gain falling under unity. The bench does not print the loop's magnitude, so this was not checked. The eight other cases at that crossing and every case at the other crossings and corners were measured, and the main loop there keeps 91.8 degrees. signoff/pending lists the row.
+With the replica doubled, ``make crossings`` found no crossing of unity in the regulator's Miller loop at ff, 1.7 V and 70 C, at code 63 with the core and the replica as load, and the ldo bench counts that as a failed measurement, so the margin row went unmeasured at that crossing. The same case read 146 degrees at 22.9 MHz with the single replica, and with the core alone as load it reads 130 degrees at 33.8 MHz. At code 63 the rail stands 271 mV under vdd there, and the added replica current pushes the pass device further toward the triode region. A scratch copy of that run's deck that prints the loop's magnitude (``signoff sim tb/crossings.toml ldo --corner ff_low_hot``, code 63 alone) reads at most 0.985 between 10 kHz and 1 GHz with both loads, against 1.31 with the core alone and 5.21 with the divider alone, so the Miller loop's gain stays under unity over the whole sweep there. The bench counts any loop without a crossing as a failed measurement, and it does not yet tell such a loop from one that crosses outside its sweep. The eight other cases at that crossing and every case at the other crossings and corners were measured, and the main loop there keeps 91.8 degrees. signoff/pending lists the row.
 
 Sign-off time with the doubled replica
 --------------------------------------

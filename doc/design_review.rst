@@ -213,7 +213,7 @@ Review table
    * - F5
      - Smaller faults: the README said that the model's code and trim were the transistor search's at every corner while its own table gave 18 and 00 against 19 and 00 at ff_hot; the dummies stand 2.25 um from their groups against 0.27 um inside them; a layout comment said that no state current runs far, untrue for x1 and gb3; each AC of the core on the resistance extraction swept 161 points; CI took 2,980 s and 220.7 CPU-minutes in a fresh clone on a loaded machine.
      - minor
-     - The documents follow the runs. The core bench takes its gain at 10 kHz alone and the cutoff from a band of 0.8 to 1.25 MHz, and fails where the cutoff falls outside it. The two sign-off configurations run side by side, each with its time printed.
+     - The documents follow the runs. The core bench takes its gain at 10 kHz alone and the cutoff from a band of 0.8 to 1.25 MHz, and fails where the cutoff falls outside it. F8 later replaced the two sweeps by one from 10 kHz to 1.09 MHz. The two sign-off configurations run side by side, each with its time printed.
      - The README and the datasheet name their runs. ``.ci/run`` prints its wall time, the CPU time of its simulations, and the time of each sign-off run. Its fresh-clone runs after the solver change took 1,683 s and 171.2 CPU-minutes, and 1,408 s and 146.1 CPU-minutes on the final commit. With the retune's logic cases and the far-temperature AC it took 1,655 s and 167.2 CPU-minutes, with 1,440 s for signoff/kanfilt.toml and 344 s for signoff/kf_core.toml side by side, and 1,363 s and 140.1 CPU-minutes on the final commit (1,175 s and 235 s). On the redrawn core with twelve-device stacks it took 1,700 s and 179.1 CPU-minutes in a fresh clone with an empty HOME on an otherwise idle machine, with 1,571 s for signoff/kanfilt.toml and 1,149 s for signoff/kf_core.toml side by side, which leaves 100 s of the 30 minutes. A second fresh-clone run of the same circuit failed, because the core bench's operating points on the extraction with resistance reached signoff's time-out of 30 minutes at tt and ff_hot (design notes, Operating point of the resistive core at ss_cold). With noopiter the final commit's fresh-clone run took 1,647 s and 165.9 CPU-minutes, with 1,507 s for signoff/kanfilt.toml and 848 s for signoff/kf_core.toml, both SIGNOFF PASS.
    * - F6
      - Both two-band drawings left a 2.57 by 0.5 um piece of the metal 3 shield without a via to vss. Its node in the extraction had only capacitors, the operating point was singular, and the ldo bench measured no Miller loop at any corner or crossing, so its margin row was not measured.

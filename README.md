@@ -56,7 +56,7 @@ Every binding row is met, and both sign-off runs end with SIGNOFF PASS. The thre
 
 `make yield` predicts the cutoff after the search of 60 mismatch samples at each of tt, ss_cold and ff_hot from short runs on the per-finger description, with the core as the merged extraction and the other blocks as schematics, and splits each sample's error into replica, core and rounding terms (runs/yield.txt). Each inverter finger has twelve 2 / 0.35 pfets and an nfet of 1.4 / 5.04, and the replica has twice the fingers and capacitance that it had on the first two-band drawing. The predicted sigma is 0.64, 0.93 and 0.48 % at tt, ss_cold and ff_hot (90 % intervals up to 0.76, 1.10 and 0.56 %), within the aim of 1.2 % at every corner, and the root-sum-square of the three terms is 0.68, 0.95 and 0.56 %. The mean error across parts, the systematic term, is -0.14, -0.70 and -0.02 %. The core's term is 0.46, 0.71 and 0.35 %, the replica's 0.14, 0.25 and 0.13 % and the rounding's 0.48, 0.58 and 0.41 %. The samples' searches end between codes 38 and 42 at tt, 48 and 52 at ss_cold, and 17 and 22 at ff_hot, so every sample keeps at least 11 codes to the ends of the range. This record is the third of three attempts, made with the commands of the make target and its report in a scratch tree on the same sources before they were adopted. The first, four times the pfet gate area with the nfet at 1 / 3.6, read 0.83, 1.29 and 0.71 % on the first two-band drawing (runs/yield_attempt1.txt). The second, that with the replica doubled, read 1.09 and 1.50 % at tt and ss_cold (runs/yield_attempt2.txt). With six 1 / 0.35 pfets a finger the sigma was 1.19, 1.73 and 0.98 % (runs/yield_six_device_stack.txt). runs/yield_before.txt keeps the record of the first drawing, on merged devices and 30 samples a corner.
 
-The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt (extracted core, the other blocks schematic). On the drawing in use the cutoff after the search lay between 0.971 and 1.023 MHz, with the slowest crossing (ss, 1.9 V, 0 C) at code 49 and the fastest (ff, 1.7 V, 70 C) at code 20, so each keeps at least 14 codes to the ends. Every binding row was met at the six crossings, except that the regulator's margin went unmeasured at ff, 1.7 V and 70 C. There, at code 63 with the core and the doubled replica as load, the Miller loop's gain found no crossing of unity in the sweep, and the bench counts that as a failed measurement (signoff/pending). A scratch run that printed the loop's magnitude read at most 0.985 from 10 kHz to 1 GHz there. Three stretch figures are missed. The cutoff is 1.023 MHz at ss with passives low (code 41, trim 11) and 0.971 MHz at ff with passives high (code 38, trim 00), outside the stretch of 2 %, and HD3 is -44.2 dBc at ff, 1.9 V and 0 C against the stretch of -45 dBc. The spread deck without mismatch at the two passive settings puts the core's cutoff against the replica's 3.2 % above its ratio at tt with passives low and 2.5 % below with passives high (`make tracking`, runs/tracking.txt), and at tt with the capacitors high and low a change of the MIM moves the core's cutoff by 0.83 of it and the replica's frequency by 0.73 of it, so the replica's tracking across the capacitors' corner misses, not the rounding. The active current read 1.016 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 38 at trim 00, above the 1.0 mA that the specification sets at typical alone, and signoff/pending lists it with the other two. The sleep figures hold the routed kf_tune, 0.098 uA at most, and the replica starts within 3.8 us at every crossing. `make regulator` records the regulator's loops and its rail at codes 0, 32 and 63 for each load, with the replica's start-up, at the three corners (runs/regulator.txt) and, with the crossings' configuration, at the six crossings (runs/regulator_crossings.txt). The main loop keeps at least 71.5 degrees at the corners and 70.9 degrees at the crossings, the Miller loop at least 81.4 degrees wherever it was measured, and the replica starts within 2.8 us at the corners and 3.8 us at the crossings. With the core and replica as load at code 63 the rail stays within 10.3 mV of its value with the divider alone at every corner and crossing, and at 1.7 V it is 1.425 V at ss_cold and at ss, 1.7 V and 70 C (275 mV below vdd), so the pass device holds the rail out of dropout (ldo bench, schematic regulator with the extracted core as load). Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt, which was last run on the first drawing of the core with merged devices and not again since, whose spread `make yield` records instead.
+The crossings of the specification's ranges (ss at 1.9 V and 0 C, ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and passives against transistors) are run once by `make crossings` and recorded in runs/crossings.txt (extracted core, the other blocks schematic). On the drawing in use the cutoff after the search lay between 0.971 and 1.023 MHz, with the slowest crossing (ss, 1.9 V, 0 C) at code 49 and the fastest (ff, 1.7 V, 70 C) at code 20, so each keeps at least 14 codes to the ends. Every binding row was met at the six crossings, except that the regulator's margin went unmeasured at ff, 1.7 V and 70 C. There, at code 63 with the core and the doubled replica as load, the Miller loop's gain found no crossing of unity in the sweep, and the bench counts that as a failed measurement (signoff/pending). A scratch copy of that ldo deck that printed the loop's magnitude (`signoff sim tb/crossings.toml ldo --corner ff_low_hot`, schematic regulator with the extracted core as load) read at most 0.985 from 10 kHz to 1 GHz there. Three stretch figures are missed. The cutoff is 1.023 MHz at ss with passives low (code 41, trim 11) and 0.971 MHz at ff with passives high (code 38, trim 00), outside the stretch of 2 %, and HD3 is -44.2 dBc at ff, 1.9 V and 0 C against the stretch of -45 dBc. The spread deck without mismatch at the two passive settings puts the core's cutoff against the replica's 3.2 % above its ratio at tt with passives low and 2.5 % below with passives high (`make tracking`, runs/tracking.txt), and at tt with the capacitors high and low a change of the MIM moves the core's cutoff by 0.83 of it and the replica's frequency by 0.73 of it, so the replica's tracking across the capacitors' corner misses, not the rounding. The active current read 1.016 mA at ff, 1.9 V and 70 C with resistors and capacitors high, where the search holds code 38 at trim 00, above the 1.0 mA that the specification sets at typical alone, and signoff/pending lists it with the other two. The sleep figures hold the routed kf_tune, 0.098 uA at most, and the replica starts within 3.8 us at every crossing. `make regulator` records the regulator's loops and its rail at codes 0, 32 and 63 for each load, with the replica's start-up, at the three corners (runs/regulator.txt) and, with the crossings' configuration, at the six crossings (runs/regulator_crossings.txt). The main loop keeps at least 71.5 degrees at the corners and 70.9 degrees at the crossings, the Miller loop at least 81.4 degrees wherever it was measured, and the replica starts within 2.8 us at the corners and 3.8 us at the crossings. With the core and replica as load at code 63 the rail stays within 10.3 mV of its value with the divider alone at every corner and crossing, and at 1.7 V it is 1.425 V at ss_cold and at ss, 1.7 V and 70 C (275 mV below vdd), so the pass device holds the rail out of dropout (ldo bench, schematic regulator with the extracted core as load). Eight mismatch samples of the filter bench at ss_cold and at ff_hot are run by `make mismatch-corners` and recorded in runs/mismatch_corners.txt, which was last run on the first drawing of the core with merged devices and not again since, whose spread `make yield` records instead.
 
 A held code drifts with temperature, because the rail is flat while the inverters' gm at a fixed rail rises. `make rail-slope` holds each corner's searched setting from 0 to 70 C (runs/rail_slope.txt, extracted core of the first two-band drawing, not run again on the drawing in use, the other blocks schematic), and the cutoff moves +5.4 % at tt, +16.9 % at ss_cold, -11.9 % at ff_hot, +27.8 % at ss with passives low and -2.8 % at ff with passives high. `make retune-record` runs at each corner the search, then with the code held the retune 20 degrees away, and at the far end of the range the retune or, where it raises err, the full search, each a transistor run of its own with kf_tune in Icarus, the extracted core and the other blocks as schematics (runs/retune.txt). The held code read 1.028, 1.055 and 0.973 MHz 20 degrees away at tt, ss_cold and ff_hot, the retune moved it two or three codes in 97 to 124 us, and every retune and search ended between 0.993 and 1.007 MHz. At tt the retune also served 47 to 70 C, while at ss_cold from 20 to 70 C and at ff_hot from 50 to 0 C it needed more than four codes, raised err, and the full search took over. Three recorded attempts at a rail slope that would hold the code within 2 % missed it (runs/rail_slope_attempt1.txt to attempt3.txt, best +2.20 % at ss_cold and about 10 % at the passive crossings), because the slope that holds gm differs by corner, and signoff/pending lists the aim (design notes, Rail slope attempts).
 
@@ -105,7 +105,7 @@ The drawn core, 965 by 227 um, written by `make layout-png` from the GDS that `m
 | vcm | output | 0.50 to 0.72 V | core common mode |
 | repl_clk | output | vdd logic | replica clock to kf_tune |
 
-kf_tune has the inputs clk, rst_n, en, start, track and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less about a quarter of a code. It was calibrated at typical to 528 from the yield deck at tt without mismatch (extracted core of the first two-band drawing, `signoff sim tb/yield.toml spread`), where code 40 and trim 01, the setting that the search finds at tt, count 532.5 at a core cutoff of 0.995 MHz and one code moves the count by 8.3 (design notes, Threshold on the redrawn core). Calibrated again on the drawing in use, where code 40 counts 529.9 at a core cutoff of 1.002 MHz and one code moves the count by 8.1, the same rule gives 529.1. 528 stands 1.1 counts, 0.2 % of frequency, under it, the yield record's systematic term at tt is -0.14 %, and so the threshold stayed at 528 (design notes, Spread after the search, three attempts). runs/search_tt.txt records the transistor search with that threshold. A trim of 10, 11 or 01 reuses its own count at code 32 for code bit 5, so the search takes seven windows, and eight when it ends at trim 00. A search that ends at code 0 or 63 holds that code and raises err. A track request retunes a held setting between packets. It walks the code one step a window toward the threshold at the held trim, reaches four codes from the held code, and otherwise raises err and restores the held setting, so that a full search follows (datasheet, Retune sequence). The 32 MHz clock must be synchronous with en, start and track, and reaches the registers only while a search or retune runs or a request is pending.
+kf_tune has the inputs clk, rst_n, en, start, track and repl_clk, and the outputs code[5:0], trim[1:0], repl_en, busy, done and err. Its parameter THRESHOLD is the replica count over 16 periods of the 32 MHz clock that puts the filter at 1.000 MHz, less about a quarter of a code. It was calibrated at typical to 528 from the yield deck at tt without mismatch (extracted core of the first two-band drawing, `signoff sim tb/yield.toml spread`), where code 40 and trim 01, the setting that the search finds at tt, count 532.5 at a core cutoff of 0.995 MHz and one code moves the count by 8.3 (design notes, Threshold on the redrawn core). Calibrated again on the drawing in use from the nominal part of runs/yield.txt (`make yield`, merged extraction of the core with the other blocks as schematics), where code 40 counts 529.9 at a core cutoff of 1.002 MHz and one code moves the count by 8.1, the same rule gives 529.1. 528 stands 1.1 counts, 0.2 % of frequency, under it, the yield record's systematic term at tt is -0.14 %, and so the threshold stayed at 528 (design notes, Spread after the search, three attempts). runs/search_tt.txt records the transistor search with that threshold. A trim of 10, 11 or 01 reuses its own count at code 32 for code bit 5, so the search takes seven windows, and eight when it ends at trim 00. A search that ends at code 0 or 63 holds that code and raises err. A track request retunes a held setting between packets. It walks the code one step a window toward the threshold at the held trim, reaches four codes from the held code, and otherwise raises err and restores the held setting, so that a full search follows (datasheet, Retune sequence). The 32 MHz clock must be synchronous with en, start and track, and reaches the registers only while a search or retune runs or a request is pending.
 
 ## Use
 

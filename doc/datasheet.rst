@@ -4,7 +4,7 @@ kanfilt datasheet
 Description
 -----------
 
-kanfilt is a third-order 1 MHz Butterworth low-pass Gm-C channel filter for the baseband of a duty-cycled 2.4 GHz receiver, on SKY130 at 1.8 V. Its transconductors are balanced CMOS inverter cells whose gm is set by their own supply, a regulated tuning rail. Once after power-up, a replica oscillator built from the same unit cells and a binary search in logic find a 6-bit rail code and a 2-bit capacitor trim that put the cutoff at 1.00 MHz. The code is then held in flip-flops on vdd. On each wake only the regulator and the filter settle, which takes under 1 us, and no tuning loop runs while the receiver is awake.
+kanfilt is a third-order 1 MHz Butterworth low-pass Gm-C channel filter for the baseband of a duty-cycled 2.4 GHz receiver, on SKY130 at 1.8 V. Its transconductors are balanced CMOS inverter cells whose gm is set by their own supply, a regulated tuning rail. Once after power-up, a replica oscillator built from the same unit cells and a binary search in logic find a 6-bit rail code and a 2-bit capacitor trim that put the cutoff at 1.00 MHz. The code is then held in flip-flops on vdd. On each wake only the regulator and the filter settle, and no tuning loop runs while the receiver is awake.
 
 The filter is the orthonormal state-space realisation of T(s) = 0.5/(s^3+2s^2+2s+1). The output is the first state, so the passband gain is 1/c1, 4.77 dB by design.
 
@@ -373,7 +373,7 @@ Unless its source column names another run, every figure comes from the sign-off
      - %
      - extracted core, filter bench
    * - time from enable to within 6 %
-     -
+     - en at 144 degrees of the 200 kHz tone, over 1 us with en near its crest
      - 0.69
      - 0.73
      - 0.77

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, faults T1 to T5 those of the review of the revision after the first cut, faults W1 to W14 those of the review of the drawn core and the signed-off circuit and of its revision, faults F1 to F5 those of the review of the device description and of the revised core, and faults D1 to D8 were found while building and measuring. Unless a row names another run, its figures come from the sign-off run of CI (``signoff run`` on signoff/kanfilt.toml and signoff/kf_core.toml), with the core extracted and the other blocks as schematics.
+The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, faults T1 to T5 those of the review of the revision after the first cut, faults W1 to W14 those of the review of the drawn core and the signed-off circuit and of its revision, faults F1 to F5 those of the review of the device description and of the revised core, and faults D1 to D9 were found while building and measuring. Unless a row names another run, its figures come from the sign-off run of CI (``signoff run`` on signoff/kanfilt.toml and signoff/kf_core.toml), with the core extracted and the other blocks as schematics.
 
 First measurement of the rail span
 ----------------------------------
@@ -270,3 +270,8 @@ Review table
      - risks the filter's shape
      - The model bench compares the model, built from the synthesis's coefficients and block simulations, with the extracted core at the model's code and trim.
      - The model_cutoff row gave 0.47, 0.09 and 0.03 % at tt, ss_cold and ff_hot (``signoff sim``). The planted fault g23_fingers, that slip in netlist and layout, gave 3.88, 3.47 and 3.48 % in a patched copy, and the sign-off run's fault check holds it caught.
+   * - D9
+     - The documents gave a wake under 1 us, which holds at the filter bench's one phase of the tone, 144 degrees, and not near its crest.
+     - minor
+     - The documents state the phase.
+     - None. Other phases were not run here.

@@ -373,12 +373,12 @@ Unless its source column names another run, every figure comes from the sign-off
      - %
      - extracted core, filter bench
    * - time from enable to within 6 %
-     - en at 144 degrees of the 200 kHz tone, over 1 us with en near its crest
+     - en at 144 degrees of the 200 kHz tone, 1.19 us at tt with en at its crest
      - 0.69
      - 0.73
      - 0.77
      - us
-     - extracted core, filter bench
+     - extracted core, filter bench, the crest from a scratch copy of its wake at tt
    * - active current
      - tt, replica off, limit 1.0 mA
      -

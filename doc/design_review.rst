@@ -271,7 +271,7 @@ Review table
      - The model bench compares the model, built from the synthesis's coefficients and block simulations, with the extracted core at the model's code and trim.
      - The model_cutoff row gave 0.47, 0.09 and 0.03 % at tt, ss_cold and ff_hot (``signoff sim``). The planted fault g23_fingers, that slip in netlist and layout, gave 3.88, 3.47 and 3.48 % in a patched copy, and the sign-off run's fault check holds it caught.
    * - D9
-     - The documents gave a wake under 1 us, which holds at the filter bench's one phase of the tone, 144 degrees, and not near its crest.
+     - The documents gave a wake under 1 us, true at the filter bench's tone phase of 144 degrees only.
      - minor
      - The documents state the phase.
-     - None. Other phases were not run here.
+     - A scratch copy of its wake at tt read 1.19 us at 90 degrees.

@@ -33,7 +33,7 @@ Every figure below comes from one sign-off run (`signoff run signoff/kanfilt.tom
 | same, 8 mismatch samples | -35 dBc or less | -47.4 to -45.3 dBc | | | extracted core |
 | output noise, 1 kHz to 2 MHz | 200 uVrms or less | 101 uVrms | 105 uVrms | 107 uVrms | extracted core |
 | error against the settled waveform from 4 us after enable | 6 % or less | 0.0005 % | 0.0009 % | 0.0004 % | extracted core |
-| time from enable to within 6 %, en at 144 degrees of the tone (over 1 us near its crest) | printed | 0.73 us | 0.77 us | 0.69 us | extracted core |
+| time from enable to within 6 %, en at 144 degrees of the tone (1.19 us at tt with en at its crest, from a scratch copy of the filter bench's wake) | printed | 0.73 us | 0.77 us | 0.69 us | extracted core |
 | passband gain at 200 kHz after wake | 3.77 to 5.77 dB | 5.05 dB | 5.34 dB | 4.42 dB | extracted core |
 | active current, replica off | 1.0 mA or less | 0.599 mA | | | extracted core |
 | sleep current, with kf_tune holding its setting | 2 uA or less | | | 0.098 uA | schematic, and kf_tune as routed on the kit's cell netlists |

@@ -7,7 +7,7 @@ PYTHON ?= python3
 # simulations side by side in each of crossings and mismatch-corners, which make runs together
 JOBS ?= 4
 
-.PHONY: all synthesis netlists benches search-record crossings mismatch-corners test logic check clean layout extract layout-png flow model replica-table dynamic-range monte-carlo core-resistance yield balance regulator retune-record cell-record tracking
+.PHONY: all synthesis netlists benches search-record crossings mismatch-corners test logic check clean layout extract layout-png flow model replica-table dynamic-range monte-carlo core-resistance yield balance implants regulator retune-record cell-record tracking
 
 all: synthesis benches
 
@@ -184,6 +184,10 @@ extract: layout
 balance: extract
 	$(PYTHON) -m kanfilt.extracted --balance build/layout/kf_core.extracted.spice
 
+# the kit's rule nsd.5a, which signoff's DRC does not report
+implants: layout
+	$(PYTHON) -m kanfilt.implants build/layout/kf_core.gds
+
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/kf_core.gds --out doc/layout.png
 
@@ -239,7 +243,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the sign-off configurations side by side, each one's log printed whole once it ends, with its time
-check: test extract balance flow
+check: test extract balance implants flow
 	rm -rf build/check
 	mkdir -p build/check
 	for config in signoff/*.toml; do \

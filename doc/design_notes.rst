@@ -90,6 +90,11 @@ Tap contacts at the ends of a strip
 
 Magic flagged licon.7 where the first contact of a tap row sat 0.115 um from the end of the row. The contact rows now start 0.3 um in.
 
+N implant flush with the rail tap rows
+-------------------------------------
+
+The n implant over each band's rail tap row ended where the row ends, at both ends of both bands, while the kit's rule nsd.5a asks 0.125 um of nsdm around every diffusion and tap that it selects. signoff's DRC does not report it and passed the core. The implant now runs 0.13 um beyond each end of the row, as it does around the lower tap row, and ``make implants``, part of ``make check``, holds the drawn core to nsd.5a. Magic's extraction of the core gives the same devices and parasitic capacitors as before, and DRC and LVS pass (``signoff run signoff/kf_core.toml --only drc,lvs``).
+
 MIM top plate counted twice
 ---------------------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, faults T1 to T5 those of the review of the revision after the first cut, faults W1 to W14 those of the review of the drawn core and the signed-off circuit and of its revision, faults F1 to F5 those of the review of the device description and of the revised core, and faults D1 to D9 were found while building and measuring. Unless a row names another run, its figures come from the sign-off run of CI (``signoff run`` on signoff/kanfilt.toml and signoff/kf_core.toml), with the core extracted and the other blocks as schematics.
+The plan of kanfilt was reviewed against its specification before any design work. Each fault below comes with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the present code does with it. Faults R1 to R8 are those of the review of the plan, faults S1 to S4 those of the second review of the plan, faults T1 to T5 those of the review of the revision after the first cut, faults W1 to W14 those of the review of the drawn core and the signed-off circuit and of its revision, faults F1 to F5 those of the review of the device description and of the revised core, and faults D1 to D10 were found while building and measuring. Unless a row names another run, its figures come from the sign-off run of CI (``signoff run`` on signoff/kanfilt.toml and signoff/kf_core.toml), with the core extracted and the other blocks as schematics.
 
 First measurement of the rail span
 ----------------------------------
@@ -275,3 +275,8 @@ Review table
      - minor
      - The documents state the phase.
      - A scratch copy of its wake at tt read 1.19 us at 90 degrees.
+   * - D10
+     - The n implant of each band's rail tap row ended flush with the row at both ends, against the kit's nsd.5a of 0.125 um, which signoff's DRC does not report.
+     - breaks a kit rule
+     - The implant runs 0.13 um beyond each end.
+     - ``make implants`` in ``make check`` finds no nsd.5a error in the drawn core, and its tests find a margin of 0.10 um and an implant ending at the tap.

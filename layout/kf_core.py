@@ -573,7 +573,7 @@ def band_frame(drawing, layout, pieces, holes, gaps, keep_out, shield_start=None
         drawing.square("licon", x, sum(WELL_TAP) / 2, 0.17)
         x += 0.51
     drawing.box("psdm", ring_left, row_y(0) - 0.27, ring_right, PMOS_TOP + 0.125)
-    drawing.box("nsdm", ring_left, PMOS_TOP + 0.125, ring_right, RAIL_TAP[1] + 0.13)
+    drawing.box("nsdm", ring_left - 0.13, PMOS_TOP + 0.125, ring_right + 0.13, RAIL_TAP[1] + 0.13)
     drawing.box("tap", ring_left, RAIL_TAP[0], ring_right, RAIL_TAP[1])
     drawing.box("li", ring_left, RAIL_LI[0], ring_right, RAIL_LI[1])
     drawing.box("lvtn", ring_left + 0.6, LVT_PMOS[0], ring_right - 0.6, LVT_PMOS[1])

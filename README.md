@@ -114,7 +114,7 @@ Two commands set up and run the project, `make` for the main job and `make check
 | Command | What it does |
 |---|---|
 | `make` | the main job: the synthesis, the drawn and extracted core, kf_tune through the OpenROAD flow, then every bench at tt (the model bench and the flow bench among them), and the results table |
-| `make check` | the tests (`make test`: synthesis, measurement, extraction, logic bench, model fit and search, routed netlist), the drawn and extracted core and its side balance, kf_tune through the OpenROAD flow, then `signoff run` on each configuration in signoff/ |
+| `make check` | the tests (`make test`: synthesis, measurement, extraction, logic bench, model fit and search, routed netlist), the drawn and extracted core, its side balance and its n implant, kf_tune through the OpenROAD flow, then `signoff run` on each configuration in signoff/ |
 | `make layout`, `make extract`, `make layout-png` | the GDS of kf_core, its merged-finger extraction, and doc/layout.png, all under build/ but the picture |
 | `make search-record` | the full transistor search at tt, recorded in runs/search_tt.txt |
 | `make crossings` | the replica, ldo, sleep and filter benches at the six crossings of the specification's ranges, with the regulator's rail at each code and load, recorded in runs/crossings.txt |
@@ -126,13 +126,14 @@ Two commands set up and run the project, `make` for the main job and `make check
 | `make retune-record` | at each corner the search, then with the code held the retune 20 degrees away and the retune or full search at the far end of the range, each a transistor run with kf_tune in Icarus, recorded in runs/retune.txt |
 | `make rail-slope` | the rail and the held code's cutoff at 0, 27 and 70 C at each corner's searched setting, recorded in runs/rail_slope.txt |
 | `make balance` | fails where a state's two sides of the extracted core differ by more than 10 fF to vss (part of `make check`) |
+| `make implants` | fails where nsdm encloses a diffusion or tap of the drawn core by less than the 0.125 um of the kit's rule nsd.5a, which signoff's DRC does not report (part of `make check`) |
 | `make flow` | kf_tune through the kit's OpenROAD flow, routed under build/flow, and its transistor netlist for the sleep bench |
 | `make model` | the Verilog-A model compiled by OpenVAF into build/model (the model bench compiles its own copy in its run folder) |
 | `make replica-table` | the model bench at the three corners, and its replica table in tests/cases/replica_frequency.txt, which the logic bench reads |
 | `make dynamic-range` | HD3 and output noise against the input amplitude on the model at tt, recorded in runs/dynamic_range.txt |
 | `make monte-carlo` | the coefficient Monte Carlo on the model at tt, recorded in runs/monte_carlo.txt |
 
-`.ci/run` installs the Python packages that the project imports (numpy, scipy, control, matplotlib, pytest, gdstk) and any of make, patch and rsync that is missing, checks that the tools below are present, runs `make check`, prints signoff/pending, the CPU time of make check and its simulations, and the CI wall time.
+`.ci/run` installs the Python packages that the project imports (numpy, scipy, control, matplotlib, pytest, gdstk, klayout) and any of make, patch and rsync that is missing, checks that the tools below are present, runs `make check`, prints signoff/pending, the CPU time of make check and its simulations, and the CI wall time.
 
 The project needs ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenVAF, OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and the sign-off tool `signoff`, which judges every figure against the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds each row, cell and planted fault of the specification not met or not built yet, with its reason.
 

@@ -3,7 +3,8 @@ import pathlib
 
 import klayout.db as db
 
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44)}
+from kanfilt.kit import LAYERS
+
 # the kit's rule nsd.5a, nsdm around every diffusion and tap that it selects
 NSDM_ENCLOSURE = 0.125
 

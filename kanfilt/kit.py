@@ -12,6 +12,14 @@ set numdgt=10
 set ngbehavior=hsa
 """
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
+# the kit's GDS layer and datatype of each drawn layer
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
+    "lvtn": (125, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+    "capm": (89, 44),
+}
 
 
 def corners():

@@ -7,14 +7,8 @@ import gdstk
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from kanfilt import core, synth  # noqa: E402
 from kanfilt.cells import UNIT as FINGER  # noqa: E402
+from kanfilt.kit import LAYERS  # noqa: E402
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
-    "lvtn": (125, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "li": (67, 20),
-    "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
-    "capm": (89, 44),
-}
 LABELS = {"met1": (68, 5, 16), "met2": (69, 5, 16), "met3": (70, 5, 16), "met4": (71, 5, 16)}
 
 # band rows, from the bottom of the p-tap ring
